@@ -1,0 +1,41 @@
+PYTHON ?= python3
+VENV := .venv
+SWBUS := $(VENV)/bin/swbus
+KITS := sky130hd sg13g2
+
+.PHONY: all characterise liberty lib grids sample test signoff clean
+
+all: liberty
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+characterise: $(VENV)/installed
+	for kit in $(KITS); do $(SWBUS) characterise $$kit || exit 1; done
+
+liberty: characterise
+	for kit in $(KITS); do $(SWBUS) liberty $$kit || exit 1; done
+
+# the grid search; its result is committed under grids/
+grids: $(VENV)/installed
+	for kit in $(KITS); do $(SWBUS) characterise $$kit --refine || exit 1; done
+
+lib:
+	for kit in $(KITS); do rm -rf lib/$$kit && mkdir -p lib && cp -r build/lib/$$kit lib/$$kit || exit 1; done
+
+# what CI builds afresh: the sample cells on the committed grids, the rest from lib/
+sample: $(VENV)/installed
+	for kit in $(KITS); do $(SWBUS) characterise $$kit --sample || exit 1; done
+	for kit in $(KITS); do $(SWBUS) liberty $$kit --committed || exit 1; done
+
+test: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q
+
+signoff:
+	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done
+
+clean:
+	rm -rf build

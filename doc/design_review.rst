@@ -1,0 +1,163 @@
+Design review
+=============
+
+The architecture was read before any design work by readers who had no part in it and were given
+only the requirements, the architecture, the reference papers, the sign-off manual and the kits.
+Each finding is a failing case worked through the architecture. The table keeps each case, its severity, the fix now in the
+design, and the test or run that covers it. A part that is not built yet names its row in
+``signoff/pending`` instead.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - sky130 ebufn_1 driving five 250 um met1 segments at η = 1. Opposite switching took 21.7 ns at
+       zero offset and 25.0 ns at the peak of the offset curve, against 16.7 ns with the coupling
+       grounded at twice its value, which is what OpenSTA times at factor 2. The falling aggressors
+       end before the slow rising victim, so the effective factor is about 2.85, and a 10% gate of
+       factor 2 against the real sweep fails on a perfect Liberty.
+     - high
+     - The timed-path gate compares OpenSTA with a transistor-level run of exactly the circuit it
+       times (coupling grounded once for quiet, twice for opposite switching). The held neighbours and
+       the offset sweep form the correlation study, which is reported with its effective factor.
+     - not built yet: ``swbus:paths``, ``swbus:study``, ``swbus:fault-miller``
+   * - DR-2
+     - The same case loads ebufn_1 with 0.65 pF quiet and 1.08 pF at factor 2, beyond the kit's
+       78 fF axis, and gives the receiver a 13.5 ns input slew on a 1.5 ns axis. OpenSTA extrapolates
+       silently. Extrapolating inv_1 alone was 0.65 ns wrong, 7.7% of the path.
+     - high
+     - Segment length per case keeps the quiet far-end slew within ``default_max_transition``. Load
+       and slew axes reach 1.2 times the largest case load at factor 2 and the largest case slew,
+       ``max_capacitance`` and ``max_transition`` sit at the axis ends, and the paths bench fails on
+       any lookup outside a table.
+     - axis ends written now (``swbus/liberty.py``); the bus-load extension is not built yet:
+       ``swbus:bus``
+   * - DR-3
+     - A path deck at a 1 ps step took 44 s (sky130) and 93 s (sg13g2), and the first architecture ran the path
+       study two to three times in CI, 150 to 180 minutes on 2 cores against a 60-minute limit.
+     - high
+     - The largest step is a fiftieth of the wire-stage delay, checked once at half the step.
+       Playback runs once in CI, cached by the hash of its deck, and the paths bench runs OpenSTA only.
+       CI uses 9 offsets and ``make`` 41.
+     - not built yet: ``swbus:playback``
+   * - DR-4
+     - The Liberty writer wrote into the committed ``lib/``, so the rebuilt check compared each file
+       with itself, and a failed run left the old file in place to be signed off as fresh.
+     - high
+     - Every stage writes under ``build/``, ``make lib`` copies into ``lib/``, the rebuilt check reads
+       ``build/lib``, and ``swbus characterise`` removes a cell's old record first and exits non-zero
+       when a record is not written.
+     - ``tests/test_characterise.py`` (failed measure, ngspice error exit); ``[[rebuilt]]`` in both
+       sign-off configurations
+   * - DR-5
+     - ebufn_1 misses after 16 points and is left out. Its bus cases no longer link in OpenSTA, and
+       the swap fault has no arc to swap. The fault's record exists in CI only if its cell is sampled.
+     - medium
+     - Bus cases are built only from cells in the written library, and a case left out is named with
+       its cell's miss. ebufn_1 and sg13g2_ebufn_2 are in ``ci_sample``.
+     - ``ci_sample`` in ``kits/``; the case exclusion is not built yet: ``swbus:bus``
+   * - DR-6
+     - With the offset set at the latch clocks, the aggressors reach the bus up to 0.75 ns (ebufn_8)
+       or 5.9 ns (ebufn_1) before the victim at zero offset. The noise limit of 0.05 of the swing moves
+       a single-pole crossing by about 14% of the delay. The quiet delay was 9.07 ns with neighbours
+       held high and 9.65 ns held low, so no single reference or driver resistance fits both sides.
+     - medium
+     - The offset is measured at the driver inputs, the window is centred on the quiet skew, and a
+       maximum at a window end fails the case. The noise limit becomes a delay band through the quiet
+       slope at 50%. The driver resistance is fitted for each edge, and each side has its own quiet
+       reference. A threshold that never settles is undecided.
+     - not built yet: ``swbus:model``, ``swbus:study``
+   * - DR-7
+     - The kits' three-state load index includes the Z pin capacitance (ebufn_1 starts at 2.7599 fF,
+       0.5 fF plus 2.26 fF), while the sign-off places the index value as the deck capacitor and
+       OpenSTA adds the Z capacitance again. The shift alone gives 7.5% median against the kit on the
+       four sky130 three-state cells.
+     - medium
+     - The index is the deck capacitor, as the sign-off simulates it. The kit median is measured on
+       both kits, and the path report will state each driver's doubled share.
+     - the sign-off's reference check on both kits (figures in ``reports/characterisation.md``); the
+       path report is not built yet: ``swbus:sta``
+   * - DR-8
+     - A three-state cell starts at 210 transients on 7 by 7 axes and reaches 560 to 700 after one
+       midpoint pass, 8,000 to 10,000 for the library, and 3,906 a cell at the 16-point limit.
+     - medium
+     - Axes per arc and edge, at most 16 points an axis and 2,000 transients a cell. Budgets restated
+       from the measured counts.
+     - the transients and CPU time of each table in ``grids/``; ``tests/test_grid.py``
+   * - DR-9
+     - With a clock on the GATE port and no output delay, ``report_checks`` finds no path, and an
+       ideal clock is timed at zero slew (GATE to Q 0.28 ns against 0.37 ns at a 0.3 ns transition).
+     - low
+     - ``set_output_delay`` on each receiver port and ``set_clock_transition`` equal to the playback
+       ramp.
+     - not built yet: ``swbus:sta``
+
+Second review
+-------------
+
+These cases were found by reading the architecture and the requirements. Each was checked with the
+shortest simulation that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-10
+     - A timed path played back for one victim edge leaves the other edge ungated. A falling path 20%
+       off ships while the rising row passes, and if OpenSTA reports the slower edge the row compares
+       two different edges. The crosstalk model also lacks a quiet run of the aggressors' own edge.
+     - high
+     - Both victim edges are played back for every quiet and timed run. OpenSTA's rising and falling
+       endpoint paths are reported separately, like is compared with like, and the worse error is held
+       to 10%.
+     - not built yet: ``swbus:paths``
+   * - DR-11
+     - CI plays back only the sample driver, so a 15% path error of ebufn_8 or any einv cell fails
+       nothing and the cell is committed.
+     - high
+     - One quiet and one factor-2 timed case for every written driver in the CI playback and the spec
+       rows.
+     - not built yet: ``swbus:paths``
+   * - DR-12
+     - A late aggressor can pull the victim back below 50%. In a lumped linear bus at η = 1 with equal
+       drivers (``tests/cases/review/late_aggressor.sp``), the victim alone crosses 50% at 1.68 τ.
+       With both aggressors falling at that moment it dips to 36% and crosses for good at 4.60 τ, so
+       the first crossing reports the quiet delay as the delay under crosstalk.
+     - high
+     - Path delay is measured to the last crossing of the receiver output in its final direction,
+       after the aggressors have settled, the model uses the same definition, and every run with more
+       than one crossing is flagged.
+     - ``tests/test_review.py`` runs the case; the path measurement is not built yet:
+       ``swbus:playback``
+   * - DR-13
+     - Refinement that checks cell centres fits the grid at the points where the sign-off tests
+       between grid points. A 7 ps slew-axis error and an opposite 6 ps load-axis error cancel at the
+       centre, and a 7% error at a grid load and a mid-interval slew stays hidden.
+     - medium
+     - Refinement never simulates a cell centre. It always checks the edge midpoints of both axes and
+       an inner point a third of the way into each cell, so the sign-off's between points are unseen
+       by the search.
+     - ``swbus/grid.py``; ``tests/test_grid.py`` (no validation point at a cell centre, axis choice in
+       both orders)
+   * - DR-14
+     - Latch setup and hold tables are written, but no check holds them to a bound, and the architecture gives
+       no failure criterion for a setup or hold measurement, so an optimistic constraint ships.
+     - medium
+     - A setup or hold time is the smallest data-to-GATE time at which Q still takes the new data
+       within 10% of its settled delay, and a constraints bench reruns off-grid points of both latches
+       against the transistor netlist, held to the direct-run bound.
+     - not built yet: ``swbus:latch``, ``swbus:constraints``

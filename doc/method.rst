@@ -1,0 +1,130 @@
+Characterisation method
+=======================
+
+Every figure of the written Liberty comes from ngspice batch runs of the kit's own transistor
+netlist with the device models that the sign-off simulates (sky130: ``libs.tech/combined`` at
+``tt``; sg13g2: ``cornerMOSlv.lib`` at ``mos_tt`` with the PSP OSDI models). The kit description
+in ``kits/`` names these files. No delay, slew, capacitance or power value is read from a shipped
+Liberty. The cell function, the ``three_state`` expression and the index ranges are read from the
+kit's Liberty of the corner, and the area from the kit's LEF.
+
+Thresholds, units and input edge
+--------------------------------
+
+The header of each kit's Liberty for the corner is read with liberty-parser. Units, the input and
+output thresholds, the slew thresholds and ``slew_derate_from_library`` are taken from it, and a
+missing or garbled attribute stops the run with the attribute and the file named. The written
+Liberty carries the same header values.
+
+A delay runs from the input crossing ``input_threshold_pct_rise`` (or ``_fall``) of the supply to
+the output crossing ``output_threshold_pct_rise`` (or ``_fall``). A slew is the time between the
+slew thresholds divided by ``slew_derate_from_library``. The input edge follows the header's
+``normalized_driver_waveform`` where there is one (sky130), interpolated in slew. Without one
+(sg13g2) it is a straight ramp whose time between the slew thresholds is the index slew times the
+derate. In both kits at their signed corners this is a full-swing ramp of 1/0.6 times the slew.
+
+Decks
+-----
+
+Each measurement has one template in ``decks/``: ``arc.sp`` for a delay and slew table,
+``capacitance.sp`` for pin capacitance. A template holds the circuit once and a point block that
+is repeated for every table point with ``alter`` and a new ``tran``, so the models load once a
+run. Each run has its own folder under ``build/runs/`` with its deck, ``.spiceinit`` (one thread,
+and the OSDI models for sg13g2) and log. Runs go to a pool of workers, one run folder a worker.
+
+The options are ``method=gear reltol=1e-4 trtol=1``. The input edge starts at 100 ps. The stop
+time and the largest step of each point are scaled from two probe runs a table, at the largest
+slew and at the smallest and the largest load, with a 100 ns window: the point's expected delay
+plus slew is interpolated linearly in load between the probes, the stop time is the end of the
+input edge plus four times that and 100 ps, and the largest step is a fiftieth of it (0.1 ps to
+50 ps).
+
+A run is failed when ngspice exits non-zero, prints an error, a failed ``.measure``, an aborted
+analysis or an unknown model, or stops before its last point. A failed run has no value. The
+cell's record is not written, an older record is removed first, and ``swbus characterise`` exits
+non-zero.
+
+Arcs
+----
+
+The arcs follow from the function and the ``three_state`` expression.
+
+=======================  ====================  ======================================  =====================================
+arc                      timing_type           timing_sense (ebufn, einvn, einvp)       output before the edge
+=======================  ====================  ======================================  =====================================
+A to Z                   combinational         positive, negative, negative            driven to the other rail
+TE_B or TE to Z enabling three_state_enable    negative, negative, positive            at the other rail, undriven
+=======================  ====================  ======================================  =====================================
+
+For an enable arc the output is held at the other rail through a 1 mS conductance that is released
+between 30 ps and 60 ps, before the input edge starts, so the driver takes the output from the rail
+as the sign-off's decks do. ``cell_rise`` of an enable arc is the change from Z to 1 and
+``cell_fall`` from Z to 0.
+
+Load index
+----------
+
+The load index is the capacitor placed on the output in the deck, because the sign-off simulates a
+table entry with exactly that capacitor. The kits' own three-state tables include the Z pin's
+capacitance in the index (sky130_fd_sc_hd__ebufn_1 starts at 2.7599 fF, which is 0.5 fF plus the
+pin's 2.26 fF), so at light loads the kit's value lies below ours by about the driver's slope
+times that capacitance. OpenSTA adds the driving pin's Liberty capacitance to the net load, so a
+three-state driver is looked up at a load larger by its Z capacitance.
+
+Pin capacitance
+---------------
+
+Pin capacitance is the charge delivered by the pin's ramp source over the swing, integrated from
+the start of the ramp to 1 ns after its end, at the geometric middle of the kit's slew range. Each
+input is ramped up and down with every state of the other input, and the largest charge of each
+direction is written as ``rise_capacitance`` and ``fall_capacitance``. The Z pin is ramped by a
+source with the driver disabled, for both states of the data input, and the larger is written.
+``capacitance`` is the larger of the two directions.
+
+Table grid
+----------
+
+Each arc and output edge has its own axes. A table starts on 7 points an axis, spaced evenly on a
+logarithmic scale over the kit index's range for that cell. The grid is then refined against the
+arc bound of the specification (5% or 2 ps, whichever is larger). Interpolation is checked at
+validation points that are never a cell centre, because the sign-off tests between points at cell
+centres and those must stay unseen by the search:
+
+* the midpoint of every slew interval on every load grid line,
+* the midpoint of every load interval on every slew grid line,
+* one point inside every grid cell, a third of the way along each axis.
+
+Edge midpoints are always simulated, so an error along one axis cannot cancel an opposite error
+along the other. Where bilinear interpolation of delay or slew misses an edge midpoint by more than
+half the bound, that interval's midpoint joins its axis. Where an inner point misses while its four
+edges pass, the midpoint of the axis whose edge midpoints around that cell miss more joins that
+axis. Refinement stops when every validation point passes, when an axis holds 16 points, or when
+the next pass would take the cell beyond 2,000 transients. A table whose worst validation point
+still misses by more than the full bound is a miss, and its cell is left out of the written
+Liberty and listed in ``signoff/pending`` with its measured error.
+
+The refined axes are written to ``grids/KIT/CORNER/CELL.toml`` by ``swbus characterise --refine``.
+They are generated files, committed with their generator, and hold the transients, the CPU time,
+and the worst validation ratio of each table. Without ``--refine`` the committed axes are
+simulated again without the search, which is what CI does.
+
+Disable criterion
+-----------------
+
+Neither kit's Liberty header states a disable criterion. The project's criterion is a kit setting,
+``disable_current_pct`` in the kit description, with the default 10. The output is held by an
+ideal source at the output threshold voltage, and the cell counts as disabled when the current that
+the output stage carries has fallen to that share of its value before the edge. A header attribute
+``swbus_disable_current_pct`` overrides the setting, and a value outside 0 to 100 or one that is not
+a number stops the run. The criterion does not depend on the load. The disable arc itself is not built yet and stands in ``signoff/pending``.
+
+Liberty
+-------
+
+``swbus liberty KIT`` writes one library file a cell under ``build/lib/KIT/CORNER/cells/`` and the
+merged ``build/lib/KIT/swbus_KIT_CORNER.lib``. Each file carries the kit header's units,
+thresholds, derate and operating conditions, the supplies as ``voltage_map`` and ``pg_pin``, and
+a first comment line that marks it as generated. Every table carries its own indices. A three-state
+output has ``three_state``, its driver-off capacitance, ``max_capacitance`` at the end of its load
+axes, and its timing groups with ``timing_sense`` and ``timing_type``. Inputs have
+``max_transition`` at the end of their slew axes. ``make lib`` copies ``build/lib`` into ``lib/``.

@@ -1,0 +1,2 @@
+class SwbusError(Exception):
+    """A stage cannot produce its output; the message names what is missing or wrong."""

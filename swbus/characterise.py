@@ -1,0 +1,412 @@
+import itertools
+import json
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import SwbusError, grid
+from .header import check_corner, read_header
+from .jobs import run_all
+from .kit import place
+from .kitlib import read_kit_cell
+from .spice import Run, pwl, render, spice_number
+
+EDGE_START = 100e-12
+RELEASE = (30e-12, 60e-12)
+HOLD_SIEMENS = 1e-3
+PROBE_WINDOW = 100e-9
+PROBE_STEP = 50e-12
+CAP_SETTLE = 1e-9
+
+
+def literal(expression, where):
+    """The pin of a Liberty expression that is a single pin or its inverse, and whether it is inverted."""
+    text, negated = expression.replace(" ", ""), False
+    while True:
+        if text.startswith("(") and text.endswith(")"):
+            text = text[1:-1]
+        elif text.startswith("!"):
+            negated, text = not negated, text[1:]
+        elif text.endswith("'"):
+            negated, text = not negated, text[:-1]
+        else:
+            break
+    if not text.isidentifier():
+        raise SwbusError(f"{where}: {expression!r} is not a single pin or its inverse")
+    return text, negated
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    edge: str
+    input_rising: bool
+    static: tuple
+    hold: int | None
+
+    @property
+    def name(self):
+        return f"{self.related}-{self.output}.{self.timing_type}.{self.edge}"
+
+
+def tristate_arcs(kit_cell):
+    """Data and enable arcs of a three-state driver, from its function and three_state expression."""
+    if len(kit_cell.outputs) != 1:
+        raise SwbusError(f"{kit_cell.name}: a three-state driver has one output, not {len(kit_cell.outputs)}")
+    output, logic = next(iter(kit_cell.outputs.items()))
+    if not logic["function"] or not logic["three_state"]:
+        raise SwbusError(f"{kit_cell.name}: pin {output} lacks function or three_state")
+    data, data_inverted = literal(logic["function"], f"{kit_cell.name} function")
+    enable, enable_inverted = literal(logic["three_state"], f"{kit_cell.name} three_state")
+    if {data, enable} != set(kit_cell.inputs):
+        raise SwbusError(f"{kit_cell.name}: inputs {kit_cell.inputs} are not the data and enable pins")
+
+    enabled = 1 if enable_inverted else 0
+    data_sense = "negative_unate" if data_inverted else "positive_unate"
+    enable_sense = "positive_unate" if enabled == 1 else "negative_unate"
+    arcs = []
+    for edge in ("rise", "fall"):
+        high = edge == "rise"
+        arcs.append(Arc(data, output, "combinational", data_sense, edge,
+                        high != data_inverted, ((enable, enabled),), None))
+        arcs.append(Arc(enable, output, "three_state_enable", enable_sense, edge,
+                        enabled == 1, ((data, int(high != data_inverted)),), 0 if high else 1))
+    return arcs
+
+
+class Bench:
+    """Deck values of one cell at one corner."""
+
+    def __init__(self, kit, corner_name, header, cell, kit_cell):
+        self.kit = kit
+        self.corner = kit.corner(corner_name)
+        self.header = header
+        self.cell = cell
+        self.kit_cell = kit_cell
+        self.vdd = self.corner.vdd
+        self.ports = kit.ports(cell)
+        known = set(kit.supplies) | set(kit_cell.inputs) | set(kit_cell.outputs)
+        stray = [port for port in self.ports if port not in known]
+        if stray:
+            raise SwbusError(f"{cell}: ports {stray} are neither supplies nor Liberty pins")
+
+    def supply(self, port):
+        level = self.kit.supplies[port]
+        return self.vdd if level == "vdd" else float(level)
+
+    def common(self, levels):
+        inputs = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 {spice_number(self.vdd * level)} 1 "
+                  f"{spice_number(self.vdd * level)})" for pin, level in levels.items()]
+        return {
+            "cell": self.cell,
+            "models": "\n".join(self.corner.models),
+            "netlist": self.kit.spice,
+            "temp": spice_number(self.corner.temp),
+            "ports": " ".join(port.lower() for port in self.ports),
+            "supplies": "\n".join(f"v{port.lower()} {port.lower()} 0 {spice_number(self.supply(port))}"
+                                  for port in self.ports if port in self.kit.supplies),
+            "inputs": "\n".join(inputs),
+        }
+
+    def edge(self, slew, rising, start=EDGE_START):
+        before = 0.0 if rising else 1.0
+        points = [(0.0, before)] + [(start + t, v) for t, v in self.header.input_edge(slew, rising)]
+        return [(t, v * self.vdd) for t, v in points], points[-1][0]
+
+    def arc_run(self, arc, points, folder):
+        """One ngspice run over `points` of an arc: (slew, load, stop, max_step) each."""
+        levels = {arc.related: 0 if arc.input_rising else 1, **dict(arc.static)}
+        threshold = self.header.threshold
+        in_edge = "rise" if arc.input_rising else "fall"
+        rising_out = arc.edge == "rise"
+        lower = threshold("slew_lower_threshold_pct", arc.edge) * self.vdd
+        upper = threshold("slew_upper_threshold_pct", arc.edge) * self.vdd
+        values = {
+            **self.common(levels),
+            "related": arc.related.lower(),
+            "output": arc.output.lower(),
+            "timing_type": arc.timing_type,
+            "edge": arc.edge,
+            "release_start": spice_number(RELEASE[0]),
+            "release_end": spice_number(RELEASE[1]),
+            "hold_siemens": spice_number(HOLD_SIEMENS if arc.hold is not None else 0.0),
+            "hold_level": spice_number((arc.hold or 0) * self.vdd),
+            "trig_level": spice_number(threshold("input_threshold_pct", in_edge) * self.vdd),
+            "trig_direction": in_edge,
+            "targ_level": spice_number(threshold("output_threshold_pct", arc.edge) * self.vdd),
+            "targ_direction": arc.edge,
+            "slew_from": spice_number(lower if rising_out else upper),
+            "slew_to": spice_number(upper if rising_out else lower),
+        }
+        rows = []
+        for slew, load, stop, step in points:
+            shape, _ = self.edge(slew, arc.input_rising)
+            rows.append({"edge_pwl": pwl(shape), "load": spice_number(load),
+                         "stop": spice_number(stop), "max_step": spice_number(step)})
+        deck = render("arc.sp", values, rows)
+        return Run(folder, deck, len(rows), ("delay", "transition"), tuple(self.kit.osdi))
+
+    def capacitance_runs(self, slew, folder):
+        """Charge over swing of every input, and of the three-state output with the driver off."""
+        runs, plans = [], []
+        output, logic = next(iter(self.kit_cell.outputs.items()))
+        enable, enable_inverted = literal(logic["three_state"], self.cell)
+        data, _ = literal(logic["function"], self.cell)
+        disabled = 0 if enable_inverted else 1
+        pins = [(pin, [p for p in self.kit_cell.inputs if p != pin], {}) for pin in self.kit_cell.inputs]
+        pins.append((output, [data], {enable: disabled}))
+        for pin, sides, fixed in pins:
+            levels = {p: 0 for p in self.kit_cell.inputs}
+            levels.update(fixed)
+            levels[pin] = 0
+            rows, plan = [], []
+            for states in itertools.product((0, 1), repeat=len(sides)):
+                for rising in (True, False):
+                    shape, end = self.edge(slew, rising)
+                    side_lines = [f"alter @v{p.lower()}[pwl] = [ 0 {spice_number(level * self.vdd)} 1 "
+                                  f"{spice_number(level * self.vdd)} ]"
+                                  for p, level in list(zip(sides, states)) + list(fixed.items())]
+                    rows.append({"side_states": "\n".join(side_lines), "edge_pwl": pwl(shape),
+                                 "from": spice_number(EDGE_START), "stop": spice_number(end + CAP_SETTLE),
+                                 "max_step": spice_number((end - EDGE_START) / 40)})
+                    plan.append("rise" if rising else "fall")
+            values = {**self.common(levels), "pin": pin.lower()}
+            deck = render("capacitance.sp", values, rows)
+            runs.append(Run(Path(folder) / f"capacitance-{pin}", deck, len(rows), ("charge",),
+                            tuple(self.kit.osdi)))
+            plans.append((pin, plan))
+        return runs, plans
+
+
+def grid_path(kit, corner, cell):
+    return place("grids") / kit.name / corner / f"{cell}.toml"
+
+
+def record_path(kit, corner, cell):
+    return place("build") / "char" / kit.name / corner / f"{cell}.json"
+
+
+def read_grid(kit, corner, cell, arcs):
+    path = grid_path(kit, corner, cell)
+    if not path.is_file():
+        raise SwbusError(f"{cell}: no committed grid {path}; run swbus characterise {kit.name} --refine")
+    data = tomllib.loads(path.read_text())
+    tables = {table["arc"]: table for table in data.get("table", [])}
+    axes = {}
+    for arc in arcs:
+        if arc.name not in tables:
+            raise SwbusError(f"{path} has no table {arc.name}")
+        axes[arc] = ([grid.round6(v * 1e-9) for v in tables[arc.name]["slew_ns"]],
+                     [grid.round6(v * 1e-12) for v in tables[arc.name]["load_pf"]])
+    return axes, data
+
+
+def write_grid(kit, corner, cell, axes, summary):
+    path = grid_path(kit, corner, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [
+        "# generated by swbus characterise --refine (swbus/characterise.py and swbus/grid.py); do not edit",
+        f'kit = "{kit.name}"',
+        f'corner = "{corner}"',
+        f'cell = "{cell}"',
+        f"transients = {summary['transients']}",
+        f"cpu_seconds = {summary['cpu_seconds']:.1f}",
+        "",
+    ]
+    for arc, (slews, loads) in axes.items():
+        stats = summary["tables"][arc.name]
+        lines += [
+            "[[table]]",
+            f'arc = "{arc.name}"',
+            "slew_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in slews) + "]",
+            "load_pf = [" + ", ".join(f"{v * 1e12:.6g}" for v in loads) + "]",
+            f"transients = {stats['transients']}",
+            f"validation_points = {stats['validation_points']}",
+            f"worst_ratio = {stats['worst_ratio']:.3f}",
+            f'worst_at = "{stats["worst_at"]}"',
+            "",
+        ]
+    path.write_text("\n".join(lines))
+    return path
+
+
+class Characteriser:
+    def __init__(self, kit, corner, jobs=None):
+        self.kit = kit
+        self.corner = corner
+        self.jobs = jobs
+        self.header = read_header(kit.liberty(corner))
+        check_corner(self.header, kit.corner(corner))
+        self.bound = grid.arc_bound(kit.name)
+
+    def folder(self, cell, *parts):
+        return place("build") / "runs" / self.kit.name / self.corner / cell / Path(*parts)
+
+    def window(self, bench, arc, estimates, slew, load, loads):
+        """Stop time and largest step of a point, scaled from the probe runs at the largest slew."""
+        low, high = estimates[arc]
+        share = 0.0 if loads[-1] == loads[0] else (load - loads[0]) / (loads[-1] - loads[0])
+        expected = low + (high - low) * min(max(share, 0.0), 1.0)
+        _, end = bench.edge(slew, arc.input_rising)
+        step = min(max(expected / 50.0, 0.1e-12), 50e-12)
+        return end + 4.0 * expected + 100e-12, step
+
+    def probe(self, bench, arcs, axes):
+        runs = []
+        for arc in arcs:
+            slews, loads = axes[arc]
+            _, end = bench.edge(slews[-1], arc.input_rising)
+            points = [(slews[-1], load, end + PROBE_WINDOW, PROBE_STEP) for load in (loads[0], loads[-1])]
+            runs.append(bench.arc_run(arc, points, self.folder(bench.cell, arc.name, "probe")))
+        results = run_all(runs, self.jobs)
+        estimates = {}
+        for arc, result in zip(arcs, results):
+            low, high = (abs(v["delay"]) + v["transition"] for v in result.values)
+            estimates[arc] = (low, max(high, low))
+        return estimates, sum(r.cpu for r in results), 2 * len(arcs)
+
+    def characterise(self, cell, refine=False):
+        record = record_path(self.kit, self.corner, cell)
+        if record.exists():
+            record.unlink()
+        kit_cell = read_kit_cell(self.kit.liberty(self.corner), cell)
+        bench = Bench(self.kit, self.corner, self.header, cell, kit_cell)
+        arcs = tristate_arcs(kit_cell)
+        scale_time = self.header.scale["time_unit"]
+        scale_load = self.header.scale["capacitive_load_unit"]
+
+        if refine:
+            slews = grid.log_axis(kit_cell.slew_range[0] * scale_time, kit_cell.slew_range[1] * scale_time)
+            loads = grid.log_axis(kit_cell.load_range[0] * scale_load, kit_cell.load_range[1] * scale_load)
+            axes = {arc: (list(slews), list(loads)) for arc in arcs}
+        else:
+            axes, _ = read_grid(self.kit, self.corner, cell, arcs)
+
+        estimates, cpu, transients = self.probe(bench, arcs, axes)
+        simulated = {arc: {} for arc in arcs}
+        counts = {arc: 0 for arc in arcs}
+        checks = {arc: {} for arc in arcs}
+
+        cap_slew = math.sqrt(kit_cell.slew_range[0] * kit_cell.slew_range[1]) * scale_time
+        cap_runs, cap_plans = bench.capacitance_runs(cap_slew, self.folder(cell))
+
+        for round_number in itertools.count():
+            wanted = {}
+            for arc in arcs:
+                slews, loads = axes[arc]
+                points = [(s, l) for s in slews for l in loads]
+                if refine:
+                    points += [(x, y) for _, _, _, x, y in grid.validation_points(slews, loads)]
+                wanted[arc] = sorted({grid.key(x, y) for x, y in points} - set(simulated[arc]))
+            needed = sum(len(points) for points in wanted.values())
+            if round_number > 0 and transients + needed > grid.MAX_TRANSIENTS:
+                break
+
+            runs = []
+            for arc in arcs:
+                rows = [(x, y, *self.window(bench, arc, estimates, x, y, axes[arc][1])) for x, y in wanted[arc]]
+                runs.append(bench.arc_run(arc, rows, self.folder(cell, arc.name, f"round{round_number}")))
+            extra = cap_runs if round_number == 0 else []
+            results = run_all(runs + extra, self.jobs)
+            cpu += sum(r.cpu for r in results)
+            transients += needed + sum(run.points for run in extra)
+            for arc, result in zip(arcs, results):
+                counts[arc] += len(wanted[arc])
+                for point, value in zip(wanted[arc], result.values):
+                    simulated[arc][point] = {"delay": value["delay"],
+                                             "transition": value["transition"] / self.header.slew_derate}
+            if extra:
+                capacitances = self.capacitances(cap_plans, results[len(runs):], bench.vdd)
+            if not refine:
+                break
+
+            splits = {}
+            for arc in arcs:
+                slews, loads = axes[arc]
+                checks[arc] = {(kind, i, j): grid.miss_ratio(slews, loads, simulated[arc], x, y, self.bound)
+                               for kind, i, j, x, y in grid.validation_points(slews, loads)}
+                slew_splits, load_splits = grid.choose_splits(checks[arc])
+                new = (grid.split_axis(slews, slew_splits), grid.split_axis(loads, load_splits))
+                if new != (slews, loads):
+                    splits[arc] = new
+            if not splits:
+                break
+            axes.update(splits)
+
+        tables, summary, misses = [], {"transients": transients, "cpu_seconds": cpu, "tables": {}}, []
+        for arc in arcs:
+            slews, loads = axes[arc]
+            delay = [[simulated[arc][grid.key(s, l)]["delay"] for l in loads] for s in slews]
+            transition = [[simulated[arc][grid.key(s, l)]["transition"] for l in loads] for s in slews]
+            tables.append({"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
+                           "timing_sense": arc.timing_sense, "edge": arc.edge, "slew": slews, "load": loads,
+                           "delay": delay, "transition": transition})
+            worst, where = 0.0, ""
+            if refine:
+                for (kind, i, j), ratio in checks[arc].items():
+                    if ratio > worst:
+                        worst, where = ratio, f"{kind} {i} {j}"
+                if worst > 1.0:
+                    misses.append({"arc": arc.name, "worst_ratio": worst, "at": where})
+            summary["tables"][arc.name] = {"transients": counts[arc], "worst_ratio": worst, "worst_at": where,
+                                           "validation_points": len(checks[arc])}
+
+        data = {
+            "kit": self.kit.name,
+            "corner": self.corner,
+            "cell": cell,
+            "area": self.kit.area(cell),
+            "pins": self.pins(kit_cell, capacitances, tables),
+            "tables": tables,
+            "transients": transients,
+            "cpu_seconds": cpu,
+            "refined": refine,
+            "misses": misses,
+        }
+        if refine:
+            write_grid(self.kit, self.corner, cell, axes, summary)
+        record.parent.mkdir(parents=True, exist_ok=True)
+        record.write_text(json.dumps(data, indent=1) + "\n")
+        return data
+
+    @staticmethod
+    def capacitances(plans, results, vdd):
+        values = {}
+        for (pin, plan), result in zip(plans, results):
+            found = {"rise": 0.0, "fall": 0.0}
+            for edge, value in zip(plan, result.values):
+                found[edge] = max(found[edge], abs(value["charge"]) / vdd)
+            values[pin] = found
+        return values
+
+    def pins(self, kit_cell, capacitances, tables):
+        pins = {}
+        for pin in kit_cell.inputs:
+            pins[pin] = {"direction": "input", "rise_capacitance": capacitances[pin]["rise"],
+                         "fall_capacitance": capacitances[pin]["fall"],
+                         "max_transition": max(t["slew"][-1] for t in tables if t["related"] == pin)}
+        for pin, logic in kit_cell.outputs.items():
+            pins[pin] = {"direction": "output", "function": logic["function"], "three_state": logic["three_state"],
+                         "rise_capacitance": capacitances[pin]["rise"], "fall_capacitance": capacitances[pin]["fall"],
+                         "max_capacitance": min(t["load"][-1] for t in tables if t["output"] == pin)}
+        return pins
+
+
+def characterise(kit, corner, cells, refine=False, jobs=None, report=print):
+    characteriser = Characteriser(kit, corner, jobs)
+    failures, records = [], []
+    for cell in cells:
+        try:
+            data = characteriser.characterise(cell, refine)
+        except SwbusError as error:
+            failures.append(f"{cell}: {error}")
+            report(f"FAIL {cell}: {error}")
+            continue
+        records.append(data)
+        state = "misses " + ", ".join(m["arc"] for m in data["misses"]) if data["misses"] else "ok"
+        report(f"{cell}: {data['transients']} transients, {data['cpu_seconds']:.1f} s CPU, {state}")
+    return records, failures

@@ -1,0 +1,147 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import SwbusError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def place(name):
+    """A project folder (kits, build, grids); SWBUS_<NAME> moves it, as the tests do."""
+    return Path(os.environ.get(f"SWBUS_{name.upper()}", ROOT / name))
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    models: list
+
+
+@dataclass
+class Kit:
+    name: str
+    signoff_kit: str
+    library: str
+    liberty_pattern: str
+    spice: Path
+    lef: Path
+    osdi: list
+    supplies: dict
+    corners: dict
+    signed_corners: list
+    tristate: list
+    latch: str
+    receiver: str
+    ci_sample: list
+    disable_current_pct: float
+    source: Path
+    _ports: dict = field(default_factory=dict, repr=False)
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise SwbusError(f"kit {self.name} has no corner {name!r} in {self.source}")
+        return self.corners[name]
+
+    def liberty(self, corner):
+        return existing(self.liberty_pattern.format(corner=corner), f"kit {self.name} Liberty")
+
+    def ports(self, cell):
+        if not self._ports:
+            self._ports = subckt_ports(self.spice)
+        if cell not in self._ports:
+            raise SwbusError(f"cell {cell} has no .subckt in {self.spice}")
+        return self._ports[cell]
+
+    def area(self, cell):
+        return lef_area(self.lef, cell)
+
+
+def expand(text):
+    if "$PDK_ROOT" in text and not os.environ.get("PDK_ROOT"):
+        raise SwbusError(f"PDK_ROOT is not set, and {text} needs it")
+    return os.path.expandvars(text)
+
+
+def existing(text, what):
+    path = Path(expand(text))
+    if not path.is_file():
+        raise SwbusError(f"{what} {path} does not exist")
+    return path
+
+
+def load_kit(name, kit_dir=None):
+    kit_dir = Path(kit_dir) if kit_dir else place("kits")
+    source = kit_dir / f"{name}.toml"
+    if not source.is_file():
+        known = sorted(p.stem for p in kit_dir.glob("*.toml"))
+        raise SwbusError(f"unknown kit {name!r}: there is no {source} (kits: {', '.join(known)})")
+    try:
+        data = tomllib.loads(source.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SwbusError(f"{source}: {error}") from None
+
+    try:
+        corners = {
+            key: Corner(key, value["process"], float(value["vdd"]), float(value["temp"]),
+                        [expand(line) for line in value["models"]])
+            for key, value in data["corners"].items()
+        }
+        cells = data["cells"]
+        kit = Kit(
+            name=data["name"],
+            signoff_kit=data["signoff_kit"],
+            library=data["library"],
+            liberty_pattern=data["liberty"],
+            spice=existing(data["spice"], f"kit {name} SPICE netlist"),
+            lef=existing(data["lef"], f"kit {name} LEF"),
+            osdi=[str(existing(path, f"kit {name} OSDI model")) for path in data["osdi"]],
+            supplies=dict(data["supplies"]),
+            corners=corners,
+            signed_corners=list(data["signed_corners"]),
+            tristate=list(cells["tristate"]),
+            latch=cells["latch"],
+            receiver=cells["receiver"],
+            ci_sample=list(cells["ci_sample"]),
+            disable_current_pct=float(data["disable_current_pct"]),
+            source=source,
+        )
+    except KeyError as error:
+        raise SwbusError(f"{source} lacks {error.args[0]!r}") from None
+
+    if kit.name != name:
+        raise SwbusError(f"{source} names kit {kit.name!r}, not {name!r}")
+    for corner in kit.signed_corners:
+        kit.corner(corner)
+    return kit
+
+
+def subckt_ports(path):
+    ports = {}
+    lines = Path(path).read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names = words[2:]
+            follow = number + 1
+            while follow < len(lines) and lines[follow].startswith("+"):
+                names += lines[follow][1:].split()
+                follow += 1
+            ports[words[1]] = [n for n in names if "=" not in n]
+    return ports
+
+
+def lef_area(path, cell):
+    text = Path(path).read_text()
+    match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
+    if not match:
+        raise SwbusError(f"cell {cell} has no MACRO in {path}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise SwbusError(f"MACRO {cell} in {path} has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)

@@ -1,0 +1,64 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import SwbusError
+
+
+@dataclass
+class KitCell:
+    name: str
+    inputs: list
+    outputs: dict
+    slew_range: tuple
+    load_range: tuple
+
+
+def cell_text(text, cell, source="Liberty"):
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+    if not match:
+        raise SwbusError(f"cell {cell} is not in {source}")
+    depth, position = 0, match.end() - 1
+    for position in range(match.end() - 1, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start(): position + 1]
+    raise SwbusError(f"cell {cell} in {source} is not closed")
+
+
+def read_kit_cell(path, cell):
+    """Logic and index ranges of a kit cell; no figure of its tables is used."""
+    path = Path(path)
+    text = cell_text(path.read_text(), cell, path)
+    try:
+        group = parse_liberty("library (kit) {\n" + text + "\n}\n").get_groups("cell")[0]
+    except Exception as error:
+        raise SwbusError(f"{path}: cell {cell} is garbled ({error})") from None
+
+    inputs, outputs, slews, loads = [], {}, [], []
+    for pin in group.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        direction = str(pin["direction"]).strip('"')
+        if direction == "input":
+            inputs.append(name)
+            continue
+        outputs[name] = {
+            "function": str(pin["function"]).strip('"') if pin["function"] is not None else None,
+            "three_state": str(pin["three_state"]).strip('"') if pin["three_state"] is not None else None,
+        }
+        for timing in pin.get_groups("timing"):
+            for table in ("cell_rise", "cell_fall"):
+                for lut in timing.get_groups(table):
+                    try:
+                        slews += list(lut.get_array("index_1").ravel())
+                        loads += list(lut.get_array("index_2").ravel())
+                    except Exception:
+                        pass
+    if not slews or not loads:
+        raise SwbusError(f"{path}: cell {cell} has no two-dimensional delay table to take index ranges from")
+    return KitCell(cell, inputs, outputs, (min(slews), max(slews)), (min(loads), max(loads)))
