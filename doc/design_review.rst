@@ -161,3 +161,38 @@ shortest simulation that shows it where the part exists.
        within 10% of its settled delay, and a constraints bench reruns off-grid points of both latches
        against the transistor netlist, held to the direct-run bound.
      - not built yet: ``swbus:latch``, ``swbus:constraints``
+
+Findings during characterisation
+---------------------------------
+
+These cases were found by the grid search and the sign-off runs, and change the design, so they
+are kept here with the review's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-15
+     - With the disable criterion at 10% of the output-stage current, the crossing of some cells
+       falls on the tail of charge that the node between the series pull-up transistors gives to
+       the output. sky130_fd_sc_hd__ebufn_1 turning off from 1 took 33.7 ps at an input slew of
+       55.03 ps and 27.6 ps at 55.30 ps, and no 16-point table held it to 2 ps. sky130 einvn_4 and
+       sg13g2 einvn_2, einvn_4 and einvn_8 missed the same way.
+     - high
+     - The share is 20% in both kit descriptions. Every disable table of both kits then refines
+       within 7 to 10 points.
+     - ``grids/`` (the disable tables' worst ratios); the disable bench
+   * - DR-16
+     - The sign-off's enable decks start from an operating point with the output floating and hold
+       it at the other rail only for a few nanoseconds. The stack node of the sg13g2 pull-up keeps
+       that history, and sg13g2_ebufn_8 enabling to 1 at 2.16 ns and 18.6 fF took -49.9 ps there
+       against -33.9 ps with the output held from the operating point.
+     - medium
+     - The characterisation holds the output at the rail from the operating point, the slower of
+       the two. The affected sign-off items stand open with a ``tool:`` reason.
+     - ``tests/test_enable_history.py``

@@ -33,11 +33,11 @@ run. Each run has its own folder under ``build/runs/`` with its deck, ``.spicein
 and the OSDI models for sg13g2) and log. Runs go to a pool of workers, one run folder a worker.
 
 The options are ``method=gear reltol=1e-4 trtol=1``. The input edge starts at 100 ps. The stop
-time and the largest step of each point are scaled from two probe runs a table, at the largest
-slew and at the smallest and the largest load, with a 100 ns window: the point's expected delay
-plus slew is interpolated linearly in load between the probes, the stop time is the end of the
-input edge plus four times that and 100 ps, and the largest step is a fiftieth of it (0.1 ps to
-50 ps).
+time and the largest step of each point are sized from probe runs at the corners of its table (the
+smallest and largest slew, and for two-index tables the smallest and largest load) in a 100 ns
+window. The point's expected delay plus transition is interpolated from the corners, the stop time
+is the end of the input edge plus four times that and 100 ps, and the largest step is a hundredth
+of it, within 0.1 ps and 50 ps.
 
 A run is failed when ngspice exits non-zero, prints an error, a failed ``.measure``, an aborted
 analysis or an unknown model, or stops before its last point. A failed run has no value. The
@@ -49,17 +49,28 @@ Arcs
 
 The arcs follow from the function and the ``three_state`` expression.
 
-=======================  ====================  ======================================  =====================================
-arc                      timing_type           timing_sense (ebufn, einvn, einvp)       output before the edge
-=======================  ====================  ======================================  =====================================
-A to Z                   combinational         positive, negative, negative            driven to the other rail
-TE_B or TE to Z enabling three_state_enable    negative, negative, positive            at the other rail, undriven
-=======================  ====================  ======================================  =====================================
+==========================  ====================  ==================================  ==============================
+arc                         timing_type           timing_sense (ebufn, einvn, einvp)  output before the edge
+==========================  ====================  ==================================  ==============================
+A to Z                      combinational         positive, negative, negative        driven to the other rail
+TE_B or TE to Z, enabling   three_state_enable    negative, negative, positive        at the other rail, undriven
+TE_B or TE to Z, disabling  three_state_disable   positive, positive, negative        driven, held at the threshold
+==========================  ====================  ==================================  ==============================
 
-For an enable arc the output is held at the other rail through a 1 mS conductance that is released
-between 30 ps and 60 ps, before the input edge starts, so the driver takes the output from the rail
-as the sign-off's decks do. ``cell_rise`` of an enable arc is the change from Z to 1 and
-``cell_fall`` from Z to 0.
+For an enable arc the output is held at the other rail through a 1 mS conductance, from the
+operating point until it is released between 30 ps and 60 ps, before the input edge starts. The
+output has then sat at the rail as long as the cell has existed, as on a bus that another driver
+holds. ``cell_rise`` of an enable arc is the change from Z to 1 and ``cell_fall`` from Z to 0.
+
+The sign-off's enable decks start instead from an operating point in which the output floats (at
+1.08 V for sg13g2_ebufn_8 with A=1) and hold it at the other rail for a few nanoseconds before the
+edge. The node between the two series pull-up transistors of the sg13g2 drivers keeps part of that
+charge through the edge, so with slow enable edges and light loads the sign-off's figure is faster
+than the held one, by 16 ps for sg13g2_ebufn_8 at 2.16 ns and 18.6 fF. The items where this exceeds
+the arc bound stand in ``signoff/pending`` with a ``tool:`` reason, and
+``tests/test_enable_history.py`` holds the written tables there to the bound against a deck with
+the output held at the rail from the operating point. A held start is the slower one, so the
+written tables do not understate these delays.
 
 Load index
 ----------
@@ -108,15 +119,45 @@ They are generated files, committed with their generator, and hold the transient
 and the worst validation ratio of each table. Without ``--refine`` the committed axes are
 simulated again without the search, which is what CI does.
 
-Disable criterion
------------------
+Disable arcs
+------------
 
 Neither kit's Liberty header states a disable criterion. The project's criterion is a kit setting,
-``disable_current_pct`` in the kit description, with the default 10. The output is held by an
+``disable_current_pct`` in the kit description, which is 20 for both kits. The output is held by an
 ideal source at the output threshold voltage, and the cell counts as disabled when the current that
-the output stage carries has fallen to that share of its value before the edge. A header attribute
-``swbus_disable_current_pct`` overrides the setting, and a value outside 0 to 100 or one that is not
-a number stops the run. The criterion does not depend on the load. The disable arc itself is not built yet and stands in ``signoff/pending``.
+the source takes from the output has fallen for the last time to that share of its value before the
+edge. The transition of a disable arc is the time between the last crossings of the slew
+thresholds by that current, as shares of its value before the edge, divided by
+``slew_derate_from_library``. OpenSTA wants a transition on every arc, and the sign-off refuses a
+zero one. A header attribute ``swbus_disable_current_pct`` overrides the setting, and a value outside
+0 to 100 or one that is not a number stops the run. A run in which the output stage carries less
+than 1 uA before the edge is a failed run. The criterion does not depend on the load, so disable
+tables are indexed by input slew alone.
+
+The share is 20% and not 10% because at 10% the crossing falls, for some cells and slews, on the
+tail of charge that the node between the two series pull-up transistors gives to the output after
+the enable transistor has turned off. There the delay jumps with input slew, by 6.1 ps between
+input slews of 55.03 ps and 55.30 ps (sky130_fd_sc_hd__ebufn_1, 1 to Z), by 3.7 ps within 0.06 ps
+(sky130_fd_sc_hd__einvn_4) and by 3.1 ps within 0.18 ps (sg13g2_einvn_8), and no table of 16
+points holds it to 2 ps. These figures come from ``swbus characterise --refine`` at 10%. At 20%
+every disable table of both kits refines within the limits.
+
+``cell_rise`` of a ``three_state_disable`` arc is the change from 0 to Z and ``cell_fall`` from 1
+to Z. The sense is positive for TE_B (ebufn, einvn) and negative for TE (einvp). A disable table
+starts on 7 points spaced evenly on a logarithmic scale over the kit's slew range, and is checked a
+third and two thirds into every interval, never at a midpoint, because the disable bench tests
+midpoints.
+
+Disable bench
+-------------
+
+The sign-off does not simulate ``three_state_disable`` arcs, so the project checks them itself.
+``swbus.disable_bench`` runs inside ``signoff run`` as one ``[[bench]]`` a cell. It includes the
+sign-off's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in the disable deck, simulates each disable
+arc at the midpoint of every slew interval of the written table and at 0.8 of the last interval,
+interpolates the written delay and transition tables there, and prints ``worst_ratio``, the largest
+ratio of error to the arc bound over both edges. A ``[[spec]]`` row holds it to at most 1. A failed run, a missing table
+or a missing sign-off variable makes the bench exit non-zero.
 
 Liberty
 -------

@@ -6,17 +6,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SwbusError, grid
-from .header import check_corner, read_header
+from .header import check_corner, disable_current_pct, read_header
 from .jobs import run_all
 from .kit import place
 from .kitlib import read_kit_cell
 from .spice import Run, pwl, render, spice_number
+from .table import bilinear, linear
 
 EDGE_START = 100e-12
 RELEASE = (30e-12, 60e-12)
 HOLD_SIEMENS = 1e-3
 PROBE_WINDOW = 100e-9
 PROBE_STEP = 50e-12
+STEP_SHARE = 100
 CAP_SETTLE = 1e-9
 
 
@@ -52,6 +54,10 @@ class Arc:
     def name(self):
         return f"{self.related}-{self.output}.{self.timing_type}.{self.edge}"
 
+    @property
+    def disable(self):
+        return self.timing_type == "three_state_disable"
+
 
 def tristate_arcs(kit_cell):
     """Data and enable arcs of a three-state driver, from its function and three_state expression."""
@@ -68,6 +74,7 @@ def tristate_arcs(kit_cell):
     enabled = 1 if enable_inverted else 0
     data_sense = "negative_unate" if data_inverted else "positive_unate"
     enable_sense = "positive_unate" if enabled == 1 else "negative_unate"
+    disable_sense = "negative_unate" if enabled == 1 else "positive_unate"
     arcs = []
     for edge in ("rise", "fall"):
         high = edge == "rise"
@@ -75,15 +82,30 @@ def tristate_arcs(kit_cell):
                         high != data_inverted, ((enable, enabled),), None))
         arcs.append(Arc(enable, output, "three_state_enable", enable_sense, edge,
                         enabled == 1, ((data, int(high != data_inverted)),), 0 if high else 1))
+    # cell_rise of a disable arc leaves 0 for Z, cell_fall leaves 1
+    for edge in ("rise", "fall"):
+        driven = 0 if edge == "rise" else 1
+        arcs.append(Arc(enable, output, "three_state_disable", disable_sense, edge,
+                        enabled == 0, ((data, int((driven == 1) != data_inverted)),), None))
     return arcs
+
+
+def check_initial(arc, current):
+    """A driver pulling up gives the held output current, one pulling down takes it; 1 uA at least."""
+    expected = 1.0 if arc.edge == "fall" else -1.0
+    if current * expected < 1e-6:
+        raise SwbusError(f"{arc.name}: the output stage carries {current:.3g} A before the edge, "
+                         f"where at least 1 uA {'out of' if expected > 0 else 'into'} the cell is expected")
 
 
 class Bench:
     """Deck values of one cell at one corner."""
 
-    def __init__(self, kit, corner_name, header, cell, kit_cell):
+    def __init__(self, kit, corner_name, header, cell, kit_cell, models=None, netlist=None):
         self.kit = kit
         self.corner = kit.corner(corner_name)
+        self.models = models if models is not None else "\n".join(self.corner.models)
+        self.netlist = netlist if netlist is not None else kit.spice
         self.header = header
         self.cell = cell
         self.kit_cell = kit_cell
@@ -103,8 +125,8 @@ class Bench:
                   f"{spice_number(self.vdd * level)})" for pin, level in levels.items()]
         return {
             "cell": self.cell,
-            "models": "\n".join(self.corner.models),
-            "netlist": self.kit.spice,
+            "models": self.models,
+            "netlist": self.netlist,
             "temp": spice_number(self.corner.temp),
             "ports": " ".join(port.lower() for port in self.ports),
             "supplies": "\n".join(f"v{port.lower()} {port.lower()} 0 {spice_number(self.supply(port))}"
@@ -150,6 +172,33 @@ class Bench:
         deck = render("arc.sp", values, rows)
         return Run(folder, deck, len(rows), ("delay", "transition"), tuple(self.kit.osdi))
 
+    def disable_run(self, arc, points, folder, share):
+        """One ngspice run over `points` of a disable arc: (slew, stop, max_step) each."""
+        levels = {arc.related: 0 if arc.input_rising else 1, **dict(arc.static)}
+        in_edge = "rise" if arc.input_rising else "fall"
+        values = {
+            **self.common(levels),
+            "related": arc.related.lower(),
+            "output": arc.output.lower(),
+            "edge": arc.edge,
+            "held_level": spice_number(self.header.threshold("output_threshold_pct", arc.edge) * self.vdd),
+            "share": spice_number(share),
+            "share_pct": f"{share * 100:g}",
+            "upper": spice_number(self.header.threshold("slew_upper_threshold_pct", arc.edge)),
+            "lower": spice_number(self.header.threshold("slew_lower_threshold_pct", arc.edge)),
+            # the source takes current from a driver pulling up, and gives it to one pulling down
+            "current_direction": "fall" if arc.edge == "fall" else "rise",
+            "before": spice_number(EDGE_START),
+            "trig_level": spice_number(self.header.threshold("input_threshold_pct", in_edge) * self.vdd),
+            "trig_direction": in_edge,
+        }
+        rows = []
+        for slew, stop, step in points:
+            shape, _ = self.edge(slew, arc.input_rising)
+            rows.append({"edge_pwl": pwl(shape), "stop": spice_number(stop), "max_step": spice_number(step)})
+        deck = render("disable.sp", values, rows)
+        return Run(folder, deck, len(rows), ("initial", "delay", "transition"), tuple(self.kit.osdi))
+
     def capacitance_runs(self, slew, folder):
         """Charge over swing of every input, and of the three-state output with the driver off."""
         runs, plans = [], []
@@ -194,15 +243,20 @@ def read_grid(kit, corner, cell, arcs):
     path = grid_path(kit, corner, cell)
     if not path.is_file():
         raise SwbusError(f"{cell}: no committed grid {path}; run swbus characterise {kit.name} --refine")
-    data = tomllib.loads(path.read_text())
-    tables = {table["arc"]: table for table in data.get("table", [])}
-    axes = {}
-    for arc in arcs:
-        if arc.name not in tables:
-            raise SwbusError(f"{path} has no table {arc.name}")
-        axes[arc] = ([grid.round6(v * 1e-9) for v in tables[arc.name]["slew_ns"]],
-                     [grid.round6(v * 1e-12) for v in tables[arc.name]["load_pf"]])
-    return axes, data
+    try:
+        data = tomllib.loads(path.read_text())
+        tables = {table["arc"]: table for table in data.get("table", [])}
+        axes = {}
+        for arc in arcs:
+            if arc.name not in tables:
+                raise SwbusError(f"{path} has no table {arc.name}")
+            table = tables[arc.name]
+            slews = [grid.round6(v * 1e-9) for v in table["slew_ns"]]
+            loads = None if arc.disable else [grid.round6(v * 1e-12) for v in table["load_pf"]]
+            axes[arc] = (slews, loads)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SwbusError(f"{path} is garbled ({error})") from None
+    return axes
 
 
 def write_grid(kit, corner, cell, axes, summary):
@@ -219,11 +273,10 @@ def write_grid(kit, corner, cell, axes, summary):
     ]
     for arc, (slews, loads) in axes.items():
         stats = summary["tables"][arc.name]
+        lines += ["[[table]]", f'arc = "{arc.name}"', "slew_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in slews) + "]"]
+        if loads is not None:
+            lines.append("load_pf = [" + ", ".join(f"{v * 1e12:.6g}" for v in loads) + "]")
         lines += [
-            "[[table]]",
-            f'arc = "{arc.name}"',
-            "slew_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in slews) + "]",
-            "load_pf = [" + ", ".join(f"{v * 1e12:.6g}" for v in loads) + "]",
             f"transients = {stats['transients']}",
             f"validation_points = {stats['validation_points']}",
             f"worst_ratio = {stats['worst_ratio']:.3f}",
@@ -242,32 +295,55 @@ class Characteriser:
         self.header = read_header(kit.liberty(corner))
         check_corner(self.header, kit.corner(corner))
         self.bound = grid.arc_bound(kit.name)
+        self.share = disable_current_pct(self.header, kit) / 100.0
 
     def folder(self, cell, *parts):
         return place("build") / "runs" / self.kit.name / self.corner / cell / Path(*parts)
 
-    def window(self, bench, arc, estimates, slew, load, loads):
-        """Stop time and largest step of a point, scaled from the probe runs at the largest slew."""
-        low, high = estimates[arc]
-        share = 0.0 if loads[-1] == loads[0] else (load - loads[0]) / (loads[-1] - loads[0])
-        expected = low + (high - low) * min(max(share, 0.0), 1.0)
+    def window(self, bench, arc, estimates, slew, load):
+        """Stop time and largest step of a point, from the probe runs at the corners of its table."""
+        slews, loads, values = estimates[arc]
+        if loads is None:
+            expected = linear(slews, values, slew)
+        else:
+            expected = bilinear(slews, loads, values, slew, load)
         _, end = bench.edge(slew, arc.input_rising)
-        step = min(max(expected / 50.0, 0.1e-12), 50e-12)
+        step = min(max(expected / STEP_SHARE, 0.1e-12), 50e-12)
         return end + 4.0 * expected + 100e-12, step
 
+    def run_for(self, bench, arc, points, folder):
+        """A run over (slew, load, stop, step) points of any arc."""
+        if arc.disable:
+            return bench.disable_run(arc, [(s, stop, step) for s, _, stop, step in points], folder, self.share)
+        return bench.arc_run(arc, points, folder)
+
+    @staticmethod
+    def values(arc, value, derate):
+        if arc.disable:
+            check_initial(arc, value["initial"])
+        return {"delay": value["delay"], "transition": value["transition"] / derate}
+
     def probe(self, bench, arcs, axes):
-        runs = []
+        """Delay plus transition at the corners of each table, in a long window, to size every point's run."""
+        runs, corners = [], {}
         for arc in arcs:
             slews, loads = axes[arc]
-            _, end = bench.edge(slews[-1], arc.input_rising)
-            points = [(slews[-1], load, end + PROBE_WINDOW, PROBE_STEP) for load in (loads[0], loads[-1])]
-            runs.append(bench.arc_run(arc, points, self.folder(bench.cell, arc.name, "probe")))
+            ends = (slews[0], slews[-1])
+            loads_at = None if loads is None else (loads[0], loads[-1])
+            points = [(s, l) for s in ends for l in (loads_at or (0.0,))]
+            corners[arc] = (list(ends), None if loads_at is None else list(loads_at), points)
+            rows = [(s, l, bench.edge(s, arc.input_rising)[1] + PROBE_WINDOW, PROBE_STEP) for s, l in points]
+            runs.append(self.run_for(bench, arc, rows, self.folder(bench.cell, arc.name, "probe")))
         results = run_all(runs, self.jobs)
         estimates = {}
         for arc, result in zip(arcs, results):
-            low, high = (abs(v["delay"]) + v["transition"] for v in result.values)
-            estimates[arc] = (low, max(high, low))
-        return estimates, sum(r.cpu for r in results), 2 * len(arcs)
+            slews, loads, _ = corners[arc]
+            found = [abs(v["delay"]) + v["transition"] for v in result.values]
+            if loads is None:
+                estimates[arc] = (slews, None, found)
+            else:
+                estimates[arc] = (slews, loads, [found[0:2], found[2:4]])
+        return estimates, sum(r.cpu for r in results), sum(run.points for run in runs)
 
     def characterise(self, cell, refine=False):
         record = record_path(self.kit, self.corner, cell)
@@ -282,9 +358,9 @@ class Characteriser:
         if refine:
             slews = grid.log_axis(kit_cell.slew_range[0] * scale_time, kit_cell.slew_range[1] * scale_time)
             loads = grid.log_axis(kit_cell.load_range[0] * scale_load, kit_cell.load_range[1] * scale_load)
-            axes = {arc: (list(slews), list(loads)) for arc in arcs}
+            axes = {arc: (list(slews), None if arc.disable else list(loads)) for arc in arcs}
         else:
-            axes, _ = read_grid(self.kit, self.corner, cell, arcs)
+            axes = read_grid(self.kit, self.corner, cell, arcs)
 
         estimates, cpu, transients = self.probe(bench, arcs, axes)
         simulated = {arc: {} for arc in arcs}
@@ -298,7 +374,7 @@ class Characteriser:
             wanted = {}
             for arc in arcs:
                 slews, loads = axes[arc]
-                points = [(s, l) for s in slews for l in loads]
+                points = grid.grid_points(slews, loads)
                 if refine:
                     points += [(x, y) for _, _, _, x, y in grid.validation_points(slews, loads)]
                 wanted[arc] = sorted({grid.key(x, y) for x, y in points} - set(simulated[arc]))
@@ -308,8 +384,8 @@ class Characteriser:
 
             runs = []
             for arc in arcs:
-                rows = [(x, y, *self.window(bench, arc, estimates, x, y, axes[arc][1])) for x, y in wanted[arc]]
-                runs.append(bench.arc_run(arc, rows, self.folder(cell, arc.name, f"round{round_number}")))
+                rows = [(x, y, *self.window(bench, arc, estimates, x, y)) for x, y in wanted[arc]]
+                runs.append(self.run_for(bench, arc, rows, self.folder(cell, arc.name, f"round{round_number}")))
             extra = cap_runs if round_number == 0 else []
             results = run_all(runs + extra, self.jobs)
             cpu += sum(r.cpu for r in results)
@@ -317,8 +393,7 @@ class Characteriser:
             for arc, result in zip(arcs, results):
                 counts[arc] += len(wanted[arc])
                 for point, value in zip(wanted[arc], result.values):
-                    simulated[arc][point] = {"delay": value["delay"],
-                                             "transition": value["transition"] / self.header.slew_derate}
+                    simulated[arc][point] = self.values(arc, value, self.header.slew_derate)
             if extra:
                 capacitances = self.capacitances(cap_plans, results[len(runs):], bench.vdd)
             if not refine:
@@ -330,7 +405,8 @@ class Characteriser:
                 checks[arc] = {(kind, i, j): grid.miss_ratio(slews, loads, simulated[arc], x, y, self.bound)
                                for kind, i, j, x, y in grid.validation_points(slews, loads)}
                 slew_splits, load_splits = grid.choose_splits(checks[arc])
-                new = (grid.split_axis(slews, slew_splits), grid.split_axis(loads, load_splits))
+                new = (grid.split_axis(slews, slew_splits),
+                       None if loads is None else grid.split_axis(loads, load_splits))
                 if new != (slews, loads):
                     splits[arc] = new
             if not splits:
@@ -340,11 +416,16 @@ class Characteriser:
         tables, summary, misses = [], {"transients": transients, "cpu_seconds": cpu, "tables": {}}, []
         for arc in arcs:
             slews, loads = axes[arc]
-            delay = [[simulated[arc][grid.key(s, l)]["delay"] for l in loads] for s in slews]
-            transition = [[simulated[arc][grid.key(s, l)]["transition"] for l in loads] for s in slews]
-            tables.append({"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
-                           "timing_sense": arc.timing_sense, "edge": arc.edge, "slew": slews, "load": loads,
-                           "delay": delay, "transition": transition})
+            table = {"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
+                     "timing_sense": arc.timing_sense, "edge": arc.edge, "slew": slews}
+            if loads is None:
+                for quantity in ("delay", "transition"):
+                    table[quantity] = [simulated[arc][grid.key(s, 0.0)][quantity] for s in slews]
+            else:
+                table["load"] = loads
+                for quantity in ("delay", "transition"):
+                    table[quantity] = [[simulated[arc][grid.key(s, l)][quantity] for l in loads] for s in slews]
+            tables.append(table)
             worst, where = 0.0, ""
             if refine:
                 for (kind, i, j), ratio in checks[arc].items():
@@ -362,6 +443,7 @@ class Characteriser:
             "area": self.kit.area(cell),
             "pins": self.pins(kit_cell, capacitances, tables),
             "tables": tables,
+            "disable_current_pct": self.share * 100.0,
             "transients": transients,
             "cpu_seconds": cpu,
             "refined": refine,
@@ -392,7 +474,7 @@ class Characteriser:
         for pin, logic in kit_cell.outputs.items():
             pins[pin] = {"direction": "output", "function": logic["function"], "three_state": logic["three_state"],
                          "rise_capacitance": capacitances[pin]["rise"], "fall_capacitance": capacitances[pin]["fall"],
-                         "max_capacitance": min(t["load"][-1] for t in tables if t["output"] == pin)}
+                         "max_capacitance": min(t["load"][-1] for t in tables if t["output"] == pin and "load" in t)}
         return pins
 
 

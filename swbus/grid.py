@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SwbusError
-from .table import bilinear
+from .table import bilinear, linear
 
 from .kit import ROOT
 START_POINTS = 7
@@ -53,13 +53,23 @@ def key(x, y):
     return (round6(x), round6(y))
 
 
+def grid_points(slews, loads):
+    if loads is None:
+        return [(slew, 0.0) for slew in slews]
+    return [(slew, load) for slew in slews for load in loads]
+
+
 def validation_points(slews, loads):
     """Points between grid points at which interpolation is checked, away from every cell centre.
 
     Edge midpoints lie halfway along one axis on a grid line of the other, so an error along one
     axis cannot hide behind an opposite one along the other; the inner point of each cell sits a
-    third of the way in.
+    third of the way in. A table with one index is checked a third and two thirds into each
+    interval, so that its midpoints stay unseen for the disable bench.
     """
+    if loads is None:
+        return [("slew", i, k, round6(slews[i] + share * (slews[i + 1] - slews[i])), 0.0)
+                for i in range(len(slews) - 1) for k, share in enumerate((INNER, 1.0 - INNER))]
     points = []
     for i in range(len(slews) - 1):
         for j, load in enumerate(loads):
@@ -75,12 +85,15 @@ def validation_points(slews, loads):
 
 
 def miss_ratio(slews, loads, simulated, x, y, bound):
-    """Worst ratio of interpolation error to the bound over delay and transition at (x, y)."""
+    """Worst ratio of interpolation error to the bound over the quantities simulated at (x, y)."""
     worst = 0.0
-    for quantity in ("delay", "transition"):
-        values = [[simulated[key(s, l)][quantity] for l in loads] for s in slews]
-        truth = simulated[key(x, y)][quantity]
-        worst = max(worst, abs(bilinear(slews, loads, values, x, y) - truth) / bound.of(truth))
+    for quantity, truth in simulated[key(x, y)].items():
+        if loads is None:
+            guess = linear(slews, [simulated[key(s, 0.0)][quantity] for s in slews], x)
+        else:
+            values = [[simulated[key(s, l)][quantity] for l in loads] for s in slews]
+            guess = bilinear(slews, loads, values, x, y)
+        worst = max(worst, abs(guess - truth) / bound.of(truth))
     return worst
 
 

@@ -59,8 +59,8 @@ def test_garbled_attribute_fails(tmp_path, line):
 
 def test_disable_override_and_default():
     kit = load_kit("sky130hd")
-    assert disable_current_pct(read_header(HEADERS / "override.lib"), kit) == 20
-    assert disable_current_pct(read_header(HEADERS / "full.lib"), kit) == kit.disable_current_pct == 10
+    assert disable_current_pct(read_header(HEADERS / "override.lib"), kit) == 30
+    assert disable_current_pct(read_header(HEADERS / "full.lib"), kit) == kit.disable_current_pct == 20
 
 
 def test_disable_override_garbled_fails():
@@ -72,7 +72,7 @@ def test_disable_override_garbled_fails():
 def test_disable_override_limits(tmp_path, value, good):
     case = tmp_path / "case.lib"
     case.write_text((HEADERS / "override.lib").read_text().replace(
-        "swbus_disable_current_pct : 20;", f"swbus_disable_current_pct : {value};"))
+        "swbus_disable_current_pct : 30;", f"swbus_disable_current_pct : {value};"))
     if good:
         assert read_header(case).disable_current_pct == value
     else:

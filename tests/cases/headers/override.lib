@@ -1,6 +1,6 @@
 library (case_override) {
   define (swbus_disable_current_pct, library, float);
-  swbus_disable_current_pct : 20;
+  swbus_disable_current_pct : 30;
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -1,0 +1,101 @@
+import re
+
+import pytest
+
+from swbus import SwbusError
+from swbus.disable_bench import compare, environment, main, ratio, unseen_slews, worst
+from swbus.grid import Bound, validation_points
+from swbus.kit import ROOT, load_kit
+from swbus.kitlib import cell_text
+
+BOUND = Bound(5.0, 2e-12)
+LIBRARY = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
+
+
+def test_unseen_slews_avoid_the_grid_and_the_search():
+    axis = [1.0, 2.0, 4.0, 8.0]
+    points = unseen_slews(axis)
+    assert points == pytest.approx([1.5, 3.0, 6.0, 7.2])
+    searched = {x for _, _, _, x, _ in validation_points(axis, None)}
+    assert not (set(points) & (set(axis) | searched))
+
+
+def test_ratio_at_and_just_past_the_bound():
+    assert ratio(102e-12, 100e-12, BOUND) == pytest.approx(0.4)
+    assert ratio(105e-12, 100e-12, BOUND) == pytest.approx(1.0)
+    assert ratio(105.1e-12, 100e-12, BOUND) > 1.0
+    assert ratio(-12.1e-12, -10e-12, BOUND) == pytest.approx(1.05)
+
+
+@pytest.mark.parametrize("rows", [[(0.3, "a"), (0.7, "b")], [(0.7, "b"), (0.3, "a")]])
+def test_worst_in_either_order(rows):
+    assert worst(rows) == (0.7, "b")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SwbusError, match="no point"):
+        worst([])
+
+
+def test_environment_must_be_set(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SwbusError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER"):
+        environment()
+
+
+def signoff_like(tmp_path, monkeypatch, header_exists=True):
+    kit = load_kit("sg13g2")
+    corner = kit.corner(kit.signed_corners[0])
+    header = tmp_path / "header.spice"
+    if header_exists:
+        header.write_text(f"* {corner.name}\n" + "\n".join(corner.models) + "\n.temp 25\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(kit.spice))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner.name)
+
+
+def test_missing_header_file_fails(tmp_path, monkeypatch, capsys):
+    signoff_like(tmp_path, monkeypatch, header_exists=False)
+    assert main(["sg13g2", "sg13g2_ebufn_2", str(LIBRARY)]) == 1
+    assert "header.spice, which does not exist" in capsys.readouterr().err
+
+
+def test_committed_library_passes(tools, tmp_path, monkeypatch, capsys):
+    signoff_like(tmp_path, monkeypatch)
+    assert main(["sg13g2", "sg13g2_ebufn_2", str(LIBRARY)]) == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(printed["worst_ratio"]) <= 1.0
+    assert int(printed["points"]) >= 14
+
+
+def one_cell_library(tmp_path, change):
+    text = LIBRARY.read_text()
+    cell = cell_text(text, "sg13g2_ebufn_2", LIBRARY)
+    head = text[: text.index("  cell (")]
+    path = tmp_path / "case.lib"
+    path.write_text(head + change(cell) + "\n}\n")
+    return path
+
+
+def test_library_without_the_disable_arc_fails(tools, tmp_path, monkeypatch):
+    signoff_like(tmp_path, monkeypatch)
+    path = one_cell_library(tmp_path, lambda cell: cell.replace("three_state_disable", "three_state_enable"))
+    with pytest.raises(SwbusError, match="three_state_disable"):
+        compare("sg13g2", "sg13g2_ebufn_2", path, report=lambda text: None)
+
+
+def test_library_ten_percent_slow_fails(tools, tmp_path, monkeypatch):
+    signoff_like(tmp_path, monkeypatch)
+
+    def slower(cell):
+        start = cell.index("timing_type : three_state_disable;")
+        block = cell[start:]
+        scaled = re.sub(r'values \("([^"]*)"\)',
+                        lambda m: 'values ("' + ", ".join(f"{float(v) * 1.1:.6g}" for v in m.group(1).split(",")) + '")',
+                        block)
+        return cell[:start] + scaled
+
+    largest, _ = compare("sg13g2", "sg13g2_ebufn_2", one_cell_library(tmp_path, slower), report=lambda text: None)
+    assert largest > 1.0
