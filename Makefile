@@ -1,6 +1,6 @@
 PYTHON ?= python3
 VENV := .venv
-SWBUS := $(VENV)/bin/swbus
+SWBUS := $(VENV)/bin/python -m swbus.cli
 KITS := sky130hd sg13g2
 
 .PHONY: all characterise liberty lib grids sample test signoff clean

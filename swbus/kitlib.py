@@ -31,14 +31,20 @@ def cell_text(text, cell, source="Liberty"):
     raise SwbusError(f"cell {cell} in {source} is not closed")
 
 
-def read_kit_cell(path, cell):
-    """Logic and index ranges of a kit cell; no figure of its tables is used."""
+def cell_group(path, cell):
+    """One cell group of a Liberty file, parsed alone."""
     path = Path(path)
     text = cell_text(path.read_text(), cell, path)
     try:
-        group = parse_liberty("library (kit) {\n" + text + "\n}\n").get_groups("cell")[0]
+        return parse_liberty("library (one) {\n" + text + "\n}\n").get_groups("cell")[0]
     except Exception as error:
         raise SwbusError(f"{path}: cell {cell} is garbled ({error})") from None
+
+
+def read_kit_cell(path, cell):
+    """Logic and index ranges of a kit cell; no figure of its tables is used."""
+    path = Path(path)
+    group = cell_group(path, cell)
 
     inputs, outputs, slews, loads = [], {}, [], []
     for pin in group.get_groups("pin"):

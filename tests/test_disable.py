@@ -24,13 +24,17 @@ def stand_in_bench(tmp_path, monkeypatch, netlist):
     return Bench(kit, corner, header, "sg13g2_ebufn_2", read_kit_cell(kit.liberty(corner), "sg13g2_ebufn_2"))
 
 
-def disable_delays(bench, folder, share):
-    delays = {}
+def disable_values(bench, folder, share):
+    values = {}
     for arc in tristate_arcs(bench.kit_cell):
         if arc.disable:
             run = bench.disable_run(arc, [(SLEW, 8e-9, 1e-12)], folder / arc.edge, share)
-            delays[arc.edge] = execute(run).values[0]["delay"]
-    return delays
+            values[arc.edge] = execute(run).values[0]
+    return values
+
+
+def disable_delays(bench, folder, share):
+    return {edge: value["delay"] for edge, value in disable_values(bench, folder, share).items()}
 
 
 def trigger(bench):
@@ -68,7 +72,9 @@ def test_disable_delay_against_waveform(tools, tmp_path, build):
     cell = "sg13g2_ebufn_2"
     bench = Bench(kit, corner, header, cell, read_kit_cell(kit.liberty(corner), cell))
     share = disable_current_pct(header, kit) / 100
-    delays = disable_delays(bench, tmp_path / "product", share)
+    values = disable_values(bench, tmp_path / "product", share)
+    delays = {edge: value["delay"] for edge, value in values.items()}
+    transitions = {edge: value["transition"] for edge, value in values.items()}
 
     vdd = bench.vdd
     shape, _ = bench.edge(SLEW, rising=True)
@@ -90,6 +96,16 @@ def test_disable_delay_against_waveform(tools, tmp_path, build):
     on = waveform_crossing(time, te_b, vdd / 2, True)
     assert delays["rise"] == pytest.approx(off - on, abs=1e-12)
     assert abs(delays["rise"] - delays["fall"]) > 10e-12
+
+    def last_fall(share_of_initial):
+        level = share_of_initial * initial
+        k = np.nonzero(current > level)[0][-1]
+        return time[k] + (level - current[k]) * (time[k + 1] - time[k]) / (current[k + 1] - current[k])
+
+    transition = last_fall(header.threshold("slew_lower_threshold_pct", "rise")) - \
+        last_fall(header.threshold("slew_upper_threshold_pct", "rise"))
+    assert transitions["rise"] == pytest.approx(transition, abs=1e-12)
+    assert abs(transitions["rise"] - transitions["fall"]) > 3e-12
 
 
 @pytest.mark.parametrize("edge, current, good", [

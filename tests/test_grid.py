@@ -1,8 +1,8 @@
 import pytest
 
 from swbus import SwbusError
-from swbus.grid import (MAX_POINTS, REFINE_SHARE, Bound, arc_bound, choose_splits, log_axis,
-                        midpoint, split_axis, validation_points)
+from swbus.grid import (MAX_POINTS, REFINE_SHARE, Bound, arc_bound, choose_splits, key, log_axis,
+                        midpoint, miss_ratio, split_axis, validation_points)
 
 BOUND = Bound(5.0, 2e-12)
 
@@ -68,3 +68,16 @@ def test_split_axis_limit():
 def test_split_axis_takes_the_worst_first_in_either_order(order):
     axis = [float(k) for k in range(MAX_POINTS - 1)]
     assert 4.5 in split_axis(axis, dict(order))
+
+
+def test_miss_ratio_by_hand():
+    slews, loads = [1e-10, 3e-10], [1e-15, 5e-15]
+    simulated = {key(s, l): {"delay": d, "transition": t}
+                 for (s, l), (d, t) in {(1e-10, 1e-15): (50e-12, 20e-12), (3e-10, 1e-15): (70e-12, 30e-12),
+                                        (1e-10, 5e-15): (90e-12, 60e-12), (3e-10, 5e-15): (130e-12, 100e-12)}.items()}
+    # interpolated delay at the slew midpoint on the first load line is 60 ps; simulated 63 ps gives 3 ps over 3.15 ps
+    simulated[key(2e-10, 1e-15)] = {"delay": 63e-12, "transition": 25e-12}
+    assert miss_ratio(slews, loads, simulated, 2e-10, 1e-15, BOUND) == pytest.approx(3.0 / 3.15)
+    # one index: 60 ps interpolated against 58 ps simulated, 2 ps over 2.9 ps
+    line = {key(1e-10, 0.0): {"delay": 50e-12}, key(3e-10, 0.0): {"delay": 70e-12}, key(2e-10, 0.0): {"delay": 58e-12}}
+    assert miss_ratio(slews, None, line, 2e-10, 0.0, BOUND) == pytest.approx(2.0 / 2.9)
