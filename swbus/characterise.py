@@ -331,13 +331,13 @@ class Characteriser:
             ends = (slews[0], slews[-1])
             loads_at = None if loads is None else (loads[0], loads[-1])
             points = [(s, l) for s in ends for l in (loads_at or (0.0,))]
-            corners[arc] = (list(ends), None if loads_at is None else list(loads_at), points)
+            corners[arc] = (list(ends), None if loads_at is None else list(loads_at))
             rows = [(s, l, bench.edge(s, arc.input_rising)[1] + PROBE_WINDOW, PROBE_STEP) for s, l in points]
             runs.append(self.run_for(bench, arc, rows, self.folder(bench.cell, arc.name, "probe")))
         results = run_all(runs, self.jobs)
         estimates = {}
         for arc, result in zip(arcs, results):
-            slews, loads, _ = corners[arc]
+            slews, loads = corners[arc]
             found = [abs(v["delay"]) + v["transition"] for v in result.values]
             if loads is None:
                 estimates[arc] = (slews, None, found)

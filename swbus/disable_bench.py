@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import SwbusError, grid
-from .characterise import Bench, check_initial, tristate_arcs
+from .characterise import Bench, Characteriser, tristate_arcs
 from .header import disable_current_pct, read_header
 from .jobs import run_all
 from .kit import load_kit
@@ -84,8 +84,7 @@ def compare(kit_name, cell, liberty, report=print):
     rows = []
     for (arc, slews, tables), result in zip(plans, run_all(runs)):
         for slew, value in zip(unseen_slews(slews), result.values):
-            check_initial(arc, value["initial"])
-            truth = {"delay": value["delay"], "transition": value["transition"] / header.slew_derate}
+            truth = Characteriser.values(arc, value, header.slew_derate)
             for quantity, values in tables.items():
                 table = linear(slews, values, slew) * time_scale
                 share_of_bound = ratio(table, truth[quantity], bound)
