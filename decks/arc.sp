@@ -18,6 +18,8 @@ set num_threads=1
 alter @v<<related>>[pwl] = [ <<edge_pwl>> ]
 alter cload = <<load>>
 tran <<max_step>> <<stop>> 0 <<max_step>>
+let reached = time[length(time)-1]
+echo swbus_end $&reached <<stop>>
 meas tran delay trig v(<<related>>) val=<<trig_level>> <<trig_direction>>=1 targ v(<<output>>) val=<<targ_level>> <<targ_direction>>=1
 meas tran transition trig v(<<output>>) val=<<slew_from>> <<targ_direction>>=1 targ v(<<output>>) val=<<slew_to>> <<targ_direction>>=1
 echo swbus_point <<index>>

@@ -13,6 +13,8 @@ set num_threads=1
 <<side_states>>
 alter @v<<pin>>[pwl] = [ <<edge_pwl>> ]
 tran <<max_step>> <<stop>> 0 <<max_step>>
+let reached = time[length(time)-1]
+echo swbus_end $&reached <<stop>>
 meas tran charge integ i(v<<pin>>) from=<<from>> to=<<stop>>
 echo swbus_point <<index>>
 destroy all

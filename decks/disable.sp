@@ -16,6 +16,8 @@ set num_threads=1
 *> point
 alter @v<<related>>[pwl] = [ <<edge_pwl>> ]
 tran <<max_step>> <<stop>> 0 <<max_step>>
+let reached = time[length(time)-1]
+echo swbus_end $&reached <<stop>>
 meas tran initial find i(vheld) at=<<before>>
 let level = initial * <<share>>
 let upper = initial * <<upper>>

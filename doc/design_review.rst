@@ -157,10 +157,14 @@ shortest simulation that shows it where the part exists.
      - Latch setup and hold tables are written, but no check holds them to a bound, and the architecture gives
        no failure criterion for a setup or hold measurement, so an optimistic constraint ships.
      - medium
-     - A setup or hold time is the smallest data-to-GATE time at which Q still takes the new data
-       within 10% of its settled delay, and a constraints bench reruns off-grid points of both latches
-       against the transistor netlist, held to the direct-run bound.
-     - not built yet: ``swbus:latch``, ``swbus:constraints``
+     - A setup time is the smallest data-to-gate separation at which Q still takes the new data
+       with its delay within 10% of the settled one, a hold time the smallest at which Q keeps its
+       value within 10% of its rail, and a pulse width the shortest gate pulse that stores D. A
+       constraints bench reruns off-grid points of the latch against the transistor netlist, held
+       to the arc bound.
+     - ``doc/method.rst`` (latch constraints); the ``constraints`` bench and its spec row;
+       ``tests/test_constraint.py`` (criteria just inside and past each limit);
+       ``tests/test_latch.py`` (one setup and one hold of each latch against a deck of its own)
 
 Findings during characterisation
 ---------------------------------
@@ -222,16 +226,19 @@ transition table).
      - high
      - Every launch first stores the opposite value with a GATE pulse, then moves D while GATE is
        low, and a run whose Q is not within 10% of the other rail just before the edge fails.
-     - not built yet: ``swbus:latch``, ``swbus:playback``
+     - ``tests/test_latch.py`` (both kits and both Q edges, and the sky130 launch without its store
+       pulse, which fails); the bus launch is not built yet: ``swbus:playback``
    * - DR-18
      - Bisection of every constraint point to 1 ps takes about 12 transients a point, 2,150 to 2,350
        for the four constraint tables of a latch, beyond the 2,000-transient cell limit. A missed
        latch or receiver then removes every bus case of its kit without a name.
      - high
-     - Constraint tables have a transient limit of their own, brackets are seeded from the
-       neighbouring point, and one bisection step of every point of a table runs in one ngspice
-       process. A missing latch or receiver excludes its kit's cases by name.
-     - not built yet: ``swbus:latch``, ``swbus:constraints``, ``swbus:bus``
+     - Constraint tables have a transient limit of their own (3,000 a latch), brackets are seeded
+       from the table's corners, and one step of every open point of the latch runs in as few
+       ngspice processes as the workers take, each bracket cut in four a step. A missing latch or
+       receiver excludes its kit's cases by name.
+     - the constraint transients of each latch in ``reports/characterisation.md``; the exclusion
+       is not built yet: ``swbus:bus``
    * - DR-19
      - The effective coupling factor of the sky130 ebufn_1 case is about 3.1, past a load axis that
        ends at 1.2 times the factor-2 load, so every OpenSTA scan above about 2.5 extrapolates.

@@ -27,7 +27,8 @@ Decks
 -----
 
 Each measurement has one template in ``decks/``: ``arc.sp`` for a delay and slew table,
-``capacitance.sp`` for pin capacitance. A template holds the circuit once and a point block that
+``launch.sp`` for a latch launched by its gate, ``disable.sp`` for a disable arc, ``constraint.sp``
+for setup, hold and pulse width, and ``capacitance.sp`` for pin capacitance. A template holds the circuit once and a point block that
 is repeated for every table point with ``alter`` and a new ``tran``, so the models load once a
 run. Each run has its own folder under ``build/runs/`` with its deck, ``.spiceinit`` (one thread,
 and the OSDI models for sg13g2) and log. Runs go to a pool of workers, one run folder a worker.
@@ -39,8 +40,12 @@ window. The point's expected delay plus transition is interpolated from the corn
 is the end of the input edge plus four times that and 100 ps, and the largest step is a hundredth
 of it, within 0.1 ps and 50 ps.
 
-A run is failed when ngspice exits non-zero, prints an error, a failed ``.measure``, an aborted
-analysis or an unknown model, or stops before its last point. A failed run has no value. The
+A run is failed when ngspice exits non-zero, prints an error, a failed ``.measure``, an unknown
+model, or stops before its last point. Every point prints the last time that it reached, and an
+analysis that ngspice aborts is a failure unless that time is the stop time: ngspice sometimes
+gives up on a sliver of a step after the stop, when every value has been taken. A measure that a
+constraint search expects to miss (the data-to-Q delay of a latch that never passes the data on)
+is the one failed ``.measure`` allowed, and counts as a failing separation. A failed run has no value. The
 cell's record is not written, an older record is removed first, and ``swbus characterise`` exits
 non-zero.
 
@@ -71,6 +76,92 @@ the arc bound stand in ``signoff/pending`` with a ``tool:`` reason, and
 ``tests/test_enable_history.py`` holds the written tables there to the bound against a deck with
 the output held at the rail from the operating point. A held start is the slower one, so the
 written tables do not understate these delays.
+
+Latches and receivers
+---------------------
+
+The launch latch (sky130_fd_sc_hd__dlxtp_1, sg13g2_dlhq_1) and the receiver (sky130_fd_sc_hd__inv_1,
+sg13g2_inv_1) are characterised like the drivers, with the same axes, refinement and limits for
+their delay and slew tables. The receiver has A to Y, both edges. The latch is written with the
+kit's ``latch`` group (``enable``, ``data_in``) and these arcs.
+
+=====================  ====================  ==============  ================================================
+arc                    timing_type           timing_sense    deck
+=====================  ====================  ==============  ================================================
+GATE to Q              rising_edge           non_unate       the other value stored first, D moved, GATE rises
+D to Q                 combinational         positive_unate  GATE held high, so the latch is transparent
+D against GATE         setup_falling         (constraint)    rise_constraint and fall_constraint by D edge
+D against GATE         hold_falling          (constraint)    rise_constraint and fall_constraint by D edge
+GATE high              min_pulse_width       (constraint)    rise_constraint
+=====================  ====================  ==============  ================================================
+
+A latch with its gate low has no defined state at the operating point: sky130_fd_sc_hd__dlxtp_1
+solves to Q = 1.8 V with D at either level, and sg13g2_dlhq_1 to either rail or a metastable level.
+Every deck that launches Q therefore stores the other value first, with a gate pulse from 100 ps to
+600 ps while D is at the other level, moves D at 1 ns while the gate is low, and starts the
+measured gate edge at 1.5 ns. Q is held at the stored level through a 1 mS conductance until
+250 ps before the edge, so that a heavy load has settled. A run whose Q is not within 10% of the
+stored rail at the start of the edge fails.
+
+Latch constraints
+-----------------
+
+A setup time is the smallest separation between D and GATE falling, both at their input
+thresholds, at which Q still takes the new value, ending within 10% of its rail, with its D-to-Q
+delay no more than 10% longer than with D far ahead of the gate (the settled delay, simulated once
+for each D slew with D 2 ns plus twice its slew ahead, because it does not depend on the gate
+slew then). A hold time is the smallest separation between GATE falling and D moving after it at
+which Q keeps the stored value, never leaving 10% of its rail. A pulse width is the shortest high pulse of GATE, between its threshold crossings, that
+stores D, for both values of D; where the pulse is narrower than its edges, the gate rises and
+falls along the lower of the two ramps. Setup and hold are indexed by the D slew
+(``constrained_pin_transition``) and the GATE slew (``related_pin_transition``), the pulse width by
+the GATE slew. Q carries the first load index of the kit's tables.
+
+A separation at which Q ends at the wrong value, or has not settled 2 ns after the last edge, is a
+failing separation, never a value. Each point is found by a search over the separation: a bracket
+of one failing and one passing separation is cut into four parts a step while it is wider than
+16 ps, and halved after that, until it is 1 ps wide. Setup and hold then take the separation at which
+a straight line through the margins of the bracket's two ends crosses zero, plus a guard of 0.2 ps,
+never beyond the end that passed. The margin of a setup run is its D-to-Q delay over 1.1 times the
+settled one, less one, and that of a hold run its deepest excursion over a tenth of the swing, less
+one, and both change smoothly with the separation near the limit. A pulse width either stores D or
+not, so it takes the end that passed. The largest time step of a constraint run is 1.9 ps, because
+the limit moved by 0.4 ps between 5 ps and 2 ps and not at all below (sky130_fd_sc_hd__dlxtp_1, a
+probe of its four tables and pulse width at two points each, not committed). A step runs
+the open points of every table of the latch together, in as few ngspice processes as the workers
+take, because a process loads the device models (about 10 s on sky130) and a transient costs a
+fraction of a second. ngspice can give up on a time step at a breakpoint that falls on a whole number of largest steps
+(a sg13g2 pulse-width point ending at 6.054 ns with a 2 ps step ran through at 1.9 ps), and it
+carries some state from one analysis to the next within a process, so a point that fails in a
+shared run is run once more alone with a largest step of 1.7 ps, and fails the search if it fails
+again. A bracket that holds no change
+doubles until it does, and an outcome that does not grow with separation stops the search.
+
+The corners of each table are searched first from a bracket of 100 ps about zero, then its edges,
+then its inside, each from a bracket of 4 ps about a value interpolated in the square roots of the
+slews, because setup and hold move with about the square root of each slew. Without ``--refine``
+every point starts from 1 ps about the committed table's value.
+
+A constraint table starts on 7 points an axis over the kit's constraint index range, spaced evenly
+in the fourth root of the slew: the error of a straight line through a square-root curve grows as
+the spacing squared over the slew to the 1.5, so that spacing gives every interval about the same
+error. Refinement checks every table cell a third of the way along both axes (a third and two
+thirds of each interval for the pulse width) with two runs, at three quarters of the arc bound
+either side of the interpolated value. A cell passes when the lower fails and the upper passes. A
+cell that misses votes for an interval of the axis along which the table bends more around it, and
+the intervals with the most votes are split first, as far as the limit allows. An interval shorter
+than a tenth of its first slew is not split again, so that a kink in a table is not followed
+without end. Check points that still miss at the end are searched in full, and a table whose
+worst error there exceeds the bound is a miss. Checks are held to three quarters of the bound and
+not to half, as the delay tables are, because the latch's own limit of 3,000 transients for its
+constraint tables, with the settled delays and the checks, cannot pay for half everywhere. The
+constraints bench holds the tables to the full bound at points that no search saw.
+
+The constraints bench (``swbus.constraint_bench``) runs in ``signoff run`` on the written library
+with the sign-off's models and netlist. It searches the centre of every diagonal cell of each
+setup and hold table and of the three cells that reach the last interval of either axis, and the
+middle of every pulse width interval, from 4 ps about the written value, and prints the worst
+ratio of error to the arc bound of each table and ``worst_ratio`` over all of them.
 
 Load index
 ----------

@@ -6,14 +6,25 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SwbusError, grid
+from .constraint import MAX_TRANSIENTS as CONSTRAINT_TRANSIENTS
+from .constraint import LatchConstraints, constraint_axis, latch_constraints, table_points
 from .header import check_corner, disable_current_pct, read_header
-from .jobs import run_all
+from .jobs import run_all, workers
 from .kit import place
 from .kitlib import read_kit_cell
+from .liberty import committed_constraints
 from .spice import Run, pwl, render, spice_number
 from .table import bilinear, linear
 
 EDGE_START = 100e-12
+# a latch stores the other value with a gate pulse, then its data moves while the gate is low
+PREPARE_EDGE = 50e-12
+STORE_FROM = 100e-12
+STORE_TO = 600e-12
+DATA_MOVE = 1000e-12
+LAUNCH_START = 1500e-12
+LAUNCH_RELEASE = (300e-12, 250e-12)
+STORED_SHARE = 0.1
 RELEASE = (30e-12, 60e-12)
 HOLD_SIEMENS = 1e-3
 PROBE_WINDOW = 100e-9
@@ -58,6 +69,14 @@ class Arc:
     def disable(self):
         return self.timing_type == "three_state_disable"
 
+    @property
+    def launch(self):
+        return self.timing_type == "rising_edge"
+
+    @property
+    def start(self):
+        return LAUNCH_START if self.launch else EDGE_START
+
 
 def tristate_arcs(kit_cell):
     """Data and enable arcs of a three-state driver, from its function and three_state expression."""
@@ -90,13 +109,63 @@ def tristate_arcs(kit_cell):
     return arcs
 
 
-def whole_steps(stop, step):
-    """The stop time rounded up to a whole number of largest steps.
+def combinational_arcs(kit_cell):
+    """Arcs of a one-output cell whose function is a single pin or its inverse, such as an inverter."""
+    if len(kit_cell.outputs) != 1 or len(kit_cell.inputs) != 1:
+        raise SwbusError(f"{kit_cell.name}: a receiver has one input and one output")
+    output, logic = next(iter(kit_cell.outputs.items()))
+    if not logic["function"]:
+        raise SwbusError(f"{kit_cell.name}: pin {output} has no function")
+    data, inverted = literal(logic["function"], f"{kit_cell.name} function")
+    if [data] != kit_cell.inputs:
+        raise SwbusError(f"{kit_cell.name}: function {logic['function']!r} does not name input {kit_cell.inputs[0]}")
+    sense = "negative_unate" if inverted else "positive_unate"
+    return [Arc(data, output, "combinational", sense, edge, (edge == "rise") != inverted, (), None)
+            for edge in ("rise", "fall")]
 
-    ngspice aborted one disable run with 'timestep too small' just at its stop time, and the same
-    run ending on a whole step did not.
-    """
-    return math.ceil(stop / step - 1e-6) * step
+
+def latch_pins(kit_cell):
+    """Enable, data and output pin of a latch that is transparent while its enable is high."""
+    latch = kit_cell.latch
+    enable, inverted = literal(latch["enable"], f"{kit_cell.name} latch enable")
+    if inverted:
+        raise SwbusError(f"{kit_cell.name}: a latch transparent while {enable} is low is not handled")
+    data, data_inverted = literal(latch["data_in"], f"{kit_cell.name} latch data_in")
+    if data_inverted or {enable, data} != set(kit_cell.inputs):
+        raise SwbusError(f"{kit_cell.name}: latch data_in {latch['data_in']!r} and enable {latch['enable']!r} "
+                         f"are not its inputs {kit_cell.inputs}")
+    outputs = [pin for pin, logic in kit_cell.outputs.items()
+               if (logic["function"] or "").replace(" ", "") == latch["state"]]
+    if len(outputs) != 1:
+        raise SwbusError(f"{kit_cell.name}: no single output has function {latch['state']!r}")
+    return enable, data, outputs[0]
+
+
+def latch_arcs(kit_cell):
+    """GATE to Q on the opening edge, and D to Q while the latch is transparent."""
+    enable, data, output = latch_pins(kit_cell)
+    arcs = []
+    for edge in ("rise", "fall"):
+        high = edge == "rise"
+        arcs.append(Arc(enable, output, "rising_edge", "non_unate", edge, True, ((data, int(high)),), None))
+        arcs.append(Arc(data, output, "combinational", "positive_unate", edge, high, ((enable, 1),), None))
+    return arcs
+
+
+def cell_arcs(kit_cell):
+    if kit_cell.latch is not None:
+        return latch_arcs(kit_cell)
+    if any(logic["three_state"] for logic in kit_cell.outputs.values()):
+        return tristate_arcs(kit_cell)
+    return combinational_arcs(kit_cell)
+
+
+def check_stored(arc, level, vdd):
+    """Q holds the other value, within 10% of its rail, just before a launching edge."""
+    other = 0.0 if arc.edge == "rise" else vdd
+    if abs(level - other) > STORED_SHARE * vdd:
+        raise SwbusError(f"{arc.name}: Q is at {level:.3f} V just before the launching edge, "
+                         f"not within {STORED_SHARE:.0%} of {other:g} V")
 
 
 def check_initial(arc, current):
@@ -125,6 +194,14 @@ class Bench:
         if stray:
             raise SwbusError(f"{cell}: ports {stray} are neither supplies nor Liberty pins")
 
+    @property
+    def launch_start(self):
+        return LAUNCH_START
+
+    @property
+    def latch(self):
+        return latch_pins(self.kit_cell)
+
     def supply(self, port):
         level = self.kit.supplies[port]
         return self.vdd if level == "vdd" else float(level)
@@ -147,6 +224,17 @@ class Bench:
         before = 0.0 if rising else 1.0
         points = [(0.0, before)] + [(start + t, v) for t, v in self.header.input_edge(slew, rising)]
         return [(t, v * self.vdd) for t, v in points], points[-1][0]
+
+    def step(self, at, rising):
+        """A fast prepared edge starting at `at`, as (time, volts) pairs."""
+        low, high = (0.0, self.vdd) if rising else (self.vdd, 0.0)
+        return [(at, low), (at + PREPARE_EDGE, high)]
+
+    def stored(self, level):
+        """Gate and data before a launch: a gate pulse stores `level`, then the data moves to the other level."""
+        gate = [(0.0, 0.0)] + self.step(STORE_FROM, True) + self.step(STORE_TO, False)
+        data = [(0.0, level * self.vdd)] + self.step(DATA_MOVE, level == 0)
+        return gate, data
 
     def arc_run(self, arc, points, folder):
         """One ngspice run over `points` of an arc: (slew, load, stop, max_step) each."""
@@ -175,9 +263,25 @@ class Bench:
         }
         rows = []
         for slew, load, stop, step in points:
-            shape, _ = self.edge(slew, arc.input_rising)
-            rows.append({"edge_pwl": pwl(shape), "load": spice_number(load),
-                         "stop": spice_number(whole_steps(stop, step)), "max_step": spice_number(step)})
+            shape, _ = self.edge(slew, arc.input_rising, arc.start)
+            row = {"edge_pwl": pwl(shape), "load": spice_number(load),
+                   "stop": spice_number(stop), "max_step": spice_number(step)}
+            if arc.launch:
+                (data, level), = arc.static
+                gate, data_shape = self.stored(1 - level)
+                row["edge_pwl"] = pwl(gate + shape[1:])
+                row["data_pwl"] = pwl(data_shape)
+            rows.append(row)
+        if arc.launch:
+            values.update({"data": data.lower(), "launch": spice_number(arc.start),
+                           "release_start": spice_number(arc.start - LAUNCH_RELEASE[0]),
+                           "release_end": spice_number(arc.start - LAUNCH_RELEASE[1]),
+                           "hold_siemens": spice_number(HOLD_SIEMENS),
+                           "hold_level": spice_number((1 - level) * self.vdd)})
+            deck = render("launch.sp", values, rows)
+            # an unstored latch launches no edge, and its stored level is the first thing to report
+            return Run(folder, deck, len(rows), ("before", "delay", "transition"), tuple(self.kit.osdi),
+                       may_fail=("delay", "transition"))
         deck = render("arc.sp", values, rows)
         return Run(folder, deck, len(rows), ("delay", "transition"), tuple(self.kit.osdi))
 
@@ -204,20 +308,20 @@ class Bench:
         rows = []
         for slew, stop, step in points:
             shape, _ = self.edge(slew, arc.input_rising)
-            rows.append({"edge_pwl": pwl(shape), "stop": spice_number(whole_steps(stop, step)),
+            rows.append({"edge_pwl": pwl(shape), "stop": spice_number(stop),
                          "max_step": spice_number(step)})
         deck = render("disable.sp", values, rows)
         return Run(folder, deck, len(rows), ("initial", "delay", "transition"), tuple(self.kit.osdi))
 
     def capacitance_runs(self, slew, folder):
-        """Charge over swing of every input, and of the three-state output with the driver off."""
+        """Charge over swing of every input, and of a three-state output with the driver off."""
         runs, plans = [], []
-        output, logic = next(iter(self.kit_cell.outputs.items()))
-        enable, enable_inverted = literal(logic["three_state"], self.cell)
-        data, _ = literal(logic["function"], self.cell)
-        disabled = 0 if enable_inverted else 1
         pins = [(pin, [p for p in self.kit_cell.inputs if p != pin], {}) for pin in self.kit_cell.inputs]
-        pins.append((output, [data], {enable: disabled}))
+        for output, logic in self.kit_cell.outputs.items():
+            if logic["three_state"]:
+                enable, enable_inverted = literal(logic["three_state"], self.cell)
+                data, _ = literal(logic["function"], self.cell)
+                pins.append((output, [data], {enable: 0 if enable_inverted else 1}))
         for pin, sides, fixed in pins:
             levels = {p: 0 for p in self.kit_cell.inputs}
             levels.update(fixed)
@@ -254,7 +358,8 @@ def record_path(kit, corner, cell):
     return place("build") / "char" / kit.name / corner / f"{cell}.json"
 
 
-def read_grid(kit, corner, cell, arcs):
+def read_grid(kit, corner, cell, arcs, constraints=()):
+    """Committed axes of every arc, and of every constraint table of a latch."""
     path = grid_path(kit, corner, cell)
     if not path.is_file():
         raise SwbusError(f"{cell}: no committed grid {path}; run swbus characterise {kit.name} --refine")
@@ -269,9 +374,20 @@ def read_grid(kit, corner, cell, arcs):
             slews = [grid.round6(v * 1e-9) for v in table["slew_ns"]]
             loads = None if arc.disable else [grid.round6(v * 1e-12) for v in table["load_pf"]]
             axes[arc] = (slews, loads)
+        written = {table["name"]: table for table in data.get("constraint", [])}
+        constraint_axes = {}
+        for constraint in constraints:
+            if constraint.name not in written:
+                raise SwbusError(f"{path} has no constraint table {constraint.name}")
+            table = written[constraint.name]
+            gate = tuple(grid.round6(v * 1e-9) for v in table["gate_ns"])
+            if constraint.two_index:
+                constraint_axes[constraint] = (tuple(grid.round6(v * 1e-9) for v in table["data_ns"]), gate)
+            else:
+                constraint_axes[constraint] = (gate,)
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise SwbusError(f"{path} is garbled ({error})") from None
-    return axes
+    return axes, constraint_axes
 
 
 def write_grid(kit, corner, cell, axes, summary):
@@ -284,8 +400,11 @@ def write_grid(kit, corner, cell, axes, summary):
         f'cell = "{cell}"',
         f"transients = {summary['transients']}",
         f"cpu_seconds = {summary['cpu_seconds']:.1f}",
-        "",
     ]
+    if "constraint_transients" in summary:
+        lines += [f"constraint_transients = {summary['constraint_transients']}",
+                  f"constraint_transient_limit = {CONSTRAINT_TRANSIENTS}"]
+    lines.append("")
     for arc, (slews, loads) in axes.items():
         stats = summary["tables"][arc.name]
         lines += ["[[table]]", f'arc = "{arc.name}"', "slew_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in slews) + "]"]
@@ -301,6 +420,15 @@ def write_grid(kit, corner, cell, axes, summary):
             lines += ["[[table.jump]]", f"slew_ns = [{low * 1e9:.6g}, {high * 1e9:.6g}]",
                       *(f"{quantity}_ps = {size * 1e12:.3f}" for quantity, size in sizes.items())]
         lines.append("")
+    for constraint, table_axes in summary.get("constraint_axes", {}).items():
+        stats = summary["constraints"][constraint.name]
+        lines += ["[[constraint]]", f'name = "{constraint.name}"']
+        if constraint.two_index:
+            lines.append("data_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in table_axes[0]) + "]")
+        lines += ["gate_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in table_axes[-1]) + "]",
+                  f"validation_points = {stats['validation_points']}",
+                  f"worst_ratio = {stats['worst_ratio']:.3f}",
+                  f'worst_at = "{stats["worst_at"]}"', ""]
     path.write_text("\n".join(lines))
     return path
 
@@ -325,7 +453,7 @@ class Characteriser:
             expected = linear(slews, values, slew)
         else:
             expected = bilinear(slews, loads, values, slew, load)
-        _, end = bench.edge(slew, arc.input_rising)
+        _, end = bench.edge(slew, arc.input_rising, arc.start)
         step = min(max(expected / STEP_SHARE, 0.1e-12), 50e-12)
         return end + 4.0 * expected + 100e-12, step
 
@@ -336,9 +464,13 @@ class Characteriser:
         return bench.arc_run(arc, points, folder)
 
     @staticmethod
-    def values(arc, value, derate):
+    def values(arc, value, derate, vdd=None):
         if arc.disable:
             check_initial(arc, value["initial"])
+        if arc.launch:
+            check_stored(arc, value["before"], vdd)
+            if value["delay"] is None or value["transition"] is None:
+                raise SwbusError(f"{arc.name}: Q makes no full edge after the launch")
         return {"delay": value["delay"], "transition": value["transition"] / derate}
 
     def locate(self, bench, estimates, candidates, cell, round_number, counts):
@@ -363,11 +495,49 @@ class Characteriser:
             values = {}
             for (arc, named), result in zip(by_arc.items(), results):
                 for (name, _), value in zip(named, result.values):
-                    values[name] = self.values(arc, value, self.header.slew_derate)
+                    values[name] = self.values(arc, value, self.header.slew_derate, bench.vdd)
             return values
 
         found = grid.locate_jumps(candidates, evaluate, self.bound)
         return found, used, seconds
+
+    def axis_ends(self, cell, kit_cell):
+        """Last slew and load of a cell's tables: the kit's own."""
+        slew_end = kit_cell.slew_range[1] * self.header.scale["time_unit"]
+        load_end = kit_cell.load_range[1] * self.header.scale["capacitive_load_unit"]
+        return slew_end, load_end
+
+    def latch_tables(self, bench, kit_cell, cell, constraints, axes, refine):
+        """Setup, hold and pulse width of a latch: the axes, tables, check figures and misses."""
+        load = kit_cell.load_range[0] * self.header.scale["capacitive_load_unit"]
+        search = LatchConstraints(bench, constraints, load, self.folder(cell, "constraints"),
+                                  lambda runs, **options: run_all(runs, self.jobs, **options), self.bound,
+                                  workers(self.jobs))
+        checks = {}
+        if refine:
+            axes, found, checks = search.refine(axes)
+        else:
+            found = search.settle(axes, committed_constraints(self.kit, self.corner, cell, constraints, axes))
+        tables, stats, misses = [], {}, []
+        for c in constraints:
+            points = table_points(axes[c])
+            table = {"pin": c.pin, "related": c.related, "timing_type": c.kind, "edge": c.edge,
+                     "gate_slew": list(axes[c][-1])}
+            if c.two_index:
+                table["data_slew"] = list(axes[c][0])
+                table["values"] = [[found[(c, (x, y))] for y in axes[c][1]] for x in axes[c][0]]
+            else:
+                table["values"] = [found[(c, p)] for p in points]
+            tables.append(table)
+            mine = {point: ratio for (other, point), ratio in checks.items() if other == c}
+            worst_at = max(mine, key=mine.get) if mine else None
+            worst = mine[worst_at] if mine else 0.0
+            stats[c.name] = {"validation_points": len(mine), "worst_ratio": worst,
+                             "worst_at": "" if worst_at is None else
+                             " ".join(f"{v * 1e9:.6g}" for v in worst_at) + " ns"}
+            if worst > 1.0:
+                misses.append({"arc": c.name, "worst_ratio": worst, "at": stats[c.name]["worst_at"]})
+        return axes, tables, stats, misses, search.tables.transients, search.tables.cpu
 
     def probe(self, bench, arcs, axes):
         """Delay plus transition at the corners of each table, in a long window, to size every point's run."""
@@ -378,12 +548,14 @@ class Characteriser:
             loads_at = None if loads is None else (loads[0], loads[-1])
             points = [(s, l) for s in ends for l in (loads_at or (0.0,))]
             corners[arc] = (list(ends), None if loads_at is None else list(loads_at))
-            rows = [(s, l, bench.edge(s, arc.input_rising)[1] + PROBE_WINDOW, PROBE_STEP) for s, l in points]
+            rows = [(s, l, bench.edge(s, arc.input_rising, arc.start)[1] + PROBE_WINDOW, PROBE_STEP) for s, l in points]
             runs.append(self.run_for(bench, arc, rows, self.folder(bench.cell, arc.name, "probe")))
         results = run_all(runs, self.jobs)
         estimates = {}
         for arc, result in zip(arcs, results):
             slews, loads = corners[arc]
+            if any(v["delay"] is None or v["transition"] is None for v in result.values):
+                raise SwbusError(f"{arc.name}: a probe run at a corner of its table made no full output edge")
             found = [abs(v["delay"]) + v["transition"] for v in result.values]
             if loads is None:
                 estimates[arc] = (slews, None, found)
@@ -397,16 +569,23 @@ class Characteriser:
             record.unlink()
         kit_cell = read_kit_cell(self.kit.liberty(self.corner), cell)
         bench = Bench(self.kit, self.corner, self.header, cell, kit_cell)
-        arcs = tristate_arcs(kit_cell)
+        arcs = cell_arcs(kit_cell)
         scale_time = self.header.scale["time_unit"]
         scale_load = self.header.scale["capacitive_load_unit"]
 
+        constraints = latch_constraints(*latch_pins(kit_cell)) if kit_cell.latch is not None else []
         if refine:
-            slews = grid.log_axis(kit_cell.slew_range[0] * scale_time, kit_cell.slew_range[1] * scale_time)
-            loads = grid.log_axis(kit_cell.load_range[0] * scale_load, kit_cell.load_range[1] * scale_load)
+            slew_end, load_end = self.axis_ends(cell, kit_cell)
+            slews = grid.log_axis(kit_cell.slew_range[0] * scale_time, slew_end)
+            loads = grid.log_axis(kit_cell.load_range[0] * scale_load, load_end)
             axes = {arc: (list(slews), None if arc.disable else list(loads)) for arc in arcs}
+            constraint_axes = {}
+            if constraints:
+                axis = constraint_axis(kit_cell.constraint_range[0] * scale_time,
+                                       kit_cell.constraint_range[1] * scale_time)
+                constraint_axes = {c: (axis, axis) if c.two_index else (axis,) for c in constraints}
         else:
-            axes = read_grid(self.kit, self.corner, cell, arcs)
+            axes, constraint_axes = read_grid(self.kit, self.corner, cell, arcs, constraints)
 
         estimates, cpu, transients = self.probe(bench, arcs, axes)
         simulated = {arc: {} for arc in arcs}
@@ -452,7 +631,7 @@ class Characteriser:
                 counts[arc] += len(wanted[arc])
                 spent[group_of(arc)] += len(wanted[arc])
                 for point, value in zip(wanted[arc], result.values):
-                    simulated[arc][point] = self.values(arc, value, self.header.slew_derate)
+                    simulated[arc][point] = self.values(arc, value, self.header.slew_derate, bench.vdd)
             if extra:
                 capacitances = self.capacitances(cap_plans, results[len(runs):], bench.vdd)
             if not refine:
@@ -504,7 +683,17 @@ class Characteriser:
             checked.update({arc: axes[arc] for arc in grown})
             axes.update(grown)
 
+        constraint_tables, constraint_stats, constraint_misses = [], {}, []
+        if constraints:
+            constraint_axes, constraint_tables, constraint_stats, constraint_misses, used, seconds = \
+                self.latch_tables(bench, kit_cell, cell, constraints, constraint_axes, refine)
+            transients += used
+            cpu += seconds
+
         tables, summary, misses = [], {"transients": transients, "cpu_seconds": cpu, "tables": {}}, []
+        if constraints:
+            summary.update({"constraint_transients": used, "constraint_axes": constraint_axes,
+                            "constraints": constraint_stats})
         for arc in arcs:
             slews, loads = axes[arc]
             table = {"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
@@ -536,11 +725,13 @@ class Characteriser:
             "area": self.kit.area(cell),
             "pins": self.pins(kit_cell, capacitances, tables),
             "tables": tables,
+            "constraints": constraint_tables,
+            "latch": kit_cell.latch,
             "disable_current_pct": self.share * 100.0,
             "transients": transients,
             "cpu_seconds": cpu,
             "refined": refine,
-            "misses": misses,
+            "misses": misses + constraint_misses,
         }
         if refine:
             write_grid(self.kit, self.corner, cell, axes, summary)
@@ -565,9 +756,11 @@ class Characteriser:
                          "fall_capacitance": capacitances[pin]["fall"],
                          "max_transition": max(t["slew"][-1] for t in tables if t["related"] == pin)}
         for pin, logic in kit_cell.outputs.items():
-            pins[pin] = {"direction": "output", "function": logic["function"], "three_state": logic["three_state"],
-                         "rise_capacitance": capacitances[pin]["rise"], "fall_capacitance": capacitances[pin]["fall"],
+            pins[pin] = {"direction": "output", "function": logic["function"],
                          "max_capacitance": min(t["load"][-1] for t in tables if t["output"] == pin and "load" in t)}
+            if logic["three_state"]:
+                pins[pin].update({"three_state": logic["three_state"], "rise_capacitance": capacitances[pin]["rise"],
+                                  "fall_capacitance": capacitances[pin]["fall"]})
         return pins
 
 

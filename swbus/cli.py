@@ -7,12 +7,13 @@ from .kit import load_kit
 
 def cells_of(kit, args):
     if args.cells:
-        chosen = args.cells.split(",")
-        unknown = [c for c in chosen if c not in kit.tristate]
+        groups = {"drivers": kit.tristate, "latch": [kit.latch], "receiver": [kit.receiver]}
+        chosen = [cell for name in args.cells.split(",") for cell in groups.get(name, [name])]
+        unknown = [c for c in chosen if c not in kit.cells]
         if unknown:
-            raise SwbusError(f"kit {kit.name} describes no three-state cell {', '.join(unknown)}")
+            raise SwbusError(f"kit {kit.name} describes no cell {', '.join(unknown)}")
         return chosen
-    return list(kit.ci_sample) if args.sample else list(kit.tristate)
+    return list(kit.ci_sample) if args.sample else kit.cells
 
 
 def command_characterise(args):
@@ -20,7 +21,7 @@ def command_characterise(args):
     kit = load_kit(args.kit)
     failed = []
     for corner in args.corner or kit.signed_corners:
-        cells = [c for c in cells_of(kit, args) if c in kit.tristate]
+        cells = cells_of(kit, args)
         _, failures = characterise(kit, corner, cells, refine=args.refine, jobs=args.jobs)
         failed += failures
     if failed:

@@ -43,6 +43,11 @@ class Kit:
     source: Path
     _ports: dict = field(default_factory=dict, repr=False)
 
+    @property
+    def cells(self):
+        """Every cell that the kit characterises: the three-state drivers, the launch latch and the receiver."""
+        return list(self.tristate) + [self.latch, self.receiver]
+
     def corner(self, name):
         if name not in self.corners:
             raise SwbusError(f"kit {self.name} has no corner {name!r} in {self.source}")

@@ -14,6 +14,8 @@ class KitCell:
     outputs: dict
     slew_range: tuple
     load_range: tuple
+    latch: dict | None = None
+    constraint_range: tuple | None = None
 
 
 def cell_text(text, cell, source="Liberty"):
@@ -46,10 +48,18 @@ def read_kit_cell(path, cell):
     path = Path(path)
     group = cell_group(path, cell)
 
-    inputs, outputs, slews, loads = [], {}, [], []
+    inputs, outputs, slews, loads, constraints = [], {}, [], [], []
     for pin in group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         direction = str(pin["direction"]).strip('"')
+        for timing in pin.get_groups("timing"):
+            for table in ("rise_constraint", "fall_constraint"):
+                for lut in timing.get_groups(table):
+                    for index in ("index_1", "index_2"):
+                        try:
+                            constraints += list(lut.get_array(index).ravel())
+                        except Exception:
+                            pass
         if direction == "input":
             inputs.append(name)
             continue
@@ -67,4 +77,17 @@ def read_kit_cell(path, cell):
                         pass
     if not slews or not loads:
         raise SwbusError(f"{path}: cell {cell} has no two-dimensional delay table to take index ranges from")
-    return KitCell(cell, inputs, outputs, (min(slews), max(slews)), (min(loads), max(loads)))
+
+    latch = None
+    latches = group.get_groups("latch")
+    if latches:
+        state = [str(arg).strip('"') for arg in latches[0].args]
+        try:
+            latch = {"state": state[0], "enable": str(latches[0]["enable"]).strip('"'),
+                     "data_in": str(latches[0]["data_in"]).strip('"')}
+        except (IndexError, TypeError):
+            raise SwbusError(f"{path}: the latch group of {cell} is garbled") from None
+        if not constraints:
+            raise SwbusError(f"{path}: latch {cell} has no constraint table to take index ranges from")
+    return KitCell(cell, inputs, outputs, (min(slews), max(slews)), (min(loads), max(loads)), latch,
+                   (min(constraints), max(constraints)) if constraints else None)

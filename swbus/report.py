@@ -61,7 +61,7 @@ def characterisation_report(kits=KITS):
                   "|---|---|---|---|---|---|"]
         totals, jumps = [], []
         for corner in kit.signed_corners:
-            for cell in kit.tristate:
+            for cell in kit.cells:
                 grid_file = place("grids") / name / corner / f"{cell}.toml"
                 if not grid_file.is_file():
                     lines.append(f"| {cell} | no grid | | | | |")
@@ -75,6 +75,24 @@ def characterisation_report(kits=KITS):
                         low, high = jump["slew_ns"]
                         jumps.append(f"| {cell} | {table['arc']} | {low * 1e3:.3f} to {high * 1e3:.3f} | "
                                      f"{jump['delay_ps']:.2f} | {jump['transition_ps']:.2f} |")
+        constraint_lines = []
+        for corner in kit.signed_corners:
+            grid_file = place("grids") / name / corner / f"{kit.latch}.toml"
+            if not grid_file.is_file():
+                continue
+            data = tomllib.loads(grid_file.read_text())
+            for table in data.get("constraint", []):
+                size = " by ".join(str(len(table[k])) for k in ("data_ns", "gate_ns") if k in table)
+                constraint_lines.append(f"| {kit.latch} | {table['name']} | {size} | {table['worst_ratio']:.2f} |")
+            if "constraint_transients" in data:
+                constraint_lines.append(f"| {kit.latch} | all constraint tables | {data['constraint_transients']} "
+                                        f"transients of {data['constraint_transient_limit']} | |")
+        if constraint_lines:
+            lines += ["", "| latch | constraint table | points | worst check error / bound |", "|---|---|---|---|"]
+            lines += constraint_lines
+        constraints = bench_figures(name, "constraints")
+        lines += ["", "| constraints bench figure | value |", "|---|---|"]
+        lines += [f"| `{figure}` | {value:.4g} |" for figure, value in constraints.items()]
         if jumps:
             lines += ["", "| cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |",
                       "|---|---|---|---|---|"] + jumps
@@ -85,3 +103,4 @@ def characterisation_report(kits=KITS):
     target.parent.mkdir(exist_ok=True)
     target.write_text("\n".join(lines))
     return target
+

@@ -3,7 +3,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import SwbusError
@@ -11,8 +11,10 @@ from . import SwbusError
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 PLACEHOLDER = re.compile(r"<<(\w+)>>")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
-FAILURE = re.compile(r"^\s*error|failed!|simulation\(s\) aborted|timestep too small|doanalyses|"
-                     r"can't find|cannot find|unknown (?:model|subckt)|no such", re.I)
+MEASURE_FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)\s|meas\w*\s+\w+\s+(\w+)\s.*failed!)")
+FAILURE = re.compile(r"^\s*error|failed!|doanalyses|can't find|cannot find|unknown (?:model|subckt)|no such", re.I)
+ABORT = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
+END = re.compile(r"^swbus_end\s+(\S+)\s+(\S+)\s*$")
 
 
 class RunFailed(SwbusError):
@@ -55,12 +57,14 @@ class Run:
     points: int
     measures: tuple
     osdi: tuple = ()
+    may_fail: tuple = ()
 
 
 @dataclass
 class Result:
     values: list
     cpu: float
+    failed: dict = field(default_factory=dict)
 
 
 def spiceinit(osdi):
@@ -68,39 +72,71 @@ def spiceinit(osdi):
     return "\n".join(lines) + "\n"
 
 
-def parse_log(text, points, measures, where):
-    """Measured values for each point of a run; a failed or short run raises RunFailed."""
+def excused(line, may_fail):
+    """A failed measure that the run expects, such as a crossing that a constraint search may not reach."""
+    match = MEASURE_FAILED.match(line)
+    return match is not None and (match.group(1) or match.group(2)) in may_fail
+
+
+def parse_log(text, points, measures, where, may_fail=(), partial=False):
+    """Measured values for each point of a run; a failed or short run raises RunFailed.
+
+    A measure named in `may_fail` may fail and is then None; every other failure fails the run.
+    With `partial` a failed point is None among the values and its reason is returned beside
+    them, so that it can be run again on its own; the run as a whole must still be whole.
+    """
+    results, failed, current, aborted, end, problem = [], {}, {}, None, None, None
     for line in text.splitlines():
-        if FAILURE.search(line):
-            raise RunFailed(f"{where}: ngspice reports '{line.strip()}'")
-    results, current = [], {}
-    for line in text.splitlines():
+        if FAILURE.search(line) and not ABORT.search(line) and not excused(line, may_fail):
+            if not partial:
+                raise RunFailed(f"{where}: ngspice reports '{line.strip()}'")
+            problem = problem or f"ngspice reports '{line.strip()}'"
+        if ABORT.search(line):
+            aborted = aborted or line.strip()
+        ending = END.match(line)
+        if ending:
+            try:
+                end = (float(ending.group(1)), float(ending.group(2)))
+            except ValueError:
+                raise RunFailed(f"{where}: end line {line.strip()!r} is garbled") from None
         marker = re.match(r"^swbus_point (\d+)\s*$", line)
         if marker:
             if int(marker.group(1)) != len(results):
                 raise RunFailed(f"{where}: point {marker.group(1)} out of order")
-            missing = [name for name in measures if name not in current]
+            # ngspice can give up on a sliver of a step after the stop time; the point is whole
+            # only if its last time point reached the stop
+            if aborted and (end is None or end[0] < end[1] * (1.0 - 1e-9)):
+                problem = problem or f"point {len(results)} stopped short of its end ({aborted})"
+            missing = [name for name in measures if name not in current and name not in may_fail]
             if missing:
-                raise RunFailed(f"{where}: point {len(results)} has no value for {', '.join(missing)}")
-            results.append({name: current[name] for name in measures})
-            current = {}
+                problem = problem or f"point {len(results)} has no value for {', '.join(missing)}"
+            if problem and not partial:
+                raise RunFailed(f"{where}: {problem}")
+            if problem:
+                failed[len(results)] = problem
+                results.append(None)
+            else:
+                results.append({name: current.get(name) for name in measures})
+            current, aborted, end, problem = {}, None, None, None
             continue
         value = VALUE.match(line)
         if value and value.group(1) in measures:
             current[value.group(1)] = float(value.group(2))
+    if problem or aborted:
+        raise RunFailed(f"{where}: after its last point, {problem or aborted}")
     if len(results) != points:
         raise RunFailed(f"{where}: the run stopped after {len(results)} of {points} points")
-    return results
+    return (results, failed) if partial else results
 
 
-def execute(run):
+def execute(run, partial=False):
     folder = Path(run.folder)
     log = folder / "ngspice.log"
     done = folder / "done"
     digest = hashlib.sha256(run.deck.encode()).hexdigest()
     if done.is_file() and done.read_text().strip() == digest and log.is_file():
         cpu = float((folder / "cpu").read_text()) if (folder / "cpu").is_file() else 0.0
-        return Result(parse_log(log.read_text(), run.points, run.measures, folder), cpu)
+        return outcome(log.read_text(), run, folder, cpu, partial)
 
     if folder.exists():
         shutil.rmtree(folder)
@@ -120,6 +156,13 @@ def execute(run):
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise RunFailed(f"{folder}: ngspice exited with {process.returncode}")
-    values = parse_log(text, run.points, run.measures, folder)
+    result = outcome(text, run, folder, cpu, partial)
     done.write_text(digest + "\n")
-    return Result(values, cpu)
+    return result
+
+
+def outcome(text, run, folder, cpu, partial):
+    if partial:
+        values, failed = parse_log(text, run.points, run.measures, folder, run.may_fail, partial=True)
+        return Result(values, cpu, failed)
+    return Result(parse_log(text, run.points, run.measures, folder, run.may_fail), cpu)

@@ -120,9 +120,9 @@ def test_z_capacitance_against_ac_admittance(tools, tmp_path, build):
         c = values[state * len(biases):(state + 1) * len(biases)]
         averages.append(np.trapezoid(c, biases) / bench.vdd)
     second = max(averages)
-    assert max(measured.values()) == pytest.approx(second, rel=0.10)
+    assert max(measured.values()) == pytest.approx(second, rel=0.10, abs=0)
     for edge in ("rise", "fall"):
-        assert measured[edge] == pytest.approx(second, rel=0.20)
+        assert measured[edge] == pytest.approx(second, rel=0.20, abs=0)
 
 
 def waveform_crossing(times, values, level, rising):

@@ -9,10 +9,10 @@ BOUND = Bound(5.0, 2e-12)
 
 
 def test_bound_crossover():
-    assert BOUND.of(40e-12) == pytest.approx(2e-12)
-    assert BOUND.of(39e-12) == pytest.approx(2e-12)
-    assert BOUND.of(41e-12) == pytest.approx(2.05e-12)
-    assert BOUND.of(-100e-12) == pytest.approx(5e-12)
+    assert BOUND.of(40e-12) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert BOUND.of(39e-12) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert BOUND.of(41e-12) == pytest.approx(2.05e-12, rel=1e-9, abs=0)
+    assert BOUND.of(-100e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 def test_bound_from_the_locked_limits():

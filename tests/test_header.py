@@ -13,8 +13,8 @@ HEADERS = CASES / "headers"
 
 def test_full_header_reads():
     header = read_header(HEADERS / "full.lib")
-    assert header.scale["time_unit"] == pytest.approx(1e-9)
-    assert header.scale["capacitive_load_unit"] == pytest.approx(1e-12)
+    assert header.scale["time_unit"] == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert header.scale["capacitive_load_unit"] == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header.threshold("slew_upper_threshold_pct", "fall") == pytest.approx(0.8)
     assert header.operating_conditions == "case_tt"
     assert header.disable_current_pct is None
@@ -83,7 +83,7 @@ def test_disable_override_limits(tmp_path, value, good):
 def test_straight_ramp_without_waveform():
     header = read_header(HEADERS / "full.lib")
     points = header.input_edge(0.3e-9)
-    assert points == [(0.0, 0.0), (pytest.approx(0.5e-9), 1.0)]
+    assert points == [(0.0, 0.0), (pytest.approx(0.5e-9, rel=1e-9, abs=0), 1.0)]
     falling = header.input_edge(0.3e-9, rising=False)
     assert [v for _, v in falling] == [1.0, 0.0]
 
@@ -91,9 +91,9 @@ def test_straight_ramp_without_waveform():
 def test_driver_waveform_between_and_beyond_slews():
     header = read_header(HEADERS / "waveform.lib")
     times = [t for t, _ in header.input_edge(0.55e-9)]
-    assert times == pytest.approx([0.0, 0.5e-9, 1.2e-9])
+    assert times == pytest.approx([0.0, 0.5e-9, 1.2e-9], rel=1e-9, abs=0)
     times = [t for t, _ in header.input_edge(2e-9)]
-    assert times == pytest.approx([0.0, 1.8e-9, 4.2e-9])
+    assert times == pytest.approx([0.0, 1.8e-9, 4.2e-9], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("kit_name, time_unit, vdd", [("sky130hd", 1e-9, 1.8), ("sg13g2", 1e-9, 1.2)])

@@ -13,6 +13,6 @@ def test_late_aggressor_pulls_the_victim_back(tools, tmp_path):
     assert run.returncode == 0
     found = dict(re.findall(r"^(first|last|dip)\s*=\s*(\S+)", run.stdout, re.M))
     assert set(found) == {"first", "last", "dip"}
-    assert float(found["first"]) == pytest.approx(1.68e-9, rel=0.01)
+    assert float(found["first"]) == pytest.approx(1.68e-9, rel=0.01, abs=0)
     assert float(found["dip"]) < 0.5
     assert float(found["last"]) > 2.5 * float(found["first"])

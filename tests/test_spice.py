@@ -50,3 +50,15 @@ def test_empty_log_fails():
 def test_render_needs_every_value():
     with pytest.raises(SwbusError, match="no value for <<"):
         render("arc.sp", {"cell": "x"}, [])
+
+
+def test_partial_log_names_the_failed_point_and_keeps_the_rest():
+    log = ("delay = 1e-10\ntransition = 2e-11\nswbus_point 0\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 5e-09, timestep = 1e-24\n"
+           "tran simulation(s) aborted\nswbus_end 5E-09 8e-09\nswbus_point 1\n"
+           "delay = 3e-10\ntransition = 4e-11\nswbus_point 2\n")
+    values, failed = parse_log(log, 3, ("delay", "transition"), "case", partial=True)
+    assert values[0] == {"delay": 1e-10, "transition": 2e-11} and values[1] is None and values[2]["delay"] == 3e-10
+    assert list(failed) == [1] and "stopped short" in failed[1]
+    with pytest.raises(RunFailed, match="point 1 stopped short"):
+        parse_log(log, 3, ("delay", "transition"), "case")

@@ -1,0 +1,99 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import SwbusError, grid
+from .characterise import Bench, latch_pins
+from .constraint import SEED_WIDTH, Tables, latch_constraints, lookup
+from .disable_bench import environment, ratio, worst
+from .header import read_header
+from .jobs import run_all, workers
+from .kit import load_kit
+from .kitlib import read_kit_cell
+from .liberty import read_constraint
+
+
+def bench_points(axes):
+    """Points that no search saw: the centres of the diagonal cells and of the three far corner cells.
+
+    The corner cells reach the last interval of each axis with the other axis at its first, and
+    of both axes at once.
+    """
+    if len(axes) == 1:
+        xs = axes[0]
+        return [((a + b) / 2.0,) for a, b in zip(xs, xs[1:])]
+    xs, ys = axes
+    count = min(len(xs), len(ys)) - 1
+    last_x, last_y = len(xs) - 2, len(ys) - 2
+    cells = {(k, k) for k in range(count)} | {(last_x, 0), (0, last_y), (last_x, last_y)}
+    return [((xs[i] + xs[i + 1]) / 2.0, (ys[j] + ys[j + 1]) / 2.0) for i, j in sorted(cells)]
+
+
+def compare(kit_name, cell, liberty, report=print, jobs=None):
+    """Worst ratio of error to the arc bound of each constraint table of a latch at points it never held."""
+    settings = environment()
+    kit = load_kit(kit_name)
+    corner = settings["SIGNOFF_CORNER"]
+    kit.corner(corner)
+    liberty = Path(liberty)
+    header = read_header(liberty)
+    bound = grid.arc_bound(kit.name)
+    kit_cell = read_kit_cell(kit.liberty(corner), cell)
+    if kit_cell.latch is None:
+        raise SwbusError(f"{cell} is not a latch")
+    bench = Bench(kit, corner, header, cell, kit_cell,
+                  models=f'.include "{settings["SIGNOFF_HEADER"]}"', netlist=settings["SIGNOFF_NETLIST"])
+    constraints = latch_constraints(*latch_pins(kit_cell))
+    load = kit_cell.load_range[0] * header.scale["capacitive_load_unit"]
+
+    seeds, tables = {}, {}
+    for constraint in constraints:
+        axes, values = read_constraint(liberty, cell, constraint, header.scale["time_unit"])
+        tables[constraint] = (axes, values)
+        for point in bench_points(axes):
+            seeds[(constraint, point)] = lookup(axes, values, point)
+
+    search = Tables(bench, constraints, load, Path(settings["SIGNOFF_DIR"]) / "runs",
+                    lambda runs, **options: run_all(runs, jobs, **options), workers(jobs))
+    truth = search.search(seeds, SEED_WIDTH, "bench")
+    rows = {constraint: [] for constraint in constraints}
+    for (constraint, point), value in truth.items():
+        table = seeds[(constraint, point)]
+        share = ratio(table, value, bound)
+        where = " ".join(f"{v * 1e9:.6g}" for v in point)
+        rows[constraint].append((share, f"{cell} {constraint.name} at {where} ns: table {table * 1e12:.2f} ps, "
+                                        f"ngspice {value * 1e12:.2f} ps, {share:.2f} of the bound"))
+    worst_of = {}
+    for constraint in constraints:
+        for _, text in rows[constraint]:
+            report(text)
+        worst_of[constraint.name] = worst(rows[constraint])
+    report(f"transients = {search.transients}")
+    return worst_of
+
+
+def figure_name(name):
+    return name.replace("-", "_").replace(".", "_")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="swbus-constraint-bench")
+    parser.add_argument("kit")
+    parser.add_argument("liberty")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        worst_of = compare(args.kit, args.cell, args.liberty)
+        if not worst_of:
+            raise SwbusError("no constraint table was compared")
+    except SwbusError as error:
+        print(f"constraint bench: {error}", file=sys.stderr)
+        return 1
+    print(f"worst_ratio = {max(value for value, _ in worst_of.values()):.4f}")
+    for name, (value, _) in worst_of.items():
+        print(f"{figure_name(name)} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

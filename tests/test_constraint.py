@@ -1,0 +1,287 @@
+import math
+
+import pytest
+
+from swbus import SwbusError
+from swbus.constraint import (DEGRADE, GUARD, PRECISION, SETTLE_SHARE, Constraint, Search, crossing,
+                              from_edges, passes, pulse, run_searches)
+from swbus.constraint_bench import bench_points
+from swbus.spice import RunFailed, parse_log
+
+SETUP_RISE = Constraint("setup_falling", "D", "GATE", "Q", "rise")
+HOLD_FALL = Constraint("hold_falling", "D", "GATE", "Q", "fall")
+HOLD_RISE = Constraint("hold_falling", "D", "GATE", "Q", "rise")
+PULSE = Constraint("min_pulse_width", "GATE", "GATE", "Q", "rise")
+VDD = 1.8
+
+
+def boundary(at):
+    """Margins that change smoothly through zero at `at`, as a setup's or a hold's do."""
+    return lambda names: {name: [(at - s) / 1e-12 for s in separations] for name, separations in names.items()}
+
+
+def step(at):
+    """Margins of an outcome that either happens or not, as a pulse width's."""
+    return lambda names: {name: [-1.0 if s >= at else math.inf for s in separations]
+                          for name, separations in names.items()}
+
+
+@pytest.mark.parametrize("seed, width", [(0.0, 100e-12), (37e-12, 2e-12), (80e-12, 2e-12), (-3e-9, 2e-12)])
+def test_search_settles_at_the_crossing_of_its_margins(seed, width):
+    found = run_searches({"a": Search(seed, width)}, boundary(42.3e-12))
+    # the guard stops at the separation that passed
+    assert 42.3e-12 <= found["a"] <= 42.3e-12 + GUARD + 1e-16
+
+
+@pytest.mark.parametrize("seed, width", [(0.0, 100e-12), (80e-12, 2e-12)])
+def test_search_of_an_outcome_without_margin_takes_the_passing_end(seed, width):
+    found = run_searches({"a": Search(seed, width)}, step(42.3e-12))
+    assert 42.3e-12 <= found["a"] <= 42.3e-12 + PRECISION
+
+
+def test_search_of_two_points_in_either_order():
+    for order in (("a", "b"), ("b", "a")):
+        at = {"a": 10e-12, "b": -150e-12}
+
+        def evaluate(names):
+            return {name: [(at[name] - s) / 1e-12 for s in separations] for name, separations in names.items()}
+
+        found = run_searches({name: Search(0.0, 100e-12) for name in order}, evaluate)
+        assert 10e-12 <= found["a"] <= 10e-12 + GUARD + 1e-16
+        assert -150e-12 <= found["b"] <= -150e-12 + GUARD + 1e-16
+
+
+def test_outcome_that_does_not_grow_with_separation_fails():
+    search = Search(0.0, 10e-12)
+    search.tell(5e-12, -0.5)
+    with pytest.raises(SwbusError, match="does not grow"):
+        search.tell(8e-12, 0.5)
+    search = Search(0.0, 10e-12)
+    search.tell(5e-12, 0.5)
+    with pytest.raises(SwbusError, match="does not grow"):
+        search.tell(2e-12, -0.5)
+
+
+def test_search_that_never_settles_fails():
+    with pytest.raises(SwbusError, match="no constraint was settled"):
+        run_searches({"a": Search(0.0, 1e-12)}, lambda names: {n: [math.inf] * len(s) for n, s in names.items()})
+
+
+def test_search_given_too_few_answers_fails():
+    with pytest.raises(SwbusError, match="asked for 2 runs and got 1"):
+        run_searches({"a": Search(0.0, 1e-12)}, lambda names: {n: [-1.0] for n in names})
+
+
+def run(**values):
+    base = {"before": 0.0, "final": VDD, "low": 0.0, "high": VDD, "delay": 100e-12}
+    base.update(values)
+    return base
+
+
+def test_setup_just_inside_and_just_past_the_push_out():
+    reference = 100e-12
+    assert passes(SETUP_RISE, 1, run(delay=reference * (1 + DEGRADE) * 0.999), reference, VDD)
+    assert not passes(SETUP_RISE, 1, run(delay=reference * (1 + DEGRADE) * 1.001), reference, VDD)
+
+
+def test_setup_with_q_at_the_wrong_level_or_no_crossing_fails():
+    assert not passes(SETUP_RISE, 1, run(final=VDD * (1 - SETTLE_SHARE) - 0.01), 100e-12, VDD)
+    assert passes(SETUP_RISE, 1, run(final=VDD * (1 - SETTLE_SHARE) + 0.01), 100e-12, VDD)
+    assert not passes(SETUP_RISE, 1, run(delay=None), 100e-12, VDD)
+
+
+def test_margins_of_setup_and_hold_by_hand():
+    from swbus.constraint import margin
+    # setup: a delay of 121 ps against 1.1 times a settled 100 ps is 10% over
+    assert margin(SETUP_RISE, 1, run(delay=121e-12), 100e-12, VDD) == pytest.approx(0.1)
+    assert margin(SETUP_RISE, 1, run(delay=None), 100e-12, VDD) == math.inf
+    # hold keeping 1: a dip to 1.71 V is half of the 0.18 V allowed
+    assert margin(HOLD_FALL, 0, run(low=1.71), None, VDD) == pytest.approx(-0.5)
+    assert margin(HOLD_RISE, 1, run(high=0.27), None, VDD) == pytest.approx(0.5)
+    assert margin(PULSE, 1, run(final=0.5), None, VDD) == math.inf
+
+
+def test_hold_keeps_the_other_level_within_ten_percent():
+    # data falling after the gate closed: Q keeps 1
+    assert passes(HOLD_FALL, 0, run(low=VDD * (1 - SETTLE_SHARE) + 0.001), None, VDD)
+    assert not passes(HOLD_FALL, 0, run(low=VDD * (1 - SETTLE_SHARE) - 0.001), None, VDD)
+    # data rising: Q keeps 0
+    assert passes(HOLD_RISE, 1, run(high=VDD * SETTLE_SHARE - 0.001), None, VDD)
+    assert not passes(HOLD_RISE, 1, run(high=VDD * SETTLE_SHARE + 0.001), None, VDD)
+
+
+def test_pulse_stores_each_level():
+    assert passes(PULSE, 1, run(final=VDD * 0.95), None, VDD)
+    assert not passes(PULSE, 0, run(final=VDD * 0.95), None, VDD)
+    assert passes(PULSE, 0, run(final=0.05), None, VDD)
+
+
+def test_failed_delay_measure_is_none_and_a_missing_one_fails_the_run():
+    log = ("before = 0\nfinal = 1.8\nlow = 0\nhigh = 1.8\n"
+           "Error: measure  delay  trig : out of interval\n meas tran delay trig v(d) val=0.9 failed!\n"
+           "swbus_point 0\n")
+    values = parse_log(log, 1, ("before", "final", "low", "high", "delay"), "case", may_fail=("delay",))
+    assert values[0]["delay"] is None and values[0]["final"] == 1.8
+    with pytest.raises(RunFailed, match="out of interval"):
+        parse_log(log, 1, ("before", "final", "low", "high", "delay"), "case")
+    garbled = log.replace("final = 1.8", "final = high")
+    with pytest.raises(RunFailed, match="no value for final"):
+        parse_log(garbled, 1, ("before", "final", "low", "high", "delay"), "case", may_fail=("delay",))
+
+
+def test_run_that_stops_short_of_its_end_fails_and_a_sliver_after_it_does_not():
+    short = ("doAnalyses: TRAN:  Timestep too small; time = 2e-09, timestep = 1e-24\n"
+             "tran simulation(s) aborted\nswbus_end 2E-09 6e-09\nfinal = 1\nswbus_point 0\n")
+    with pytest.raises(RunFailed, match="stopped short"):
+        parse_log(short, 1, ("final",), "case")
+    at_end = short.replace("swbus_end 2E-09", "swbus_end 6E-09")
+    assert parse_log(at_end, 1, ("final",), "case") == [{"final": 1.0}]
+    with pytest.raises(RunFailed, match="stopped short"):
+        parse_log(short.replace("swbus_end 2E-09 6e-09\n", ""), 1, ("final",), "case")
+
+
+def test_seed_from_corners_off_the_grid_in_both_axes():
+    known = {(1.0, 10.0): 5.0, (3.0, 10.0): 9.0, (1.0, 30.0): 13.0, (3.0, 30.0): 25.0}
+    # hand calculation, u = 0.75 and v = 0.25: 5*.25*.75 + 9*.75*.75 + 13*.25*.25 + 25*.75*.25
+    assert from_edges(known, (2.5, 15.0)) == pytest.approx(0.9375 + 5.0625 + 0.8125 + 4.6875)
+    assert from_edges({(1.0,): 2.0, (5.0,): 10.0}, (4.0,)) == pytest.approx(8.0)
+
+
+def test_seed_inside_follows_a_bent_edge():
+    # the edge at y = 10 bends up to 11 at x = 2; the other edges are straight
+    known = {(1.0, 10.0): 5.0, (2.0, 10.0): 11.0, (3.0, 10.0): 9.0, (1.0, 30.0): 13.0, (3.0, 30.0): 25.0,
+             (1.0, 20.0): 9.0, (3.0, 20.0): 17.0, (2.0, 30.0): 19.0}
+    # Coons patch at (2, 20), u = v = 0.5: edges 11, 19, 9, 17 average to 28, less the corners' 13
+    assert from_edges(known, (2.0, 20.0)) == pytest.approx(0.5 * 11 + 0.5 * 19 + 0.5 * 9 + 0.5 * 17 - 13.0)
+    assert from_edges(known, (1.5, 10.0)) == pytest.approx(8.0)
+
+
+def test_clipped_pulse_takes_the_lower_edge():
+    rise = [(0.0, 0.0), (10.0, 1.0)]
+    fall = [(4.0, 1.0), (14.0, 0.0)]
+    shape = pulse(rise, fall)
+    apex = max(shape, key=lambda point: point[1])
+    assert apex[0] == pytest.approx(7.0) and apex[1] == pytest.approx(0.7)
+    assert crossing([(t, v) for t, v in shape if t <= 7.0], 0.5) == pytest.approx(5.0)
+
+
+def test_bench_points_lie_off_the_grid_and_reach_every_last_interval():
+    xs, ys = [1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0]
+    points = bench_points((xs, ys))
+    assert all(x not in xs and y not in ys for x, y in points)
+    assert (6.0, 30.0) in points and (6.0, 15.0) in points and (1.5, 30.0) in points
+    assert bench_points(([1.0, 3.0, 7.0],)) == [(2.0,), (5.0,)]
+
+
+@pytest.mark.parametrize("transpose", [False, True])
+def test_a_miss_splits_the_axis_that_bends_more(transpose):
+    from swbus.constraint import bent_axis
+    xs, ys = (1.0, 2.0, 3.0), (10.0, 20.0, 30.0)
+    # the data axis bends (a kink at its middle point); the gate axis is a straight line
+    values = {(x, y): (5.0 if x == 2.0 else 0.0) + y / 10.0 for x in xs for y in ys}
+    if transpose:
+        values = {(x, y): (5.0 if y == 20.0 else 0.0) + x for x in xs for y in ys}
+    assert bent_axis((xs, ys), values, (0, 1)) == (1 if transpose else 0)
+    assert bent_axis((xs,), {(x,): x * x for x in xs}, (1,)) == 0
+
+
+def test_quadratic_seed_off_the_grid_and_in_the_last_interval():
+    from swbus.constraint import quadratic
+    xs = (1.0, 2.0, 3.0, 4.0)
+    assert quadratic((xs,), {(x,): x * x for x in xs}, (2.5,)) == pytest.approx(6.25)
+    assert quadratic((xs,), {(x,): x * x for x in xs}, (3.5,)) == pytest.approx(12.25)
+    ys = (10.0, 20.0, 40.0)
+    values = {(x, y): x * x + 0.5 * y + 0.01 * x * y for x in xs for y in ys}
+    # on the grid line y = 20, a parabola along x is exact for x squared plus terms linear in x
+    assert quadratic((xs, ys), values, (3.5, 20.0)) == pytest.approx(12.25 + 10.0 + 0.7)
+    # off both axes the seed is bilinear: hand calculation at x = 1.5 (u = 0.5), y = 15 (v = 0.5)
+    corners = [values[(1.0, 10.0)], values[(2.0, 10.0)], values[(1.0, 20.0)], values[(2.0, 20.0)]]
+    assert quadratic((xs, ys), values, (1.5, 15.0)) == pytest.approx(sum(corners) / 4)
+
+
+class StubTables:
+    """Runs whose outcome passes at separations at or above a fixed boundary."""
+
+    def __init__(self, boundary):
+        self.boundary = boundary
+        self.references = {}
+        self.bench = type("Bench", (), {"vdd": VDD})()
+
+    def reference(self, names):
+        pass
+
+    def settled(self, name):
+        return None
+
+    def simulate(self, asked, stage):
+        def run(level, stored):
+            final = VDD * (level if stored else 1 - level)
+            return {"before": 0.0, "final": final, "low": final, "high": final, "delay": None}
+
+        return {(constraint, point): [[run(level, s >= self.boundary) for level in constraint.levels]
+                                      for s in separations]
+                for (constraint, point), separations in asked.items()}
+
+
+@pytest.mark.parametrize("boundary, inside", [(100e-12, True), (103.7e-12, True), (103.8e-12, False),
+                                              (96.3e-12, True), (96.2e-12, False)])
+def test_check_is_inside_only_within_its_share_of_the_bound(boundary, inside):
+    from swbus.constraint import LatchConstraints
+    from swbus.grid import Bound
+    constraint = PULSE
+    checker = LatchConstraints.__new__(LatchConstraints)
+    checker.tables = StubTables(boundary)
+    checker.bound = Bound(5.0, 2e-12)
+    # three quarters of the bound at 100 ps is 0.75 of 5%, 3.75 ps either side
+    found = checker.check({(constraint, (1e-10,)): 100e-12})
+    assert found[(constraint, (1e-10,))] is inside
+
+
+def test_seed_in_roots_is_exact_for_a_square_root():
+    from swbus.constraint import seed_in_roots
+    known = {(x,): 3.0 - 2.0 * x ** 0.5 for x in (1.0, 100.0)}
+    assert seed_in_roots(known, (25.0,)) == pytest.approx(3.0 - 10.0)
+
+
+def test_constraint_axis_is_even_in_the_fourth_root():
+    from swbus.constraint import constraint_axis
+    axis = constraint_axis(16e-12, 1296e-12, count=3)
+    # fourth roots of 16 and 1296 (in ps) are 2 and 6, so the middle point is 4 to the fourth, 256 ps
+    assert axis == pytest.approx((16e-12, 256e-12, 1296e-12), rel=1e-9, abs=0)
+    with pytest.raises(SwbusError, match="cannot be spaced"):
+        constraint_axis(0.0, 1e-9)
+
+
+def test_a_failed_point_runs_again_alone_and_a_second_failure_stops(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    import swbus.constraint as module
+
+    monkeypatch.setattr(module, "constraint_run",
+                        lambda bench, rows, folder, load, max_step=None: SimpleNamespace(rows=rows, folder=folder,
+                                                                                         points=len(rows)))
+    calls = []
+
+    def execute(runs, partial=False):
+        calls.append([len(run.rows) for run in runs])
+        found = []
+        for run in runs:
+            values = [{"before": VDD, "final": VDD, "low": VDD - 0.01 * k, "high": VDD, "delay": None}
+                      for k, _ in enumerate(run.rows)]
+            failed = {}
+            if partial and len(run.rows) > 1:
+                values[1], failed = None, {1: "point 1 stopped short of its end"}
+            elif not partial and fail_alone:
+                raise module.SwbusError("alone too")
+            found.append(SimpleNamespace(values=values, cpu=0.0, failed=failed))
+        return found
+
+    bench = SimpleNamespace(vdd=VDD)
+    tables = module.Tables(bench, [HOLD_FALL], 1e-15, tmp_path, execute)
+    fail_alone = False
+    values = tables.simulate({(HOLD_FALL, (1e-11, 1e-11)): [1e-12, 2e-12, 3e-12]}, "s")
+    assert calls == [[3], [1]]
+    # the retried point comes back from its own run, as the first row of that run
+    assert [v[0]["low"] for v in values[(HOLD_FALL, (1e-11, 1e-11))]] == [VDD, VDD, VDD - 0.02]
+    fail_alone = True
+    with pytest.raises(module.SwbusError, match="alone too"):
+        tables.simulate({(HOLD_FALL, (1e-11, 1e-11)): [1e-12, 2e-12, 3e-12]}, "s")

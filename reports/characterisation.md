@@ -8,7 +8,9 @@ The last sign-off run ended in PASS.
 
 | sign-off figure | value |
 |---|---|
-| `kit_median_error_tt_025C_1v80_plain_pct` | 9.04 |
+| `kit_median_error_tt_025C_1v80_constraints_pct` | 26.2 |
+| `kit_median_error_tt_025C_1v80_plain_pct` | 10.1 |
+| `spec.constraints` | 0.734 |
 | `spec.disable` | 0.469 |
 
 | cell | disable bench, worst error / bound |
@@ -44,6 +46,31 @@ The last sign-off run ended in PASS.
 | sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.39 |
 | sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_disable.rise | 10 | - | 94 | 0.39 |
 | sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_disable.fall | 9 | - | 90 | 0.42 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE-Q.rising_edge.rise | 7 | 7 | 169 | 0.32 |
+| sky130_fd_sc_hd__dlxtp_1 | D-Q.combinational.rise | 7 | 7 | 169 | 0.27 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE-Q.rising_edge.fall | 7 | 7 | 169 | 0.43 |
+| sky130_fd_sc_hd__dlxtp_1 | D-Q.combinational.fall | 7 | 7 | 169 | 0.26 |
+| sky130_fd_sc_hd__inv_1 | A-Y.combinational.rise | 11 | 11 | 497 | 0.43 |
+| sky130_fd_sc_hd__inv_1 | A-Y.combinational.fall | 12 | 16 | 792 | 0.47 |
+
+| latch | constraint table | points | worst check error / bound |
+|---|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.rise | 7 by 7 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.fall | 7 by 10 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.rise | 8 by 7 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.fall | 7 by 8 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE-GATE.min_pulse_width.rise | 7 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | all constraint tables | 2382 transients of 3000 | |
+
+| constraints bench figure | value |
+|---|---|
+| `transients` | 255 |
+| `worst_ratio` | 0.734 |
+| `D_GATE_setup_falling_rise` | 0.1747 |
+| `D_GATE_setup_falling_fall` | 0.4672 |
+| `D_GATE_hold_falling_rise` | 0.562 |
+| `D_GATE_hold_falling_fall` | 0.734 |
+| `GATE_GATE_min_pulse_width_rise` | 0.4505 |
 
 | cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |
 |---|---|---|---|---|
@@ -55,6 +82,8 @@ The last sign-off run ended in PASS.
 | sky130_fd_sc_hd__ebufn_8 | 922 | 492 |
 | sky130_fd_sc_hd__einvp_2 | 1559 | 370 |
 | sky130_fd_sc_hd__einvn_4 | 1333 | 490 |
+| sky130_fd_sc_hd__dlxtp_1 | 3082 | 1336 |
+| sky130_fd_sc_hd__inv_1 | 1299 | 144 |
 
 ## sg13g2
 
@@ -62,7 +91,9 @@ The last sign-off run ended in OPEN.
 
 | sign-off figure | value |
 |---|---|
-| `kit_median_error_typ_1p20V_25C_plain_pct` | 6.47 |
+| `kit_median_error_typ_1p20V_25C_constraints_pct` | 6.91 |
+| `kit_median_error_typ_1p20V_25C_plain_pct` | 5.64 |
+| `spec.constraints` | 1 |
 | `spec.disable` | 0.705 |
 
 | cell | disable bench, worst error / bound |
@@ -112,6 +143,31 @@ The last sign-off run ended in OPEN.
 | sg13g2_einvn_8 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.48 |
 | sg13g2_einvn_8 | TE_B-Z.three_state_disable.rise | 7 | - | 55 | 0.46 |
 | sg13g2_einvn_8 | TE_B-Z.three_state_disable.fall | 10 | - | 101 | 0.63 |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge.rise | 7 | 7 | 169 | 0.38 |
+| sg13g2_dlhq_1 | D-Q.combinational.rise | 7 | 7 | 169 | 0.28 |
+| sg13g2_dlhq_1 | GATE-Q.rising_edge.fall | 7 | 7 | 169 | 0.34 |
+| sg13g2_dlhq_1 | D-Q.combinational.fall | 7 | 7 | 169 | 0.33 |
+| sg13g2_inv_1 | A-Y.combinational.rise | 12 | 12 | 584 | 0.40 |
+| sg13g2_inv_1 | A-Y.combinational.fall | 12 | 11 | 527 | 0.46 |
+
+| latch | constraint table | points | worst check error / bound |
+|---|---|---|---|
+| sg13g2_dlhq_1 | D-GATE.setup_falling.rise | 7 by 7 | 0.75 |
+| sg13g2_dlhq_1 | D-GATE.setup_falling.fall | 8 by 10 | 1.00 |
+| sg13g2_dlhq_1 | D-GATE.hold_falling.rise | 7 by 7 | 0.75 |
+| sg13g2_dlhq_1 | D-GATE.hold_falling.fall | 10 by 10 | 1.00 |
+| sg13g2_dlhq_1 | GATE-GATE.min_pulse_width.rise | 8 | 0.75 |
+| sg13g2_dlhq_1 | all constraint tables | 2887 transients of 3000 | |
+
+| constraints bench figure | value |
+|---|---|
+| `transients` | 280 |
+| `worst_ratio` | 1 |
+| `D_GATE_setup_falling_rise` | 0.3048 |
+| `D_GATE_setup_falling_fall` | 0.9406 |
+| `D_GATE_hold_falling_rise` | 0.3075 |
+| `D_GATE_hold_falling_fall` | 1 |
+| `GATE_GATE_min_pulse_width_rise` | 0.5536 |
 
 | cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |
 |---|---|---|---|---|
@@ -127,3 +183,5 @@ The last sign-off run ended in OPEN.
 | sg13g2_einvn_2 | 1949 | 309 |
 | sg13g2_einvn_4 | 2081 | 323 |
 | sg13g2_einvn_8 | 2074 | 324 |
+| sg13g2_dlhq_1 | 3587 | 1656 |
+| sg13g2_inv_1 | 1121 | 94 |
