@@ -3,9 +3,9 @@ VENV := .venv
 SWBUS := $(VENV)/bin/python -m swbus.cli
 KITS := sky130hd sg13g2
 
-.PHONY: all characterise liberty lib grids sample test signoff clean
+.PHONY: all characterise liberty bus sta lib grids sample test signoff clean
 
-all: liberty
+all: sta
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,17 +19,29 @@ characterise: $(VENV)/installed
 liberty: characterise
 	for kit in $(KITS); do $(SWBUS) liberty $$kit || exit 1; done
 
-# the grid search; its result is committed under grids/
+bus: liberty
+	for kit in $(KITS); do $(SWBUS) bus $$kit || exit 1; done
+
+sta: bus
+	for kit in $(KITS); do $(SWBUS) sta $$kit || exit 1; done
+
+# the grid search; its result is committed under grids/. The drivers come first, because the
+# receiver's slew axis is sized by timing the bus cases with them.
 grids: $(VENV)/installed
-	for kit in $(KITS); do $(SWBUS) characterise $$kit --refine || exit 1; done
+	for kit in $(KITS); do $(SWBUS) characterise $$kit --refine --cells drivers || exit 1; done
+	for kit in $(KITS); do $(SWBUS) liberty $$kit --committed || exit 1; done
+	for kit in $(KITS); do $(SWBUS) characterise $$kit --refine --cells latch,receiver || exit 1; done
 
 lib:
 	for kit in $(KITS); do rm -rf lib/$$kit && mkdir -p lib && cp -r build/lib/$$kit lib/$$kit || exit 1; done
 
-# what CI builds afresh: the sample cells on the committed grids, the rest from lib/
+# what CI builds afresh: the sample cells on the committed grids, the rest from lib/, and the
+# sample driver's bus cases
 sample: $(VENV)/installed
 	for kit in $(KITS); do $(SWBUS) characterise $$kit --sample || exit 1; done
 	for kit in $(KITS); do $(SWBUS) liberty $$kit --committed || exit 1; done
+	for kit in $(KITS); do $(SWBUS) bus $$kit --sample || exit 1; done
+	for kit in $(KITS); do $(SWBUS) sta $$kit --sample || exit 1; done
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

@@ -39,8 +39,10 @@ First review
        and slew axes reach 1.2 times the largest case load at factor 2 and the largest case slew,
        ``max_capacitance`` and ``max_transition`` sit at the axis ends, and the paths bench fails on
        any lookup outside a table.
-     - axis ends written now (``swbus/liberty.py``); the bus-load extension is not built yet:
-       ``swbus:bus``
+     - ``swbus characterise --refine`` sizes the driver load axes and the receiver slew axis from
+       the bus cases at factor 4 (DR-19); ``swbus sta`` fails a stage outside its table's axes and
+       a case whose quiet receiver input slew passes ``default_max_transition``;
+       ``tests/test_bus.py`` (a load just past and just inside an axis end)
    * - DR-3
      - A path deck at a 1 ps step took 44 s (sky130) and 93 s (sg13g2), and the first architecture ran the path
        study two to three times in CI, 150 to 180 minutes on 2 cores against a 60-minute limit.
@@ -64,7 +66,9 @@ First review
      - medium
      - Bus cases are built only from cells in the written library, and a case left out is named with
        its cell's miss. ebufn_1 and sg13g2_ebufn_2 are in ``ci_sample``.
-     - ``ci_sample`` in ``kits/``; the case exclusion is not built yet: ``swbus:bus``
+     - ``ci_sample`` in ``kits/``; ``swbus bus`` names a left-out case with its cell's rows of
+       ``signoff/pending``; ``tests/test_bus.py`` (a library without the latch, and one without the
+       receiver, leave every case of the kit out by name)
    * - DR-6
      - With the offset set at the latch clocks, the aggressors reach the bus up to 0.75 ns (ebufn_8)
        or 5.9 ns (ebufn_1) before the victim at zero offset. The noise limit of 0.05 of the swing moves
@@ -85,13 +89,14 @@ First review
      - The index is the deck capacitor, as the sign-off simulates it. The kit median is measured on
        both kits, and the path report will state each driver's doubled share.
      - the sign-off's reference check on both kits (figures in ``reports/characterisation.md``); the
-       path report is not built yet: ``swbus:sta``
+       Z share of every driver stage in ``reports/paths.md``
    * - DR-8
      - A three-state cell starts at 210 transients on 7 by 7 axes and reaches 560 to 700 after one
        midpoint pass, 8,000 to 10,000 for the library, and 3,906 a cell at the 16-point limit.
      - medium
-     - Axes per arc and edge, at most 16 points an axis and 2,000 transients a cell. Budgets restated
-       from the measured counts.
+     - Axes per arc and edge, at most 16 points an axis and 2,000 transients a cell (20 and 3,000
+       for a cell whose axis a bus case carries past the kit's end, which the receivers need).
+       Budgets restated from the measured counts.
      - the transients and CPU time of each table in ``grids/``; ``tests/test_grid.py``
    * - DR-9
      - With a clock on the GATE port and no output delay, ``report_checks`` finds no path, and an
@@ -99,7 +104,8 @@ First review
      - low
      - ``set_output_delay`` on each receiver port and ``set_clock_transition`` equal to the playback
        ramp.
-     - not built yet: ``swbus:sta``
+     - ``swbus/bus.py`` writes both into each case's ``path.sdc``; every case of ``reports/paths.md``
+       reports a path with the latch's GATE to Q at the 100 ps clock transition
 
 Second review
 -------------
@@ -227,7 +233,9 @@ transition table).
      - Every launch first stores the opposite value with a GATE pulse, then moves D while GATE is
        low, and a run whose Q is not within 10% of the other rail just before the edge fails.
      - ``tests/test_latch.py`` (both kits and both Q edges, and the sky130 launch without its store
-       pulse, which fails); the bus launch is not built yet: ``swbus:playback``
+       pulse, which fails); in OpenSTA every case is launched by the latch's GATE to Q
+       ``rising_edge`` arc of both Q edges, so ``reports/paths.md`` holds both victim edges of each
+       case; the transistor-level launch of the bus is not built yet: ``swbus:playback``
    * - DR-18
      - Bisection of every constraint point to 1 ps takes about 12 transients a point, 2,150 to 2,350
        for the four constraint tables of a latch, beyond the 2,000-transient cell limit. A missed
@@ -237,8 +245,9 @@ transition table).
        from the table's corners, and one step of every open point of the latch runs in as few
        ngspice processes as the workers take, each bracket cut in four a step. A missing latch or
        receiver excludes its kit's cases by name.
-     - the constraint transients of each latch in ``reports/characterisation.md``; the exclusion
-       is not built yet: ``swbus:bus``
+     - the constraint transients of each latch in ``reports/characterisation.md``;
+       ``tests/test_bus.py`` (a library without the latch or the receiver leaves every case out by
+       name)
    * - DR-19
      - The effective coupling factor of the sky130 ebufn_1 case is about 3.1, past a load axis that
        ends at 1.2 times the factor-2 load, so every OpenSTA scan above about 2.5 extrapolates.
@@ -246,7 +255,8 @@ transition table).
      - Load and slew axes reach 1.2 times the largest case load and slew at factor 4. The factor is
        found in OpenSTA up to 4 and from grounded transistor-level runs at 2, 3 and 4, and one above
        4 is reported as beyond 4.
-     - not built yet: ``swbus:bus``, ``swbus:study``
+     - the axes: ``swbus characterise --refine`` on the cases at factor 4; the effective factor is
+       not built yet: ``swbus:study``
    * - DR-20
      - ``$SIGNOFF_HEADER`` holds model cards and no Liberty path, and its cards are the sign-off's
        resolved set. A paths bench that reads the library from it, or wants equal model lines, fails
@@ -263,7 +273,8 @@ transition table).
      - One figure, the quiet bus delay, from the victim driver's input to the receiver's input in
        the quiet timed run. The step is a fiftieth of it and the sweep window three times it on
        either side.
-     - not built yet: ``swbus:playback``, ``swbus:study``
+     - OpenSTA's quiet bus delay of every case in ``reports/paths.md``; the playback's and the
+       sweep window are not built yet: ``swbus:playback``, ``swbus:study``
    * - DR-22
      - sg13g2_einvn_2 turning off from 1 at 23.51 ps input slew: the table gave 17.35 ps against
        20.16 ps from ngspice, 1.40 of the 2 ps bound. The delay jumps by 2.7 ps within 0.85 ps of
@@ -276,3 +287,44 @@ transition table).
        points 0.5 ps of slew either side of it.
      - ``tests/test_disable_jump.py`` (the point at 23.51 ps and the waveforms either side of the
        jump); ``tests/test_grid.py`` (a jump narrower than an interval); the disable bench
+
+Findings while timing the bus
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-23
+     - OpenSTA 3.1.0 (``sta`` on this machine) reads the same SPEF with the same net load at
+       ``-coupling_reduction_factor`` 0.5, 1, 2 and 4: the victim of the sky130 ebufn_1 case at
+       N = 3 has 31.027 fF of wire capacitance at each, its ground capacitance plus the coupling
+       once, and 10.342 fF, the ground capacitance alone, at 0. An opposite-switching session that
+       passes factor 2 is timed as a quiet one, and the paths bench could not tell the kinds apart.
+     - high
+     - Each OpenSTA session reads a copy of the case's SPEF whose coupling capacitors are
+       multiplied by its factor, read at the default factor, which grounds them once.
+     - ``tests/test_bus.py`` (OpenSTA's net load at factors 1 and 2 against a hand calculation,
+       the scaled SPEF against a garbled line, and the unscaled SPEF read alike at factors 1 and 2,
+       which fails once OpenSTA honours the option)
+   * - DR-24
+     - A latch constraint point's value depends on the points run before it in the same ngspice
+       process. With the rows of a step split among as many processes as there were workers, CI
+       on 2 cores wrote one hold value of each latch 0.5 ps away from the committed one, and the
+       sign-off's rebuilt check failed. With the split fixed, the refinement of sg13g2_dlhq_1 ends
+       with D-GATE.setup_falling.fall 1.125 of the bound (2.25 ps at D 0.358 ns, GATE 0.578 ns)
+       at 2,920 of its 3,000 transients, where the committed grid of the last release had passed:
+       the outcome of that refinement is as close to its limit as the split's noise.
+     - high
+     - The rows of a step go to at most 4 processes of at least 48 rows, whatever the number of
+       workers. The table that misses is left out of the written library alone, and listed by name
+       with its error; a table that missed when its grid was refined stays left out without
+       ``--refine``. A check point that misses is measured to 0.25 ps, not 1 ps.
+     - ``tests/test_left_out.py`` (a table just past the bound stays a miss, a constraint miss
+       leaves out its table and a delay miss the cell); ``tests/test_constraint.py`` (a measuring
+       search settles only at its precision); the row in ``signoff/pending``

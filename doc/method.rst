@@ -128,9 +128,12 @@ one, and both change smoothly with the separation near the limit. A pulse width 
 not, so it takes the end that passed. The largest time step of a constraint run is 1.9 ps, because
 the limit moved by 0.4 ps between 5 ps and 2 ps and not at all below (sky130_fd_sc_hd__dlxtp_1, a
 probe of its four tables and pulse width at two points each, not committed). A step runs
-the open points of every table of the latch together, in as few ngspice processes as the workers
-take, because a process loads the device models (about 10 s on sky130) and a transient costs a
-fraction of a second. ngspice can give up on a time step at a breakpoint that falls on a whole number of largest steps
+the open points of every table of the latch together, in at most 4 ngspice processes of at least
+48 rows, because a process loads the device models (about 10 s on sky130) and a transient costs a
+fraction of a second. The split never follows the number of workers: a point's result can depend
+on the points run before it in the same process, and with the split following the workers, CI on
+2 cores wrote one hold value of each latch 0.5 ps away from the committed one (sky130 -29.578 ps
+against -29.078 ps, the sign-off's rebuilt check of a clean-clone CI run). ngspice can give up on a time step at a breakpoint that falls on a whole number of largest steps
 (a sg13g2 pulse-width point ending at 6.054 ns with a 2 ps step ran through at 1.9 ps), and it
 carries some state from one analysis to the next within a process, so a point that fails in a
 shared run is run once more alone with a largest step of 1.7 ps, and fails the search if it fails
@@ -151,8 +154,9 @@ either side of the interpolated value. A cell passes when the lower fails and th
 cell that misses votes for an interval of the axis along which the table bends more around it, and
 the intervals with the most votes are split first, as far as the limit allows. An interval shorter
 than a tenth of its first slew is not split again, so that a kink in a table is not followed
-without end. Check points that still miss at the end are searched in full, and a table whose
-worst error there exceeds the bound is a miss. Checks are held to three quarters of the bound and
+without end. Check points that still miss at the end are searched in full, to 0.25 ps rather than
+1 ps, because their error is measured against a bound whose floor is 2 ps, and a table whose worst
+error there exceeds the bound is a miss. Checks are held to three quarters of the bound and
 not to half, as the delay tables are, because the latch's own limit of 3,000 transients for its
 constraint tables, with the settled delays and the checks, cannot pay for half everywhere. The
 constraints bench holds the tables to the full bound at points that no search saw.
@@ -160,8 +164,8 @@ constraints bench holds the tables to the full bound at points that no search sa
 The constraints bench (``swbus.constraint_bench``) runs in ``signoff run`` on the written library
 with the sign-off's models and netlist. It searches the centre of every diagonal cell of each
 setup and hold table and of the three cells that reach the last interval of either axis, and the
-middle of every pulse width interval, from 4 ps about the written value, and prints the worst
-ratio of error to the arc bound of each table and ``worst_ratio`` over all of them.
+middle of every pulse width interval, from 4 ps about the written value, to 0.25 ps, and prints
+the worst ratio of error to the arc bound of each table and ``worst_ratio`` over all of them.
 
 Load index
 ----------
@@ -202,7 +206,8 @@ half the bound, that interval's midpoint joins its axis. Where an inner point mi
 edges pass, the midpoint of the axis whose edge midpoints around that cell miss more joins that
 axis. Refinement stops when every validation point passes, when an axis holds 16 points, or when
 the next pass would take the cell beyond 2,000 transients, counted with the probes and the pin
-capacitance. Disable tables have a limit of their own, 400 transients a cell, so that their scans
+capacitance; a cell whose axis a bus case carries past the kit's end has 20 points and 3,000
+transients (see the section on table axes that reach the bus). Disable tables have a limit of their own, 400 transients a cell, so that their scans
 never stop the two-index tables short. A table whose worst validation point
 still misses by more than the full bound is a miss, and its cell is left out of the written
 Liberty and listed in ``signoff/pending`` with its measured error.
@@ -290,3 +295,88 @@ a first comment line that marks it as generated. Every table carries its own ind
 output has ``three_state``, its driver-off capacitance, ``max_capacitance`` at the end of its load
 axes, and its timing groups with ``timing_sense`` and ``timing_type``. Inputs have
 ``max_transition`` at the end of their slew axes. ``make lib`` copies ``build/lib`` into ``lib/``.
+
+Bus cases
+---------
+
+A bus case is a kit, a three-state driver, a segment count N (3, 4 or 5), a segment length, a
+layer and a coupling ratio η. It is data: the kit descriptions list their cases as ``[[case]]``
+tables, and ``swbus bus CASE.toml`` builds a case file of the same keys (``kit``, ``driver``,
+``segments``, ``segment_um``, ``layer``, ``eta``). Every written driver has a case at N = 3, 4 and
+5 with η = 1, and the ``ci_sample`` driver one more at N = 4 with η = 0.5 and 2.
+
+The bus follows the lumped coupled segment of the paper on skew-dependent delay in multi-segment
+bit-lines and the staggered latch bus (Section III, Fig. 3), distributed over the segments. Five
+lines lie side by side: the victim in the middle, an aggressor on each side and a grounded line
+outside each aggressor. Each line has N π sections. The resistance and the ground capacitance CT
+of a segment come from the layer RC of the kit's OpenROAD flow platform (``setRC.tcl``, in the
+units of the kit's Liberty per micron: met1 for sky130hd, Metal2 for sg13g2), and each segment
+couples to the same segment of each neighbour through Cc = ηCT, half at each end. The grounded
+lines are ground, so an aggressor's outer coupling is capacitance to ground.
+
+Each signal line is a path of its own: the launch latch, the driver enabled, two more drivers of
+the same cell disabled at the far end, and the receiver, whose output drives a port with 5 fF. The
+far-end pins hang on the last node through 0.1 Ω stubs, because SPEF names each pin as a node of
+its own. ``swbus bus`` writes ``path.v``, ``path.sdc`` and ``bus.spef`` (IEEE 1481, ``*C_UNIT 1 FF``,
+``*R_UNIT 1 OHM``) under ``build/bus/KIT/CASE/``. The SDC puts a clock on each latch's GATE port
+with a 100 ps transition, the slew of the playback ramp, an output delay on each receiver port,
+and case analysis on the enable ports. The SPEF is the one source of the bus RC.
+
+A segment length is chosen for each driver so that the quiet far-end slew of every case of that
+driver stays within the kit header's ``default_max_transition`` (1.5 ns for sky130hd, 2.5074 ns
+for sg13g2), so strong drivers take long segments and weak drivers short ones. The lengths in the
+kit descriptions came from OpenSTA at coupling factor 1, first on a trial library, then shortened
+for the two ``ci_sample`` drivers (sky130 ebufn_1 from 20 to 18 µm, sg13g2_ebufn_2 from 165 to
+155 µm) when their η = 2 case at N = 4 came out at 1.599 ns and 2.530 ns on the refined library.
+``swbus sta`` fails a case whose quiet far-end slew passes the limit, with the case and edge named.
+
+A case whose latch, driver or receiver is missing from the written library is left out and named
+with that cell's rows of ``signoff/pending``, never by a link error.
+
+Table axes that reach the bus
+-----------------------------
+
+OpenSTA extrapolates a table silently, so the tables must reach the cases. The load axis of every
+driver table runs to 1.2 times the largest load that a case puts on it at coupling factor 4: the
+wire, four times the coupling to both aggressors, the Z pins of the three drivers and the
+receiver's input, with the pin capacitances of the committed library. The receiver's slew axis
+runs to 1.2 times the largest slew that OpenSTA gives its input over the cases at factor 4, with
+the drivers just refined. Factor 4 and not 2, because the effective coupling factor of the
+opposite-switching sweeps reaches about 3 (design review DR-19). ``max_capacitance`` and
+``max_transition`` are written at the axis ends.
+
+A cell with an axis carried past the kit's own end may hold 20 points on each axis of its tables
+instead of 16, and 3,000 transients instead of 2,000 (``EXTENDED_POINTS`` and
+``EXTENDED_TRANSIENTS`` in ``swbus/grid.py``); this applies to every driver and to the receiver.
+The receiver showed the need: sky130_fd_sc_hd__inv_1's slew axis runs to 6.07 ns, four times the
+kit's 1.5 ns, and its falling table missed by 1.13 of the bound with 16 points an axis, between
+2.09 and 3.08 ns of input slew, where the output delay at a few femtofarads passes through zero
+and the bound is the 2 ps floor. With 20 points an axis and 2,000 transients it still missed by
+1.13, stopped by the transient limit (``swbus characterise sky130hd --refine --cells receiver``
+of this release, run three times, once a limit).
+
+Timed paths in OpenSTA
+----------------------
+
+``swbus sta`` runs ``sta/path.tcl`` on each case at coupling factors 1 (quiet) and 2 (opposite
+switching). A session reads the written library, the netlist, the SPEF and the SDC, reports the
+victim's path from its latch's GATE to its receiver output once for a rising and once for a
+falling output, and writes an SDF. A second session reads that SDF in place of the SPEF and must
+give the same arrivals to within 5 fs. Any warning or error of either session fails the case.
+Every cell stage of a reported path is held to the axes of the table that timed it, input slew and
+load, and one outside them fails the case with the stage named.
+
+OpenSTA 3.1.0 on this machine reads a SPEF alike at ``-coupling_reduction_factor`` 0.5, 1, 2 and
+4, and drops the coupling at 0 (design review DR-23). Each session therefore reads a copy of the
+case's SPEF whose coupling capacitors are multiplied by its factor, which OpenSTA grounds once.
+
+The quiet bus delay of a case is the time from the victim driver's input crossing its threshold to
+the receiver's input crossing its threshold, quiet (design review DR-21). OpenSTA gives it as the
+driver stage plus the wire stage at factor 1.
+
+OpenSTA adds the driving pin's own capacitance to the net load, so a three-state driver is timed
+with its Z pin capacitance added to a load index that, as the sign-off simulates it, already
+stands for the capacitor outside the cell. ``reports/paths.md`` gives for each driver stage the
+share of its delay that this makes, taken from the driver's table at the stage's input slew and
+total load with and without the Z capacitance. OpenSTA looks the table up at an effective
+capacitance below the total, so the share is an estimate.

@@ -390,6 +390,25 @@ def read_grid(kit, corner, cell, arcs, constraints=()):
     return axes, constraint_axes
 
 
+def grid_misses(kit, corner, cell):
+    """The tables that the committed grid's refinement left past the bound, with their measured error.
+
+    Without --refine nothing is checked, so a table that missed when its grid was refined stays a
+    miss until a refinement passes it.
+    """
+    path = grid_path(kit, corner, cell)
+    try:
+        data = tomllib.loads(path.read_text())
+        found = [{"arc": table["arc"], "worst_ratio": table["worst_ratio"], "at": table["worst_at"]}
+                 for table in data.get("table", []) if table["worst_ratio"] > 1.0]
+        found += [{"arc": table["name"], "worst_ratio": table["worst_ratio"], "at": table["worst_at"],
+                   "constraint": True}
+                  for table in data.get("constraint", []) if table["worst_ratio"] > 1.0]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SwbusError(f"{path} is garbled or missing ({error})") from None
+    return found
+
+
 def write_grid(kit, corner, cell, axes, summary):
     path = grid_path(kit, corner, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -502,14 +521,39 @@ class Characteriser:
         return found, used, seconds
 
     def axis_ends(self, cell, kit_cell):
-        """Last slew and load of a cell's tables: the kit's own."""
+        """Last slew and load of a cell's tables: the kit's, or beyond it where a bus case needs more.
+
+        A driver's loads reach 1.2 times the largest load that a case puts on it at coupling factor
+        4, and the receiver's slews 1.2 times the largest slew that a case gives its input there
+        (design review DR-2, DR-19).
+        """
+        from .bus import AXIS_MARGIN, largest_load
+        from .liberty import merged_path
+        from .sta import largest_receiver_slew
+
         slew_end = kit_cell.slew_range[1] * self.header.scale["time_unit"]
         load_end = kit_cell.load_range[1] * self.header.scale["capacitive_load_unit"]
+        if cell in self.kit.tristate:
+            load = largest_load(self.kit, cell)
+            if load is not None:
+                load_end = max(load_end, AXIS_MARGIN * load)
+        if cell == self.kit.receiver:
+            library = merged_path(place("build") / "lib", self.kit, self.corner)
+            if not library.is_file():
+                raise SwbusError(f"{library} does not exist; the receiver's slew axis is sized by timing the "
+                                 f"bus cases with the drivers written first")
+            slew_end = max(slew_end, AXIS_MARGIN * largest_receiver_slew(self.kit, library))
         return slew_end, load_end
 
     def latch_tables(self, bench, kit_cell, cell, constraints, axes, refine):
         """Setup, hold and pulse width of a latch: the axes, tables, check figures and misses."""
         load = kit_cell.load_range[0] * self.header.scale["capacitive_load_unit"]
+        missed = []
+        if not refine:
+            # a table that missed when its grid was refined is not written, so it is not simulated
+            missed = [m for m in grid_misses(self.kit, self.corner, cell) if m.get("constraint")]
+            constraints = [c for c in constraints if c.name not in {m["arc"] for m in missed}]
+            axes = {c: axes[c] for c in constraints}
         search = LatchConstraints(bench, constraints, load, self.folder(cell, "constraints"),
                                   lambda runs, **options: run_all(runs, self.jobs, **options), self.bound,
                                   workers(self.jobs))
@@ -518,7 +562,7 @@ class Characteriser:
             axes, found, checks = search.refine(axes)
         else:
             found = search.settle(axes, committed_constraints(self.kit, self.corner, cell, constraints, axes))
-        tables, stats, misses = [], {}, []
+        tables, stats, misses = [], {}, list(missed)
         for c in constraints:
             points = table_points(axes[c])
             table = {"pin": c.pin, "related": c.related, "timing_type": c.kind, "edge": c.edge,
@@ -536,7 +580,8 @@ class Characteriser:
                              "worst_at": "" if worst_at is None else
                              " ".join(f"{v * 1e9:.6g}" for v in worst_at) + " ns"}
             if worst > 1.0:
-                misses.append({"arc": c.name, "worst_ratio": worst, "at": stats[c.name]["worst_at"]})
+                misses.append({"arc": c.name, "worst_ratio": worst, "at": stats[c.name]["worst_at"],
+                               "constraint": True})
         return axes, tables, stats, misses, search.tables.transients, search.tables.cpu
 
     def probe(self, bench, arcs, axes):
@@ -576,6 +621,10 @@ class Characteriser:
         constraints = latch_constraints(*latch_pins(kit_cell)) if kit_cell.latch is not None else []
         if refine:
             slew_end, load_end = self.axis_ends(cell, kit_cell)
+            # an axis carried past the kit's end changes the table's shape along the other axis too
+            limit = max(grid.point_limit(slew_end, kit_cell.slew_range[1] * scale_time),
+                        grid.point_limit(load_end, kit_cell.load_range[1] * scale_load))
+            limits = (limit, limit)
             slews = grid.log_axis(kit_cell.slew_range[0] * scale_time, slew_end)
             loads = grid.log_axis(kit_cell.load_range[0] * scale_load, load_end)
             axes = {arc: (list(slews), None if arc.disable else list(loads)) for arc in arcs}
@@ -607,7 +656,8 @@ class Characteriser:
                     points += [(x, y) for _, _, _, x, y in grid.validation_points(slews, loads)]
                 wanted[arc] = sorted({grid.key(x, y) for x, y in points} - set(simulated[arc]))
             if round_number > 0:
-                for group, limit in (("two", grid.MAX_TRANSIENTS), ("one", grid.MAX_ONE_INDEX_TRANSIENTS)):
+                two_limit = grid.MAX_TRANSIENTS if limits[0] == grid.MAX_POINTS else grid.EXTENDED_TRANSIENTS
+                for group, limit in (("two", two_limit), ("one", grid.MAX_ONE_INDEX_TRANSIENTS)):
                     members = [arc for arc in arcs if group_of(arc) == group and wanted[arc]]
                     if spent[group] + sum(len(wanted[arc]) for arc in members) > limit:
                         # the grown axes were never simulated, so these tables keep the last checked ones
@@ -667,15 +717,15 @@ class Characteriser:
                 for jump_arc, i in jumps:
                     if jump_arc == arc:
                         slew_splits.pop(i, None)
-                new_slews = grid.split_axis(slews, slew_splits)
+                new_slews = grid.split_axis(slews, slew_splits, limits[0])
                 for (low, low_values), (high, high_values) in brackets:
-                    new_slews = grid.hold_jump(new_slews, low, high)
+                    new_slews = grid.hold_jump(new_slews, low, high, limit=limits[0])
                     centre = (low + high) / 2.0
                     sizes = {q: high_values[q] - low_values[q] for q in low_values}
                     for a, b in zip(new_slews, new_slews[1:]):
                         if a < centre < b:
                             held[arc][(a, b)] = sizes
-                new = (new_slews, None if loads is None else grid.split_axis(loads, load_splits))
+                new = (new_slews, None if loads is None else grid.split_axis(loads, load_splits, limits[1]))
                 if new != (slews, loads):
                     grown[arc] = new
             if not grown:
@@ -713,6 +763,8 @@ class Characteriser:
                         worst, where = ratio, f"{kind} {i} {j}"
                 if worst > 1.0:
                     misses.append({"arc": arc.name, "worst_ratio": worst, "at": where})
+            else:
+                misses += [m for m in grid_misses(self.kit, self.corner, cell) if m["arc"] == arc.name]
             summary["tables"][arc.name] = {"transients": counts[arc], "worst_ratio": worst, "worst_at": where,
                                            "validation_points": len(checks[arc]),
                                            "jumps": sorted((a, b, sizes) for (a, b), sizes in held[arc].items()

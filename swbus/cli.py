@@ -1,8 +1,9 @@
 import argparse
+import json
 import sys
 
 from . import SwbusError
-from .kit import load_kit
+from .kit import load_kit, place
 
 
 def cells_of(kit, args):
@@ -35,9 +36,80 @@ def command_liberty(args):
         write_library(kit, corner, committed=args.committed)
 
 
+def library_of(kit):
+    from .liberty import merged_path
+
+    return merged_path(place("build") / "lib", kit, kit.signed_corners[0])
+
+
+def cases_of(args):
+    """The cases named on the command line: every case of a kit, or one case file."""
+    from .bus import kit_cases, read_case
+
+    if args.target.endswith(".toml"):
+        case = read_case(args.target)
+        return load_kit(case.kit), [case]
+    from .bus import ci_cases
+
+    kit = load_kit(args.target)
+    cases = kit_cases(kit)
+    if getattr(args, "sample", False):
+        cases = [case for case in cases if case.driver in kit.ci_sample]
+    if getattr(args, "ci", False):
+        chosen = {case.name for case in ci_cases(kit)}
+        cases = [case for case in cases if case.driver in kit.ci_sample or case.name in chosen]
+    return kit, cases
+
+
+def command_bus(args):
+    from .bus import write_case
+
+    kit, cases = cases_of(args)
+    library = library_of(kit)
+    left_out = []
+    for case in cases:
+        try:
+            folder, _ = write_case(case, library)
+        except SwbusError as error:
+            if "is left out" not in str(error):
+                raise
+            left_out.append(str(error))
+            print(error)
+            continue
+        print(f"{folder}: path.v, path.sdc, bus.spef")
+    if left_out and len(left_out) == len(cases):
+        raise SwbusError(f"every case of {args.target} is left out")
+
+
+def command_sta(args):
+    from .bus import CLOCK_TRANSITION, bus_cells, case_folder
+    from .sta import time_case
+
+    kit, cases = cases_of(args)
+    library = library_of(kit)
+    failed = []
+    for case in cases:
+        folder = case_folder(case)
+        if not (folder / "path.v").is_file():
+            print(f"{case.name}: left out, no bus files (see swbus bus)")
+            continue
+        try:
+            result = time_case(folder, library, bus_cells(kit, case, library), (1, 2), CLOCK_TRANSITION)
+        except SwbusError as error:
+            failed.append(f"{case.name}: {error}")
+            print(f"FAIL {case.name}: {error}")
+            continue
+        (folder / "sta.json").write_text(json.dumps({"case": case.name, "factors": result}, indent=1) + "\n")
+        print(f"{case.name}: " + ", ".join(f"factor {factor} {edge} {values['delay'] * 1e9:.4f} ns"
+                                           for factor, edges in result.items() for edge, values in edges.items()))
+    if failed:
+        raise SwbusError(f"{len(failed)} case(s) failed: " + "; ".join(failed))
+
+
 def command_report(args):
-    from .report import characterisation_report
+    from .report import characterisation_report, paths_report
     print(characterisation_report())
+    print(paths_report())
 
 
 def main(argv=None):
@@ -59,6 +131,20 @@ def main(argv=None):
     step.add_argument("--committed", action="store_true",
                       help="take cells without a fresh record from the committed lib/")
     step.set_defaults(run=command_liberty)
+
+    step = commands.add_parser("bus", help="write the Verilog, SDC and SPEF of bus cases under build/bus")
+    step.add_argument("target", help="a kit, or a case file (.toml)")
+    step.add_argument("--sample", action="store_true", help="only the cases of the kit's ci_sample driver")
+    step.add_argument("--ci", action="store_true",
+                      help="the cases of the ci_sample driver and those that CI plays back")
+    step.set_defaults(run=command_bus)
+
+    step = commands.add_parser("sta", help="time the bus cases with OpenSTA at coupling factors 1 and 2")
+    step.add_argument("target", help="a kit, or a case file (.toml)")
+    step.add_argument("--sample", action="store_true", help="only the cases of the kit's ci_sample driver")
+    step.add_argument("--ci", action="store_true",
+                      help="the cases of the ci_sample driver and those that CI plays back")
+    step.set_defaults(run=command_sta)
 
     step = commands.add_parser("report", help="write reports/ from the grids and the last sign-off runs")
     step.set_defaults(run=command_report)

@@ -10,6 +10,8 @@ from .spice import Run, pwl, render, spice_number
 from .table import bilinear, linear
 
 PRECISION = 1e-12
+# a value whose error is measured, against the arc bound's 2 ps floor, is searched this finely
+MEASURE_PRECISION = 0.25e-12
 GUARD = 0.2e-12
 CORNER_WIDTH = 100e-12
 SEED_WIDTH = 4e-12
@@ -25,7 +27,11 @@ MAX_STEP = 1.9e-12
 # a point that ngspice gives up on is run again alone with this largest step
 RETRY_STEP = 1.7e-12
 REFERENCE_SEPARATION = 2e-9
+# a point's result can depend on the points run before it in the same ngspice process, so the rows
+# of a step are split into at most PARTS runs of at least MIN_ROWS rows, whatever the number of
+# workers, and a value is the same on a machine of any size
 MIN_ROWS = 48
+PARTS = 4
 START_POINTS = 7
 SPACING_POWER = 0.25
 MAX_TRANSIENTS = 3000
@@ -121,9 +127,13 @@ class Search:
     narrow one is halved. Once the bracket is PRECISION wide, the value is where a straight line
     through the two margins crosses zero, plus GUARD, and never beyond `high`; where a margin is
     not finite (a pulse width, or a setup whose Q did not take the data) the value is `high`.
+    A confirming search asks the seed and the seed less `precision` first, and keeps the seed
+    unchanged when that bracket holds, so a value written before is written again as it was.
     """
     seed: float
     width: float
+    precision: float = PRECISION
+    confirm: bool = False
     low: float | None = None
     high: float | None = None
     low_margin: float = math.inf
@@ -133,12 +143,17 @@ class Search:
 
     @property
     def done(self):
-        return self.low is not None and self.high is not None and self.high - self.low <= PRECISION
+        # a confirming search's first bracket is the seed less the precision, which rounding can
+        # leave a few parts in 1e16 wider than the precision
+        limit = self.precision * (1 + 1e-9) if self.confirm else self.precision
+        return self.low is not None and self.high is not None and self.high - self.low <= limit
 
     @property
     def value(self):
         if not self.done:
             raise SwbusError("the search has not settled")
+        if self.confirm and self.high == self.seed and self.low == self.seed - self.precision:
+            return self.seed
         if math.isfinite(self.low_margin) and math.isfinite(self.high_margin) and self.low_margin > self.high_margin:
             crossing = self.low + (self.high - self.low) * self.low_margin / (self.low_margin - self.high_margin)
             return min(self.high, crossing + GUARD)
@@ -150,6 +165,8 @@ class Search:
         if self.steps >= MAX_STEPS:
             raise SwbusError(f"no constraint was settled after {MAX_STEPS} steps (tried {self.tried})")
         if self.low is None and self.high is None:
+            if self.confirm:
+                return [self.seed - self.precision, self.seed]
             return [self.seed - self.width, self.seed + self.width]
         if self.high is None:
             self.width *= 2.0
@@ -326,12 +343,12 @@ class Tables:
     def simulate(self, asked, stage):
         """Run {(constraint, point): [separations]}; values as {name: [[value per level]]}.
 
-        Loading the device models costs seconds a run, so the rows of every constraint share runs,
-        split only as far as the workers can take them.
+        Loading the device models costs seconds a run, so the rows of every constraint share at most
+        PARTS runs, which the workers take in parallel.
         """
         rows = [(constraint, level, point, separation) for (constraint, point), separations in asked.items()
                 for separation in separations for level in constraint.levels]
-        count = max(1, min(self.workers, -(-len(rows) // MIN_ROWS)))
+        count = max(1, min(PARTS, -(-len(rows) // MIN_ROWS)))
         chunks = [rows[k::count] for k in range(count)]
         call = next(self.calls)
         runs = [constraint_run(self.bench, chunk, self.folder / f"{stage}{call}" / f"part{k}", self.load)
@@ -389,10 +406,14 @@ class Tables:
         constraint, point = name
         return self.references.get((constraint, point[0])) if constraint.kind == "setup_falling" else None
 
-    def search(self, seeds, width, stage):
-        """Settle every (constraint, point) of `seeds` from its seed and half-width."""
+    def search(self, seeds, width, stage, precision=PRECISION, confirm=False):
+        """Settle every (constraint, point) of `seeds` from its seed and half-width, to `precision`.
+
+        With `confirm`, each seed is a value written before: it stands when it passes and the
+        separation `precision` shorter fails, and is searched afresh from there otherwise.
+        """
         self.reference(seeds)
-        searches = {name: Search(seed, width) for name, seed in seeds.items()}
+        searches = {name: Search(seed, width, precision, confirm) for name, seed in seeds.items()}
 
         def evaluate(asked):
             values = self.simulate(asked, stage)
@@ -410,14 +431,19 @@ class Tables:
         edges from the corners, then its inside from the edges, so that each seed lies close.
         """
         self.reference([(c, p) for c in self.constraints for p in points[c]])
-        if known:
-            seeds = {(c, p): known[(c, p)] for c in self.constraints for p in points[c]}
-            return self.search(seeds, KNOWN_WIDTH, "settle")
-        found = self.search({(c, p): 0.0 for c in self.constraints for p in corners(points[c])},
-                            CORNER_WIDTH, "corner")
+        known = known or {}
+        seeded = [c for c in self.constraints if all((c, p) in known for p in points[c])]
+        fresh = [c for c in self.constraints if c not in seeded]
+        found = {}
+        if seeded:
+            found.update(self.search({(c, p): known[(c, p)] for c in seeded for p in points[c]},
+                                     KNOWN_WIDTH, "settle", confirm=True))
+        if not fresh:
+            return found
+        found.update(self.search({(c, p): 0.0 for c in fresh for p in corners(points[c])}, CORNER_WIDTH, "corner"))
         for stage in ("edge", "inside"):
             seeds = {}
-            for c in self.constraints:
+            for c in fresh:
                 settled = {p: found[(c, p)] for p in points[c] if (c, p) in found}
                 for p in points[c]:
                     if (c, p) not in found and (stage == "inside" or on_edge(points[c], p)):
@@ -626,8 +652,9 @@ class LatchConstraints:
         missing = [name for name in where if not inside[name]]
         if missing:
             seeds = {name: self.interpolate(axes, found, name) for name in missing}
-            for name, value in self.tables.search(seeds, SEED_WIDTH, "missed").items():
-                checks[name] = abs(seeds[name] - value) / self.bound.of(value)
+            for name, value in self.tables.search(seeds, SEED_WIDTH, "missed", MEASURE_PRECISION).items():
+                # rounded, so that an error equal to the bound is not a miss by the last bit
+                checks[name] = round(abs(seeds[name] - value) / self.bound.of(value), 9)
         return axes, found, checks
 
     def check(self, seeds):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import SwbusError, grid
 from .characterise import Bench, latch_pins
-from .constraint import SEED_WIDTH, Tables, latch_constraints, lookup
+from .constraint import MEASURE_PRECISION, SEED_WIDTH, Tables, latch_constraints, lookup
 from .disable_bench import environment, ratio, worst
 from .header import read_header
 from .jobs import run_all, workers
@@ -46,16 +46,25 @@ def compare(kit_name, cell, liberty, report=print, jobs=None):
     constraints = latch_constraints(*latch_pins(kit_cell))
     load = kit_cell.load_range[0] * header.scale["capacitive_load_unit"]
 
-    seeds, tables = {}, {}
+    seeds, tables, absent = {}, {}, []
     for constraint in constraints:
-        axes, values = read_constraint(liberty, cell, constraint, header.scale["time_unit"])
+        try:
+            axes, values = read_constraint(liberty, cell, constraint, header.scale["time_unit"])
+        except SwbusError as error:
+            if "has no" not in str(error):
+                raise
+            # a table that missed its refinement is left out of the library and listed by name
+            absent.append(constraint)
+            report(f"{cell} {constraint.name}: not in the written library, not compared")
+            continue
         tables[constraint] = (axes, values)
         for point in bench_points(axes):
             seeds[(constraint, point)] = lookup(axes, values, point)
 
+    constraints = [c for c in constraints if c not in absent]
     search = Tables(bench, constraints, load, Path(settings["SIGNOFF_DIR"]) / "runs",
                     lambda runs, **options: run_all(runs, jobs, **options), workers(jobs))
-    truth = search.search(seeds, SEED_WIDTH, "bench")
+    truth = search.search(seeds, SEED_WIDTH, "bench", MEASURE_PRECISION)
     rows = {constraint: [] for constraint in constraints}
     for (constraint, point), value in truth.items():
         table = seeds[(constraint, point)]

@@ -10,6 +10,10 @@ from .kit import ROOT
 
 START_POINTS = 7
 MAX_POINTS = 16
+# a table with an axis that a bus case extends past the kit's own end may take this many points
+# more an axis, and this many transients a cell
+EXTENDED_POINTS = 4
+EXTENDED_TRANSIENTS = 3000
 MAX_TRANSIENTS = 2000
 MAX_ONE_INDEX_TRANSIENTS = 400
 REFINE_SHARE = 0.5
@@ -44,6 +48,13 @@ def arc_bound(kit_name):
 
 def round6(value):
     return float(f"{value:.6g}")
+
+
+def point_limit(end, kit_end):
+    """Points an axis may hold: MAX_POINTS over the kit's own range, EXTENDED_POINTS more past its end."""
+    if not (end > 0 and kit_end > 0):
+        raise SwbusError(f"axis ends {end:g} and {kit_end:g} are not positive")
+    return MAX_POINTS + EXTENDED_POINTS if end > kit_end * (1 + 1e-6) else MAX_POINTS
 
 
 def log_axis(low, high, count=START_POINTS):

@@ -225,6 +225,25 @@ def record_of(kit, corner, cell):
     return json.loads(path.read_text()) if path.is_file() else None
 
 
+def constraint_name(table):
+    """The name of a constraint table of a record, as Constraint.name gives it."""
+    return f"{table['pin']}-{table['related']}.{table['timing_type']}.{table['edge']}"
+
+
+def kept_record(record):
+    """What of a record with misses is written: None when a delay table misses, which leaves the cell
+    out; otherwise the record without the constraint tables that miss. Also the notes of what is left out."""
+    cell = record["cell"]
+    if any(not m.get("constraint") for m in record["misses"]):
+        return None, {cell: "; ".join(f"{m['arc']} misses by {m['worst_ratio']:.2f} of the bound"
+                                      for m in record["misses"])}
+    dropped = {m["arc"] for m in record["misses"]}
+    kept = [table for table in record.get("constraints", []) if constraint_name(table) not in dropped]
+    notes = {f"{cell} {m['arc']}": f"misses by {m['worst_ratio']:.3f} of the bound at {m['at']}"
+             for m in record["misses"]}
+    return {**record, "constraints": kept}, notes
+
+
 def write_library(kit, corner, committed=False, report=print):
     """Cell files and the merged library under build/lib; returns the cells written and those left out."""
     header = read_header(kit.liberty(corner))
@@ -234,10 +253,12 @@ def write_library(kit, corner, committed=False, report=print):
         target = cell_path(place("build") / "lib", kit, corner, cell)
         record = record_of(kit, corner, cell)
         if record is not None and record["misses"]:
-            left_out[cell] = "; ".join(f"{m['arc']} misses by {m['worst_ratio']:.2f} of the bound" for m in record["misses"])
-            if target.exists():
-                target.unlink()
-            continue
+            record, notes = kept_record(record)
+            left_out.update(notes)
+            if record is None:
+                if target.exists():
+                    target.unlink()
+                continue
         if record is not None:
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text("\n".join(head + cell_lines(kit, record, header) + ["}", ""]))
@@ -327,14 +348,15 @@ def committed_constraints(kit, corner, cell, constraints, axes):
         try:
             written_axes, values = read_constraint(path, cell, constraint, time_scale)
         except SwbusError:
-            return None
+            # a table left out of the committed file is searched afresh
+            continue
         if len(written_axes) != len(axes[constraint]) or not all(
                 same_axis(a, b) for a, b in zip(written_axes, axes[constraint])):
-            return None
+            continue
         for point, value in zip([p for p in values], values.values()):
             wanted = tuple(min(axis, key=lambda x: abs(x - v)) for axis, v in zip(axes[constraint], point))
             known[(constraint, wanted)] = value
-    return known
+    return known or None
 
 
 def same_axis(written, wanted):

@@ -285,3 +285,42 @@ def test_a_failed_point_runs_again_alone_and_a_second_failure_stops(monkeypatch,
     fail_alone = True
     with pytest.raises(module.SwbusError, match="alone too"):
         tables.simulate({(HOLD_FALL, (1e-11, 1e-11)): [1e-12, 2e-12, 3e-12]}, "s")
+
+
+def test_a_measuring_search_settles_only_at_its_own_precision():
+    from swbus.constraint import MEASURE_PRECISION, Search
+
+    search = Search(0.0, 10e-12, MEASURE_PRECISION)
+    search.tell(0.0, 1.0)
+    search.tell(0.3e-12, -1.0)
+    assert not search.done
+    search.tell(0.1e-12, 1.0)
+    assert search.done and 0.1e-12 < search.value <= 0.3e-12
+    coarse = Search(0.0, 10e-12)
+    coarse.tell(0.0, 1.0)
+    coarse.tell(0.3e-12, -1.0)
+    assert coarse.done
+
+
+def confirmed(seed, threshold):
+    """A confirming search against a made-up latch that passes at and above `threshold`."""
+    from swbus.constraint import Search
+
+    search = Search(seed, 1e-12, confirm=True)
+    asked = []
+    while not search.done:
+        for separation in search.asks():
+            asked.append(separation)
+            search.tell(separation, -1.0 if separation >= threshold else 1.0)
+    return search.value, asked
+
+
+def test_a_confirmed_value_is_kept_exactly_and_a_stale_one_searched_again():
+    value, asked = confirmed(30.3e-12, 29.8e-12)
+    assert value == 30.3e-12 and asked == [pytest.approx(29.3e-12, rel=1e-12, abs=0), 30.3e-12]
+    # the seed fails: the search goes up from it and settles within a step of the threshold
+    value, _ = confirmed(30.3e-12, 31.9e-12)
+    assert value != 30.3e-12 and 31.9e-12 <= value <= 31.9e-12 + 1e-12
+    # the separation below the seed passes too: searched down, not kept
+    value, _ = confirmed(30.3e-12, 27.5e-12)
+    assert 27.5e-12 <= value <= 28.5e-12

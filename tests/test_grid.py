@@ -175,3 +175,13 @@ def test_hold_jump_leaves_out_a_point_too_near_the_grid_and_keeps_the_limit():
     assert hold_jump(axis, 20.295e-12, 20.305e-12) == pytest.approx([10e-12, 20e-12, 20.8e-12, 40e-12], abs=1e-17)
     full = [float(k) * 1e-12 for k in range(MAX_POINTS - 1)]
     assert hold_jump(full, 4.5e-12, 4.51e-12) == full
+
+
+def test_an_axis_past_the_kit_end_may_take_more_points():
+    from swbus.grid import EXTENDED_POINTS, MAX_POINTS, point_limit
+
+    assert point_limit(1.5e-9, 1.5e-9) == MAX_POINTS
+    assert point_limit(1.5e-9 * 1.00001, 1.5e-9) == MAX_POINTS + EXTENDED_POINTS
+    assert point_limit(1.4e-9, 1.5e-9) == MAX_POINTS
+    with pytest.raises(SwbusError, match="not positive"):
+        point_limit(0.0, 1.5e-9)

@@ -34,7 +34,8 @@ def accuracy_rows(found):
                 bad.append(key)
         elif not any(fnmatch.fnmatchcase(key, pattern) for pattern in ALLOWED):
             bad.append(key)
-        elif key.startswith("swbus:") and not re.match(r"(not built yet|next release):", reason):
+        elif key.startswith("swbus:") and not re.match(r"(not built yet|next release):", reason) \
+                and not re.match(r"left out: .*\d\.\d+ of the arc bound", reason):
             bad.append(key)
         elif ":liberty:" in key and not key.endswith("/present"):
             bad.append(key)
@@ -51,6 +52,8 @@ def test_accuracy_rows_are_caught():
     case = ("sky130hd:arcs:sky130_fd_sc_hd__ebufn_1/*  misses by 6%\n"
             "sg13g2:reference  median 30%\n"
             "swbus:paths  misses 10% on ebufn_8\n"
+            "swbus:miss:sg13g2_dlhq_1/D-GATE.setup_falling.fall  left out: 1.125 of the arc bound at 0.358 0.578 ns\n"
+            "swbus:miss:sg13g2_dlhq_1/x  left out: no measured error\n"
             "nokit:liberty:x/present  left out\n"
             "sg13g2:liberty:sg13g2_ebufn_8/typ_1p20V_25C/present  TE_B rise misses by 1.3 of the bound\n"
             "sg13g2:arcs:a/delay  tool: no stand-in named\n"
@@ -59,5 +62,5 @@ def test_accuracy_rows_are_caught():
             "sg13g2:arcs:d/delay  tool: the lock's form; tests/test_enable_history.py stands in\n"
             "sg13g2:arcs:e/delay  tool: no separator tests/test_enable_history.py stands in\n")
     assert accuracy_rows(rows(case)) == ["sky130hd:arcs:sky130_fd_sc_hd__ebufn_1/*", "sg13g2:reference",
-                                         "swbus:paths", "nokit:liberty:x/present", "sg13g2:arcs:a/delay",
+                                         "swbus:paths", "swbus:miss:sg13g2_dlhq_1/x", "nokit:liberty:x/present", "sg13g2:arcs:a/delay",
                                          "sg13g2:arcs:b/delay", "sg13g2:arcs:e/delay"]

@@ -1,0 +1,307 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import SwbusError
+from .header import read_header
+from .kitlib import cell_group
+from .spice import fill
+
+SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "path.tcl"
+TIMEOUT = 300
+FAILURE = re.compile(r"\b(warning|error)\b", re.I)
+COUPLING = re.compile(r"^(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+EDGES = ("rise", "fall")
+
+
+def scaled_spef(text, factor):
+    """A SPEF whose coupling capacitors are multiplied by `factor`.
+
+    OpenSTA 3.1.0 here reads a SPEF with -coupling_reduction_factor 0.5, 1, 2 or 4 alike (design
+    review DR-23), so each OpenSTA session reads its factor from a SPEF scaled here, and the
+    capacitors it grounds carry the factor already.
+    """
+    out, section = [], None
+    for line in text.splitlines():
+        word = line.split()[0] if line.split() else ""
+        if not word:
+            pass
+        elif word.startswith("*"):
+            section = word
+        elif section == "*CAP":
+            match = COUPLING.match(line)
+            if match:
+                number, first, second, value = match.groups()
+                try:
+                    line = f"{number} {first} {second} {float(value) * factor:.9g}"
+                except ValueError:
+                    raise SwbusError(f"SPEF capacitor line {line!r} is garbled") from None
+            elif len(line.split()) != 3:
+                raise SwbusError(f"SPEF capacitor line {line!r} is garbled")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@dataclass
+class Session:
+    folder: Path
+    paths: dict
+    log: Path
+
+
+def run_sta(folder, values, name):
+    """One OpenSTA session from sta/path.tcl; any warning or error fails it."""
+    if shutil.which("sta") is None:
+        raise SwbusError("sta (OpenSTA) is not on PATH")
+    folder = Path(folder)
+    script = folder / f"{name}.tcl"
+    script.write_text(fill(SCRIPT.read_text(), values, SCRIPT))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, errors="replace", timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SwbusError(f"{script}: sta ran past {TIMEOUT} s") from None
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout)
+    flagged = [line.strip() for line in done.stdout.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0:
+        raise SwbusError(f"{log}: sta exited with {done.returncode}" + (f" ('{flagged[0]}')" if flagged else ""))
+    if flagged:
+        raise SwbusError(f"{log}: sta reports '{flagged[0]}'")
+    return log
+
+
+ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$")
+
+
+def read_paths(prefix, time_scale):
+    """The victim's rising and falling paths of a session: the JSON path, and its arrival in seconds.
+
+    The JSON report gives four significant digits, so the arrival is taken from the text report,
+    which gives six decimals of the library's time unit.
+    """
+    paths = {}
+    for edge in EDGES:
+        path = Path(f"{prefix}.{edge}.json")
+        text = Path(f"{prefix}.{edge}.txt")
+        if not path.is_file() or not text.is_file():
+            raise SwbusError(f"sta wrote no {path} or {text}")
+        try:
+            checks = json.loads(path.read_text())["checks"]
+        except (json.JSONDecodeError, KeyError) as error:
+            raise SwbusError(f"{path} is garbled ({error})") from None
+        if len(checks) != 1:
+            raise SwbusError(f"{path}: {len(checks)} paths where one was asked for")
+        # the slack summary repeats the arrival with its sign turned
+        arrivals = [float(m.group(1)) for m in map(ARRIVAL.match, text.read_text().splitlines()) if m]
+        if len(arrivals) != 2 or arrivals[0] != -arrivals[1]:
+            raise SwbusError(f"{text}: the data arrival time is not given once, then negated, in the summary")
+        paths[edge] = {**checks[0], "arrival": arrivals[0] * time_scale}
+    return paths
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One step of a path: a cell arc (from an input pin to an output pin) or a wire."""
+    instance: str
+    cell: str
+    start: str
+    end: str
+    delay: float
+    slew_in: float
+    slew_out: float
+    load: float | None
+
+    @property
+    def wire(self):
+        return self.cell == ""
+
+
+def stages(path, clock_transition):
+    """Cell and wire steps of a path, from the launching clock pin on; that pin's slew is the clock transition.
+
+    The JSON report gives the launching clock pin a slew of 0 although the text report shows the
+    clock transition, so the clock transition of the SDC is taken there.
+    """
+    clock = path.get("source_clock_path", [])
+    points = clock[-1:] + path.get("source_path", [])
+    if len(points) < 3 or not clock:
+        raise SwbusError(f"path to {path.get('endpoint')} has {len(points)} points")
+    found = []
+    for before, after in zip(points, points[1:]):
+        slew_in = clock_transition if before is points[0] else before["slew"]
+        delay = after["arrival"] - before["arrival"]
+        if before.get("instance") and before.get("instance") == after.get("instance"):
+            found.append(Stage(before["instance"], before["cell"], before["pin"].split("/")[-1],
+                               after["pin"].split("/")[-1], delay, slew_in, after["slew"],
+                               after.get("capacitance")))
+        else:
+            found.append(Stage("", "", before["pin"], after["pin"], delay, slew_in, after["slew"], None))
+    return found
+
+
+def table_axes(liberty, cell, pin, related):
+    """Smallest and largest slew and load of every delay table of an arc of a written Liberty."""
+    group = cell_group(liberty, cell)
+    slews, loads = [], []
+    for pin_group in group.get_groups("pin"):
+        if str(pin_group.args[0]).strip('"') != pin:
+            continue
+        for timing in pin_group.get_groups("timing"):
+            if str(timing["related_pin"]).strip('"') != related:
+                continue
+            for name in ("cell_rise", "cell_fall"):
+                for table in timing.get_groups(name):
+                    slews += [float(v) for v in table.get_array("index_1").ravel()]
+                    if "index_2" in {a.name for a in table.attributes}:
+                        loads += [float(v) for v in table.get_array("index_2").ravel()]
+    if not slews:
+        raise SwbusError(f"{liberty}: {cell} has no delay table from {related} to {pin}")
+    return (min(slews), max(slews)), (min(loads), max(loads)) if loads else None
+
+
+def check_axes(path_stages, liberty, time_scale, load_scale):
+    """Every cell stage lies inside its table's axes; OpenSTA would extrapolate silently."""
+    for stage in path_stages:
+        if stage.wire:
+            continue
+        (slew_low, slew_high), loads = table_axes(liberty, stage.cell, stage.end, stage.start)
+        slew = stage.slew_in / time_scale
+        if not slew_low <= slew <= slew_high:
+            raise SwbusError(f"stage {stage.instance} {stage.start} to {stage.end}: input slew {slew:.4g} lies "
+                             f"outside its table ({slew_low:g} to {slew_high:g})")
+        if loads is not None and stage.load is not None:
+            load = stage.load / load_scale
+            if not loads[0] <= load <= loads[1]:
+                raise SwbusError(f"stage {stage.instance} {stage.start} to {stage.end}: load {load:.4g} lies "
+                                 f"outside its table ({loads[0]:g} to {loads[1]:g})")
+
+
+def spef_for(folder, factor):
+    """The case's SPEF with its coupling scaled for one OpenSTA session."""
+    folder = Path(folder)
+    source = folder / "bus.spef"
+    if not source.is_file():
+        raise SwbusError(f"{source} does not exist; run swbus bus first")
+    target = folder / f"bus.factor{factor:g}.spef"
+    target.write_text(scaled_spef(source.read_text(), factor))
+    return target
+
+
+def session_values(folder, liberty, cells, name, parasitics, sdf_line):
+    return {"liberty": Path(liberty).resolve(), "verilog": "path.v", "sdc": "path.sdc",
+            "parasitics": parasitics, "start": f"latch_v/{cells.latch_gate}", "end": "out_v",
+            "report": name, "net": "bus_v", "sdf": sdf_line}
+
+
+def time_factor(folder, liberty, cells, factor):
+    """OpenSTA at one coupling factor, then again from the SDF that it wrote; both must agree."""
+    folder = Path(folder)
+    spef = spef_for(folder, factor)
+    name = f"factor{factor:g}"
+    sdf = folder / f"path.{name}.sdf"
+    sdf.unlink(missing_ok=True)
+    run_sta(folder, session_values(folder, liberty, cells, name, f'read_spef "{spef.name}"',
+                                   f'write_sdf -digits 6 "{sdf.name}"'), name)
+    if not sdf.is_file():
+        raise SwbusError(f"sta wrote no {sdf}")
+    time_scale = read_header(liberty).scale["time_unit"]
+    paths = read_paths(folder / name, time_scale)
+    back = f"{name}.sdf"
+    run_sta(folder, session_values(folder, liberty, cells, back, f'read_sdf "{sdf.name}"', ""), back)
+    again = read_paths(folder / back, time_scale)
+    for edge in EDGES:
+        first, second = paths[edge]["arrival"], again[edge]["arrival"]
+        if abs(first - second) > SDF_AGREEMENT:
+            raise SwbusError(f"{folder.name} factor {factor:g} {edge}: {first * 1e12:.2f} ps from the SPEF and "
+                             f"{second * 1e12:.2f} ps from the SDF that it wrote")
+    return paths
+
+
+# write_sdf rounds to six decimals of a nanosecond; four stages can add that up
+SDF_AGREEMENT = 5e-15
+
+
+def driver_stage(path_stages, cells):
+    found = [s for s in path_stages if s.cell == cells.driver and s.end == cells.driver_out]
+    if len(found) != 1:
+        raise SwbusError(f"the path holds {len(found)} stages of the driver {cells.driver}")
+    return found[0]
+
+
+def z_share(liberty, cells, stage, edge):
+    """Share of a driver stage's delay that OpenSTA's adding of the driver's own Z pin capacitance makes.
+
+    It is the table's delay at the stage's input slew and total load, less the delay with the Z
+    capacitance taken off, over the stage delay. OpenSTA looks its tables up at an effective
+    capacitance below the total, so this is an estimate, stated as such in the report.
+    """
+    from .bus import pin_capacitance
+    from .liberty import read_table
+    from .table import bilinear
+
+    header = read_header(liberty)
+    time, load = header.scale["time_unit"], header.scale["capacitive_load_unit"]
+    slews, loads, values = read_table(liberty, cells.driver, cells.driver_out, cells.driver_in, "combinational",
+                                      "cell_rise" if edge == "rise" else "cell_fall")
+    own = pin_capacitance(liberty, cells.driver, cells.driver_out)
+    full = bilinear(slews, loads, values, stage.slew_in / time, stage.load / load) * time
+    without = bilinear(slews, loads, values, stage.slew_in / time, (stage.load - own) / load) * time
+    return (full - without) / stage.delay, own
+
+
+def time_case(folder, liberty, cells, factors, clock_transition):
+    """Both victim edges of a case at each factor, with the stages and the checks of their table axes."""
+    header = read_header(liberty)
+    result = {}
+    for factor in factors:
+        paths = time_factor(folder, liberty, cells, factor)
+        edges = {}
+        for edge, path in paths.items():
+            found = stages(path, clock_transition)
+            check_axes(found, liberty, header.scale["time_unit"], header.scale["capacitive_load_unit"])
+            driver = driver_stage(found, cells)
+            index = found.index(driver)
+            wire = found[index + 1]
+            receiver = [s for s in found if s.cell == cells.receiver][0]
+            limit = header.default_max_transition * header.scale["time_unit"]
+            if factor == 1 and receiver.slew_in > limit:
+                raise SwbusError(f"{Path(folder).name} {edge}: the quiet far-end slew {receiver.slew_in * 1e9:.3f} ns "
+                                 f"exceeds the header's default_max_transition {limit * 1e9:g} ns")
+            bus_edge = ("fall" if edge == "rise" else "rise") if cells.receiver_inverted else edge
+            share, own = z_share(liberty, cells, driver, bus_edge)
+            edges[edge] = {"delay": path["arrival"], "stages": [stage.__dict__ for stage in found],
+                           "driver_load": driver.load, "bus_delay": driver.delay + wire.delay,
+                           "bus_edge": bus_edge, "z_capacitance": own, "z_share": share}
+        result[f"{factor:g}"] = edges
+    return result
+
+
+def largest_receiver_slew(kit, library):
+    """The largest input slew that OpenSTA gives the receiver over the kit's cases at the axes' coupling factor.
+
+    The driver tables must already reach the cases' loads, since OpenSTA extrapolates silently.
+    """
+    from .bus import AXIS_FACTOR, CLOCK_TRANSITION, bus_cells, case_folder, kit_cases, write_case
+
+    header = read_header(library)
+    largest = 0.0
+    for case in kit_cases(kit):
+        folder, cells = write_case(case, library)
+        spef = spef_for(folder, AXIS_FACTOR)
+        name = f"factor{AXIS_FACTOR:g}"
+        run_sta(folder, session_values(folder, library, cells, name, f'read_spef "{spef.name}"', ""), name)
+        for path in read_paths(folder / name, header.scale["time_unit"]).values():
+            found = stages(path, CLOCK_TRANSITION)
+            driver = driver_stage(found, cells)
+            check_axes([driver], library, header.scale["time_unit"], header.scale["capacitive_load_unit"])
+            receiver = [s for s in found if s.cell == cells.receiver]
+            if len(receiver) != 1:
+                raise SwbusError(f"{folder}: the path holds {len(receiver)} receiver stages")
+            largest = max(largest, receiver[0].slew_in)
+    return largest

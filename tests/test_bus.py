@@ -1,0 +1,196 @@
+import json
+import shutil
+import subprocess
+
+import pytest
+
+from swbus import SwbusError
+from swbus.bus import (NEIGHBOURS, PIN_STUB_OHM, Case, bus_cells, check_case, layer_rc, net_load, pin_capacitance,
+                       listed_miss, read_case, segment, write_case)
+from swbus.kit import ROOT, load_kit
+from swbus.sta import Stage, check_axes, scaled_spef, stages, table_axes, time_factor
+
+from conftest import CASES
+
+LIBRARY = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
+CASE = {"kit": "sky130hd", "driver": "sky130_fd_sc_hd__ebufn_1", "segments": 3, "segment_um": 20.0,
+        "layer": "met1", "eta": 1.0}
+
+
+def sample_case():
+    return check_case(dict(CASE), "test")
+
+
+def test_layer_rc_from_the_platform_in_si_units():
+    ohm, farad = layer_rc(load_kit("sky130hd"), "met1")
+    # setRC.tcl: met1 8.929e-04 kohm/um and 1.72375E-04 pF/um
+    assert ohm == pytest.approx(0.8929)
+    assert farad == pytest.approx(0.172375e-15, rel=1e-9, abs=0)
+
+
+def spef_totals(text, net):
+    block = text.split(f"*D_NET {net} ")[1].split("*END")[0]
+    caps = block.split("*CAP")[1].split("*RES")[0].split("\n")
+    ground = sum(float(line.split()[2]) for line in caps if len(line.split()) == 3)
+    coupling = sum(float(line.split()[3]) for line in caps if len(line.split()) == 4)
+    resistance = sum(float(line.split()[3]) for line in block.split("*RES")[1].split("\n")
+                     if len(line.split()) == 4 and "bus_" in line.split()[2])
+    return ground, coupling, resistance
+
+
+def test_spef_of_the_victim_against_a_hand_calculation(build):
+    folder, _ = write_case(sample_case(), LIBRARY)
+    ground, coupling, resistance = spef_totals((folder / "bus.spef").read_text(), "bus_v")
+    # hand calculation: 3 segments of 20 um, CT = 20 * 0.172375 fF = 3.4475 fF, Cc = CT to each of two aggressors
+    assert ground == pytest.approx(3 * 3.4475, rel=1e-4)
+    assert coupling == pytest.approx(2 * 3 * 3.4475, rel=1e-4)
+    assert resistance == pytest.approx(3 * 20 * 0.8929, rel=1e-4)
+    aggressor_ground, aggressor_coupling, _ = spef_totals((folder / "bus.spef").read_text(), "bus_a1")
+    # the grounded line outside the aggressor adds its coupling to the aggressor's ground capacitance
+    assert aggressor_ground == pytest.approx(2 * 3 * 3.4475, rel=1e-4)
+    assert aggressor_coupling == pytest.approx(3 * 3.4475, rel=1e-4)
+
+
+def report_net(folder, factor):
+    text = (folder / f"factor{factor:g}.net.txt").read_text()
+    return float(text.split("Wire capacitance:")[1].split()[0].split("-")[0]) * 1e-12
+
+
+@pytest.mark.parametrize("factor", [1, 2])
+def test_opensta_net_load_at_each_factor(tools, build, factor):
+    folder, cells = write_case(sample_case(), LIBRARY)
+    time_factor(folder, LIBRARY, cells, factor)
+    seg = segment(sample_case())
+    # hand calculation: ground 3 CT plus factor times the coupling to both aggressors
+    expected = 3 * seg.ground + factor * 2 * 3 * seg.coupling
+    assert report_net(folder, factor) == pytest.approx(expected, rel=1e-3, abs=0)
+    other = 3 - factor
+    assert report_net(folder, factor) != pytest.approx(3 * seg.ground + other * 2 * 3 * seg.coupling, rel=0.05, abs=0)
+    assert net_load(sample_case(), cells, LIBRARY, factor) == pytest.approx(
+        expected + 3 * pin_capacitance(LIBRARY, cells.driver, cells.driver_out)
+        + pin_capacitance(LIBRARY, cells.receiver, cells.receiver_in), rel=1e-6, abs=0)
+
+
+def test_wire_delay_against_a_hand_elmore_calculation(tools, build):
+    case = sample_case()
+    folder, cells = write_case(case, LIBRARY)
+    path = time_factor(folder, LIBRARY, cells, 1)["rise"]
+    wire = [s for s in stages(path, 100e-12) if s.wire and s.start == f"drive_v/{cells.driver_out}"][0]
+    seg = segment(case)
+    node = seg.ground + 2 * seg.coupling
+    far = (2 * pin_capacitance(LIBRARY, cells.driver, cells.driver_out)
+           + pin_capacitance(LIBRARY, cells.receiver, cells.receiver_in))
+    # hand calculation: R times the capacitance downstream of it, pi sections of half a node at each end
+    downstream = [2.5 * node + far, 1.5 * node + far, 0.5 * node + far]
+    elmore = sum(seg.resistance * c for c in downstream) + PIN_STUB_OHM * pin_capacitance(
+        LIBRARY, cells.receiver, cells.receiver_in)
+    assert wire.delay == pytest.approx(elmore, rel=0.02, abs=0.1e-12)
+
+
+def library_without(tmp_path, cell):
+    text = LIBRARY.read_text()
+    start = text.index(f"  cell ({cell})")
+    depth, end = 0, start
+    for end in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0 and text[end] == "}":
+            break
+    path = tmp_path / "without.lib"
+    path.write_text(text[:start] + text[end + 1:])
+    return path
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__inv_1"])
+def test_library_without_the_latch_or_receiver_leaves_every_case_out_by_name(build, tmp_path, cell):
+    kit = load_kit("sky130hd")
+    library = library_without(tmp_path, cell)
+    for data in ({**CASE, "segments": n} for n in (3, 4, 5)):
+        case = check_case(data, "test")
+        with pytest.raises(SwbusError, match=f"case {case.name} is left out: the written library lacks {cell} "
+                                             f"\\(signoff/pending names no miss of {cell}\\)"):
+            bus_cells(kit, case, library)
+
+
+def test_a_left_out_case_carries_its_cells_listed_miss(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# header naming sky130_fd_sc_hd__inv_1 is not a row\n"
+                       "sky130hd:arcs:sky130_fd_sc_hd__inv_1/x  1.4 of the bound\nother:row  reason\n")
+    assert listed_miss("sky130_fd_sc_hd__inv_1", pending) == "sky130hd:arcs:sky130_fd_sc_hd__inv_1/x  1.4 of the bound"
+    assert listed_miss("sky130_fd_sc_hd__dlxtp_1", pending) == "signoff/pending names no miss of sky130_fd_sc_hd__dlxtp_1"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"segments": None}, "missing segments"),
+    ({"layer": "met9"}, "no layer 'met9'"),
+    ({"segments": 2}, "3, 4 or 5"),
+    ({"segments": 6}, "3, 4 or 5"),
+    ({"eta": -0.1}, "not a ratio of zero or more"),
+    ({"kit": "nokit"}, "unknown kit 'nokit'"),
+    ({"driver": "sky130_fd_sc_hd__inv_1"}, "no three-state driver"),
+    ({"colour": "red"}, "unknown colour"),
+])
+def test_bad_case_file_fails_and_writes_nothing(build, tmp_path, change, message):
+    data = {**CASE, **change}
+    lines = [f"{key} = {json.dumps(value)}" for key, value in data.items() if value is not None]
+    path = tmp_path / "case.toml"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SwbusError, match=message):
+        write_case(read_case(path), LIBRARY)
+    assert not (build / "bus").exists()
+
+
+def test_garbled_or_missing_case_file_fails(tmp_path):
+    path = tmp_path / "case.toml"
+    path.write_text("kit = \n")
+    with pytest.raises(SwbusError, match="case.toml"):
+        read_case(path)
+    with pytest.raises(SwbusError, match="does not exist"):
+        read_case(tmp_path / "none.toml")
+
+
+def test_load_just_past_an_axis_end_fails_and_just_inside_passes():
+    cells = bus_cells(load_kit("sky130hd"), sample_case(), LIBRARY)
+    (slew_low, _), (load_low, load_high) = table_axes(LIBRARY, cells.driver, cells.driver_out, cells.driver_in)
+
+    def stage(load, slew=slew_low * 1.5e-9):
+        return Stage("drive_v", cells.driver, cells.driver_in, cells.driver_out, 1e-10, slew, 1e-10, load)
+
+    check_axes([stage(load_high * 0.999e-12)], LIBRARY, 1e-9, 1e-12)
+    with pytest.raises(SwbusError, match="outside its table"):
+        check_axes([stage(load_high * 1.001e-12)], LIBRARY, 1e-9, 1e-12)
+    with pytest.raises(SwbusError, match="input slew"):
+        check_axes([stage(load_low * 2e-12, slew=slew_low * 0.999e-9)], LIBRARY, 1e-9, 1e-12)
+
+
+def test_scaled_spef_multiplies_only_coupling_and_fails_on_a_garbled_line():
+    text = "*D_NET n 3\n*CAP\n1 a:1 1.5\n2 a:1 b:1 2\n\n*RES\n1 a:1 a:2 10\n*END\n"
+    scaled = scaled_spef(text, 2)
+    assert "1 a:1 1.5" in scaled and "2 a:1 b:1 4" in scaled and "1 a:1 a:2 10" in scaled
+    with pytest.raises(SwbusError, match="garbled"):
+        scaled_spef(text.replace("2 a:1 b:1 2", "2 a:1 b:1 two"), 2)
+
+
+def test_opensta_reads_every_coupling_factor_alike(tools, build):
+    """The reason for the scaled SPEFs (design review DR-23); a fixed OpenSTA fails this test."""
+    folder, _ = write_case(sample_case(), LIBRARY)
+    loads = []
+    for factor in (1, 2):
+        script = folder / f"probe{factor}.tcl"
+        script.write_text(f'read_liberty "{LIBRARY}"\nread_verilog path.v\nlink_design path\n'
+                          f"read_spef -coupling_reduction_factor {factor} bus.spef\n"
+                          f"report_net -digits 6 bus_v\n")
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout
+        loads.append(float(done.stdout.split("Wire capacitance:")[1].split()[0].split("-")[0]))
+    assert loads[0] == loads[1]
+
+
+def test_a_user_case_file_is_built_and_timed(tools, build):
+    case = read_case(CASES / "bus" / "sky130hd_ebufn_1_n4_met1_30um.toml")
+    assert case.name == "ebufn_1-n4-met1-30um-eta0.8"
+    folder, cells = write_case(case, LIBRARY)
+    assert folder == build / "bus" / "sky130hd" / case.name
+    paths = time_factor(folder, LIBRARY, cells, 1)
+    assert set(paths) == {"rise", "fall"}
+    assert all(path["arrival"] > 0 for path in paths.values())

@@ -8,9 +8,9 @@ The last sign-off run ended in PASS.
 
 | sign-off figure | value |
 |---|---|
-| `kit_median_error_tt_025C_1v80_constraints_pct` | 26.2 |
-| `kit_median_error_tt_025C_1v80_plain_pct` | 10.1 |
-| `spec.constraints` | 0.734 |
+| `kit_median_error_tt_025C_1v80_constraints_pct` | 27 |
+| `kit_median_error_tt_025C_1v80_plain_pct` | 10.2 |
+| `spec.constraints` | 0.625 |
 | `spec.disable` | 0.469 |
 
 | cell | disable bench, worst error / bound |
@@ -23,54 +23,54 @@ The last sign-off run ended in PASS.
 | cell | table | slew points | load points | transients | worst validation error / bound |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__ebufn_1 | A-Z.combinational.rise | 8 | 7 | 201 | 0.35 |
-| sky130_fd_sc_hd__ebufn_1 | TE_B-Z.three_state_enable.rise | 8 | 7 | 201 | 0.41 |
-| sky130_fd_sc_hd__ebufn_1 | A-Z.combinational.fall | 7 | 7 | 169 | 0.36 |
-| sky130_fd_sc_hd__ebufn_1 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.32 |
+| sky130_fd_sc_hd__ebufn_1 | TE_B-Z.three_state_enable.rise | 8 | 7 | 201 | 0.47 |
+| sky130_fd_sc_hd__ebufn_1 | A-Z.combinational.fall | 7 | 7 | 169 | 0.38 |
+| sky130_fd_sc_hd__ebufn_1 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.33 |
 | sky130_fd_sc_hd__ebufn_1 | TE_B-Z.three_state_disable.rise | 10 | - | 95 | 0.46 |
 | sky130_fd_sc_hd__ebufn_1 | TE_B-Z.three_state_disable.fall | 9 | - | 82 | 0.49 |
 | sky130_fd_sc_hd__ebufn_8 | A-Z.combinational.rise | 8 | 7 | 201 | 0.44 |
-| sky130_fd_sc_hd__ebufn_8 | TE_B-Z.three_state_enable.rise | 8 | 7 | 201 | 0.48 |
-| sky130_fd_sc_hd__ebufn_8 | A-Z.combinational.fall | 7 | 7 | 169 | 0.48 |
-| sky130_fd_sc_hd__ebufn_8 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.39 |
+| sky130_fd_sc_hd__ebufn_8 | TE_B-Z.three_state_enable.rise | 9 | 7 | 233 | 0.39 |
+| sky130_fd_sc_hd__ebufn_8 | A-Z.combinational.fall | 7 | 7 | 169 | 0.49 |
+| sky130_fd_sc_hd__ebufn_8 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.42 |
 | sky130_fd_sc_hd__ebufn_8 | TE_B-Z.three_state_disable.rise | 10 | - | 95 | 0.42 |
 | sky130_fd_sc_hd__ebufn_8 | TE_B-Z.three_state_disable.fall | 7 | - | 55 | 0.37 |
-| sky130_fd_sc_hd__einvp_2 | A-Z.combinational.rise | 10 | 7 | 265 | 0.49 |
+| sky130_fd_sc_hd__einvp_2 | A-Z.combinational.rise | 11 | 7 | 297 | 0.46 |
 | sky130_fd_sc_hd__einvp_2 | TE-Z.three_state_enable.rise | 8 | 7 | 201 | 0.42 |
-| sky130_fd_sc_hd__einvp_2 | A-Z.combinational.fall | 13 | 9 | 469 | 0.47 |
-| sky130_fd_sc_hd__einvp_2 | TE-Z.three_state_enable.fall | 12 | 10 | 482 | 0.43 |
+| sky130_fd_sc_hd__einvp_2 | A-Z.combinational.fall | 12 | 13 | 637 | 0.43 |
+| sky130_fd_sc_hd__einvp_2 | TE-Z.three_state_enable.fall | 12 | 12 | 583 | 0.43 |
 | sky130_fd_sc_hd__einvp_2 | TE-Z.three_state_disable.rise | 7 | - | 55 | 0.20 |
 | sky130_fd_sc_hd__einvp_2 | TE-Z.three_state_disable.fall | 7 | - | 55 | 0.41 |
-| sky130_fd_sc_hd__einvn_4 | A-Z.combinational.rise | 10 | 7 | 265 | 0.49 |
-| sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_enable.rise | 8 | 7 | 201 | 0.50 |
-| sky130_fd_sc_hd__einvn_4 | A-Z.combinational.fall | 12 | 10 | 482 | 0.47 |
-| sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.39 |
+| sky130_fd_sc_hd__einvn_4 | A-Z.combinational.rise | 11 | 7 | 297 | 0.46 |
+| sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_enable.rise | 9 | 7 | 233 | 0.40 |
+| sky130_fd_sc_hd__einvn_4 | A-Z.combinational.fall | 12 | 13 | 637 | 0.46 |
+| sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.41 |
 | sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_disable.rise | 10 | - | 94 | 0.39 |
 | sky130_fd_sc_hd__einvn_4 | TE_B-Z.three_state_disable.fall | 9 | - | 90 | 0.42 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE-Q.rising_edge.rise | 7 | 7 | 169 | 0.32 |
 | sky130_fd_sc_hd__dlxtp_1 | D-Q.combinational.rise | 7 | 7 | 169 | 0.27 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE-Q.rising_edge.fall | 7 | 7 | 169 | 0.43 |
 | sky130_fd_sc_hd__dlxtp_1 | D-Q.combinational.fall | 7 | 7 | 169 | 0.26 |
-| sky130_fd_sc_hd__inv_1 | A-Y.combinational.rise | 11 | 11 | 497 | 0.43 |
-| sky130_fd_sc_hd__inv_1 | A-Y.combinational.fall | 12 | 16 | 792 | 0.47 |
+| sky130_fd_sc_hd__inv_1 | A-Y.combinational.rise | 12 | 12 | 584 | 0.49 |
+| sky130_fd_sc_hd__inv_1 | A-Y.combinational.fall | 20 | 20 | 1705 | 0.59 |
 
 | latch | constraint table | points | worst check error / bound |
 |---|---|---|---|
 | sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.rise | 7 by 7 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.fall | 7 by 10 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.fall | 7 by 8 | 0.75 |
 | sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.rise | 8 by 7 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.fall | 7 by 8 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.fall | 8 by 8 | 0.75 |
 | sky130_fd_sc_hd__dlxtp_1 | GATE-GATE.min_pulse_width.rise | 7 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | all constraint tables | 2382 transients of 3000 | |
+| sky130_fd_sc_hd__dlxtp_1 | all constraint tables | 2118 transients of 3000 | |
 
 | constraints bench figure | value |
 |---|---|
-| `transients` | 255 |
-| `worst_ratio` | 0.734 |
-| `D_GATE_setup_falling_rise` | 0.1747 |
-| `D_GATE_setup_falling_fall` | 0.4672 |
-| `D_GATE_hold_falling_rise` | 0.562 |
-| `D_GATE_hold_falling_fall` | 0.734 |
-| `GATE_GATE_min_pulse_width_rise` | 0.4505 |
+| `transients` | 344 |
+| `worst_ratio` | 0.625 |
+| `D_GATE_setup_falling_rise` | 0.1587 |
+| `D_GATE_setup_falling_fall` | 0.5404 |
+| `D_GATE_hold_falling_rise` | 0.625 |
+| `D_GATE_hold_falling_fall` | 0.5 |
+| `GATE_GATE_min_pulse_width_rise` | 0.4137 |
 
 | cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |
 |---|---|---|---|---|
@@ -78,12 +78,12 @@ The last sign-off run ended in PASS.
 
 | cell | transients (with probes and capacitance) | CPU seconds |
 |---|---|---|
-| sky130_fd_sc_hd__ebufn_1 | 949 | 366 |
-| sky130_fd_sc_hd__ebufn_8 | 922 | 492 |
-| sky130_fd_sc_hd__einvp_2 | 1559 | 370 |
-| sky130_fd_sc_hd__einvn_4 | 1333 | 490 |
-| sky130_fd_sc_hd__dlxtp_1 | 3082 | 1336 |
-| sky130_fd_sc_hd__inv_1 | 1299 | 144 |
+| sky130_fd_sc_hd__ebufn_1 | 949 | 278 |
+| sky130_fd_sc_hd__ebufn_8 | 954 | 372 |
+| sky130_fd_sc_hd__einvp_2 | 1860 | 346 |
+| sky130_fd_sc_hd__einvn_4 | 1552 | 518 |
+| sky130_fd_sc_hd__dlxtp_1 | 2818 | 1404 |
+| sky130_fd_sc_hd__inv_1 | 2299 | 151 |
 
 ## sg13g2
 
@@ -91,9 +91,9 @@ The last sign-off run ended in OPEN.
 
 | sign-off figure | value |
 |---|---|
-| `kit_median_error_typ_1p20V_25C_constraints_pct` | 6.91 |
-| `kit_median_error_typ_1p20V_25C_plain_pct` | 5.64 |
-| `spec.constraints` | 1 |
+| `kit_median_error_typ_1p20V_25C_constraints_pct` | 6.58 |
+| `kit_median_error_typ_1p20V_25C_plain_pct` | 5.99 |
+| `spec.constraints` | 0.736 |
 | `spec.disable` | 0.705 |
 
 | cell | disable bench, worst error / bound |
@@ -107,16 +107,16 @@ The last sign-off run ended in OPEN.
 
 | cell | table | slew points | load points | transients | worst validation error / bound |
 |---|---|---|---|---|---|
-| sg13g2_ebufn_2 | A-Z.combinational.rise | 7 | 7 | 169 | 0.44 |
-| sg13g2_ebufn_2 | TE_B-Z.three_state_enable.rise | 13 | 12 | 628 | 0.48 |
-| sg13g2_ebufn_2 | A-Z.combinational.fall | 7 | 7 | 169 | 0.49 |
-| sg13g2_ebufn_2 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.50 |
+| sg13g2_ebufn_2 | A-Z.combinational.rise | 7 | 7 | 169 | 0.48 |
+| sg13g2_ebufn_2 | TE_B-Z.three_state_enable.rise | 12 | 14 | 690 | 0.42 |
+| sg13g2_ebufn_2 | A-Z.combinational.fall | 8 | 7 | 201 | 0.49 |
+| sg13g2_ebufn_2 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.47 |
 | sg13g2_ebufn_2 | TE_B-Z.three_state_disable.rise | 7 | - | 55 | 0.48 |
 | sg13g2_ebufn_2 | TE_B-Z.three_state_disable.fall | 9 | - | 82 | 0.32 |
-| sg13g2_ebufn_4 | A-Z.combinational.rise | 7 | 7 | 169 | 0.46 |
-| sg13g2_ebufn_4 | TE_B-Z.three_state_enable.rise | 13 | 14 | 746 | 0.48 |
-| sg13g2_ebufn_4 | A-Z.combinational.fall | 7 | 7 | 169 | 0.49 |
-| sg13g2_ebufn_4 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.50 |
+| sg13g2_ebufn_4 | A-Z.combinational.rise | 7 | 7 | 169 | 0.47 |
+| sg13g2_ebufn_4 | TE_B-Z.three_state_enable.rise | 12 | 15 | 732 | 0.49 |
+| sg13g2_ebufn_4 | A-Z.combinational.fall | 8 | 7 | 201 | 0.48 |
+| sg13g2_ebufn_4 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.47 |
 | sg13g2_ebufn_4 | TE_B-Z.three_state_disable.rise | 7 | - | 55 | 0.50 |
 | sg13g2_ebufn_4 | TE_B-Z.three_state_disable.fall | 10 | - | 92 | 0.44 |
 | sg13g2_ebufn_8 | A-Z.combinational.rise | 7 | 7 | 169 | 0.47 |
@@ -125,16 +125,16 @@ The last sign-off run ended in OPEN.
 | sg13g2_ebufn_8 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.48 |
 | sg13g2_ebufn_8 | TE_B-Z.three_state_disable.rise | 7 | - | 55 | 0.46 |
 | sg13g2_ebufn_8 | TE_B-Z.three_state_disable.fall | 10 | - | 92 | 0.26 |
-| sg13g2_einvn_2 | A-Z.combinational.rise | 12 | 9 | 443 | 0.47 |
-| sg13g2_einvn_2 | TE_B-Z.three_state_enable.rise | 13 | 12 | 628 | 0.48 |
-| sg13g2_einvn_2 | A-Z.combinational.fall | 12 | 10 | 500 | 0.46 |
-| sg13g2_einvn_2 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.46 |
+| sg13g2_einvn_2 | A-Z.combinational.rise | 12 | 10 | 480 | 0.49 |
+| sg13g2_einvn_2 | TE_B-Z.three_state_enable.rise | 12 | 14 | 686 | 0.43 |
+| sg13g2_einvn_2 | A-Z.combinational.fall | 12 | 12 | 594 | 0.36 |
+| sg13g2_einvn_2 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.48 |
 | sg13g2_einvn_2 | TE_B-Z.three_state_disable.rise | 7 | - | 55 | 0.44 |
 | sg13g2_einvn_2 | TE_B-Z.three_state_disable.fall | 9 | - | 90 | 0.60 |
-| sg13g2_einvn_4 | A-Z.combinational.rise | 12 | 9 | 443 | 0.48 |
-| sg13g2_einvn_4 | TE_B-Z.three_state_enable.rise | 13 | 14 | 746 | 0.48 |
-| sg13g2_einvn_4 | A-Z.combinational.fall | 12 | 10 | 500 | 0.47 |
-| sg13g2_einvn_4 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.46 |
+| sg13g2_einvn_4 | A-Z.combinational.rise | 12 | 10 | 500 | 0.48 |
+| sg13g2_einvn_4 | TE_B-Z.three_state_enable.rise | 12 | 15 | 743 | 0.49 |
+| sg13g2_einvn_4 | A-Z.combinational.fall | 12 | 11 | 557 | 0.46 |
+| sg13g2_einvn_4 | TE_B-Z.three_state_enable.fall | 8 | 7 | 201 | 0.47 |
 | sg13g2_einvn_4 | TE_B-Z.three_state_disable.rise | 7 | - | 55 | 0.45 |
 | sg13g2_einvn_4 | TE_B-Z.three_state_disable.fall | 10 | - | 104 | 0.61 |
 | sg13g2_einvn_8 | A-Z.combinational.rise | 12 | 9 | 443 | 0.49 |
@@ -147,27 +147,26 @@ The last sign-off run ended in OPEN.
 | sg13g2_dlhq_1 | D-Q.combinational.rise | 7 | 7 | 169 | 0.28 |
 | sg13g2_dlhq_1 | GATE-Q.rising_edge.fall | 7 | 7 | 169 | 0.34 |
 | sg13g2_dlhq_1 | D-Q.combinational.fall | 7 | 7 | 169 | 0.33 |
-| sg13g2_inv_1 | A-Y.combinational.rise | 12 | 12 | 584 | 0.40 |
-| sg13g2_inv_1 | A-Y.combinational.fall | 12 | 11 | 527 | 0.46 |
+| sg13g2_inv_1 | A-Y.combinational.rise | 17 | 12 | 841 | 0.46 |
+| sg13g2_inv_1 | A-Y.combinational.fall | 15 | 12 | 740 | 0.49 |
 
 | latch | constraint table | points | worst check error / bound |
 |---|---|---|---|
 | sg13g2_dlhq_1 | D-GATE.setup_falling.rise | 7 by 7 | 0.75 |
-| sg13g2_dlhq_1 | D-GATE.setup_falling.fall | 8 by 10 | 1.00 |
+| sg13g2_dlhq_1 | D-GATE.setup_falling.fall | 9 by 9 | 1.12 |
 | sg13g2_dlhq_1 | D-GATE.hold_falling.rise | 7 by 7 | 0.75 |
-| sg13g2_dlhq_1 | D-GATE.hold_falling.fall | 10 by 10 | 1.00 |
-| sg13g2_dlhq_1 | GATE-GATE.min_pulse_width.rise | 8 | 0.75 |
-| sg13g2_dlhq_1 | all constraint tables | 2887 transients of 3000 | |
+| sg13g2_dlhq_1 | D-GATE.hold_falling.fall | 11 by 13 | 1.00 |
+| sg13g2_dlhq_1 | GATE-GATE.min_pulse_width.rise | 7 | 0.75 |
+| sg13g2_dlhq_1 | all constraint tables | 2920 transients of 3000 | |
 
 | constraints bench figure | value |
 |---|---|
-| `transients` | 280 |
-| `worst_ratio` | 1 |
-| `D_GATE_setup_falling_rise` | 0.3048 |
-| `D_GATE_setup_falling_fall` | 0.9406 |
-| `D_GATE_hold_falling_rise` | 0.3075 |
-| `D_GATE_hold_falling_fall` | 1 |
-| `GATE_GATE_min_pulse_width_rise` | 0.5536 |
+| `transients` | 301 |
+| `worst_ratio` | 0.7363 |
+| `D_GATE_setup_falling_rise` | 0.3102 |
+| `D_GATE_hold_falling_rise` | 0.2699 |
+| `D_GATE_hold_falling_fall` | 0.625 |
+| `GATE_GATE_min_pulse_width_rise` | 0.7363 |
 
 | cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |
 |---|---|---|---|---|
@@ -177,11 +176,11 @@ The last sign-off run ended in OPEN.
 
 | cell | transients (with probes and capacitance) | CPU seconds |
 |---|---|---|
-| sg13g2_ebufn_2 | 1304 | 262 |
-| sg13g2_ebufn_4 | 1432 | 285 |
-| sg13g2_ebufn_8 | 1464 | 310 |
-| sg13g2_einvn_2 | 1949 | 309 |
-| sg13g2_einvn_4 | 2081 | 323 |
-| sg13g2_einvn_8 | 2074 | 324 |
-| sg13g2_dlhq_1 | 3587 | 1656 |
-| sg13g2_inv_1 | 1121 | 94 |
+| sg13g2_ebufn_2 | 1430 | 243 |
+| sg13g2_ebufn_4 | 1482 | 257 |
+| sg13g2_ebufn_8 | 1464 | 274 |
+| sg13g2_einvn_2 | 2138 | 292 |
+| sg13g2_einvn_4 | 2192 | 324 |
+| sg13g2_einvn_8 | 2074 | 268 |
+| sg13g2_dlhq_1 | 3620 | 3116 |
+| sg13g2_inv_1 | 1591 | 126 |
