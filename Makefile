@@ -3,9 +3,9 @@ VENV := .venv
 SWBUS := $(VENV)/bin/python -m swbus.cli
 KITS := sky130hd sg13g2
 
-.PHONY: all characterise liberty bus sta lib grids sample test signoff clean
+.PHONY: all characterise liberty bus sta playback lib grids sample test signoff clean
 
-all: sta
+all: playback
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,6 +25,9 @@ bus: liberty
 sta: bus
 	for kit in $(KITS); do $(SWBUS) sta $$kit || exit 1; done
 
+playback: sta
+	for kit in $(KITS); do $(SWBUS) playback $$kit || exit 1; done
+
 # the grid search; its result is committed under grids/. The drivers come first, because the
 # receiver's slew axis is sized by timing the bus cases with them.
 grids: $(VENV)/installed
@@ -35,13 +38,14 @@ grids: $(VENV)/installed
 lib:
 	for kit in $(KITS); do rm -rf lib/$$kit && mkdir -p lib && cp -r build/lib/$$kit lib/$$kit || exit 1; done
 
-# what CI builds afresh: the sample cells on the committed grids, the rest from lib/, and the
-# sample driver's bus cases
+# what CI builds afresh: the sample cells on the committed grids, the rest from lib/, the sample
+# driver's bus cases, and the playback of the cases that CI holds to the paths bench
 sample: $(VENV)/installed
 	for kit in $(KITS); do $(SWBUS) characterise $$kit --sample || exit 1; done
 	for kit in $(KITS); do $(SWBUS) liberty $$kit --committed || exit 1; done
-	for kit in $(KITS); do $(SWBUS) bus $$kit --sample || exit 1; done
-	for kit in $(KITS); do $(SWBUS) sta $$kit --sample || exit 1; done
+	for kit in $(KITS); do $(SWBUS) bus $$kit --ci || exit 1; done
+	for kit in $(KITS); do $(SWBUS) sta $$kit --ci || exit 1; done
+	for kit in $(KITS); do $(SWBUS) playback $$kit --ci || exit 1; done
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

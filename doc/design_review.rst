@@ -29,7 +29,10 @@ First review
      - The timed-path gate compares OpenSTA with a transistor-level run of exactly the circuit it
        times (coupling grounded once for quiet, twice for opposite switching). The held neighbours and
        the offset sweep form the correlation study, which is reported with its effective factor.
-     - not built yet: ``swbus:paths``, ``swbus:study``, ``swbus:fault-miller``
+     - ``swbus/playback.py`` grounds every coupling capacitor of a timed run at the run's factor;
+       the paths bench and its spec rows, and the fault ``miller_factor_one``, which must fail the
+       opposite row of the sample driver's case at N = 4; the study is not built yet:
+       ``swbus:study``
    * - DR-2
      - The same case loads ebufn_1 with 0.65 pF quiet and 1.08 pF at factor 2, beyond the kit's
        78 fF axis, and gives the receiver a 13.5 ns input slew on a 1.5 ns axis. OpenSTA extrapolates
@@ -50,7 +53,8 @@ First review
      - The largest step is a fiftieth of the wire-stage delay, checked once at half the step.
        Playback runs once in CI, cached by the hash of its deck, and the paths bench runs OpenSTA only.
        CI uses 9 offsets and ``make`` 41.
-     - not built yet: ``swbus:playback``
+     - ``tests/test_playback.py`` (the sky130 ebufn_1 case at N = 3 at half the step, both edges,
+       within 0.5%)
    * - DR-4
      - The Liberty writer wrote into the committed ``lib/``, so the rebuilt check compared each file
        with itself, and a failed run left the old file in place to be signed off as fresh.
@@ -130,14 +134,16 @@ shortest simulation that shows it where the part exists.
      - Both victim edges are played back for every quiet and timed run. OpenSTA's rising and falling
        endpoint paths are reported separately, like is compared with like, and the worse error is held
        to 10%.
-     - not built yet: ``swbus:paths``
+     - the paths bench compares like edge with like edge and holds the worse to its spec row;
+       ``tests/test_playback.py`` (the worse edge in either order, an edge missing from either side)
    * - DR-11
      - CI plays back only the sample driver, so a 15% path error of ebufn_8 or any einv cell fails
        nothing and the cell is committed.
      - high
      - One quiet and one factor-2 timed case for every written driver in the CI playback and the spec
        rows.
-     - not built yet: ``swbus:paths``
+     - ``swbus playback --ci`` and the spec rows of both configurations; the two sg13g2 x8 drivers
+       that miss are left out of the library by name (``path_misses`` in the kit description)
    * - DR-12
      - A late aggressor can pull the victim back below 50%. In a lumped linear bus at η = 1 with equal
        drivers (``tests/cases/review/late_aggressor.sp``), the victim alone crosses 50% at 1.68 τ.
@@ -147,8 +153,9 @@ shortest simulation that shows it where the part exists.
      - Path delay is measured to the last crossing of the receiver output in its final direction,
        after the aggressors have settled, the model uses the same definition, and every run with more
        than one crossing is flagged.
-     - ``tests/test_review.py`` runs the case; the path measurement is not built yet:
-       ``swbus:playback``
+     - ``tests/test_review.py`` runs the case; ``decks/path.sp`` measures to the last crossing and
+       ``tests/test_playback.py`` checks it on waveforms written there (one crossing, a dip and a
+       second crossing, none)
    * - DR-13
      - Refinement that checks cell centres fits the grid at the points where the sign-off tests
        between grid points. A 7 ps slew-axis error and an opposite 6 ps load-axis error cancel at the
@@ -234,8 +241,9 @@ transition table).
        low, and a run whose Q is not within 10% of the other rail just before the edge fails.
      - ``tests/test_latch.py`` (both kits and both Q edges, and the sky130 launch without its store
        pulse, which fails); in OpenSTA every case is launched by the latch's GATE to Q
-       ``rising_edge`` arc of both Q edges, so ``reports/paths.md`` holds both victim edges of each
-       case; the transistor-level launch of the bus is not built yet: ``swbus:playback``
+       ``rising_edge`` arc of both Q edges, and the playback fails a run whose Q is not within 10%
+       of the other rail before the launch, so ``reports/paths.md`` holds both victim edges of each
+       case in both
    * - DR-18
      - Bisection of every constraint point to 1 ps takes about 12 transients a point, 2,150 to 2,350
        for the four constraint tables of a latch, beyond the 2,000-transient cell limit. A missed
@@ -265,7 +273,8 @@ transition table).
      - The paths bench takes the Liberty path on its command line. Playback records the model files
        it resolved with their hashes, temperature and supply, and the bench wants them among the
        header's files with equal hashes.
-     - not built yet: ``swbus:paths``
+     - ``tests/test_playback.py`` (a changed nested model file and another temperature fail the
+       bench, and a model file the header does not name)
    * - DR-21
      - The quiet wire-stage delay had two readings, 4.3 ps (wire only) or 1.19 ns (driver and wire)
        for the ebufn_1 case, giving a 0.086 ps step and a sweep window too narrow to reach the peak.
@@ -273,8 +282,9 @@ transition table).
      - One figure, the quiet bus delay, from the victim driver's input to the receiver's input in
        the quiet timed run. The step is a fiftieth of it and the sweep window three times it on
        either side.
-     - OpenSTA's quiet bus delay of every case in ``reports/paths.md``; the playback's and the
-       sweep window are not built yet: ``swbus:playback``, ``swbus:study``
+     - the quiet bus delay of every case from OpenSTA and from the playback in
+       ``reports/paths.md``, and the playback's step from it; the sweep window is not built yet:
+       ``swbus:study``
    * - DR-22
      - sg13g2_einvn_2 turning off from 1 at 23.51 ps input slew: the table gave 17.35 ps against
        20.16 ps from ngspice, 1.40 of the 2 ps bound. The delay jumps by 2.7 ps within 0.85 ps of

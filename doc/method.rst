@@ -380,3 +380,66 @@ stands for the capacitor outside the cell. ``reports/paths.md`` gives for each d
 share of its delay that this makes, taken from the driver's table at the stage's input slew and
 total load with and without the Z capacitance. OpenSTA looks the table up at an effective
 capacitance below the total, so the share is an estimate.
+
+Transistor-level playback
+-------------------------
+
+``swbus playback`` writes one deck a case, kind and victim edge from the case's ``path.v`` and
+``bus.spef`` and nothing else: every instance as the kit's transistor subcircuit, every resistor
+and capacitor of the SPEF, the supplies of the kit corner and the SDC's port load. A timed run
+plays back exactly the circuit that OpenSTA times (design review DR-1): the victim line alone,
+its neighbours removed and every coupling capacitor grounded, once for the quiet kind (against
+OpenSTA at factor 1) and at twice its value for opposite switching (against factor 2).
+
+The latch is launched as in characterisation (design review DR-17): a gate pulse from 100 ps to
+600 ps stores the other value, D moves at 1 ns while the gate is low, and the gate rises with the
+kit header's input edge at the SDC's clock transition (100 ps) once the bus has settled. A run
+fails when Q is not within 10% of the other rail just before that edge, or the receiver output is
+not within 10% of its starting rail. Both victim edges are played back for every case and kind
+(design review DR-10).
+
+The path delay runs from the victim gate crossing the input threshold to the receiver output
+crossing the output threshold, and it is the last crossing in the output's final direction, after
+every aggressor has settled (design review DR-12). A run whose first and last crossings differ by
+more than 1 ps is marked as more than one crossing in the report. A run whose output never
+crosses fails. The playback also measures the quiet bus delay, from the driver input to the
+receiver input at half the supply (design review DR-21). The largest time step is a fiftieth of
+the quiet bus delay: OpenSTA's for the quiet runs, the quiet playback's for the others, and
+``tests/test_playback.py`` repeats the sky130 ebufn_1 case at N = 3 at half that step, both edges,
+within 0.5% (design review DR-3).
+
+Each run is kept under ``build/playback/KIT/CASE/KIND-EDGE-HASH``, where the hash covers the deck
+and every file that it reads: the model files with everything that they include (a ``.lib``
+line follows its named section only), the cell netlist and the OSDI files. A rerun takes a result
+from there, and a changed model file, netlist or SPEF gives a new folder, which is simulated.
+
+Paths bench
+-----------
+
+The sign-off does not time paths, so each configuration runs the paths bench
+(``swbus.paths_bench``, a ``[[bench]]`` named ``paths``). It times the cases that CI plays back
+with OpenSTA (``sta/path.tcl``) on the Liberty named on its command line, and compares each kind
+and edge with the cached playback of the same kind and edge. It fails when a case has no
+playback of a kind or edge, when a playback used a model file that ``$SIGNOFF_HEADER`` does not
+name or whose hash has changed, another temperature, or a cell subcircuit other than the one in
+``$SIGNOFF_NETLIST`` (design review DR-20). A ``.lib`` section wrapper that the sign-off's header
+has already resolved into its included files need not be named itself; every file that it
+includes must. The bench prints each case, kind and edge, ``worst_error_pct`` over all of them,
+and one figure a case and kind, the worse of its two edges, which a ``[[spec]]`` row holds to 10%.
+
+CI plays back the cases at N = 4 and η = 1 of every written driver, quiet and opposite, both
+edges, and the ``ci_sample`` driver at N = 3 and 5 as well (design review DR-11); ``make`` plays
+back every case.
+
+A driver whose paths miss 10% is left out of the written library, named with its measured error
+under ``path_misses`` in its kit description and in ``signoff/pending``, and its cases are left
+out by name. In this release that is sg13g2_ebufn_8 and sg13g2_einvn_8: with 250 µm Metal2
+segments the wire stage is most of the path (0.75 ns of 1.29 ns for sg13g2_ebufn_8 at N = 4,
+quiet, rising output), and OpenSTA's default delay calculator, ``dmp_ceff_elmore``, puts it
++13.3% to +15.9% above the playback. The driver tables themselves pass the sign-off's arcs
+check. The kit flow's own set-up keeps that calculator for NLDM libraries, and so does
+``sta/path.tcl``. A probe of every case with ``dmp_ceff_two_pole`` instead, not committed, gave
+-10.3% at worst (sg13g2_ebufn_8 at N = 5, opposite, falling output), optimistic where the
+default is pessimistic, and ``arnoldi`` +20.1% at worst (sg13g2_ebufn_4 at N = 5). The planted fault ``tests/faults/miller_factor_one.patch`` makes the
+opposite-switching OpenSTA session read the SPEF at factor 1 and must fail the opposite row of
+the ``ci_sample`` driver's case at N = 4.

@@ -346,7 +346,7 @@ def ci_cases(kit):
     """The cases that CI plays back: every written driver at N = 4 and eta = 1, and the sample driver at N = 3 and 5."""
     chosen = []
     for case in kit_cases(kit):
-        if case.eta != 1.0:
+        if case.eta != 1.0 or case.driver in kit.path_misses:
             continue
         if case.segments == 4 or (case.driver in kit.ci_sample and case.segments in (3, 5)):
             chosen.append(case)

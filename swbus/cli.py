@@ -52,7 +52,13 @@ def cases_of(args):
     from .bus import ci_cases
 
     kit = load_kit(args.target)
-    cases = kit_cases(kit)
+    cases = []
+    for case in kit_cases(kit):
+        if case.driver in kit.path_misses:
+            print(f"case {case.name} is left out: {case.driver} is left out of the written library, its bus "
+                  f"paths miss 10% ({kit.path_misses[case.driver]})")
+        else:
+            cases.append(case)
     if getattr(args, "sample", False):
         cases = [case for case in cases if case.driver in kit.ci_sample]
     if getattr(args, "ci", False):
@@ -106,6 +112,42 @@ def command_sta(args):
         raise SwbusError(f"{len(failed)} case(s) failed: " + "; ".join(failed))
 
 
+def command_playback(args):
+    from .bus import bus_cells, case_folder, ci_cases
+    from .header import read_header
+    from .playback import KINDS, STEP_SHARE, plan_run, run_plans
+
+    kit, cases = cases_of(args)
+    if args.ci:
+        cases = ci_cases(kit)
+    library = library_of(kit)
+    header = read_header(kit.liberty(kit.signed_corners[0]))
+    timed, cells = {}, {}
+    for case in cases:
+        timing = case_folder(case) / "sta.json"
+        if not timing.is_file():
+            raise SwbusError(f"case {case.name} has not been timed; run swbus sta first")
+        timed[case.name] = json.loads(timing.read_text())["factors"]
+        cells[case.name] = bus_cells(kit, case, library)
+    # the quiet runs first: their bus delay sets the time step of the other kinds (design review DR-21)
+    edges = [(case, edge) for case in cases for edge in ("rise", "fall")]
+    quiet = run_plans([(plan_run(case, "quiet", edge, timed[case.name],
+                                 timed[case.name]["1"][edge]["bus_delay"] / STEP_SHARE), cells[case.name])
+                       for case, edge in edges], kit, header, args.jobs)
+    others = [(plan_run(case, kind, edge, timed[case.name], done["bus_delay"] / STEP_SHARE), cells[case.name])
+              for (case, edge), done in zip(edges, quiet) for kind in KINDS if kind != "quiet"]
+    rows = quiet + run_plans(others, kit, header, args.jobs)
+    summary = place("build") / "playback" / kit.name / "playback.csv"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["case,kind,edge,delay_ns,bus_delay_ns,crossings,step_ps"]
+    lines += [f"{r['case']},{r['kind']},{r['edge']},{r['delay'] * 1e9:.6f},{r['bus_delay'] * 1e9:.6f},"
+              f"{r['crossings']},{r['step'] * 1e12:.3f}" for r in rows]
+    summary.write_text("\n".join(lines) + "\n")
+    for r in rows:
+        print(f"{r['case']} {r['kind']} {r['edge']}: {r['delay'] * 1e9:.4f} ns"
+              + (" (more than one crossing)" if r["crossings"] > 1 else ""))
+
+
 def command_report(args):
     from .report import characterisation_report, paths_report
     print(characterisation_report())
@@ -145,6 +187,13 @@ def main(argv=None):
     step.add_argument("--ci", action="store_true",
                       help="the cases of the ci_sample driver and those that CI plays back")
     step.set_defaults(run=command_sta)
+
+    step = commands.add_parser("playback", help="play the timed bus cases back in ngspice")
+    step.add_argument("target", help="a kit, or a case file (.toml)")
+    step.add_argument("--sample", action="store_true", help="only the cases of the kit's ci_sample driver")
+    step.add_argument("--ci", action="store_true", help="only the cases that CI plays back")
+    step.add_argument("--jobs", type=int)
+    step.set_defaults(run=command_playback)
 
     step = commands.add_parser("report", help="write reports/ from the grids and the last sign-off runs")
     step.set_defaults(run=command_report)

@@ -41,6 +41,9 @@ class Kit:
     ci_sample: list
     disable_current_pct: float
     source: Path
+    # drivers left out of the written library because their bus paths miss the paths bench's 10%,
+    # each with its measured error
+    path_misses: dict = field(default_factory=dict)
     _ports: dict = field(default_factory=dict, repr=False)
 
     @property
@@ -115,6 +118,7 @@ def load_kit(name, kit_dir=None):
             ci_sample=list(cells["ci_sample"]),
             disable_current_pct=float(data["disable_current_pct"]),
             source=source,
+            path_misses={str(cell): str(reason) for cell, reason in data.get("path_misses", {}).items()},
         )
     except KeyError as error:
         raise SwbusError(f"{source} lacks {error.args[0]!r}") from None
@@ -123,6 +127,9 @@ def load_kit(name, kit_dir=None):
         raise SwbusError(f"{source} names kit {kit.name!r}, not {name!r}")
     for corner in kit.signed_corners:
         kit.corner(corner)
+    stray = [cell for cell in kit.path_misses if cell not in kit.tristate]
+    if stray:
+        raise SwbusError(f"{source}: path_misses names {', '.join(stray)}, which is no three-state driver of the kit")
     return kit
 
 

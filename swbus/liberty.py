@@ -251,6 +251,11 @@ def write_library(kit, corner, committed=False, report=print):
     written, left_out, texts = [], {}, []
     for cell in kit.cells:
         target = cell_path(place("build") / "lib", kit, corner, cell)
+        if cell in kit.path_misses:
+            left_out[cell] = f"its bus paths miss 10%: {kit.path_misses[cell]}"
+            if target.exists():
+                target.unlink()
+            continue
         record = record_of(kit, corner, cell)
         if record is not None and record["misses"]:
             record, notes = kept_record(record)

@@ -152,7 +152,40 @@ def paths_report(kits=KITS):
                         + f" | {values['bus_delay'] * 1e9:.4f} | {values['driver_load'] * 1e15:.1f} | "
                           f"{values['z_share'] * 100:.1f}% |")
         lines.append("")
+        lines += playback_lines(name, folders)
     target = ROOT / "reports" / "paths.md"
     target.write_text("\n".join(lines))
     return target
+
+
+PLAYBACK_FACTORS = {"quiet": "1", "opposite": "2"}
+
+
+def playback_lines(kit_name, folders):
+    """The playback of each timed case beside OpenSTA, kind by kind and edge by edge."""
+    lines = ["Playback in ngspice (`swbus playback`, results under `build/playback/`), against OpenSTA at "
+             "the factor of its kind. A case without a playback of a kind and edge is marked so.", "",
+             "| case | kind | edge | OpenSTA (ns) | ngspice (ns) | error | crossings | step (ps) | "
+             "quiet bus delay, ngspice (ns) |", "|---|---|---|---|---|---|---|---|---|"]
+    for path in folders:
+        data = json.loads(path.read_text())
+        results = {}
+        for result_file in sorted((place("build") / "playback" / kit_name / data["case"]).glob("*/result.json")):
+            result = json.loads(result_file.read_text())
+            key = (result["kind"], result["edge"])
+            if key in results:
+                raise SwbusError(f"{result_file.parent.parent} holds two playbacks of {key[0]} {key[1]}")
+            results[key] = result
+        for kind, factor in PLAYBACK_FACTORS.items():
+            for edge in ("rise", "fall"):
+                sta = data["factors"][factor][edge]["delay"]
+                result = results.get((kind, edge))
+                if result is None:
+                    lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | not played back | | | | |")
+                    continue
+                error = 100.0 * (sta - result["delay"]) / result["delay"]
+                lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | {result['delay'] * 1e9:.4f} | "
+                             f"{error:+.2f}% | {result['crossings']} | {result['step'] * 1e12:.2f} | "
+                             f"{result['bus_delay'] * 1e9:.4f} |")
+    return lines + [""]
 

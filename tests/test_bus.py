@@ -194,3 +194,17 @@ def test_a_user_case_file_is_built_and_timed(tools, build):
     paths = time_factor(folder, LIBRARY, cells, 1)
     assert set(paths) == {"rise", "fall"}
     assert all(path["arrival"] > 0 for path in paths.values())
+
+
+def test_a_driver_whose_paths_miss_leaves_its_cases_out_of_ci_and_the_library(tmp_path):
+    from swbus.bus import ci_cases
+
+    kit = load_kit("sg13g2")
+    assert set(kit.path_misses) == {"sg13g2_ebufn_8", "sg13g2_einvn_8"}
+    chosen = ci_cases(kit)
+    assert chosen and not [case for case in chosen if case.driver in kit.path_misses]
+    assert {case.driver for case in chosen} == set(kit.tristate) - set(kit.path_misses)
+    stray = tmp_path / "sg13g2.toml"
+    stray.write_text(kit.source.read_text().replace('sg13g2_einvn_8 = "', 'sg13g2_inv_1 = "', 1))
+    with pytest.raises(SwbusError, match="path_misses names sg13g2_inv_1"):
+        load_kit("sg13g2", tmp_path)

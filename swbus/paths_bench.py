@@ -1,0 +1,145 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from . import SwbusError
+from .bus import CLOCK_TRANSITION, bus_cells, case_folder, ci_cases
+from .disable_bench import environment
+from .kit import load_kit, place
+from .playback import KINDS, included_files, sha256
+from .sta import time_case
+
+BOUND_PCT = 10.0
+FACTORS = {kind: factor for kind, factor in KINDS.items()}
+
+
+def header_files(header):
+    """Files that the sign-off's model header names, with everything that they include, by resolved path."""
+    files = {str(path): path for path in included_files(Path(header).read_text().splitlines())}
+    if not files:
+        raise SwbusError(f"{header} names no model file")
+    return files
+
+
+def subcircuit(text, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not match:
+        return None
+    return " ".join(match.group(0).split())
+
+
+def check_provenance(result, header, netlist, cells):
+    """The playback used models that the sign-off's header names, unchanged, and the sign-off's cells."""
+    named = header_files(header)
+    for model in result["provenance"]["models"]:
+        path = str(Path(model["path"]).resolve())
+        if path not in named and model["wrapper"]:
+            # a .lib section wrapper that the sign-off's header resolved into the files it includes,
+            # each of which is checked here in its own right
+            continue
+        if path not in named:
+            raise SwbusError(f"{result['case']} {result['kind']} {result['edge']}: the playback used model file "
+                             f"{model['path']}, which the sign-off's header does not name")
+        if sha256(named[path]) != model["sha256"]:
+            raise SwbusError(f"{result['case']} {result['kind']} {result['edge']}: model file {model['path']} "
+                             f"has changed since the playback")
+    header_text = Path(header).read_text()
+    temperature = re.search(r"^\.temp\s+(\S+)", header_text, re.M | re.I)
+    if temperature is None or float(temperature.group(1)) != float(result["provenance"]["temp"]):
+        raise SwbusError(f"{result['case']} {result['kind']} {result['edge']}: the playback ran at "
+                         f"{result['provenance']['temp']} C and the sign-off's header at "
+                         f"{temperature.group(1) if temperature else 'no temperature'}")
+    played = Path(result["provenance"]["netlist"]["path"])
+    if sha256(played) != result["provenance"]["netlist"]["sha256"]:
+        raise SwbusError(f"{result['case']}: netlist {played} has changed since the playback")
+    signed = Path(netlist).read_text()
+    for cell in cells:
+        mine, theirs = subcircuit(played.read_text(), cell), subcircuit(signed, cell)
+        if mine is None or theirs is None or mine != theirs:
+            raise SwbusError(f"{result['case']}: cell {cell} of the playback differs from the sign-off's netlist")
+
+
+def playback_results(case):
+    """The cached playback of each kind and edge of a case; one of each must exist."""
+    folder = place("build") / "playback" / case.kit / case.name
+    found = {}
+    for path in sorted(folder.glob("*/result.json")):
+        result = json.loads(path.read_text())
+        key = (result["kind"], result["edge"])
+        if key in found:
+            raise SwbusError(f"{folder} holds two playbacks of {key[0]} {key[1]}; run swbus playback afresh")
+        found[key] = result
+    missing = [f"{kind} {edge}" for kind in KINDS for edge in ("rise", "fall") if (kind, edge) not in found]
+    if missing:
+        raise SwbusError(f"case {case.name} has no playback of {', '.join(missing)}")
+    return found
+
+
+def error_pct(sta, spice):
+    if spice <= 0:
+        raise SwbusError(f"a playback delay of {spice:g} s is not a delay")
+    return 100.0 * (sta - spice) / spice
+
+
+def case_errors(name, timed, found, report=print):
+    """OpenSTA's error against the playback for each kind and edge of a case, like edge with like edge.
+
+    `timed` maps a factor ("1", "2") to OpenSTA's paths by edge and `found` maps (kind, edge) to a
+    playback; an edge missing from either side fails.
+    """
+    errors = {}
+    for kind, factor in FACTORS.items():
+        errors[kind] = {}
+        for edge in ("rise", "fall"):
+            sta = timed.get(f"{factor:g}", {}).get(edge)
+            spice = found.get((kind, edge))
+            if sta is None or spice is None:
+                raise SwbusError(f"{name} {kind} {edge}: no " + ("OpenSTA path" if sta is None else "playback"))
+            errors[kind][edge] = error_pct(sta["delay"], spice["delay"])
+            report(f"{name} {kind} {edge}: OpenSTA {sta['delay'] * 1e9:.4f} ns, ngspice {spice['delay'] * 1e9:.4f} ns, "
+                   f"{errors[kind][edge]:+.2f}%" + (", more than one crossing" if spice["crossings"] > 1 else ""))
+    return errors
+
+
+def figure(*parts):
+    return "_".join(re.sub(r"\W", "_", part) for part in parts)
+
+
+def compare(kit_name, liberty, report=print):
+    settings = environment()
+    kit = load_kit(kit_name)
+    rows = {}
+    for case in ci_cases(kit):
+        cells = bus_cells(kit, case, liberty)
+        found = playback_results(case)
+        used = {cells.latch, cells.driver, cells.receiver}
+        for result in found.values():
+            check_provenance(result, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], used)
+        timed = time_case(case_folder(case), liberty, cells, sorted(set(FACTORS.values())), CLOCK_TRANSITION)
+        for kind, errors in case_errors(case.name, timed, found, report).items():
+            rows[figure(case.name, kind)] = max(abs(value) for value in errors.values())
+    if not rows:
+        raise SwbusError(f"kit {kit_name} has no case to compare")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="swbus-paths-bench")
+    parser.add_argument("kit")
+    parser.add_argument("liberty")
+    args = parser.parse_args(argv)
+    try:
+        rows = compare(args.kit, args.liberty)
+    except SwbusError as error:
+        print(f"paths bench: {error}", file=sys.stderr)
+        return 1
+    print(f"worst_error_pct = {max(rows.values()):.4f}")
+    for name, value in rows.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,418 @@
+import hashlib
+import json
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import SwbusError
+from .bus import CLOCK_TRANSITION, LINES, PORT_LOAD, case_folder, ports
+from .characterise import PREPARE_EDGE, STORE_FROM, STORE_TO
+from .header import read_header
+from .kit import expand, load_kit, place
+from .jobs import run_all
+from .spice import Run, pwl, render, spice_number
+
+KINDS = {"quiet": 1.0, "opposite": 2.0}
+STEP_SHARE = 50
+SETTLE_SHARE = 0.1
+INSTANCE = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*)\);\s*$")
+CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
+
+
+@dataclass
+class Netlist:
+    instances: list
+    inputs: list
+    outputs: list
+
+
+def read_verilog(path):
+    """Instances of a bus netlist that swbus bus wrote: (cell, name, {pin: net}); any other line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SwbusError(f"netlist {path} does not exist")
+    instances, inputs, outputs = [], [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0] in ("module", "endmodule", "wire"):
+            continue
+        if words[0] in ("input", "output"):
+            (inputs if words[0] == "input" else outputs).append(words[1].rstrip(";"))
+            continue
+        match = INSTANCE.match(line)
+        if not match:
+            raise SwbusError(f"{path}: line {line.strip()!r} is not an instance of a bus netlist")
+        cell, name, body = match.groups()
+        pins = dict(CONNECTION.findall(body))
+        if not pins:
+            raise SwbusError(f"{path}: instance {name} has no connection")
+        instances.append((cell, name, pins))
+    if not instances:
+        raise SwbusError(f"{path} holds no instance")
+    return Netlist(instances, inputs, outputs)
+
+
+@dataclass
+class Net:
+    pins: list = field(default_factory=list)
+    ground: list = field(default_factory=list)
+    coupling: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+
+
+UNITS = {"FF": 1e-15, "PF": 1e-12, "OHM": 1.0, "KOHM": 1e3}
+
+
+def read_spef(path):
+    """The R and C of every net of a SPEF that swbus bus wrote, in ohms and farads."""
+    path = Path(path)
+    if not path.is_file():
+        raise SwbusError(f"SPEF {path} does not exist")
+    nets, net, section, scale = {}, None, None, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] in ("*C_UNIT", "*R_UNIT"):
+                scale[words[0]] = float(words[1]) * UNITS[words[2].upper()]
+            elif words[0] == "*D_NET":
+                net = nets.setdefault(words[1], Net())
+                section = None
+            elif words[0] in ("*CONN", "*CAP", "*RES"):
+                section = words[0]
+            elif words[0] == "*END":
+                net, section = None, None
+            elif words[0].startswith("*") and net is not None and section == "*CONN":
+                net.pins.append(words[1])
+            elif words[0].startswith("*"):
+                continue
+            elif section == "*CAP" and len(words) == 3:
+                net.ground.append((words[1], float(words[2]) * scale["*C_UNIT"]))
+            elif section == "*CAP" and len(words) == 4:
+                net.coupling.append((words[1], words[2], float(words[3]) * scale["*C_UNIT"]))
+            elif section == "*RES" and len(words) == 4:
+                net.resistors.append((words[1], words[2], float(words[3]) * scale["*R_UNIT"]))
+            else:
+                raise ValueError("unexpected line")
+        except (ValueError, KeyError, IndexError, AttributeError) as error:
+            raise SwbusError(f"{path}:{number}: {line.strip()!r} is garbled ({error})") from None
+    if not nets:
+        raise SwbusError(f"{path} holds no net")
+    return nets
+
+
+def node(name):
+    return name.replace(":", "_").replace("/", "_").lower()
+
+
+def line_of(name):
+    return name.rsplit("_", 1)[-1]
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+INCLUDE = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)(?:\s+(\S+))?", re.I)
+
+
+def section_lines(path, section):
+    """The lines of one .lib section of a model file; the whole file without a section."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    if section is None:
+        return lines
+    found, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+            inside = True
+            continue
+        if inside and words and words[0].lower() == ".endl":
+            return found
+        if inside:
+            found.append(line)
+    raise SwbusError(f"model file {path} has no section {section}")
+
+
+def included_files(lines, base=None, seen=None):
+    """Every file that model lines name, and every file that those include in turn, each resolved.
+
+    A `.lib FILE SECTION` line follows the section's own includes only; paths inside a file are
+    taken from its folder.
+    """
+    seen = [] if seen is None else seen
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        kind, name, section = match.group(1).lower(), match.group(2).strip('"\''), match.group(3)
+        if kind == "lib" and section is None and base is not None:
+            continue  # the start of a section inside a model file, not a reference
+        path = Path(expand(name))
+        if not path.is_absolute() and base is not None:
+            path = base / path
+        path = path.resolve()
+        if not path.is_file():
+            raise SwbusError(f"model file {path} does not exist")
+        key = (path, section.lower() if kind == "lib" and section else None)
+        if key in seen:
+            continue
+        seen.append(key)
+        included_files(section_lines(path, key[1]), path.parent, seen)
+    return sorted({path for path, _ in seen})
+
+
+def wrappers(lines):
+    """Files that model lines reach only through a `.lib FILE SECTION` line: the section wrappers."""
+    seen = []
+    included_files(lines, None, seen)
+    by_path = {}
+    for path, section in seen:
+        by_path.setdefault(path, set()).add(section)
+    return sorted(path for path, sections in by_path.items() if None not in sections)
+
+
+def model_files(lines):
+    """Files that the model lines of a corner name, with everything that they include, each resolved."""
+    files = included_files(lines)
+    if not files:
+        raise SwbusError("the corner names no model file")
+    return files
+
+
+@dataclass
+class Plan:
+    """One playback run: a case, a kind of coupling, an edge of the victim's output.
+
+    `aggressors` maps an aggressor line that is played back to its Q before and after, in units
+    of the supply, and the start of its launching gate edge, or None for a line held.
+    """
+    case: object
+    kind: str
+    edge: str
+    lines: tuple
+    factor: float
+    launch: float
+    stop: float
+    step: float
+    aggressors: dict = field(default_factory=dict)
+    group: str = ""
+
+
+def driver_inverted(cells, kit):
+    """Whether the case's three-state driver inverts its data input."""
+    from .characterise import literal
+    from .kitlib import read_kit_cell
+
+    driver = read_kit_cell(kit.liberty(kit.signed_corners[0]), cells.driver)
+    _, logic = next(iter(driver.outputs.items()))
+    return literal(logic["function"], cells.driver)[1]
+
+
+def victim_levels(edge, cells, kit):
+    """The victim latch's Q after the launch (0 or 1), and the bus and Q edges, for an output edge."""
+    bus_edge = ("fall" if edge == "rise" else "rise") if cells.receiver_inverted else edge
+    q_edge = ("fall" if bus_edge == "rise" else "rise") if driver_inverted(cells, kit) else bus_edge
+    return (1 if q_edge == "rise" else 0), bus_edge, q_edge
+
+
+def deck(plan, cells, kit, header):
+    """The playback deck of a plan from the case's path.v and bus.spef."""
+    folder = case_folder(plan.case)
+    netlist = read_verilog(folder / "path.v")
+    nets = read_spef(folder / "bus.spef")
+    corner = kit.corner(kit.signed_corners[0])
+    vdd = corner.vdd
+
+    new, bus_edge, q_edge = victim_levels(plan.edge, cells, kit)
+
+    pin_nodes = {pin for net in nets.values() for pin in net.pins}
+    supplies = {port: (vdd if level == "vdd" else float(level)) for port, level in kit.supplies.items()}
+    lines = []
+    for cell, name, pins in netlist.instances:
+        if line_of(name) not in plan.lines:
+            continue
+        connected = []
+        for port in kit.ports(cell):
+            if port in supplies:
+                connected.append(node(port))
+            elif port not in pins:
+                raise SwbusError(f"{folder / 'path.v'}: instance {name} leaves port {port} open")
+            elif f"{name}:{port}" in pin_nodes:
+                connected.append(node(f"{name}:{port}"))
+            else:
+                connected.append(node(pins[port]))
+        lines.append(f"x{name} {' '.join(connected)} {cell}")
+
+    parasitics, count, seen = [], 0, set()
+    for net_name, net in nets.items():
+        if line_of(net_name) not in plan.lines:
+            continue
+        for a, b, ohm in net.resistors:
+            count += 1
+            parasitics.append(f"r{count} {node(a)} {node(b)} {spice_number(ohm)}")
+        for a, farad in net.ground:
+            count += 1
+            parasitics.append(f"c{count} {node(a)} 0 {spice_number(farad)}")
+        for a, b, farad in net.coupling:
+            other = line_of(b.split(":")[0])
+            count += 1
+            if other in plan.lines:
+                pair = tuple(sorted((a, b)))
+                if pair in seen:
+                    count -= 1
+                    continue
+                seen.add(pair)
+                parasitics.append(f"c{count} {node(a)} {node(b)} {spice_number(farad)}")
+            else:
+                # a neighbour that is not played back: its coupling grounded at the plan's factor
+                parasitics.append(f"c{count} {node(a)} 0 {spice_number(farad * plan.factor)}")
+
+    sources = [f"v{node(port)} {node(port)} 0 {spice_number(level)}" for port, level in supplies.items()]
+    settings = {"v": (1 - new, new, plan.launch), **plan.aggressors}
+    for line in plan.lines:
+        p = ports(line)
+        old_q, new_q, launch = settings[line]
+        gate = [(0.0, 0.0), (STORE_FROM, 0.0), (STORE_FROM + PREPARE_EDGE, vdd), (STORE_TO, vdd),
+                (STORE_TO + PREPARE_EDGE, 0.0)]
+        data = [(0.0, old_q * vdd), (DATA_MOVE, old_q * vdd), (DATA_MOVE + PREPARE_EDGE, new_q * vdd)]
+        if launch is not None:
+            gate += edge_shape(header, vdd, CLOCK_TRANSITION, launch)[0]
+        sources += [f"v{node(p['gate'])} {node(p['gate'])} 0 pwl({pwl(gate)})",
+                    f"v{node(p['data'])} {node(p['data'])} 0 pwl({pwl(data)})",
+                    f"v{node(p['enable'])} {node(p['enable'])} 0 {spice_number(cells.enabled * vdd)}",
+                    f"v{node(p['off'])} {node(p['off'])} 0 {spice_number((1 - cells.enabled) * vdd)}",
+                    f"v{node(p['idle'])} {node(p['idle'])} 0 0"]
+    loads = [f"c{node(ports(line)['out'])} {node(ports(line)['out'])} 0 {spice_number(PORT_LOAD)}"
+             for line in plan.lines]
+
+    victim = ports("v")
+    threshold = header.threshold
+    values = {
+        "case": plan.case.name, "kind": plan.kind, "edge": plan.edge,
+        "models": "\n".join(corner.models), "netlist": kit.spice, "temp": spice_number(corner.temp),
+        "supplies": "", "instances": "\n".join(lines), "parasitics": "\n".join(parasitics),
+        "sources": "\n".join(sources), "loads": "\n".join(loads),
+        "q": "q_v", "out": node(victim["out"]), "gate": node(victim["gate"]),
+        "launch": spice_number(plan.launch),
+        "gate_level": spice_number(threshold("input_threshold_pct", "rise") * vdd),
+        "out_level": spice_number(threshold("output_threshold_pct", plan.edge) * vdd),
+        "out_direction": plan.edge,
+        "driver_in": "q_v", "receiver_in": node(f"receive_v:{cells.receiver_in}"), "half": spice_number(vdd / 2),
+        "q_direction": q_edge, "bus_direction": bus_edge, "extra": "",
+    }
+    launched = [line for line, (old_q, new_q, launch) in plan.aggressors.items() if launch is not None]
+    if launched:
+        # offset between the driver inputs crossing half the supply, victim and first aggressor
+        aggressor = launched[0]
+        old_q, new_q, launch = plan.aggressors[aggressor]
+        values["extra"] = (f"meas tran victim_at when v(q_v)={values['half']} {q_edge}=1 td={values['launch']}\n"
+                           f"meas tran aggressor_at when v(q_{aggressor})={values['half']} "
+                           f"{'rise' if new_q > old_q else 'fall'}=1 td={spice_number(min(launch, plan.launch))}")
+    row = {"max_step": spice_number(plan.step), "stop": spice_number(plan.stop)}
+    return render("path.sp", values, [row]), new
+
+
+DATA_MOVE = 1000e-12
+
+
+def edge_shape(header, vdd, slew, start):
+    """The header's input edge of library slew `slew`, rising from `start`, in volts."""
+    points = [(start + t, v * vdd) for t, v in header.input_edge(slew, True)]
+    return points, points[-1][0]
+
+
+SETTLE_MIN = 1e-9
+SETTLE_PATHS = 4
+STOP_PATHS = 3
+STOP_MARGIN = 1e-9
+CROSSING_GAP = 1e-12
+
+
+def provenance(kit):
+    """The files that a playback deck includes, with their hashes, and its temperature and supply."""
+    corner = kit.corner(kit.signed_corners[0])
+    files = model_files(corner.models) + [Path(kit.spice)] + [Path(p) for p in kit.osdi]
+    wrapped = set(wrappers(corner.models))
+    return {"models": [{"path": str(path), "sha256": sha256(path), "wrapper": path in wrapped}
+                       for path in model_files(corner.models)],
+            "netlist": {"path": str(kit.spice), "sha256": sha256(kit.spice)},
+            "osdi": [{"path": str(p), "sha256": sha256(p)} for p in kit.osdi],
+            "temp": corner.temp, "vdd": corner.vdd, "digest": hashlib.sha256(
+                "".join(sha256(path) for path in files).encode()).hexdigest()}
+
+
+def plan_run(case, kind, edge, timed, step):
+    """Launch, stop and largest step of a run, from OpenSTA's delays of the case."""
+    longest = max(values["delay"] for edges in timed.values() for values in edges.values())
+    settle = max(SETTLE_MIN, SETTLE_PATHS * longest)
+    launch = float(f"{STORE_TO + PREPARE_EDGE + settle:.2g}")
+    stop = launch + STOP_PATHS * longest + STOP_MARGIN
+    lines = ("v",) if kind in KINDS else LINES
+    return Plan(case, kind, edge, lines, KINDS.get(kind, 1.0), launch, stop, step)
+
+
+def cached_run(plan, cells, kit, header):
+    """The deck of a plan and its cache folder, named by the hash of the deck and of every file it includes."""
+    text, new = deck(plan, cells, kit, header)
+    origin = provenance(kit)
+    digest = hashlib.sha256((text + origin["digest"]).encode()).hexdigest()[:16]
+    case_dir = place("build") / "playback" / plan.case.kit / plan.case.name
+    folder = (case_dir / plan.group if plan.group else case_dir) / f"{plan.kind}-{plan.edge}-{digest}"
+    return folder, text, new, origin
+
+
+def run_plans(items, kit, header, jobs=None):
+    """Simulate plans, one ngspice process a worker, each taken from the cache when its deck and every
+    file it includes are unchanged. `items` holds (plan, cells) pairs; results come in their order."""
+    prepared = []
+    for plan, cells in items:
+        folder, text, new, origin = cached_run(plan, cells, kit, header)
+        measures = ("before", "settled", "delay", "first", "bus", "q_at")
+        if any(launch is not None for _, _, launch in plan.aggressors.values()):
+            measures += ("victim_at", "aggressor_at")
+        prepared.append((plan, folder, new, origin, Run(folder, text, 1, measures, tuple(kit.osdi))))
+    asked = [entry for entry in prepared if not (entry[1] / "result.json").is_file()]
+    values = dict(zip((id(entry) for entry in asked), run_all([entry[4] for entry in asked], jobs)))
+    results = []
+    for entry in prepared:
+        plan, folder, new, origin, _ = entry
+        if id(entry) not in values:
+            results.append(json.loads((folder / "result.json").read_text()))
+            continue
+        results.append(finish(plan, folder, values[id(entry)].values[0], new, origin, kit))
+    # an older run of a kind and edge that this call ran is stale once the new one exists
+    current = {entry[1] for entry in prepared}
+    for plan, folder, _, _, _ in prepared:
+        for other in folder.parent.glob(f"{plan.kind}-{plan.edge}-*"):
+            if other not in current and other.is_dir():
+                shutil.rmtree(other)
+    return results
+
+
+def run_plan(plan, cells, kit, header):
+    """One plan through run_plans."""
+    return run_plans([(plan, cells)], kit, header, 1)[0]
+
+
+def finish(plan, folder, value, new, origin, kit):
+    """The result of one simulated plan, with its launch and settling checked, written to its folder."""
+    vdd = kit.corner(kit.signed_corners[0]).vdd
+    stored = (1 - new) * vdd
+    if abs(value["before"] - stored) > SETTLE_SHARE * vdd:
+        raise SwbusError(f"{folder}: Q is at {value['before']:.3f} V just before the launch, not within "
+                         f"10% of {stored:g} V")
+    out_old = vdd if plan.edge == "fall" else 0.0
+    if abs(value["settled"] - out_old) > SETTLE_SHARE * vdd:
+        raise SwbusError(f"{folder}: the receiver output is at {value['settled']:.3f} V at the launch, not "
+                         f"within 10% of {out_old:g} V; the bus has not settled")
+    result = {"case": plan.case.name, "kind": plan.kind, "edge": plan.edge, "delay": value["delay"],
+              "first": value["first"], "crossings": 1 if value["delay"] - value["first"] <= CROSSING_GAP else 2,
+              "bus_delay": value["bus"], "q_delay": value["q_at"] - plan.launch, "step": plan.step,
+              "launch": plan.launch, "stop": plan.stop, "provenance": origin}
+    if "aggressor_at" in value:
+        result["offset"] = value["aggressor_at"] - value["victim_at"]
+    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result

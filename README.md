@@ -7,10 +7,10 @@ swbus characterises the three-state drivers of shared, segmented and coupled bus
 On a fresh machine with the tools below, from the project's root:
 
     make          # characterise every cell on the committed grids, write its Liberty under build/lib,
-                  # build every bus case under build/bus and time it with OpenSTA
+                  # build every bus case under build/bus, time it with OpenSTA and play it back in ngspice
     make test     # install the package with its test extras into .venv and run the tests
 
-`make lib` copies the Liberty from `build/lib` into the committed `lib/`. `swbus bus CASEFILE` and `swbus sta CASEFILE` build and time one bus case written as TOML (keys `kit`, `driver`, `segments`, `segment_um`, `layer`, `eta`; `tests/cases/bus/` holds one), and `swbus report` writes `reports/`. `make grids` repeats the grid search and rewrites `grids/`. `make signoff` runs the sign-off on both kits.
+`make lib` copies the Liberty from `build/lib` into the committed `lib/`. `swbus bus CASEFILE`, `swbus sta CASEFILE` and `swbus playback CASEFILE` build, time and play back one bus case written as TOML (keys `kit`, `driver`, `segments`, `segment_um`, `layer`, `eta`; `tests/cases/bus/` holds one), and `swbus report` writes `reports/`. `make grids` repeats the grid search and rewrites `grids/`. `make signoff` runs the sign-off on both kits.
 
 ## Required tools
 
@@ -26,11 +26,11 @@ On a fresh machine with the tools below, from the project's root:
 
 ## Sign-off
 
-`signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` read the Liberty under `build/lib`, compare it with the kits' own tables and rerun its delays and slews in ngspice. The sign-off does not simulate `three_state_disable` arcs, so each configuration also runs the project's disable bench (`swbus.disable_bench`, one `[[bench]]` over every written three-state cell), and the locked `disable` row holds its worst error to the arc bound. The sign-off simulates each latch constraint once at a grid point, so the constraints bench (`swbus.constraint_bench`) reruns setup, hold and pulse width of the launch latch at points off the grid, and a `[[spec]]` row holds its worst error to the arc bound. The planted fault that exchanges enable and disable on one arc is a `[[fault]]` of each configuration. Each configuration includes its locked limits file.
+`signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` read the Liberty under `build/lib`, compare it with the kits' own tables and rerun its delays and slews in ngspice. The sign-off does not simulate `three_state_disable` arcs, so each configuration also runs the project's disable bench (`swbus.disable_bench`, one `[[bench]]` over every written three-state cell), and the locked `disable` row holds its worst error to the arc bound. The paths bench (`swbus.paths_bench`) times the bus cases that CI plays back with OpenSTA and holds each case and kind to 10% of the cached playback in a `[[spec]]` row. The sign-off simulates each latch constraint once at a grid point, so the constraints bench (`swbus.constraint_bench`) reruns setup, hold and pulse width of the launch latch at points off the grid, and a `[[spec]]` row holds its worst error to the arc bound. The planted faults that exchange enable and disable on one arc, and that read the SPEF at coupling factor 1 in the opposite-switching OpenSTA session, are `[[fault]]` entries of each configuration. Each configuration includes its locked limits file.
 
 What is not met or not built yet is listed in `signoff/pending`, and a run that ends in `SIGNOFF OPEN` still has those rows to close. The sg13g2 configuration stays open on a `tool:` row: the sign-off starts its enable decks from an operating point in which the output floats, which the sg13g2 pull-up stack remembers through the edge, and `tests/test_enable_history.py` stands in for those items.
 
-`.ci/run` is the CI job. It runs the tests, characterises the cells of each kit's `ci_sample` afresh on the committed grids, merges them with the committed cell files of the other cells, builds and times the bus cases of each `ci_sample` driver, runs both sign-off configurations whole and prints `signoff/pending`.
+`.ci/run` is the CI job. It runs the tests, characterises the cells of each kit's `ci_sample` afresh on the committed grids, merges them with the committed cell files of the other cells, builds and times the bus cases of each `ci_sample` driver and the N = 4 case of every written driver, plays back those that the paths bench compares, runs both sign-off configurations whole and prints `signoff/pending`.
 
 ## Layout
 
