@@ -57,7 +57,8 @@ def test_bench_takes_the_cells_that_the_library_holds(tmp_path):
     path.write_text(cut)
     said = []
     cells = library_cells("sg13g2", path, report=said.append)
-    assert "sg13g2_einvn_2" not in cells and "sg13g2_ebufn_2" in cells and len(cells) == 5
+    written = [cell for cell in load_kit("sg13g2").tristate if cell not in load_kit("sg13g2").path_misses]
+    assert "sg13g2_einvn_2" not in cells and "sg13g2_ebufn_2" in cells and len(cells) == len(written) - 1
     assert "sg13g2_einvn_2" in said[0]
     with pytest.raises(SwbusError, match="does not exist"):
         library_cells("sg13g2", tmp_path / "none.lib")

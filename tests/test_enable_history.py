@@ -75,7 +75,8 @@ def test_enable_rise_centres_against_a_held_start(tools, tmp_path):
     library = ROOT / "lib" / KIT / f"swbus_{KIT}_{corner.name}.lib"
     bound = arc_bound(KIT)
     jobs = []
-    for cell in kit.tristate:
+    # the drivers of the written library; a driver left out for its bus paths has no table here
+    for cell in [c for c in kit.tristate if c not in kit.path_misses]:
         logic = read_kit_cell(kit.liberty(corner.name), cell).outputs["Z"]
         _, inverted = literal(logic["function"], cell)
         tables = {name: read_table(library, cell, "Z", "TE_B", "three_state_enable", name)
