@@ -3,9 +3,9 @@ VENV := .venv
 SWBUS := $(VENV)/bin/python -m swbus.cli
 KITS := sky130hd sg13g2
 
-.PHONY: all characterise liberty bus sta playback lib grids sample test signoff clean
+.PHONY: all characterise liberty bus sta playback study report lib grids sample test signoff clean
 
-all: playback
+all: study
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,6 +28,12 @@ sta: bus
 playback: sta
 	for kit in $(KITS); do $(SWBUS) playback $$kit || exit 1; done
 
+study: playback
+	for kit in $(KITS); do $(SWBUS) study $$kit || exit 1; done
+
+report:
+	$(SWBUS) report
+
 # the grid search; its result is committed under grids/. The drivers come first, because the
 # receiver's slew axis is sized by timing the bus cases with them.
 grids: $(VENV)/installed
@@ -39,13 +45,15 @@ lib:
 	for kit in $(KITS); do rm -rf lib/$$kit && mkdir -p lib && cp -r build/lib/$$kit lib/$$kit || exit 1; done
 
 # what CI builds afresh: the sample cells on the committed grids, the rest from lib/, the sample
-# driver's bus cases, and the playback of the cases that CI holds to the paths bench
+# driver's bus cases, the playback of the cases that CI holds to the paths bench, and the study of
+# the sample driver's case at N = 4 with 9 offsets
 sample: $(VENV)/installed
 	for kit in $(KITS); do $(SWBUS) characterise $$kit --sample || exit 1; done
 	for kit in $(KITS); do $(SWBUS) liberty $$kit --committed || exit 1; done
 	for kit in $(KITS); do $(SWBUS) bus $$kit --ci || exit 1; done
 	for kit in $(KITS); do $(SWBUS) sta $$kit --ci || exit 1; done
 	for kit in $(KITS); do $(SWBUS) playback $$kit --ci || exit 1; done
+	for kit in $(KITS); do $(SWBUS) study $$kit --ci || exit 1; done
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

@@ -31,8 +31,8 @@ First review
        the offset sweep form the correlation study, which is reported with its effective factor.
      - ``swbus/playback.py`` grounds every coupling capacitor of a timed run at the run's factor;
        the paths bench and its spec rows, and the fault ``miller_factor_one``, which must fail the
-       opposite row of the sample driver's case at N = 4; the study is not built yet:
-       ``swbus:study``
+       opposite row of the sample driver's case at N = 4; the study compares OpenSTA at factor 2
+       with the real bus, neighbours switching at every offset, in ``reports/study.md``
    * - DR-2
      - The same case loads ebufn_1 with 0.65 pF quiet and 1.08 pF at factor 2, beyond the kit's
        78 fF axis, and gives the receiver a 13.5 ns input slew on a 1.5 ns axis. OpenSTA extrapolates
@@ -83,7 +83,10 @@ First review
        maximum at a window end fails the case. The noise limit becomes a delay band through the quiet
        slope at 50%. The driver resistance is fitted for each edge, and each side has its own quiet
        reference. A threshold that never settles is undecided.
-     - not built yet: ``swbus:model``, ``swbus:study``
+     - ``swbus/study.py`` measures the offset at the driver inputs, centres the window on the
+       quiet runs' Q-delay skew and holds each side's quiet reference from neighbours held at 0 and
+       at 1; ``tests/test_study.py`` (the offset's sign on waveforms, a maximum at either window
+       end fails); the model's part is not built yet: ``swbus:model``
    * - DR-7
      - The kits' three-state load index includes the Z pin capacitance (ebufn_1 starts at 2.7599 fF,
        0.5 fF plus 2.26 fF), while the sign-off places the index value as the deck capacitor and
@@ -263,8 +266,9 @@ transition table).
      - Load and slew axes reach 1.2 times the largest case load and slew at factor 4. The factor is
        found in OpenSTA up to 4 and from grounded transistor-level runs at 2, 3 and 4, and one above
        4 is reported as beyond 4.
-     - the axes: ``swbus characterise --refine`` on the cases at factor 4; the effective factor is
-       not built yet: ``swbus:study``
+     - the axes: ``swbus characterise --refine`` on the cases at factor 4; the effective factor
+       from OpenSTA over factors 0 to 4 and from grounded runs at 1 to 4 in ``reports/study.md``,
+       reported as beyond 4 above the last (``tests/test_study.py``)
    * - DR-20
      - ``$SIGNOFF_HEADER`` holds model cards and no Liberty path, and its cards are the sign-off's
        resolved set. A paths bench that reads the library from it, or wants equal model lines, fails
@@ -283,8 +287,8 @@ transition table).
        the quiet timed run. The step is a fiftieth of it and the sweep window three times it on
        either side.
      - the quiet bus delay of every case from OpenSTA and from the playback in
-       ``reports/paths.md``, and the playback's step from it; the sweep window is not built yet:
-       ``swbus:study``
+       ``reports/paths.md``, the playback's step from it, and the study's window of three times it
+       on either side
    * - DR-22
      - sg13g2_einvn_2 turning off from 1 at 23.51 ps input slew: the table gave 17.35 ps against
        20.16 ps from ngspice, 1.40 of the 2 ps bound. The delay jumps by 2.7 ps within 0.85 ps of

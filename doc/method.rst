@@ -443,3 +443,37 @@ check. The kit flow's own set-up keeps that calculator for NLDM libraries, and s
 default is pessimistic, and ``arnoldi`` +20.1% at worst (sg13g2_ebufn_4 at N = 5). The planted fault ``tests/faults/miller_factor_one.patch`` makes the
 opposite-switching OpenSTA session read the SPEF at factor 1 and must fail the opposite row of
 the ``ci_sample`` driver's case at N = 4.
+
+Correlation study
+-----------------
+
+``swbus study`` plays back the real bus of every case (``swbus/study.py``): all three signal
+lines, each driven by its own latch, on the same decks, cache and last-crossing delay as the timed
+runs, both victim edges. Its runs are:
+
+* the neighbours held at 0 and at 1 by their own enabled drivers, the quiet reference of each
+  side of the sweeps (design review DR-6);
+* the neighbours switching the other way (opposite) and the same way, their gate clocks shifted so
+  that the offset between their driver inputs and the victim's sweeps a window of three times the
+  case's quiet bus delay on either side (design review DR-21), 41 points in ``make`` and 9 in CI;
+  CI studies only the ``ci_sample`` driver's case at N = 4 and η = 1 of each kit, because the 41
+  offsets of that sky130 case took 35 CPU minutes and of the sg13g2 one 20 (this release's
+  ``swbus study`` runs), about 12 CPU hours for every case of both kits;
+* the victim alone with its coupling grounded at factors 2, 3 and 4.
+
+The offset of a run is measured, from the victim's and the first aggressor's driver inputs crossing
+half the supply, and is what the curves are drawn against. The window is centred on the offset
+at which the driver inputs cross together: the gate clocks are shifted by the target offset plus the
+difference of the latch's Q delays of the two edges in the quiet runs, because a latch's rise and
+fall delays differ (design review DR-6).
+
+The maximum of the opposite sweep is its largest delay; a sweep whose largest delay lies at an end
+of its window fails, because its maximum was not found. Beside it stand OpenSTA's delays at
+factors 0, 1 and 2, the error of factor 2 against the maximum, and the effective coupling factor,
+the factor at which the grounded circuit meets the maximum, found twice (design review DR-19): in
+OpenSTA at factors 0 to 4 in steps of 0.5, and from the transistor-level runs grounded at factors
+1 (the quiet timed run), 2, 3 and 4, each interpolated linearly between the two factors that bracket
+the maximum. A maximum above the delay at factor 4 is reported as beyond 4, never as 4.
+
+``swbus report`` writes ``reports/study.md``, a table a kit, and one plot a case and edge under
+``build/report/KIT/``.

@@ -148,10 +148,29 @@ def command_playback(args):
               + (" (more than one crossing)" if r["crossings"] > 1 else ""))
 
 
+def command_study(args):
+    from .bus import ci_cases
+    from .header import read_header
+    from .study import OFFSETS_CI, OFFSETS_MAKE, run_study
+
+    kit, cases = cases_of(args)
+    if args.ci:
+        # one case a kit fits CI's hour: 9 offsets of a sky130 case take about 10 CPU minutes
+        cases = [case for case in ci_cases(kit) if case.driver in kit.ci_sample and case.segments == 4]
+    library = library_of(kit)
+    header = read_header(kit.liberty(kit.signed_corners[0]))
+    found = run_study(kit, cases, library, header, OFFSETS_CI if args.ci else OFFSETS_MAKE, args.jobs)
+    failed = [f"{case} {edge}" for case, edges in found.items() for edge, figure in edges.items()
+              if "failure" in figure]
+    if failed:
+        raise SwbusError(f"{len(failed)} case edge(s) have no maximum inside their window: " + ", ".join(failed))
+
+
 def command_report(args):
-    from .report import characterisation_report, paths_report
+    from .report import characterisation_report, paths_report, study_report
     print(characterisation_report())
     print(paths_report())
+    print(study_report())
 
 
 def main(argv=None):
@@ -194,6 +213,12 @@ def main(argv=None):
     step.add_argument("--ci", action="store_true", help="only the cases that CI plays back")
     step.add_argument("--jobs", type=int)
     step.set_defaults(run=command_playback)
+
+    step = commands.add_parser("study", help="sweep the neighbours of each bus case over offset in ngspice")
+    step.add_argument("target", help="a kit, or a case file (.toml)")
+    step.add_argument("--ci", action="store_true", help="only the ci_sample driver's case at N = 4, with 9 offsets")
+    step.add_argument("--jobs", type=int)
+    step.set_defaults(run=command_study)
 
     step = commands.add_parser("report", help="write reports/ from the grids and the last sign-off runs")
     step.set_defaults(run=command_report)

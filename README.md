@@ -7,16 +7,17 @@ swbus characterises the three-state drivers of shared, segmented and coupled bus
 On a fresh machine with the tools below, from the project's root:
 
     make          # characterise every cell on the committed grids, write its Liberty under build/lib,
-                  # build every bus case under build/bus, time it with OpenSTA and play it back in ngspice
+                  # build every bus case under build/bus, time it with OpenSTA, play it back in ngspice,
+                  # and sweep its neighbours over offset (the correlation study; about 12 CPU hours)
     make test     # install the package with its test extras into .venv and run the tests
 
-`make lib` copies the Liberty from `build/lib` into the committed `lib/`. `swbus bus CASEFILE`, `swbus sta CASEFILE` and `swbus playback CASEFILE` build, time and play back one bus case written as TOML (keys `kit`, `driver`, `segments`, `segment_um`, `layer`, `eta`; `tests/cases/bus/` holds one), and `swbus report` writes `reports/`. `make grids` repeats the grid search and rewrites `grids/`. `make signoff` runs the sign-off on both kits.
+`make lib` copies the Liberty from `build/lib` into the committed `lib/`. `swbus bus CASEFILE`, `swbus sta CASEFILE` and `swbus playback CASEFILE` build, time and play back one bus case written as TOML (keys `kit`, `driver`, `segments`, `segment_um`, `layer`, `eta`; `tests/cases/bus/` holds one), `swbus study CASEFILE` sweeps its neighbours, and `make report` (`swbus report`) writes `reports/` with a plot a studied case and edge under `build/report/`. `make grids` repeats the grid search and rewrites `grids/`. `make signoff` runs the sign-off on both kits.
 
 ## Required tools
 
 | tool | use |
 |---|---|
-| Python 3.11 with venv | the package; `make` installs liberty-parser and numpy from PyPI into `.venv` |
+| Python 3.11 with venv | the package; `make` installs liberty-parser, numpy and matplotlib from PyPI into `.venv` |
 | ngspice (45 here) | every simulation, single-threaded, with OSDI for sg13g2 |
 | OpenSTA (`sta`) and Yosys | read the written Liberty inside the sign-off; OpenSTA times every bus case with its SPEF and SDC and reads back the SDF that it wrote; Yosys maps a small bus design to each written library in the tests |
 | `signoff` | the project's sign-off; only a run whose last line is `SIGNOFF PASS` is signed off |
@@ -30,7 +31,7 @@ On a fresh machine with the tools below, from the project's root:
 
 What is not met or not built yet is listed in `signoff/pending`, and a run that ends in `SIGNOFF OPEN` still has those rows to close. The sg13g2 configuration stays open on a `tool:` row: the sign-off starts its enable decks from an operating point in which the output floats, which the sg13g2 pull-up stack remembers through the edge, and `tests/test_enable_history.py` stands in for those items.
 
-`.ci/run` is the CI job. It runs the tests, characterises the cells of each kit's `ci_sample` afresh on the committed grids, merges them with the committed cell files of the other cells, builds and times the bus cases of each `ci_sample` driver and the N = 4 case of every written driver, plays back those that the paths bench compares, runs both sign-off configurations whole and prints `signoff/pending`.
+`.ci/run` is the CI job. It runs the tests, characterises the cells of each kit's `ci_sample` afresh on the committed grids, merges them with the committed cell files of the other cells, builds and times the bus cases of each `ci_sample` driver and the N = 4 case of every written driver, plays back those that the paths bench compares, runs the study of the sample driver's case at N = 4 with 9 offsets, runs both sign-off configurations whole and prints `signoff/pending`.
 
 ## Layout
 
