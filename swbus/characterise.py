@@ -741,6 +741,7 @@ class Characteriser:
             cpu += seconds
 
         tables, summary, misses = [], {"transients": transients, "cpu_seconds": cpu, "tables": {}}, []
+        committed_misses = [] if refine else grid_misses(self.kit, self.corner, cell)
         if constraints:
             summary.update({"constraint_transients": used, "constraint_axes": constraint_axes,
                             "constraints": constraint_stats})
@@ -764,7 +765,7 @@ class Characteriser:
                 if worst > 1.0:
                     misses.append({"arc": arc.name, "worst_ratio": worst, "at": where})
             else:
-                misses += [m for m in grid_misses(self.kit, self.corner, cell) if m["arc"] == arc.name]
+                misses += [m for m in committed_misses if m["arc"] == arc.name]
             summary["tables"][arc.name] = {"transients": counts[arc], "worst_ratio": worst, "worst_at": where,
                                            "validation_points": len(checks[arc]),
                                            "jumps": sorted((a, b, sizes) for (a, b), sizes in held[arc].items()

@@ -142,17 +142,21 @@ class Search:
     tried: list = field(default_factory=list)
 
     @property
+    def confirmed(self):
+        """A confirming search whose first bracket held: the seed passed and the seed less the precision
+        failed. Rounding can leave that bracket a few parts in 1e16 wider than the precision."""
+        return self.confirm and self.high == self.seed and self.low == self.seed - self.precision
+
+    @property
     def done(self):
-        # a confirming search's first bracket is the seed less the precision, which rounding can
-        # leave a few parts in 1e16 wider than the precision
-        limit = self.precision * (1 + 1e-9) if self.confirm else self.precision
-        return self.low is not None and self.high is not None and self.high - self.low <= limit
+        return self.confirmed or (self.low is not None and self.high is not None
+                                  and self.high - self.low <= self.precision)
 
     @property
     def value(self):
         if not self.done:
             raise SwbusError("the search has not settled")
-        if self.confirm and self.high == self.seed and self.low == self.seed - self.precision:
+        if self.confirmed:
             return self.seed
         if math.isfinite(self.low_margin) and math.isfinite(self.high_margin) and self.low_margin > self.high_margin:
             crossing = self.low + (self.high - self.low) * self.low_margin / (self.low_margin - self.high_margin)
@@ -427,8 +431,9 @@ class Tables:
     def settle(self, points, known=None):
         """Values of every point of every constraint.
 
-        `known` seeds them all. Otherwise the corners of each table are searched first, then its
-        edges from the corners, then its inside from the edges, so that each seed lies close.
+        A table whose every point `known` holds is confirmed from those values. The corners of every
+        other table are searched first, then its edges from the corners, then its inside from the
+        edges, so that each seed lies close.
         """
         self.reference([(c, p) for c in self.constraints for p in points[c]])
         known = known or {}

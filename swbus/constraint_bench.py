@@ -29,6 +29,16 @@ def bench_points(axes):
     return [((xs[i] + xs[i + 1]) / 2.0, (ys[j] + ys[j + 1]) / 2.0) for i, j in sorted(cells)]
 
 
+def left_out(names, kit, corner, cell):
+    """Constraint tables that the library lacks must be those that its committed grid lists as misses."""
+    from .characterise import grid_misses
+
+    listed = {m["arc"] for m in grid_misses(kit, corner, cell) if m.get("constraint")}
+    stray = [name for name in names if name not in listed]
+    if stray:
+        raise SwbusError(f"the library lacks {cell} {', '.join(stray)}, which its grid lists as no miss")
+
+
 def compare(kit_name, cell, liberty, report=print, jobs=None):
     """Worst ratio of error to the arc bound of each constraint table of a latch at points it never held."""
     settings = environment()
@@ -61,6 +71,7 @@ def compare(kit_name, cell, liberty, report=print, jobs=None):
         for point in bench_points(axes):
             seeds[(constraint, point)] = lookup(axes, values, point)
 
+    left_out([c.name for c in absent], kit, corner, cell)
     constraints = [c for c in constraints if c not in absent]
     search = Tables(bench, constraints, load, Path(settings["SIGNOFF_DIR"]) / "runs",
                     lambda runs, **options: run_all(runs, jobs, **options), workers(jobs))

@@ -11,8 +11,6 @@ from .kit import load_kit, place
 from .playback import KINDS, included_files, sha256
 from .sta import time_case
 
-BOUND_PCT = 10.0
-FACTORS = {kind: factor for kind, factor in KINDS.items()}
 
 
 def header_files(header):
@@ -90,7 +88,7 @@ def case_errors(name, timed, found, report=print):
     playback; an edge missing from either side fails.
     """
     errors = {}
-    for kind, factor in FACTORS.items():
+    for kind, factor in KINDS.items():
         errors[kind] = {}
         for edge in ("rise", "fall"):
             sta = timed.get(f"{factor:g}", {}).get(edge)
@@ -117,7 +115,7 @@ def compare(kit_name, liberty, report=print):
         used = {cells.latch, cells.driver, cells.receiver}
         for result in found.values():
             check_provenance(result, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], used)
-        timed = time_case(case_folder(case), liberty, cells, sorted(set(FACTORS.values())), CLOCK_TRANSITION)
+        timed = time_case(case_folder(case), liberty, cells, sorted(set(KINDS.values())), CLOCK_TRANSITION)
         for kind, errors in case_errors(case.name, timed, found, report).items():
             rows[figure(case.name, kind)] = max(abs(value) for value in errors.values())
     if not rows:

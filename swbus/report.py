@@ -158,11 +158,10 @@ def paths_report(kits=KITS):
     return target
 
 
-PLAYBACK_FACTORS = {"quiet": "1", "opposite": "2"}
-
-
 def playback_lines(kit_name, folders):
     """The playback of each timed case beside OpenSTA, kind by kind and edge by edge."""
+    from .playback import KINDS
+
     lines = ["Playback in ngspice (`swbus playback`, results under `build/playback/`), against OpenSTA at "
              "the factor of its kind. A case without a playback of a kind and edge is marked so.", "",
              "| case | kind | edge | OpenSTA (ns) | ngspice (ns) | error | crossings | step (ps) | "
@@ -176,9 +175,9 @@ def playback_lines(kit_name, folders):
             if key in results:
                 raise SwbusError(f"{result_file.parent.parent} holds two playbacks of {key[0]} {key[1]}")
             results[key] = result
-        for kind, factor in PLAYBACK_FACTORS.items():
+        for kind, factor in KINDS.items():
             for edge in ("rise", "fall"):
-                sta = data["factors"][factor][edge]["delay"]
+                sta = data["factors"][f"{factor:g}"][edge]["delay"]
                 result = results.get((kind, edge))
                 if result is None:
                     lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | not played back | | | | |")

@@ -6,7 +6,6 @@ first aggressor's driver inputs crossing half the supply, not taken from the shi
 clocks, because the latch's rise and fall delays differ (design review DR-6).
 """
 import json
-import math
 
 from . import SwbusError
 from .bus import CLOCK_TRANSITION, case_folder
@@ -167,10 +166,6 @@ def describe_factor(found):
     if found is None:
         return "none"
     return f"beyond {found['value']:g}" if found["beyond"] else f"{found['value']:.2f}"
-
-
-def finite(value):
-    return value is not None and math.isfinite(value)
 
 
 def run_study(kit, cases, library, header, count, jobs=None, report=print):

@@ -70,3 +70,14 @@ def test_a_constraint_miss_leaves_out_its_table_and_a_delay_miss_the_cell():
     delay = {"arc": "GATE-Q.rising_edge.rise", "worst_ratio": 1.2, "at": "inner 5 0"}
     kept, notes = kept_record(record([setup, delay]))
     assert kept is None and "GATE-Q.rising_edge.rise misses by 1.20" in notes["sg13g2_dlhq_1"]
+
+
+def test_the_bench_takes_a_missing_table_only_where_the_grid_lists_its_miss(tmp_path, monkeypatch):
+    from swbus.constraint_bench import left_out
+
+    kit = load_kit("sg13g2")
+    write_grid(tmp_path, monkeypatch, delay=0.5, setup=1.125, hold=0.9)
+    left_out(["D-GATE.setup_falling.fall"], kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
+    left_out([], kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
+    with pytest.raises(SwbusError, match="D-GATE.hold_falling.fall, which its grid lists as no miss"):
+        left_out(["D-GATE.setup_falling.fall", "D-GATE.hold_falling.fall"], kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
