@@ -3,9 +3,9 @@ VENV := .venv
 SWBUS := $(VENV)/bin/python -m swbus.cli
 KITS := sky130hd sg13g2
 
-.PHONY: all characterise liberty bus sta playback study report lib grids sample test signoff clean
+.PHONY: all characterise liberty bus sta playback study model report lib grids sample test signoff clean
 
-all: study
+all: model
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +31,10 @@ playback: sta
 study: playback
 	for kit in $(KITS); do $(SWBUS) study $$kit || exit 1; done
 
+model: study
+	for kit in $(KITS); do $(SWBUS) model $$kit || exit 1; done
+	$(SWBUS) report model
+
 report:
 	$(SWBUS) report
 
@@ -46,7 +50,7 @@ lib:
 
 # what CI builds afresh: the sample cells on the committed grids, the rest from lib/, the sample
 # driver's bus cases, the playback of the cases that CI holds to the paths bench, and the study of
-# the sample driver's case at N = 4 with 9 offsets
+# the sample driver's case at N = 4 with 9 offsets, with the crosstalk model against it
 sample: $(VENV)/installed
 	for kit in $(KITS); do $(SWBUS) characterise $$kit --sample || exit 1; done
 	for kit in $(KITS); do $(SWBUS) liberty $$kit --committed || exit 1; done
@@ -54,6 +58,7 @@ sample: $(VENV)/installed
 	for kit in $(KITS); do $(SWBUS) sta $$kit --ci || exit 1; done
 	for kit in $(KITS); do $(SWBUS) playback $$kit --ci || exit 1; done
 	for kit in $(KITS); do $(SWBUS) study $$kit --ci || exit 1; done
+	for kit in $(KITS); do $(SWBUS) model $$kit --ci || exit 1; done
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

@@ -86,7 +86,9 @@ First review
      - ``swbus/study.py`` measures the offset at the driver inputs, centres the window on the
        quiet runs' Q-delay skew and holds each side's quiet reference from neighbours held at 0 and
        at 1; ``tests/test_study.py`` (the offset's sign on waveforms, a maximum at either window
-       end fails); the model's part is not built yet: ``swbus:model``
+       end fails); ``swbus/model.py`` fits the driver of each edge to its quiet run, takes the
+       aggressors' edge for the noise and each side's held reference for the thresholds, and
+       ``tests/test_model.py`` checks these on a case with unequal edges in both orders
    * - DR-7
      - The kits' three-state load index includes the Z pin capacitance (ebufn_1 starts at 2.7599 fF,
        0.5 fF plus 2.26 fF), while the sign-off places the index value as the deck capacitor and

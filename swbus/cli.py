@@ -148,15 +148,22 @@ def command_playback(args):
               + (" (more than one crossing)" if r["crossings"] > 1 else ""))
 
 
-def command_study(args):
+def studied_cases(args):
+    """The cases of the study: those named, or with --ci the sample driver's case at N = 4."""
     from .bus import ci_cases
-    from .header import read_header
-    from .study import OFFSETS_CI, OFFSETS_MAKE, run_study
 
     kit, cases = cases_of(args)
     if args.ci:
         # one case a kit fits CI's hour: 9 offsets of a sky130 case take about 10 CPU minutes
         cases = [case for case in ci_cases(kit) if case.driver in kit.ci_sample and case.segments == 4]
+    return kit, cases
+
+
+def command_study(args):
+    from .header import read_header
+    from .study import OFFSETS_CI, OFFSETS_MAKE, run_study
+
+    kit, cases = studied_cases(args)
     library = library_of(kit)
     header = read_header(kit.liberty(kit.signed_corners[0]))
     found = run_study(kit, cases, library, header, OFFSETS_CI if args.ci else OFFSETS_MAKE, args.jobs)
@@ -166,11 +173,20 @@ def command_study(args):
         raise SwbusError(f"{len(failed)} case edge(s) have no maximum inside their window: " + ", ".join(failed))
 
 
+def command_model(args):
+    from .model import run_model
+
+    kit, cases = studied_cases(args)
+    run_model(kit, cases, library_of(kit))
+
+
 def command_report(args):
-    from .report import characterisation_report, paths_report, study_report
-    print(characterisation_report())
-    print(paths_report())
-    print(study_report())
+    from .report import characterisation_report, model_report, paths_report, study_report
+
+    writers = {"characterisation": characterisation_report, "paths": paths_report, "study": study_report,
+               "model": model_report}
+    for part in args.parts or list(writers):
+        print(writers[part]())
 
 
 def main(argv=None):
@@ -220,7 +236,14 @@ def main(argv=None):
     step.add_argument("--jobs", type=int)
     step.set_defaults(run=command_study)
 
+    step = commands.add_parser("model", help="play the single-pole crosstalk model back against the study's curves")
+    step.add_argument("target", help="a kit, or a case file (.toml)")
+    step.add_argument("--ci", action="store_true", help="only the case that CI studies")
+    step.set_defaults(run=command_model)
+
     step = commands.add_parser("report", help="write reports/ from the grids and the last sign-off runs")
+    step.add_argument("parts", nargs="*", choices=["characterisation", "paths", "study", "model"],
+                      help="the reports to write; all of them when none is named")
     step.set_defaults(run=command_report)
 
     args = parser.parse_args(argv)

@@ -38,6 +38,11 @@ def aggressor_q(mode, new, inverted):
     raise SwbusError(f"no aggressor mode {mode!r}")
 
 
+def aggressor_levels(mode, new, inverted):
+    """The aggressors' bus before and after their launch, in units of the supply; `new` is the victim's Q."""
+    return [1 - q if inverted else q for q in aggressor_q(mode, new, inverted)]
+
+
 def offsets(count, window):
     """`count` target offsets evenly over [-window, +window], both ends included."""
     if count < 3 or count % 2 == 0:
@@ -143,9 +148,18 @@ def study_case(case, cells, kit, header, liberty, count, jobs=None):
                     if m.startswith("grounded")]
         held = {m: result["delay"] for (e, m, _), result in mine if m.startswith("held")}
         crossings = sum(1 for _, result in mine if result["crossings"] > 1)
+        # the bus part of every run, driver input to the last receiver input crossing, for the
+        # crosstalk model (swbus/model.py), and the bus edge of the victim and of each sweep's aggressors
+        bus_curves = {mode: sorted((result["offset"], result["bus_delay"]) for (e, m, _), result in mine
+                                   if m == mode) for mode in SWEEPS}
+        held_bus = {m: result["bus_delay"] for (e, m, _), result in mine if m.startswith("held")}
+        new, bus_edge, _ = victim_levels(edge, cells, kit)
+        aggressor_bus = {mode: aggressor_levels(mode, new, inverted) for mode in SWEEPS}
         figure = {"quiet_delay": quiet[edge]["delay"], "quiet_bus_delay": quiet[edge]["bus_delay"],
                   "held": held, "curves": curves, "sta": {f"{f:g}": d for f, d in levels[edge].items()},
-                  "grounded": {f"{f:g}": d for f, d in grounded}, "multiple_crossings": crossings}
+                  "grounded": {f"{f:g}": d for f, d in grounded}, "multiple_crossings": crossings,
+                  "bus_edge": bus_edge, "aggressor_bus": aggressor_bus, "held_bus": held_bus,
+                  "bus_curves": bus_curves}
         try:
             offset, maximum = sweep_maximum(curves["opposite"])
             figure["maximum"] = maximum

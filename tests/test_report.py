@@ -21,3 +21,10 @@ def test_bench_figures_garbled_or_missing_fail(build):
     bench_log(build, "worst_ratio = nan-ish\n")
     with pytest.raises(SwbusError, match="garbled"):
         bench_figures("sg13g2", "disable")
+
+
+def test_empty_bins_merge_into_one_row():
+    from swbus.report import merged_empty
+
+    rows = [(-5.0, 0.0, 2), (0.0, 5.0, 0), (5.0, 10.0, 0), (10.0, 15.0, 1), (15.0, 20.0, 0), (20.0, 25.0, 3)]
+    assert merged_empty(rows) == [(-5.0, 0.0, 2), (0.0, 10.0, 0), (10.0, 15.0, 1), (15.0, 20.0, 0), (20.0, 25.0, 3)]

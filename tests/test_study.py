@@ -2,7 +2,7 @@ import pytest
 
 from swbus import SwbusError
 from swbus.spice import Run, RunFailed, execute, render
-from swbus.study import aggressor_q, effective_factor, offsets, sweep_maximum
+from swbus.study import aggressor_levels, aggressor_q, effective_factor, offsets, sweep_maximum
 
 
 def offset_deck(tmp_path, aggressor_points):
@@ -80,6 +80,16 @@ def test_offsets_and_aggressor_levels():
     assert aggressor_q(1, 1, True) == (0, 0) and aggressor_q(1, 0, False) == (1, 1)
     with pytest.raises(SwbusError, match="no aggressor mode"):
         aggressor_q("sideways", 1, False)
+
+
+def test_aggressor_bus_levels_through_either_driver():
+    # a buffer passes Q to the bus, an inverter turns it over; opposite aggressors' bus always moves
+    # against the victim's bus (Q new = 1 is bus 1 through a buffer and bus 0 through an inverter)
+    assert aggressor_levels("opposite", 1, False) == [1, 0]
+    assert aggressor_levels("same", 1, False) == [0, 1]
+    assert aggressor_levels("opposite", 1, True) == [0, 1]
+    assert aggressor_levels("same", 1, True) == [1, 0]
+    assert aggressor_levels("opposite", 0, True) == [1, 0]
 
 
 def second_bus_deck(tmp_path, kit, seg, segments, victim_rises, aggressors_rise, load):

@@ -1,0 +1,759 @@
+import bisect
+import csv
+import json
+import math
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from . import SwbusError
+
+
+@dataclass(frozen=True)
+class Constants:
+    """Single-pole signal, double-pole noise and noisy-transition constants of one coupled segment.
+
+    The G values are multiples of tau. A1 is in 1/s, so that A1 * t is a fraction of the swing.
+    """
+
+    G0: float
+    A0: float
+    G1: float
+    A1: float
+    G2: float
+    A2: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            _finite(field.name, getattr(self, field.name))
+        if min(self.G0, self.G1, self.G2) <= 0:
+            raise SwbusError(
+                f"time constants must be positive: G0 {self.G0:g}, G1 {self.G1:g}, G2 {self.G2:g}"
+            )
+
+
+@dataclass(frozen=True)
+class NoiseDuration:
+    """Noise pulse timing at aligned segments. k and duration are None when no step met the limit."""
+
+    start: float
+    peak_time: float
+    peak: float
+    k: int | None
+    duration: float | None
+    reason: str | None = None
+
+
+@dataclass(frozen=True)
+class OverlapThreshold:
+    """Overlap threshold, or None with the reason when the noise duration is undecided."""
+
+    offset: float | None
+    delay: float | None
+    duration: float | None
+    k: int | None
+    reason: str | None = None
+
+
+def _finite(name, value):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise SwbusError(f"{name} must be a number, got {value!r}") from None
+    if not np.all(np.isfinite(array)):
+        raise SwbusError(f"{name} must be finite, got {value!r}")
+    return array
+
+
+def _check_tau(tau):
+    _finite("tau", tau)
+    if tau <= 0:
+        raise SwbusError(f"tau must be positive, got {tau:g} s")
+
+
+def _check_eta(eta):
+    _finite("eta", eta)
+    if eta < 0:
+        raise SwbusError(f"coupling ratio eta must not be negative, got {eta:g}")
+
+
+def _check_sw(sw):
+    _finite("SW", sw)
+    if not 0 <= sw <= 2:
+        raise SwbusError(f"switching neighbours SW must lie in 0 to 2, got {sw:g}")
+
+
+def _check_sign(sign):
+    if sign not in (-1, 1):
+        raise SwbusError(f"noise sign must be -1 (opposite) or +1 (same direction), got {sign!r}")
+
+
+def _check_limit(limit):
+    _finite("noise limit", limit)
+    if limit < 0:
+        raise SwbusError(f"noise limit must not be negative, got {limit:g}")
+
+
+def constants(eta, tau, sw):
+    """Moment-matched constants for coupling eta = Cc/CT, tau = RT*CT and SW neighbours switching.
+
+    (G0, A0) fit the noise-free step response, (G1, A1) the aligned noise of SW neighbours, and
+    (G2, A2) the step response with SW neighbours switching the opposite way at the same instant.
+    Equation numbers here follow the paper on skew-dependent delay in multi-segment bit-lines and
+    the staggered latch bus, Section III.
+    """
+    _check_eta(eta)
+    _check_tau(tau)
+    _check_sw(sw)
+
+    first = 1 + 2 * eta
+    second = 1 + 4 * eta + 6 * eta**2
+    G0 = second / first
+    A0 = first / G0
+
+    G1 = first
+    A1 = sw * eta / (G1**2 * tau)
+
+    noisy_first = 1 + (2 + sw) * eta
+    noisy_second = second + 2 * sw * eta * first
+    G2 = noisy_second / noisy_first
+    A2 = noisy_first / G2
+
+    return Constants(G0=G0, A0=A0, G1=G1, A1=A1, G2=G2, A2=A2)
+
+
+def noise_constants(eta, tau, aggressor_tau, sw):
+    """Constants and time base of the aligned noise when the aggressors' RT differs from the victim's.
+
+    With the victim at tau and both neighbours at aggressor_tau, the injected noise is
+    SW tau eta / ((1 + (1+2eta) s tau)(1 + (1+2eta) s aggressor_tau) - 2 eta^2 s^2 tau aggressor_tau).
+    Its area SW eta tau is set by the victim's own resistance, through which the coupled charge
+    drains, and its centroid is (1+2eta)(tau + aggressor_tau). The double pole of eq. 9 that keeps
+    both has G1 = 1 + 2eta on the time base (tau + aggressor_tau) / 2, which is returned with
+    the constants. At equal taus this is constants(eta, tau, sw).
+    """
+    _check_tau(aggressor_tau)
+    base = (tau + aggressor_tau) / 2
+    plain = constants(eta, base, sw)
+    return Constants(G0=plain.G0, A0=plain.A0, G1=plain.G1, A1=sw * eta * tau / (plain.G1 * base) ** 2,
+                     G2=plain.G2, A2=plain.A2), base
+
+
+def signal(t, consts, tau):
+    """Noise-free normalised response 1 - A0 exp(-t / (G0 tau)) from t = 0, and 0 before."""
+    _check_tau(tau)
+    t = _finite("t", t)
+    late = np.maximum(t, 0.0)
+    return np.where(t >= 0, 1 - consts.A0 * np.exp(-late / (consts.G0 * tau)), 0.0)
+
+
+def nominal_delay(consts, tau):
+    _check_tau(tau)
+    return consts.G0 * tau * math.log(2 * consts.A0)
+
+
+def noise(t, consts, tau, sign=-1):
+    """Aligned noise pulse sign * A1 t exp(-t / (G1 tau)), with sign -1 for neighbours switching opposite."""
+    _check_tau(tau)
+    _check_sign(sign)
+    t = _finite("t", t)
+    late = np.maximum(t, 0.0)
+    return np.where(t >= 0, sign * consts.A1 * late * np.exp(-late / (consts.G1 * tau)), 0.0)
+
+
+def noise_duration(consts, tau, limit, steps=100):
+    """Duration dk = z0 + k G1 tau of the aligned noise pulse for the noise limit Nlim.
+
+    The garbled eq. 11 was read as: k is the smallest integer from 1 up with
+    n_peak * k / e**(k - 1) <= Nlim, and eq. 14 at m = 0 as n_peak = A1 G1 tau / e. At aligned
+    segments the left side is exactly |vb(k G1 tau)|, so dk is the first whole step of G1 tau at
+    which the pulse has fallen to the limit. The search gives up after `steps` values of k.
+    """
+    _check_tau(tau)
+    _check_limit(limit)
+    if steps < 1:
+        raise SwbusError(f"step limit must be 1 or more, got {steps}")
+
+    start = 0.0
+    step = consts.G1 * tau
+    peak = abs(consts.A1) * step / math.e
+
+    for k in range(1, steps + 1):
+        if peak * k / math.exp(k - 1) <= limit:
+            return NoiseDuration(start, start + step, peak, k, start + k * step)
+
+    reason = f"noise peak {peak:.4g} stays above limit {limit:.4g} for {steps} steps of G1*tau"
+    return NoiseDuration(start, start + step, peak, None, None, reason)
+
+
+def last_crossing(waveform, start, stop, level=0.5, points=40001):
+    """Last time in [start, stop] at which waveform(t) crosses level, ending above it.
+
+    Brackets come from a grid of `points` samples and each is closed by bisection. A dip that
+    fits between two samples is not seen.
+    """
+    _finite("search window and level", (start, stop, level))
+    if not stop > start:
+        raise SwbusError(f"search window must run forward, got {start:g} to {stop:g} s")
+    if points < 3:
+        raise SwbusError(f"search grid needs 3 points or more, got {points}")
+
+    grid = np.linspace(start, stop, points)
+    above = np.asarray(waveform(grid)) >= level
+    if not above[-1]:
+        raise SwbusError(
+            f"waveform is still below {level:g} at the end of the window {start:g} to {stop:g} s"
+        )
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size == 0:
+        raise SwbusError(f"waveform never crosses {level:g} within {start:g} to {stop:g} s")
+
+    low, high = grid[changes[-1]], grid[changes[-1] + 1]
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if middle in (low, high):
+            break
+        if np.asarray(waveform(np.array([middle])))[0] >= level:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def _aggressor(consts, tau, aggressor):
+    """The (constants, tau) of the noise: the aggressors' own, or the victim's when none is given."""
+    if aggressor is None:
+        return consts, tau
+    noise_consts, noise_tau = aggressor
+    _check_tau(noise_tau)
+    return noise_consts, noise_tau
+
+
+def delay(offset, consts, tau, sign=-1, window=40.0, points=40001, aggressor=None):
+    """Delay of eq. 15 with the neighbours switching `offset` seconds after the victim.
+
+    The result is the last half-swing crossing of signal(t) + noise(t - offset). The search runs
+    from the earlier switching event to `window` times G0 tau past the later one, and raises
+    when the sum has not settled above half swing by then. `aggressor` holds the constants and
+    tau of the noise when the aggressors switch on another edge than the victim.
+    """
+    _check_tau(tau)
+    _check_sign(sign)
+    _finite("offset", offset)
+    _finite("window", window)
+    if window <= 0:
+        raise SwbusError(f"search window must be positive, got {window:g} G0*tau")
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+
+    def total(t):
+        return signal(t, consts, tau) + noise(t - offset, noise_consts, noise_tau, sign)
+
+    start = min(0.0, offset)
+    stop = max(0.0, offset) + window * max(consts.G0 * tau, noise_consts.G1 * noise_tau)
+    return last_crossing(total, start, stop, 0.5, points)
+
+
+def offset_curve(sigma, consts, tau, sign=-1, aggressor=None):
+    """Eq. 16: victim crossing time t(sigma) and offset alpha(sigma) = t(sigma) - sigma.
+
+    Sigma is the age of the noise pulse at the victim's half-swing crossing, so t solves
+    r(t) = 0.5 - n(sigma) on the single-pole signal.
+    """
+    _check_tau(tau)
+    sigma = _finite("sigma", sigma)
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+    level = 1 + 2 * noise(sigma, noise_consts, noise_tau, sign)
+    if np.any(level <= 0):
+        raise SwbusError("noise reaches half swing, so the victim crossing has no solution on the signal")
+    time = consts.G0 * tau * np.log(2 * consts.A0 / level)
+    return time, time - sigma
+
+
+def overlap_threshold(consts, tau, limit, sign=-1, steps=100, aggressor=None):
+    """Eq. 17: offset t(dk) - dk past which the noise stays within Nlim during the victim crossing.
+
+    A negative offset means the neighbours switch that long before the victim. The noise value
+    at dk itself enters t(dk), not Nlim. The noise duration is the aggressors' own.
+    """
+    _check_limit(limit)
+    if limit >= 0.5:
+        raise SwbusError(f"noise limit {limit:g} must stay below half swing for an overlap threshold")
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+
+    duration = noise_duration(noise_consts, noise_tau, limit, steps)
+    if duration.duration is None:
+        return OverlapThreshold(None, None, None, None, duration.reason)
+
+    time, offset = offset_curve(duration.duration, consts, tau, sign, aggressor)
+    return OverlapThreshold(float(offset), float(time), duration.duration, duration.k)
+
+
+def transition_time(consts, tau, noisy=False):
+    """Eq. 18: 0 to 90 % time G tau ln(10 A), with (G2, A2) for an aligned noisy transition."""
+    _check_tau(tau)
+    G, A = (consts.G2, consts.A2) if noisy else (consts.G0, consts.A0)
+    return G * tau * math.log(10 * A)
+
+
+def simultaneous_bound(consts, tau, aggressor=None):
+    """Eq. 19 for simultaneous switching, the victim crossing half swing against the full noise peak."""
+    _check_tau(tau)
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+    height = noise_consts.A1 * noise_consts.G1 * noise_tau
+    margin = math.e - 2 * height
+    if margin <= 0:
+        raise SwbusError(
+            f"noise peak {height / math.e:.4g} reaches half swing, "
+            "so the log argument of the simultaneous bound is not positive and there is no bound"
+        )
+    return consts.G0 * tau * math.log(2 * consts.A0 * math.e / margin)
+
+
+def offset_bound(consts, tau, limit):
+    """Eq. 19 for offset switching, the victim crossing half swing against noise held to Nlim."""
+    _check_tau(tau)
+    _check_limit(limit)
+    if 1 - 2 * limit <= 0:
+        raise SwbusError(
+            f"noise limit {limit:g} reaches half swing, "
+            "so the log argument of the offset bound is not positive and there is no bound"
+        )
+    return consts.G0 * tau * math.log(2 * consts.A0 / (1 - 2 * limit))
+
+
+def _inverse(numerator, denominator, x):
+    """Inverse Laplace transform of a strictly proper rational function with simple poles."""
+    poles = np.roots(denominator)
+    spread = np.abs(poles[:, None] - poles[None, :]) + np.eye(poles.size)
+    if np.any(spread < 1e-9 * np.max(np.abs(poles))):
+        raise SwbusError("exact response needs distinct poles, and these coincide")
+
+    slope = np.polyder(denominator)
+    residues = np.polyval(numerator, poles) / np.polyval(slope, poles)
+    value = np.exp(np.multiply.outer(x, poles)) @ residues
+    return value.real
+
+
+def _denominator(eta):
+    return np.array([1 + 4 * eta + 2 * eta**2, 2 * (1 + 2 * eta), 1.0])
+
+
+def exact_signal(t, eta, tau):
+    """Step response (1 + s(1+2eta)tau) / (s D(eta)) by partial fractions over poles from numpy.roots.
+
+    Time is taken in units of tau, so the poles come out near -1. At eta = 0 the two poles of
+    D coincide and this raises.
+    """
+    _check_eta(eta)
+    _check_tau(tau)
+    t = _finite("t", t)
+    if eta == 0:
+        raise SwbusError("exact response needs eta > 0, where the poles of D(eta) are distinct")
+
+    numerator = np.array([1 + 2 * eta, 1.0])
+    denominator = np.polymul(_denominator(eta), [1.0, 0.0])
+    late = np.maximum(t, 0.0) / tau
+    return np.where(t >= 0, _inverse(numerator, denominator, late), 0.0)
+
+
+def exact_noise(t, eta, tau, sw, sign=-1):
+    """Aligned noise SW tau eta / D(eta) by partial fractions, signed like noise()."""
+    _check_eta(eta)
+    _check_tau(tau)
+    _check_sw(sw)
+    _check_sign(sign)
+    t = _finite("t", t)
+    if eta == 0:
+        raise SwbusError("exact response needs eta > 0, where the poles of D(eta) are distinct")
+
+    late = np.maximum(t, 0.0) / tau
+    pulse = sign * sw * eta * _inverse(np.array([1.0]), _denominator(eta), late)
+    return np.where(t >= 0, pulse, 0.0)
+
+
+def quiet_band(consts, tau, limit):
+    """The noise limit as a delay: Nlim over the slope of the quiet signal at its half-swing crossing.
+
+    The single-pole signal falls as A0 exp(-t / (G0 tau)), so its slope there is 0.5 / (G0 tau)
+    and the band is 2 Nlim G0 tau.
+    """
+    _check_tau(tau)
+    _check_limit(limit)
+    at = nominal_delay(consts, tau)
+    slope = consts.A0 * math.exp(-at / (consts.G0 * tau)) / (consts.G0 * tau)
+    return limit / slope
+
+
+def late_threshold(consts, tau, limit, sign=-1, aggressor=None, grid=201, points=8001):
+    """The least offset from which the neighbours switching later leave the delay within the band.
+
+    Eq. 17 gives the early side only. On the late side the delay of eq. 15 is scanned on `grid`
+    offsets from 0 to the offset past which no noise can move the last crossing: the nominal
+    delay for noise in the victim's direction, and for opposite noise the time at which the
+    signal stands the full noise peak above half swing. The crossing out of the band is closed
+    by bisection. Returns the offset, or 0 when no late offset leaves the band.
+    """
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+    nominal = nominal_delay(consts, tau)
+    band = quiet_band(consts, tau, limit)
+    if sign > 0:
+        last = nominal
+    else:
+        peak = abs(noise_consts.A1) * noise_consts.G1 * noise_tau / math.e
+        if peak >= 0.5:
+            raise SwbusError(f"noise peak {peak:.4g} reaches half swing, so no late offset is free of it")
+        last = consts.G0 * tau * math.log(consts.A0 / (0.5 - peak))
+
+    def outside(offset):
+        found = delay(offset, consts, tau, sign, points=points, aggressor=aggressor)
+        return abs(found - nominal) > band
+
+    offsets = np.linspace(0.0, last, grid)
+    flags = [outside(offset) for offset in offsets]
+    if flags[-1]:
+        raise SwbusError(f"the delay is still outside the band at {last:g} s, where no noise can reach it")
+    if not any(flags):
+        return 0.0
+    index = max(k for k, flag in enumerate(flags) if flag)
+    low, high = offsets[index], offsets[index + 1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if outside(middle):
+            low = middle
+        else:
+            high = middle
+    return float(high)
+
+
+def talbot(transform, t, terms=24):
+    """Numerical inverse Laplace transform f(t) of `transform`(s) by the fixed Talbot contour.
+
+    `transform` takes a complex numpy array. After Abate and Valko, Multi-precision Laplace
+    transform inversion, Section 2, with r = 2 M / (5 t); `terms` is M. Each t > 0.
+    """
+    t = _finite("t", t)
+    if np.any(t <= 0):
+        raise SwbusError("the Talbot inversion needs times above zero")
+    if terms < 4:
+        raise SwbusError(f"the Talbot inversion needs 4 terms or more, got {terms}")
+    theta = np.pi * np.arange(1, terms) / terms
+    cot = 1 / np.tan(theta)
+    time = np.asarray(t, dtype=float)[..., None]
+    r = 2 * terms / (5 * time)
+    nodes = r * theta * (cot + 1j)
+    sigma = theta + (theta * cot - 1) * cot
+    first = 0.5 * np.exp(r * time) * transform(r + 0j).real
+    rest = np.sum((np.exp(nodes * time) * transform(nodes) * (1 + 1j * sigma)).real, axis=-1, keepdims=True)
+    return (r / terms * (first + rest))[..., 0]
+
+
+def transforms(eta, tau, sw, aggressor_tau=None):
+    """The s-domain responses of the doc's transfer functions: step, aligned noise, noisy step.
+
+    With `aggressor_tau` the neighbours have their own time constant, as in noise_constants.
+    """
+    _check_eta(eta)
+    _check_tau(tau)
+    _check_sw(sw)
+    other = tau if aggressor_tau is None else aggressor_tau
+    _check_tau(other)
+
+    def denominator(s):
+        return ((1 + (1 + 2 * eta) * s * tau) * (1 + (1 + 2 * eta) * s * other)
+                - 2 * eta**2 * s**2 * tau * other)
+
+    def step(s):
+        return (1 + (1 + 2 * eta) * s * tau) / (s * denominator(s))
+
+    def pulse(s):
+        return sw * tau * eta / denominator(s)
+
+    def noisy(s):
+        return step(s) - pulse(s)
+
+    return step, pulse, noisy
+
+
+# ---- the model against the study's transistor-level curves ----
+
+NLIM = 0.05
+SWITCHING = 2
+BIN_PCT = 5.0
+SWEEPS = ("opposite", "same")
+
+
+@dataclass(frozen=True)
+class Line:
+    """One bus line of a case: its resistance, CT (wire to ground, receiver and disabled drivers) and Cc."""
+
+    resistance: float
+    ground: float
+    coupling: float
+
+    @property
+    def eta(self):
+        return self.coupling / self.ground
+
+
+def line_of(case, cells, library):
+    """The line of a case from its segments and the written library's pin capacitances.
+
+    CT holds the wire's ground capacitance, the receiver's input and the two disabled drivers at
+    the far end; the victim's own driver is in the fitted resistance. Cc is each neighbour's.
+    """
+    from .bus import pin_capacitance, segment
+
+    seg = segment(case)
+    pins = (pin_capacitance(library, cells.receiver, cells.receiver_in)
+            + 2 * pin_capacitance(library, cells.driver, cells.driver_out))
+    n = case.segments
+    return Line(n * seg.resistance, n * seg.ground + pins, n * seg.coupling)
+
+
+def quiet_run(folder, edge):
+    """The one quiet playback run of an edge in a case folder."""
+    found = sorted(path for path in Path(folder).glob(f"quiet-{edge}-*") if path.is_dir())
+    if len(found) != 1:
+        raise SwbusError(f"{folder}: {len(found)} quiet runs of the {edge} edge, not one")
+    return found[0]
+
+
+def quiet_bus_delay(run, edge):
+    """The bus delay of a quiet playback run, read from its own ngspice log.
+
+    The run must be a quiet run of `edge`; its log must hold one whole point with a bus delay,
+    so a run whose receiver input never crosses, or a garbled log, fails.
+    """
+    from .spice import parse_log
+
+    run = Path(run)
+    record = run / "result.json"
+    log = run / "ngspice.log"
+    for path in (record, log):
+        if not path.is_file():
+            raise SwbusError(f"{path} does not exist")
+    try:
+        result = json.loads(record.read_text())
+    except json.JSONDecodeError as error:
+        raise SwbusError(f"{record}: {error}") from None
+    if result.get("kind") != "quiet" or result.get("edge") != edge:
+        raise SwbusError(f"{run} is a {result.get('kind')} run of the {result.get('edge')} edge; "
+                         f"the fit takes the quiet run of the {edge} edge and nothing else")
+    value = parse_log(log.read_text(), 1, ("bus",), str(log))[0]["bus"]
+    if not (math.isfinite(value) and value > 0):
+        raise SwbusError(f"{log}: bus delay {value!r} is not a positive time")
+    return value
+
+
+def fit_driver(bus_delay, line):
+    """Driver resistance at which a single pole meets the quiet run's bus delay.
+
+    In the quiet run the neighbours are their coupling capacitors grounded once, so the line is
+    one pole of RT CT (1 + 2 eta), whose half-swing time is that times ln 2 (eq. 7 with eta = 0).
+    """
+    _finite("bus delay", bus_delay)
+    if bus_delay <= 0:
+        raise SwbusError(f"bus delay must be positive, got {bus_delay:g} s")
+    total = bus_delay / (math.log(2) * line.ground * (1 + 2 * line.eta))
+    driver = total - line.resistance
+    if driver <= 0:
+        raise SwbusError(f"a bus delay of {bus_delay:g} s needs {total:g} ohm in all, less than the line's "
+                         f"{line.resistance:g} ohm")
+    return driver
+
+
+def sides(curve):
+    """The late and early halves of a sweep, each ordered from its centre outward."""
+    ordered = sorted((float(a), float(d)) for a, d in curve)
+    if len(ordered) < 3 or len(ordered) % 2 == 0:
+        raise SwbusError(f"a sweep needs an odd count of three or more points, not {len(ordered)}")
+    middle = len(ordered) // 2
+    return ordered[middle:], ordered[middle::-1]
+
+
+def simulated_threshold(points, reference, band):
+    """The offset closest to the centre beyond which every point lies within `band` of `reference`.
+
+    `points` run from the centre outward. Returns (offset, None), or (None, reason) when the
+    outermost point is outside the band, so that the sweep never settles.
+    """
+    if not points:
+        raise SwbusError("a side of a sweep needs points")
+    _finite("reference and band", (reference, band))
+    if band <= 0:
+        raise SwbusError(f"band must be positive, got {band:g} s")
+    if abs(points[-1][1] - reference) > band:
+        return None, (f"undecided: the outermost point at {points[-1][0] * 1e9:+.4f} ns is "
+                      f"{(points[-1][1] - reference) * 1e12:+.1f} ps from the reference, beyond the "
+                      f"{band * 1e12:.1f} ps band")
+    k = len(points) - 1
+    while k > 0 and abs(points[k - 1][1] - reference) <= band:
+        k -= 1
+    return points[k][0], None
+
+
+def model_edge(figure, line, drivers, limit=NLIM):
+    """The model against one edge of a studied case.
+
+    `drivers` holds the fitted driver resistance of each bus edge. The victim takes its own
+    edge's, the noise that of the aggressors' edge in each sweep.
+    """
+    victim = figure["bus_edge"]
+    tau = (drivers[victim] + line.resistance) * line.ground
+    consts = constants(line.eta, tau, SWITCHING)
+    nominal = nominal_delay(consts, tau)
+    band = quiet_band(consts, tau, limit)
+    found = {"bus_edge": victim, "tau": tau, "nominal": nominal, "band": band,
+             "offset_bound": offset_bound(consts, tau, limit), "sweeps": {}}
+    for mode in SWEEPS:
+        old, new = figure["aggressor_bus"][mode]
+        if {old, new} != {0, 1}:
+            raise SwbusError(f"the aggressors of the {mode} sweep move from {old} to {new}, not between 0 and 1")
+        aggressor_edge = "rise" if new > old else "fall"
+        sign = 1 if aggressor_edge == victim else -1
+        aggressor_tau = (drivers[aggressor_edge] + line.resistance) * line.ground
+        aggressor = noise_constants(line.eta, tau, aggressor_tau, SWITCHING)
+        noise_tau = aggressor[1]
+        curve = figure["bus_curves"][mode]
+        points = []
+        for offset, simulated in sorted(curve):
+            predicted = delay(offset, consts, tau, sign, aggressor=aggressor)
+            points.append({"offset": offset, "simulated": simulated, "model": predicted,
+                           "error_pct": 100.0 * (predicted - simulated) / simulated})
+
+        early = overlap_threshold(consts, tau, limit, sign, aggressor=aggressor)
+        late = late_threshold(consts, tau, limit, sign, aggressor=aggressor)
+        late_side, early_side = sides(curve)
+        references = {"late": figure["held_bus"][f"held{old}"], "early": figure["held_bus"][f"held{new}"]}
+        thresholds = {}
+        for side, half, modelled in (("early", early_side, early.offset), ("late", late_side, late)):
+            value, reason = simulated_threshold(half, references[side], band)
+            thresholds[side] = {"model": modelled, "simulated": value, "reason": reason,
+                                "reference": references[side]}
+        if early.offset is None:
+            thresholds["early"]["reason"] = early.reason
+
+        simultaneous = simultaneous_bound(consts, tau, aggressor)
+        largest = max(point["simulated"] for point in points)
+        outside = [point["simulated"] for point in points
+                   if early.offset is not None and (point["offset"] <= early.offset or point["offset"] >= late)]
+        bounds = {"simultaneous": {"bound": simultaneous, "largest": largest, "holds": largest <= simultaneous},
+                  "offset": {"bound": found["offset_bound"], "largest": max(outside) if outside else None,
+                             "holds": (max(outside) <= found["offset_bound"]) if outside else None,
+                             "points": len(outside)}}
+        found["sweeps"][mode] = {"aggressor_edge": aggressor_edge, "sign": sign, "aggressor_tau": aggressor_tau,
+                                 "noise_tau": noise_tau,
+                                 "points": points, "thresholds": thresholds, "bounds": bounds}
+    return found
+
+
+def model_case(case, study, cells, library, folder):
+    """The model of every edge of one studied case: the fits from its quiet runs, then each sweep."""
+    line = line_of(case, cells, library)
+    edges = study["edges"]
+    drivers, fits = {}, {}
+    for edge, figure in edges.items():
+        run = quiet_run(folder, edge)
+        measured = quiet_bus_delay(run, edge)
+        drivers[figure["bus_edge"]] = fit_driver(measured, line)
+        fits[edge] = {"run": run.name, "bus_delay": measured, "bus_edge": figure["bus_edge"],
+                      "driver_ohm": drivers[figure["bus_edge"]]}
+    if set(drivers) != {"rise", "fall"}:
+        raise SwbusError(f"{case.name}: the study's edges give the bus edges {sorted(drivers)}, not both")
+    return {"case": case.name, "offsets": study["offsets"],
+            "line": {"resistance": line.resistance, "ground": line.ground, "coupling": line.coupling,
+                     "eta": line.eta},
+            "fits": fits, "edges": {edge: model_edge(figure, line, drivers) for edge, figure in edges.items()}}
+
+
+def summary(errors):
+    """The median of the errors' sizes and the error of largest size, with its sign."""
+    values = [float(v) for v in errors]
+    if not values:
+        raise SwbusError("a summary needs errors")
+    _finite("errors", values)
+    sizes = sorted(abs(v) for v in values)
+    middle = len(sizes) // 2
+    typical = sizes[middle] if len(sizes) % 2 else 0.5 * (sizes[middle - 1] + sizes[middle])
+    return typical, max(values, key=abs)
+
+
+def histogram(errors, width=BIN_PCT):
+    """Counts of errors in bins [k width, (k + 1) width); an error on an edge counts in the bin above it.
+
+    Returns (low, high, count) rows from the lowest error's bin to the highest's.
+    """
+    values = [float(v) for v in errors]
+    if not values:
+        raise SwbusError("a histogram needs errors")
+    _finite("errors", values)
+    _finite("bin width", width)
+    if width <= 0:
+        raise SwbusError(f"bin width must be positive, got {width:g}")
+    first = math.floor(min(values) / width)
+    last = math.floor(max(values) / width)
+    edges = [k * width for k in range(first - 1, last + 2)]
+    counts = [0] * (len(edges) - 1)
+    for value in values:
+        counts[bisect.bisect_right(edges, value) - 1] += 1
+    rows = [(low, high, count) for low, high, count in zip(edges, edges[1:], counts)]
+    while rows and rows[0][2] == 0:
+        rows.pop(0)
+    while rows and rows[-1][2] == 0:
+        rows.pop()
+    return rows
+
+
+def run_model(kit, cases, library, report=print):
+    """The model of every case from build/study/KIT/CASE.json; writes build/model/KIT/model.json and .csv."""
+    from .bus import bus_cells
+    from .kit import place
+
+    source = place("build") / "study" / kit.name
+    out = place("build") / "model" / kit.name
+    out.mkdir(parents=True, exist_ok=True)
+    found = []
+    for case in cases:
+        path = source / f"{case.name}.json"
+        if not path.is_file():
+            raise SwbusError(f"{path} does not exist; run swbus study first")
+        study = json.loads(path.read_text())
+        for edge, figure in study["edges"].items():
+            missing = [key for key in ("bus_edge", "aggressor_bus", "held_bus", "bus_curves") if key not in figure]
+            if missing:
+                raise SwbusError(f"{path}: the {edge} edge has no {', '.join(missing)}; run swbus study again")
+        cells = bus_cells(kit, case, library)
+        result = model_case(case, study, cells, library, place("build") / "playback" / kit.name / case.name)
+        found.append(result)
+        for edge, figure in result["edges"].items():
+            for mode, sweep in figure["sweeps"].items():
+                errors = [point["error_pct"] for point in sweep["points"]]
+                worst = max(errors, key=abs)
+                report(f"{case.name} {edge} {mode}: worst {worst:+.1f}%, thresholds "
+                       + ", ".join(f"{side} {describe_threshold(value)}" for side, value in sweep["thresholds"].items()))
+    for mode in SWEEPS:
+        errors = [point["error_pct"] for result in found for figure in result["edges"].values()
+                  for point in figure["sweeps"][mode]["points"]]
+        if errors:
+            typical, worst = summary(errors)
+            report(f"{kit.name} {mode} switching: {len(errors)} offset points, median error size "
+                   f"{typical:.1f}%, worst {worst:+.1f}%")
+    (out / "model.json").write_text(json.dumps({"kit": kit.name, "limit": NLIM, "cases": found}, indent=1) + "\n")
+    with open(out / "model.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["case", "edge", "sweep", "offset_s", "simulated_s", "model_s", "error_pct"])
+        for result in found:
+            for edge, figure in result["edges"].items():
+                for mode, sweep in figure["sweeps"].items():
+                    for point in sweep["points"]:
+                        writer.writerow([result["case"], edge, mode, f"{point['offset']:.6e}",
+                                         f"{point['simulated']:.6e}", f"{point['model']:.6e}",
+                                         f"{point['error_pct']:.3f}"])
+    return found
+
+
+def describe_threshold(value):
+    model_text = "none" if value["model"] is None else f"{value['model'] * 1e9:+.4f}"
+    simulated = "undecided" if value["simulated"] is None else f"{value['simulated'] * 1e9:+.4f}"
+    return f"model {model_text} ns, simulated {simulated}"

@@ -1,0 +1,535 @@
+import dataclasses
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from swbus import SwbusError
+from swbus import model
+
+TAU = 10e-12
+
+
+def exact_peak(eta, consts):
+    grid = np.linspace(0, 10 * consts.G1 * TAU, 200001)
+    pulse = -model.exact_noise(grid, eta, TAU, 2)
+    index = np.argmax(pulse)
+    return grid[index], pulse[index]
+
+
+def moments(values, grid):
+    """Area and first moment of a sampled response."""
+    return np.trapezoid(values, grid), np.trapezoid(grid * values, grid)
+
+
+@pytest.mark.parametrize("eta", [0.5, 1.0, 2.0])
+def test_constants_against_numerical_inverse_laplace(eta):
+    # each constant pair keeps the area and first moment of its response; both are taken here from
+    # the fixed-Talbot inversion of the s-domain expressions, sampled to 80 G0 tau
+    consts = model.constants(eta, TAU, 2)
+    step, pulse, noisy = model.transforms(eta, TAU, 2)
+    grid = np.linspace(1e-16, 80 * consts.G0 * TAU, 20001)
+
+    area, first = moments(1 - model.talbot(step, grid), grid)
+    assert (first / area / TAU, area**2 / first) == (pytest.approx(consts.G0, rel=0.01),
+                                                     pytest.approx(consts.A0, rel=0.01))
+    area, first = moments(model.talbot(pulse, grid), grid)
+    time = first / (2 * area)
+    assert (time / TAU, area / time**2) == (pytest.approx(consts.G1, rel=0.01), pytest.approx(consts.A1, rel=0.01))
+    area, first = moments(1 - model.talbot(noisy, grid), grid)
+    assert (first / area / TAU, area**2 / first) == (pytest.approx(consts.G2, rel=0.01),
+                                                     pytest.approx(consts.A2, rel=0.01))
+
+
+@pytest.mark.parametrize("aggressor_tau", [2.5 * TAU, 0.4 * TAU])
+def test_unequal_noise_constants_against_numerical_inverse_laplace(aggressor_tau):
+    # aggressors slower and faster than the victim
+    consts, base = model.noise_constants(0.7, TAU, aggressor_tau, 2)
+    _, pulse, _ = model.transforms(0.7, TAU, 2, aggressor_tau)
+    grid = np.linspace(1e-16, 200 * max(TAU, aggressor_tau), 40001)
+    area, first = moments(model.talbot(pulse, grid), grid)
+    time = first / (2 * area)
+    assert time == pytest.approx(consts.G1 * base, rel=0.01)
+    assert area / time**2 == pytest.approx(consts.A1, rel=0.01)
+    assert area == pytest.approx(2 * 0.7 * TAU, rel=0.01)
+
+
+def test_noise_constants_at_equal_tau_are_the_papers():
+    consts, base = model.noise_constants(1.0, TAU, TAU, 2)
+    assert base == TAU
+    assert consts == model.constants(1.0, TAU, 2)
+
+
+def test_talbot_against_partial_fractions():
+    step, pulse, _ = model.transforms(1.0, TAU, 2)
+    grid = np.array([0.3, 1.0, 4.0, 20.0]) * TAU
+    assert model.talbot(step, grid) == pytest.approx(model.exact_signal(grid, 1.0, TAU), abs=1e-7)
+    assert model.talbot(pulse, grid) == pytest.approx(model.exact_noise(grid, 1.0, TAU, 2, sign=1), abs=1e-7)
+    with pytest.raises(SwbusError):
+        model.talbot(step, np.array([0.0, TAU]))
+
+
+# Listed miss: the single-pole fit places the half-swing crossing 1.9 %, 2.5 % and 2.1 % late
+# against the exact two-pole step (doc/crosstalk.rst, accuracy of the fits), beyond this 1 %.
+@pytest.mark.xfail(strict=True, reason="listed miss: eq. 7 is 1.9 to 2.5 % late against the exact step")
+@pytest.mark.parametrize("eta", [0.5, 1.0, 2.0])
+def test_nominal_delay_against_exact_step(eta):
+    consts = model.constants(eta, TAU, 2)
+    exact = model.last_crossing(lambda t: model.exact_signal(t, eta, TAU), 0, 40 * consts.G0 * TAU)
+    assert model.nominal_delay(consts, TAU) == pytest.approx(exact, rel=0.01, abs=0)
+
+
+# The double pole at G1*tau keeps the area and centroid of the two-pole pulse, which peaks earlier
+# and higher. The tolerances are the measured misses rounded up to the next 0.1 %.
+@pytest.mark.parametrize("eta, time_tolerance, height_tolerance", [
+    (0.5, 0.094, 0.022),
+    (1.0, 0.185, 0.040),
+    (2.0, 0.298, 0.058),
+])
+def test_noise_peak_against_exact_pulse(eta, time_tolerance, height_tolerance):
+    consts = model.constants(eta, TAU, 2)
+    time, height = exact_peak(eta, consts)
+    assert consts.G1 * TAU == pytest.approx(time, rel=time_tolerance, abs=0)
+    assert consts.A1 * consts.G1 * TAU / math.e == pytest.approx(height, rel=height_tolerance, abs=0)
+
+
+# measured misses 0.39 %, 0.10 % and 0.12 %
+@pytest.mark.parametrize("eta, tolerance", [(0.5, 0.004), (1.0, 0.001), (2.0, 0.0012)])
+def test_noisy_transition_against_exact_response(eta, tolerance):
+    consts = model.constants(eta, TAU, 2)
+
+    def response(t):
+        return model.exact_signal(t, eta, TAU) + model.exact_noise(t, eta, TAU, 2)
+
+    exact = model.last_crossing(response, 0, 60 * consts.G2 * TAU, 0.9)
+    assert model.transition_time(consts, TAU, noisy=True) == pytest.approx(exact, rel=tolerance, abs=0)
+
+
+def test_quiet_neighbours_leave_signal_constants():
+    consts = model.constants(1.0, TAU, 0)
+    assert (consts.G2, consts.A2, consts.A1) == (consts.G0, consts.A0, 0.0)
+
+
+def test_nominal_delay_hand_calculation():
+    # eta 1: G0 = 11/3, A0 = 9/11
+    # tDnom = 11/3 * 10 ps * ln(18/11) = 36.6667 ps * 0.492477 = 18.0575 ps
+    consts = model.constants(1.0, TAU, 2)
+    assert consts.G0 == pytest.approx(11 / 3)
+    assert consts.A0 == pytest.approx(9 / 11)
+    assert model.nominal_delay(consts, TAU) == pytest.approx(18.0575e-12, rel=1e-5, abs=0)
+
+
+def test_overlap_threshold_hand_calculation():
+    # eta 1, SW 2, tau 10 ps, Nlim 0.05: G1 = 3, A1 tau = 2/9, peak = 2/(3e) = 0.245253
+    # peak * k / e^(k-1) for k = 1 to 4: 0.2453, 0.1804, 0.0996, 0.0488, so k = 4 and dk = 120 ps
+    # n(dk) = -(2/9) * 12 * e^-4 = -0.048842
+    # t(dk) = 36.6667 ps * ln(1.636364 / 0.902317) = 36.6667 ps * 0.595266 = 21.8264 ps
+    # alpha = 21.8264 ps - 120 ps = -98.1736 ps
+    consts = model.constants(1.0, TAU, 2)
+    threshold = model.overlap_threshold(consts, TAU, 0.05)
+    assert threshold.k == 4
+    assert threshold.duration == pytest.approx(120e-12, rel=1e-12, abs=0)
+    assert threshold.delay == pytest.approx(21.8264e-12, rel=1e-5, abs=0)
+    assert threshold.offset == pytest.approx(-98.1736e-12, rel=1e-5, abs=0)
+    assert model.delay(threshold.offset, consts, TAU) == pytest.approx(threshold.delay, rel=1e-9, abs=0)
+
+
+def test_bounds_hand_calculation():
+    # simultaneous: 2 A1 G1 tau = 4/3, 2 A0 e / (e - 4/3) = 3.211742, ln = 1.166814, times 36.6667 ps
+    # offset, Nlim 0.05: ln(1.636364 / 0.9) = 0.597837, times 36.6667 ps
+    consts = model.constants(1.0, TAU, 2)
+    assert model.simultaneous_bound(consts, TAU) == pytest.approx(42.7832e-12, rel=1e-5, abs=0)
+    assert model.offset_bound(consts, TAU, 0.05) == pytest.approx(21.9207e-12, rel=1e-5, abs=0)
+
+
+def test_transition_time_hand_calculation():
+    # noise-free: 11/3 * ln(90/11) = 3.66667 * 2.101914, noisy SW 2: G2 = 23/5, A2 = 25/23
+    # and 4.6 * ln(250/23) = 4.6 * 2.385967
+    consts = model.constants(1.0, TAU, 2)
+    assert (consts.G2, consts.A2) == (pytest.approx(4.6), pytest.approx(25 / 23))
+    assert model.transition_time(consts, TAU) == pytest.approx(77.0702e-12, rel=1e-5, abs=0)
+    assert model.transition_time(consts, TAU, noisy=True) == pytest.approx(109.7545e-12, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("eta, tau, sw", [
+    (1.0, 0.0, 2),
+    (-1e-12, TAU, 2),
+    (1.0, TAU, 3),
+    (1.0, TAU, -1e-9),
+    (1.0, TAU, 2 + 1e-9),
+    (math.nan, TAU, 2),
+    (1.0, math.inf, 2),
+    (1.0, TAU, math.nan),
+])
+def test_invalid_inputs_raise(eta, tau, sw):
+    with pytest.raises(SwbusError):
+        model.constants(eta, tau, sw)
+
+
+def test_limits_of_constants_accepted():
+    assert model.constants(0.0, TAU, 2).A1 == 0.0
+    assert model.constants(1.0, TAU, 0).A1 == 0.0
+    assert model.constants(1.0, TAU, 2).A1 > 0
+
+
+def test_invalid_waveform_arguments_raise():
+    consts = model.constants(1.0, TAU, 2)
+    with pytest.raises(SwbusError):
+        model.signal(np.array([0.0, math.nan]), consts, TAU)
+    with pytest.raises(SwbusError):
+        model.noise(1e-12, consts, TAU, sign=0)
+    with pytest.raises(SwbusError):
+        model.delay(math.nan, consts, TAU)
+    with pytest.raises(SwbusError):
+        dataclasses.replace(consts, G0=0.0)
+
+
+def test_exact_response_needs_coupling():
+    with pytest.raises(SwbusError):
+        model.exact_signal(1e-12, 0.0, TAU)
+    response = model.exact_signal(np.array([0.0, 1e-9]), 1e-3, TAU)
+    assert response == pytest.approx([0.0, 1.0], abs=1e-9)
+
+
+def test_delay_search_that_never_crosses_raises():
+    # quiet neighbours cross at ln(2 A0) = 0.4925 of G0 tau
+    consts = model.constants(1.0, TAU, 0)
+    with pytest.raises(SwbusError):
+        model.delay(0.0, consts, TAU, window=0.49)
+    nominal = model.nominal_delay(consts, TAU)
+    assert model.delay(0.0, consts, TAU, window=0.50) == pytest.approx(nominal, rel=1e-9, abs=0)
+
+
+def test_delay_moves_with_noise_direction():
+    consts = model.constants(1.0, TAU, 2)
+    nominal = model.nominal_delay(consts, TAU)
+    assert model.delay(0.0, consts, TAU, sign=1) < nominal < model.delay(0.0, consts, TAU, sign=-1)
+
+
+def test_delay_takes_last_crossing_after_early_noise():
+    # noise peaking at 0.8 of the swing well before the victim switches crosses half swing twice
+    quiet = model.constants(1.0, TAU, 0)
+    consts = dataclasses.replace(quiet, A1=0.8 * math.e / (quiet.G1 * TAU))
+    offset = -10 * consts.G1 * TAU
+    assert model.noise(-9 * consts.G1 * TAU - offset, consts, TAU, sign=1) > 0.5
+    result = model.delay(offset, consts, TAU, sign=1)
+    assert result == pytest.approx(model.nominal_delay(consts, TAU), rel=0.01, abs=0)
+
+
+def test_delay_takes_last_crossing_after_late_noise():
+    # opposite noise just after the victim's crossing pulls it back below half swing
+    consts = model.constants(1.0, TAU, 2)
+    nominal = model.nominal_delay(consts, TAU)
+    offset = nominal + 0.1 * TAU
+    result = model.delay(offset, consts, TAU)
+
+    def total(t):
+        return model.signal(t, consts, TAU) + model.noise(t - offset, consts, TAU)
+
+    dip = np.linspace(offset, result, 1001)[1:-1]
+    assert total(np.array([nominal * 1.001])) > 0.5
+    assert np.any(total(dip) < 0.5)
+
+    after = np.linspace(result * (1 + 1e-9), result + 40 * consts.G0 * TAU, 10001)
+    assert np.all(total(after) > 0.5)
+
+
+def test_noise_duration_takes_least_step():
+    consts = model.constants(1.0, TAU, 2)
+    peak = consts.A1 * consts.G1 * TAU / math.e
+    for k in (1, 2, 3):
+        level = peak * k / math.exp(k - 1)
+        assert model.noise_duration(consts, TAU, level * (1 + 1e-9), steps=10).k == k
+        assert model.noise_duration(consts, TAU, level * (1 - 1e-9), steps=10).k == k + 1
+
+
+def test_overlap_threshold_undecided_past_step_limit():
+    consts = model.constants(1.0, TAU, 2)
+    assert model.overlap_threshold(consts, TAU, 0.05, steps=4).k == 4
+
+    undecided = model.overlap_threshold(consts, TAU, 0.05, steps=3)
+    assert undecided.offset is None and undecided.delay is None
+    assert "3 steps" in undecided.reason
+
+
+def test_overlap_threshold_limit_below_half_swing():
+    consts = model.constants(1.0, TAU, 2)
+    assert model.overlap_threshold(consts, TAU, 0.5 - 1e-9).k == 1
+    with pytest.raises(SwbusError):
+        model.overlap_threshold(consts, TAU, 0.5)
+
+
+def test_simultaneous_bound_needs_noise_below_half_swing():
+    consts = model.constants(1.0, TAU, 2)
+    edge = math.e / (2 * consts.G1 * TAU)
+    assert model.simultaneous_bound(dataclasses.replace(consts, A1=edge * (1 - 1e-9)), TAU) > 0
+    with pytest.raises(SwbusError, match="not positive"):
+        model.simultaneous_bound(dataclasses.replace(consts, A1=edge * (1 + 1e-9)), TAU)
+
+
+def test_offset_bound_needs_limit_below_half_swing():
+    consts = model.constants(1.0, TAU, 2)
+    assert model.offset_bound(consts, TAU, 0.5 - 1e-9) > 0
+    with pytest.raises(SwbusError, match="not positive"):
+        model.offset_bound(consts, TAU, 0.5)
+
+
+# ---- the model against the study's runs ----
+
+RUNS = Path(__file__).resolve().parent / "cases" / "model"
+
+
+def quiet_copy(tmp_path, edge, replace=None, kind=None):
+    """A copy of a committed quiet run, with one log line replaced or another kind in its record."""
+    folder = tmp_path / f"quiet-{edge}-copy{len(list(tmp_path.glob('quiet-*')))}"
+    shutil.copytree(RUNS / f"quiet-{edge}-run", folder)
+    if replace:
+        log = folder / "ngspice.log"
+        text = log.read_text()
+        assert replace[0] in text
+        log.write_text(text.replace(*replace))
+    if kind:
+        record = json.loads((folder / "result.json").read_text())
+        record["kind"] = kind
+        (folder / "result.json").write_text(json.dumps(record))
+    return folder
+
+
+def test_quiet_bus_delay_from_the_run_log(tmp_path):
+    assert model.quiet_bus_delay(quiet_copy(tmp_path, "rise"), "rise") == 2.826481e-10
+    assert model.quiet_bus_delay(quiet_copy(tmp_path, "fall"), "fall") == 7.07502e-10
+
+
+def test_quiet_run_that_never_crosses_fails(tmp_path):
+    line = "bus                 =  2.826481e-10 targ=  6.844045e-09 trig=  6.561397e-09"
+    failed = "meas tran bus trig v(q_v) val=0.9 fall=1 td=6.3e-09 targ v(receive_v:A) val=0.9 fall=last failed!"
+    with pytest.raises(SwbusError, match="failed"):
+        model.quiet_bus_delay(quiet_copy(tmp_path, "rise", (line, failed)), "rise")
+
+
+def test_garbled_quiet_log_fails(tmp_path):
+    line = "bus                 =  2.826481e-10"
+    with pytest.raises(SwbusError, match="no value for bus"):
+        model.quiet_bus_delay(quiet_copy(tmp_path, "rise", (line, "bus                 =  2.82#481e-10")), "rise")
+
+
+def test_fit_takes_only_a_quiet_run_of_its_edge(tmp_path):
+    with pytest.raises(SwbusError, match="nothing else"):
+        model.quiet_bus_delay(quiet_copy(tmp_path, "rise", kind="opposite04of09"), "rise")
+    with pytest.raises(SwbusError, match="nothing else"):
+        model.quiet_bus_delay(quiet_copy(tmp_path, "rise"), "fall")
+    folder = quiet_copy(tmp_path, "rise")
+    (folder / "ngspice.log").unlink()
+    with pytest.raises(SwbusError, match="does not exist"):
+        model.quiet_bus_delay(folder, "rise")
+
+
+def test_fit_hand_calculation():
+    # CT 20 fF, Cc 10 fF (eta 0.5), 100 ohm of line: 100 ps / (ln 2 * 20 fF * 2) = 3606.74 ohm in all
+    line = model.Line(100.0, 20e-15, 10e-15)
+    assert model.fit_driver(100e-12, line) == pytest.approx(3506.74, rel=1e-5)
+
+
+def test_fit_needs_more_than_the_line():
+    # 100 ohm in all at 2.7726 fs; just past it the driver is left with nothing
+    line = model.Line(100.0, 20e-15, 10e-15)
+    edge = 100.0 * math.log(2) * 40e-15
+    assert model.fit_driver(edge * (1 + 1e-6), line) > 0
+    with pytest.raises(SwbusError, match="less than the line"):
+        model.fit_driver(edge * (1 - 1e-6), line)
+    with pytest.raises(SwbusError):
+        model.fit_driver(math.nan, line)
+
+
+def test_band_hand_calculation():
+    # eta 1: 2 * 0.05 * G0 tau = 0.1 * 36.6667 ps
+    consts = model.constants(1.0, TAU, 2)
+    assert model.quiet_band(consts, TAU, 0.05) == pytest.approx(3.66667e-12, rel=1e-5)
+
+
+def test_simulated_threshold_worked_list():
+    # from the centre outward; the point at 1 leaves the band, so the threshold is the one after it
+    points = [(0.0, 1.00), (1.0, 1.30), (2.0, 1.05), (3.0, 0.92)]
+    assert model.simulated_threshold(points, 1.0, 0.1) == (2.0, None)
+    assert model.simulated_threshold(points[:1] + points[2:], 1.0, 0.1) == (0.0, None)
+
+
+def test_simulated_threshold_just_past_the_band():
+    inside = [(0.0, 1.3), (1.0, 1.0 + 0.1 * (1 - 1e-9))]
+    outside = [(0.0, 1.3), (1.0, 1.0 - 0.1 * (1 + 1e-9))]
+    assert model.simulated_threshold(inside, 1.0, 0.1) == (1.0, None)
+    value, reason = model.simulated_threshold(outside, 1.0, 0.1)
+    assert value is None and reason.startswith("undecided")
+
+
+def test_simulated_threshold_needs_points_and_a_band():
+    with pytest.raises(SwbusError):
+        model.simulated_threshold([], 1.0, 0.1)
+    with pytest.raises(SwbusError):
+        model.simulated_threshold([(0.0, 1.0)], 1.0, 0.0)
+    with pytest.raises(SwbusError):
+        model.simulated_threshold([(0.0, 1.0)], math.nan, 0.1)
+
+
+def test_sides_split_at_the_centre():
+    late, early = model.sides([(2.0, 12), (-1.0, 9), (0.0, 10), (1.0, 11), (-2.0, 8)])
+    assert late == [(0.0, 10), (1.0, 11), (2.0, 12)]
+    assert early == [(0.0, 10), (-1.0, 9), (-2.0, 8)]
+    with pytest.raises(SwbusError):
+        model.sides([(0.0, 1), (1.0, 2)])
+
+
+def test_late_threshold_leaves_the_band_just_before_it():
+    consts = model.constants(1.0, TAU, 2)
+    nominal = model.nominal_delay(consts, TAU)
+    band = model.quiet_band(consts, TAU, 0.05)
+    for sign in (-1, 1):
+        threshold = model.late_threshold(consts, TAU, 0.05, sign)
+        after = model.delay(threshold * 1.001, consts, TAU, sign, points=8001)
+        before = model.delay(threshold * 0.999, consts, TAU, sign, points=8001)
+        assert abs(after - nominal) <= band < abs(before - nominal)
+
+
+def test_histogram_counts_with_an_error_on_a_bin_edge():
+    errors = [12.3, -7.5, 5.0, 0.0, -5.0, 4.999]
+    rows = model.histogram(errors, 5.0)
+    assert rows == [(-10.0, -5.0, 1), (-5.0, 0.0, 1), (0.0, 5.0, 2), (5.0, 10.0, 1), (10.0, 15.0, 1)]
+    assert sum(count for _, _, count in rows) == len(errors)
+    for low, high, count in rows:
+        assert count == sum(1 for e in errors if low <= e < high)
+
+
+def test_histogram_needs_finite_errors():
+    for errors, width in (([], 5.0), ([1.0, math.nan], 5.0), ([1.0], 0.0)):
+        with pytest.raises(SwbusError):
+            model.histogram(errors, width)
+
+
+def study_figure(bus_edge, scale=1.0):
+    """One edge of a study record written out in the test: three offsets a sweep."""
+    other = "rise" if bus_edge == "fall" else "fall"
+    new = 1 if bus_edge == "rise" else 0
+    return {"bus_edge": bus_edge,
+            "aggressor_bus": {"opposite": [new, 1 - new], "same": [1 - new, new]},
+            "held_bus": {"held0": 200e-12 * scale, "held1": 210e-12 * scale},
+            "bus_curves": {"opposite": [(-1e-9, 300e-12 * scale), (0.0, 400e-12 * scale), (1e-9, 205e-12 * scale)],
+                           "same": [(-1e-9, 150e-12 * scale), (0.0, 120e-12 * scale), (1e-9, 202e-12 * scale)]},
+            "_other": other}
+
+
+def hand_study(scale=1.0):
+    return {"case": "hand", "offsets": 3,
+            "edges": {"rise": study_figure("fall", scale), "fall": study_figure("rise", scale)}}
+
+
+def modelled(tmp_path, monkeypatch, scale=1.0):
+    line = model.Line(64.0, 17.7e-15, 12.4e-15)
+    monkeypatch.setattr(model, "line_of", lambda case, cells, library: line)
+    folder = tmp_path / "runs"
+    if not folder.is_dir():
+        for edge in ("rise", "fall"):
+            shutil.copytree(RUNS / f"quiet-{edge}-run", folder / f"quiet-{edge}-run")
+    return model.model_case(SimpleNamespace(name="hand"), hand_study(scale), None, None, folder)
+
+
+def test_fit_never_sees_an_offset_point(tmp_path, monkeypatch):
+    # every offset point and held run three times slower leaves both fits as they were
+    plain = modelled(tmp_path, monkeypatch)
+    slower = modelled(tmp_path, monkeypatch, scale=3.0)
+    assert plain["fits"] == slower["fits"]
+    for edge in ("rise", "fall"):
+        assert plain["edges"][edge]["tau"] == slower["edges"][edge]["tau"]
+        assert [p["model"] for p in plain["edges"][edge]["sweeps"]["opposite"]["points"]] == \
+            [p["model"] for p in slower["edges"][edge]["sweeps"]["opposite"]["points"]]
+
+
+def test_noise_takes_the_aggressors_edge_in_both_orders(tmp_path, monkeypatch):
+    # the bus falls on the rise edge (the committed runs are of an inverting receiver); the two bus
+    # edges have unequal drivers, so opposite noise must take the other edge's and same noise the victim's
+    found = modelled(tmp_path, monkeypatch)
+    line = model.Line(64.0, 17.7e-15, 12.4e-15)
+    ohm = {fit["bus_edge"]: fit["driver_ohm"] for fit in found["fits"].values()}
+    assert ohm["rise"] > 2 * ohm["fall"]
+    for edge, victim in (("rise", "fall"), ("fall", "rise")):
+        other = "rise" if victim == "fall" else "fall"
+        figure = found["edges"][edge]
+        assert figure["tau"] == pytest.approx((ohm[victim] + line.resistance) * line.ground)
+        opposite, same = figure["sweeps"]["opposite"], figure["sweeps"]["same"]
+        assert (opposite["aggressor_edge"], opposite["sign"]) == (other, -1)
+        assert (same["aggressor_edge"], same["sign"]) == (victim, 1)
+        assert opposite["aggressor_tau"] == pytest.approx((ohm[other] + line.resistance) * line.ground)
+        assert same["aggressor_tau"] == pytest.approx(figure["tau"])
+        # each side's reference is the held run at the aggressors' value on that side
+        old, new = study_figure(victim)["aggressor_bus"]["opposite"]
+        assert opposite["thresholds"]["late"]["reference"] == hand_study()["edges"][edge]["held_bus"][f"held{old}"]
+        assert opposite["thresholds"]["early"]["reference"] == hand_study()["edges"][edge]["held_bus"][f"held{new}"]
+
+
+def test_error_and_bounds_of_a_hand_case(tmp_path, monkeypatch):
+    found = modelled(tmp_path, monkeypatch)
+    sweep = found["edges"]["rise"]["sweeps"]["opposite"]
+    for point in sweep["points"]:
+        assert point["error_pct"] == pytest.approx(100 * (point["model"] / point["simulated"] - 1))
+    simultaneous = sweep["bounds"]["simultaneous"]
+    assert simultaneous["largest"] == 400e-12
+    assert simultaneous["holds"] == (400e-12 <= simultaneous["bound"])
+
+
+def test_bounds_just_past_their_values(tmp_path, monkeypatch):
+    found = modelled(tmp_path, monkeypatch)
+    figure = found["edges"]["rise"]
+    bound = figure["sweeps"]["opposite"]["bounds"]["simultaneous"]["bound"]
+    offset_bound = figure["offset_bound"]
+    for factor, holds in ((1 - 1e-9, True), (1 + 1e-9, False)):
+        study = hand_study()
+        curve = study["edges"]["rise"]["bus_curves"]["opposite"]
+        curve[1] = (0.0, bound * factor)
+        curve[0] = (-1e-9, 0.5 * offset_bound)
+        curve[2] = (1e-9, offset_bound * factor)
+        result = model.model_case(SimpleNamespace(name="hand"), study, None, None, tmp_path / "runs")
+        bounds = result["edges"]["rise"]["sweeps"]["opposite"]["bounds"]
+        assert bounds["simultaneous"]["holds"] is holds
+        assert bounds["offset"]["holds"] is holds
+
+
+def test_case_without_both_bus_edges_fails(tmp_path, monkeypatch):
+    modelled(tmp_path, monkeypatch)
+    study = hand_study()
+    study["edges"]["fall"]["bus_edge"] = "fall"
+    with pytest.raises(SwbusError, match="not both"):
+        model.model_case(SimpleNamespace(name="hand"), study, None, None, tmp_path / "runs")
+
+
+def test_planted_fit_on_an_offset_point_fails_the_test_that_forbids_it(tmp_path):
+    # a copy of the package with tests/faults/model_fit_sees_offset.patch applied
+    root = Path(__file__).resolve().parent.parent
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "swbus", copy / "swbus", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(root / "tests", copy / "tests", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / "model_fit_sees_offset.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                          "tests/test_model.py::test_fit_never_sees_an_offset_point"],
+                         cwd=copy, capture_output=True, text=True, env=environment)
+    assert "1 failed" in run.stdout, run.stdout + run.stderr
+    where = subprocess.run([sys.executable, "-c", "import swbus.model; print(swbus.model.__file__)"],
+                           cwd=copy, capture_output=True, text=True, env=environment)
+    assert where.stdout.strip() == str(copy / "swbus" / "model.py")
+
+
+def test_summary_takes_the_largest_size_in_either_order():
+    assert model.summary([-30.0, 20.0, 1.0]) == (20.0, -30.0)
+    assert model.summary([30.0, -20.0, 1.0]) == (20.0, 30.0)
+    assert model.summary([4.0, -1.0, 2.0, -3.0]) == (2.5, 4.0)
+    for errors in ([], [1.0, math.inf]):
+        with pytest.raises(SwbusError):
+            model.summary(errors)
