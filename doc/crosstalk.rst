@@ -251,18 +251,23 @@ edge by edge, and writes ``build/model/KIT/model.json`` and ``model.csv``. The f
 part of each run, from the victim driver's input crossing half the supply to the last crossing of
 the receiver's input, so the latch ahead and the receiver after it are outside the comparison.
 
-Line. RT is the driver resistance plus the line's N segments of resistance. CT is the line's
-ground capacitance plus the receiver's input and the two disabled drivers at the far end, with
-the pin capacitances of the written library. Cc is the line's coupling to each neighbour, and
-η = Cc/CT, which is below the case's η because CT holds the pins.
+Line. RT is the driver resistance plus the line's resistance. CT is the line's ground
+capacitance plus the receiver's input and the two disabled drivers at the far end, with the pin
+capacitances of the written library. Cc is the line's coupling to each neighbour, and η = Cc/CT,
+which is below the case's η because CT holds the pins. The line is N π-sections, so its
+resistance enters RT at its Elmore weight in the quiet run: times half of the spread capacitance
+(wire and coupling) plus the pins at the far end, over all of it. Taken whole, the 2,852 Ω of the
+sg13g2 ebufn_4 case at N = 5 (1,125 µm of Metal2) was more than the quiet run's 1.128 ns allows
+for RT, and the fit failed. Since the fit sets RT itself, the weight changes only the split that
+the report gives between driver and line, not the model's τ.
 
 Fit. The driver resistance of each bus edge is fitted to the quiet playback run of that edge and
 nothing else. ``quiet_bus_delay`` reads the bus delay from that run's own ngspice log, and fails
 when the run is of another kind or edge, when the receiver input never crosses (a failed measure)
 or when the log is garbled. In the quiet run the neighbours are their coupling capacitors grounded
 once, so the line is one pole of RT·CT·(1+2η) and its half-swing time is that times ln 2. The fit
-solves this for RT and takes off the line's resistance; it fails when nothing is left for the
-driver. No offset point and no held run enters it, and a test changes them all and asks for the
+solves this for RT and takes off the line's weighted resistance; it fails when nothing is left
+for the driver. No offset point and no held run enters it, and a test changes them all and asks for the
 same fit; a planted patch (``tests/faults/model_fit_sees_offset.patch``) that lets the fit see one
 offset point makes that test fail.
 
@@ -293,3 +298,30 @@ Histograms. ``histogram`` counts errors in bins of 5 % from a multiple of 5, eac
 lower edge and not its upper one. ``swbus report model`` writes ``reports/model.md`` with the
 tables, the thresholds and bounds of every case, edge and sweep, and a PNG histogram a kit and
 switching kind (``reports/model-KIT-SWEEP.png``).
+
+Results
+-------
+
+The figures here come from ``make model`` run on 2026-12-20 on the 41-offset study of every
+case of both kits (14 a kit; the sg13g2 ebufn_8 and einvn_8 cases are left out with their
+drivers), and ``reports/model.md`` holds them case by case.
+
+==========  ==================  ===========  ===================  ==================
+kit         median error size   worst error  thresholds decided   bounds that fail
+==========  ==================  ===========  ===================  ==================
+sky130hd    11.5 %              +310.2 %     87 of 112            none
+sg13g2      13.3 %              +231.3 %     102 of 112           none
+==========  ==================  ===========  ===================  ==================
+
+The late thresholds are all decided and the model's lie within 0.11 ns (sky130hd) and 0.10 ns
+(sg13g2) of the simulated ones at the median. The early thresholds of the model lie 2.1 ns and
+2.6 ns further out at the median: the model's noise pulse lasts longer than the transistor-level
+one. The double pole keeps the area and centroid of the linear pulse and its eq. 11 duration runs
+three to five steps of G1 τn; which part of the difference comes from the pulse shape and which
+from the nonlinear drivers was not separated here. The largest errors are of two kinds. Opposite noise that arrives just after the
+victim's crossing pulls the model's single-pole victim back below half swing, so its last
+crossing jumps late (+310 % at sky130hd ebufn_1, N = 4, η = 2, victim bus rising), while the
+transistor-level victim has risen further by then. Same-direction noise that arrives early lifts
+the model's signal, which starts at 1 − A0 above zero, over half swing at once (−100 % at sg13g2
+ebufn_2, N = 4, η = 2). Both bounds of eq. 19 held on every sweep of both kits; they are loose,
+the simultaneous one lies 4 % to 24 % above the largest delay of the opposite sweeps.

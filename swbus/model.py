@@ -485,15 +485,30 @@ SWEEPS = ("opposite", "same")
 
 @dataclass(frozen=True)
 class Line:
-    """One bus line of a case: its resistance, CT (wire to ground, receiver and disabled drivers) and Cc."""
+    """One bus line of a case: its resistance, CT (wire to ground, receiver and disabled drivers), Cc
+    to each neighbour, and the part of CT that the pins at the far end hold."""
 
     resistance: float
     ground: float
     coupling: float
+    pins: float = 0.0
+
+    def __post_init__(self):
+        for field in fields(self):
+            _finite(field.name, getattr(self, field.name))
+        if self.resistance < 0 or self.ground <= 0 or self.coupling < 0 or not 0 <= self.pins <= self.ground:
+            raise SwbusError(f"a line needs R >= 0, CT > 0, Cc >= 0 and pins within CT, not {self}")
 
     @property
     def eta(self):
         return self.coupling / self.ground
+
+    @property
+    def lumped_resistance(self):
+        """The line's resistance at its Elmore weight in the quiet run, where it carries half of the
+        distributed wire and coupling capacitance and all of the pins at the far end."""
+        spread = self.ground - self.pins + 2 * self.coupling
+        return self.resistance * (spread / 2 + self.pins) / (spread + self.pins)
 
 
 def line_of(case, cells, library):
@@ -508,7 +523,7 @@ def line_of(case, cells, library):
     pins = (pin_capacitance(library, cells.receiver, cells.receiver_in)
             + 2 * pin_capacitance(library, cells.driver, cells.driver_out))
     n = case.segments
-    return Line(n * seg.resistance, n * seg.ground + pins, n * seg.coupling)
+    return Line(n * seg.resistance, n * seg.ground + pins, n * seg.coupling, pins)
 
 
 def quiet_run(folder, edge):
@@ -551,15 +566,16 @@ def fit_driver(bus_delay, line):
 
     In the quiet run the neighbours are their coupling capacitors grounded once, so the line is
     one pole of RT CT (1 + 2 eta), whose half-swing time is that times ln 2 (eq. 7 with eta = 0).
+    RT is the driver's resistance plus the line's at its Elmore weight (Line.lumped_resistance).
     """
     _finite("bus delay", bus_delay)
     if bus_delay <= 0:
         raise SwbusError(f"bus delay must be positive, got {bus_delay:g} s")
     total = bus_delay / (math.log(2) * line.ground * (1 + 2 * line.eta))
-    driver = total - line.resistance
+    driver = total - line.lumped_resistance
     if driver <= 0:
         raise SwbusError(f"a bus delay of {bus_delay:g} s needs {total:g} ohm in all, less than the line's "
-                         f"{line.resistance:g} ohm")
+                         f"{line.lumped_resistance:g} ohm at its Elmore weight")
     return driver
 
 
@@ -600,7 +616,7 @@ def model_edge(figure, line, drivers, limit=NLIM):
     edge's, the noise that of the aggressors' edge in each sweep.
     """
     victim = figure["bus_edge"]
-    tau = (drivers[victim] + line.resistance) * line.ground
+    tau = (drivers[victim] + line.lumped_resistance) * line.ground
     consts = constants(line.eta, tau, SWITCHING)
     nominal = nominal_delay(consts, tau)
     band = quiet_band(consts, tau, limit)
@@ -612,7 +628,7 @@ def model_edge(figure, line, drivers, limit=NLIM):
             raise SwbusError(f"the aggressors of the {mode} sweep move from {old} to {new}, not between 0 and 1")
         aggressor_edge = "rise" if new > old else "fall"
         sign = 1 if aggressor_edge == victim else -1
-        aggressor_tau = (drivers[aggressor_edge] + line.resistance) * line.ground
+        aggressor_tau = (drivers[aggressor_edge] + line.lumped_resistance) * line.ground
         aggressor = noise_constants(line.eta, tau, aggressor_tau, SWITCHING)
         noise_tau = aggressor[1]
         curve = figure["bus_curves"][mode]
@@ -662,8 +678,8 @@ def model_case(case, study, cells, library, folder):
     if set(drivers) != {"rise", "fall"}:
         raise SwbusError(f"{case.name}: the study's edges give the bus edges {sorted(drivers)}, not both")
     return {"case": case.name, "offsets": study["offsets"],
-            "line": {"resistance": line.resistance, "ground": line.ground, "coupling": line.coupling,
-                     "eta": line.eta},
+            "line": {"resistance": line.resistance, "lumped_resistance": line.lumped_resistance,
+                     "ground": line.ground, "coupling": line.coupling, "pins": line.pins, "eta": line.eta},
             "fits": fits, "edges": {edge: model_edge(figure, line, drivers) for edge, figure in edges.items()}}
 
 

@@ -372,7 +372,8 @@ def model_report(kits=KITS):
                   "early threshold model / simulated / difference (ns) | late threshold model / simulated / "
                   "difference (ns) | simultaneous bound | offset bound |",
                   "|---|---|---|---|---|---|---|---|---|"]
-        failed, decided, total, gaps = [], 0, 0, []
+        failed = []
+        decided, total, gaps = ({"early": 0, "late": 0}, {"early": 0, "late": 0}, {"early": [], "late": []})
         for case in data["cases"]:
             for edge, figure in case["edges"].items():
                 victim = case["fits"][edge]["driver_ohm"]
@@ -383,12 +384,12 @@ def model_report(kits=KITS):
                     early = threshold_cells(sweep["thresholds"]["early"])
                     late = threshold_cells(sweep["thresholds"]["late"])
                     for side in ("early", "late"):
-                        total += 1
+                        total[side] += 1
                         value = sweep["thresholds"][side]
                         if value["simulated"] is not None:
-                            decided += 1
+                            decided[side] += 1
                             if value["model"] is not None:
-                                gaps.append(abs(value["model"] - value["simulated"]))
+                                gaps[side].append(value["model"] - value["simulated"])
                     for kind, bound in sweep["bounds"].items():
                         if bound["holds"] is False:
                             failed.append(f"{case['case']} {edge} {mode} ({kind}, {bound['largest'] * 1e9:.4f} ns "
@@ -398,9 +399,15 @@ def model_report(kits=KITS):
                                  f"{typical:.1f}% / {worst:+.1f}% | "
                                  f"{' / '.join(early)} | {' / '.join(late)} | {bound_cell(sweep['bounds']['simultaneous'])} | "
                                  f"{bound_cell(sweep['bounds']['offset'])} |")
-        lines += ["", f"Simulated thresholds decided: {decided} of {total}."
-                  + (f" Model against simulated, where both exist: median distance {summary(gaps)[0] * 1e9:.3f} ns, "
-                     f"largest {max(gaps) * 1e9:.3f} ns." if gaps else ""), ""]
+        lines += ["", "| side | simulated thresholds decided | model minus simulated, median size (ns) | "
+                  "largest size, with its sign (ns) |", "|---|---|---|---|"]
+        for side in ("early", "late"):
+            if gaps[side]:
+                typical, worst = summary(gaps[side])
+                lines.append(f"| {side} | {decided[side]} of {total[side]} | {typical * 1e9:.3f} | {worst * 1e9:+.3f} |")
+            else:
+                lines.append(f"| {side} | {decided[side]} of {total[side]} | none | none |")
+        lines.append("")
         lines += ["Bounds that fail: " + ("; ".join(failed) if failed else "none") + ".", ""]
     target = ROOT / "reports" / "model.md"
     target.write_text("\n".join(lines))

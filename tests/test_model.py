@@ -332,15 +332,25 @@ def test_fit_takes_only_a_quiet_run_of_its_edge(tmp_path):
 
 
 def test_fit_hand_calculation():
-    # CT 20 fF, Cc 10 fF (eta 0.5), 100 ohm of line: 100 ps / (ln 2 * 20 fF * 2) = 3606.74 ohm in all
-    line = model.Line(100.0, 20e-15, 10e-15)
-    assert model.fit_driver(100e-12, line) == pytest.approx(3506.74, rel=1e-5)
+    # CT 20 fF of which 5 fF pins, Cc 10 fF (eta 0.5), 100 ohm of line:
+    # 100 ps / (ln 2 * 20 fF * 2) = 3606.74 ohm in all; the line's 35 fF spread and 5 fF at the end
+    # weigh its 100 ohm by (17.5 + 5) / 40 = 0.5625, so the driver has 3606.74 - 56.25 = 3550.49 ohm
+    line = model.Line(100.0, 20e-15, 10e-15, 5e-15)
+    assert line.lumped_resistance == pytest.approx(56.25)
+    assert model.fit_driver(100e-12, line) == pytest.approx(3550.49, rel=1e-5)
+
+
+def test_line_needs_its_parts():
+    for values in ((100.0, 0.0, 1e-15, 0.0), (-1.0, 1e-15, 1e-15, 0.0), (100.0, 1e-15, 1e-15, 2e-15),
+                   (100.0, math.nan, 1e-15, 0.0)):
+        with pytest.raises(SwbusError):
+            model.Line(*values)
 
 
 def test_fit_needs_more_than_the_line():
-    # 100 ohm in all at 2.7726 fs; just past it the driver is left with nothing
-    line = model.Line(100.0, 20e-15, 10e-15)
-    edge = 100.0 * math.log(2) * 40e-15
+    # 56.25 ohm in all at 1.5596 fs; just past it the driver is left with nothing
+    line = model.Line(100.0, 20e-15, 10e-15, 5e-15)
+    edge = 56.25 * math.log(2) * 40e-15
     assert model.fit_driver(edge * (1 + 1e-6), line) > 0
     with pytest.raises(SwbusError, match="less than the line"):
         model.fit_driver(edge * (1 - 1e-6), line)
@@ -430,7 +440,7 @@ def hand_study(scale=1.0):
 
 
 def modelled(tmp_path, monkeypatch, scale=1.0):
-    line = model.Line(64.0, 17.7e-15, 12.4e-15)
+    line = model.Line(64.0, 17.7e-15, 12.4e-15, 4.0e-15)
     monkeypatch.setattr(model, "line_of", lambda case, cells, library: line)
     folder = tmp_path / "runs"
     if not folder.is_dir():
@@ -454,17 +464,17 @@ def test_noise_takes_the_aggressors_edge_in_both_orders(tmp_path, monkeypatch):
     # the bus falls on the rise edge (the committed runs are of an inverting receiver); the two bus
     # edges have unequal drivers, so opposite noise must take the other edge's and same noise the victim's
     found = modelled(tmp_path, monkeypatch)
-    line = model.Line(64.0, 17.7e-15, 12.4e-15)
+    line = model.Line(64.0, 17.7e-15, 12.4e-15, 4.0e-15)
     ohm = {fit["bus_edge"]: fit["driver_ohm"] for fit in found["fits"].values()}
     assert ohm["rise"] > 2 * ohm["fall"]
     for edge, victim in (("rise", "fall"), ("fall", "rise")):
         other = "rise" if victim == "fall" else "fall"
         figure = found["edges"][edge]
-        assert figure["tau"] == pytest.approx((ohm[victim] + line.resistance) * line.ground)
+        assert figure["tau"] == pytest.approx((ohm[victim] + line.lumped_resistance) * line.ground)
         opposite, same = figure["sweeps"]["opposite"], figure["sweeps"]["same"]
         assert (opposite["aggressor_edge"], opposite["sign"]) == (other, -1)
         assert (same["aggressor_edge"], same["sign"]) == (victim, 1)
-        assert opposite["aggressor_tau"] == pytest.approx((ohm[other] + line.resistance) * line.ground)
+        assert opposite["aggressor_tau"] == pytest.approx((ohm[other] + line.lumped_resistance) * line.ground)
         assert same["aggressor_tau"] == pytest.approx(figure["tau"])
         # each side's reference is the held run at the aggressors' value on that side
         old, new = study_figure(victim)["aggressor_bus"]["opposite"]
