@@ -475,7 +475,7 @@ def transforms(eta, tau, sw, aggressor_tau=None):
     return step, pulse, noisy
 
 
-# ---- the model against the study's transistor-level curves ----
+# the model against the study's curves
 
 NLIM = 0.05
 SWITCHING = 2

@@ -281,7 +281,7 @@ def test_offset_bound_needs_limit_below_half_swing():
         model.offset_bound(consts, TAU, 0.5)
 
 
-# ---- the model against the study's runs ----
+# the model against the study's runs
 
 RUNS = Path(__file__).resolve().parent / "cases" / "model"
 
