@@ -632,6 +632,10 @@ def model_edge(figure, line, drivers, limit=NLIM):
         aggressor = noise_constants(line.eta, tau, aggressor_tau, SWITCHING)
         noise_tau = aggressor[1]
         curve = figure["bus_curves"][mode]
+        for value in [d for _, d in curve] + [figure["held_bus"][f"held{old}"], figure["held_bus"][f"held{new}"]]:
+            _finite("simulated bus delay", value)
+            if value <= 0:
+                raise SwbusError(f"simulated bus delay {value!r} of the {mode} sweep is not a positive time")
         points = []
         for offset, simulated in sorted(curve):
             predicted = delay(offset, consts, tau, sign, aggressor=aggressor)
@@ -734,8 +738,12 @@ def run_model(kit, cases, library, report=print):
         path = source / f"{case.name}.json"
         if not path.is_file():
             raise SwbusError(f"{path} does not exist; run swbus study first")
-        study = json.loads(path.read_text())
-        for edge, figure in study["edges"].items():
+        try:
+            study = json.loads(path.read_text())
+            edges = study["edges"].items()
+        except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+            raise SwbusError(f"{path} is garbled: {error!r}") from None
+        for edge, figure in edges:
             missing = [key for key in ("bus_edge", "aggressor_bus", "held_bus", "bus_curves") if key not in figure]
             if missing:
                 raise SwbusError(f"{path}: the {edge} edge has no {', '.join(missing)}; run swbus study again")
@@ -744,8 +752,7 @@ def run_model(kit, cases, library, report=print):
         found.append(result)
         for edge, figure in result["edges"].items():
             for mode, sweep in figure["sweeps"].items():
-                errors = [point["error_pct"] for point in sweep["points"]]
-                worst = max(errors, key=abs)
+                _, worst = summary(point["error_pct"] for point in sweep["points"])
                 report(f"{case.name} {edge} {mode}: worst {worst:+.1f}%, thresholds "
                        + ", ".join(f"{side} {describe_threshold(value)}" for side, value in sweep["thresholds"].items()))
     for mode in SWEEPS:

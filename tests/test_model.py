@@ -543,3 +543,28 @@ def test_summary_takes_the_largest_size_in_either_order():
     for errors in ([], [1.0, math.inf]):
         with pytest.raises(SwbusError):
             model.summary(errors)
+
+
+def test_sweep_with_a_missing_or_zero_delay_fails(tmp_path, monkeypatch):
+    modelled(tmp_path, monkeypatch)
+    for value in (0.0, None):
+        study = hand_study()
+        curve = study["edges"]["rise"]["bus_curves"]["same"]
+        curve[2] = (1e-9, value)
+        with pytest.raises(SwbusError):
+            model.model_case(SimpleNamespace(name="hand"), study, None, None, tmp_path / "runs")
+
+
+def test_garbled_study_record_fails(build, monkeypatch):
+    from swbus.kit import load_kit
+
+    kit = load_kit("sky130hd")
+    case = SimpleNamespace(name="hand")
+    folder = build / "study" / kit.name
+    folder.mkdir(parents=True)
+    with pytest.raises(SwbusError, match="does not exist"):
+        model.run_model(kit, [case], None, report=lambda line: None)
+    for text in ('{"edges": ', '{"offsets": 3}', "[]"):
+        (folder / "hand.json").write_text(text)
+        with pytest.raises(SwbusError, match="garbled"):
+            model.run_model(kit, [case], None, report=lambda line: None)
