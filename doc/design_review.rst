@@ -344,3 +344,38 @@ Findings while timing the bus
      - ``tests/test_left_out.py`` (a table just past the bound stays a miss, a constraint miss
        leaves out its table and a delay miss the cell); ``tests/test_constraint.py`` (a measuring
        search settles only at its precision); the row in ``signoff/pending``
+
+Review of the first release's results
+-------------------------------------
+
+The first release's bus paths were timed stage by stage at review against the crossings of their
+playback decks at the same nodes. This finding continues the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-25
+     - sg13g2_ebufn_8, N = 4, 250 µm Metal2, quiet, rising output: OpenSTA's wire stage was
+       0.749051 ns, the Elmore sum of the SPEF tree to the receiver input to six digits, against
+       0.640 ns in ngspice, and the path +13.3%. The driver's ``three_state_enable`` and
+       ``three_state_disable`` arcs from TE_B, held by case analysis, were still computed; their
+       tiny input slews sent the DMP calculator to its Elmore fallback, and OpenSTA keeps the
+       largest load delay on each driver-to-load edge. sg13g2_ebufn_8 and sg13g2_einvn_8 were left
+       out of the first release for it.
+     - high
+     - The SDC disables the enable-to-output arcs of every driver instance on the bus, from the
+       pin that the cell's ``three_state`` expression names. With it OpenSTA's wire stage of that
+       case is 0.628 ns, the path +2.7%, and every case of both kits lies between -2.5% and +7.4%
+       of its playback (``make`` of this release). sg13g2_ebufn_8 and sg13g2_einvn_8 are back in
+       the library. Their driver stages remain 10 to 71 ps above ngspice and their wire stages up to
+       136 ps below it, which ``reports/paths.md`` gives stage by stage.
+     - ``tests/test_constant_arcs.py`` (the Elmore sum worked out from the SPEF, equal to OpenSTA's
+       wire stage without the line and more than 10% above it with the line, and an einvp_2 case
+       whose active-high TE is disabled on every driver); the paths bench rows of both cases at
+       N = 4

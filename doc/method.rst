@@ -320,7 +320,10 @@ far-end pins hang on the last node through 0.1 Ω stubs, because SPEF names each
 its own. ``swbus bus`` writes ``path.v``, ``path.sdc`` and ``bus.spef`` (IEEE 1481, ``*C_UNIT 1 FF``,
 ``*R_UNIT 1 OHM``) under ``build/bus/KIT/CASE/``. The SDC puts a clock on each latch's GATE port
 with a 100 ps transition, the slew of the playback ramp, an output delay on each receiver port,
-and case analysis on the enable ports. The SPEF is the one source of the bus RC.
+case analysis on the enable ports, and ``set_disable_timing`` from the enable pin to the output of
+every driver instance, for the reason given under timed paths below. The enable pin is the one
+that the cell's ``three_state`` expression names (TE_B for ebufn and einvn, TE for einvp). The
+SPEF is the one source of the bus RC.
 
 A segment length is chosen for each driver so that the quiet far-end slew of every case of that
 driver stays within the kit header's ``default_max_transition`` (1.5 ns for sky130hd, 2.5074 ns
@@ -374,6 +377,19 @@ The quiet bus delay of a case is the time from the victim driver's input crossin
 the receiver's input crossing its threshold, quiet (design review DR-21). OpenSTA gives it as the
 driver stage plus the wire stage at factor 1.
 
+Every driver's enable is held by case analysis, so its ``three_state_enable`` and
+``three_state_disable`` arcs never switch, yet OpenSTA 3.1.0 still computes a load delay for
+each of them. Their input transitions are tiny (1 to 17 ps on the sg13g2 buses), which sends the
+``dmp_ceff_elmore`` calculator to its Elmore fallback, and OpenSTA keeps the largest load delay of
+any arc on each driver-to-load edge, so the Elmore delay of the net replaced the data arc's own
+(design review DR-25). On the 250 µm Metal2 buses of sg13g2_ebufn_8 and sg13g2_einvn_8 that put
+the path +10.5% to +15.9% above the playback, and the first release left both drivers out. The
+SDC therefore disables the enable-to-output arcs of every driver, which restates what the case
+analysis already says. ``tests/test_constant_arcs.py`` works out the Elmore sum of the sg13g2_ebufn_8
+case at N = 4 from its SPEF (0.749051 ns to the receiver input for a falling bus), finds OpenSTA's
+wire stage equal to it to six digits without the line and more than 10% below it with the line, and
+times an einvp_2 case, whose enable is active high.
+
 OpenSTA adds the driving pin's own capacitance to the net load, so a three-state driver is timed
 with its Z pin capacitance added to a load index that, as the sign-off simulates it, already
 stands for the capacitor outside the cell. ``reports/paths.md`` gives for each driver stage the
@@ -403,7 +419,14 @@ crossing the output threshold, and it is the last crossing in the output's final
 every aggressor has settled (design review DR-12). A run whose first and last crossings differ by
 more than 1 ps is marked as more than one crossing in the report. A run whose output never
 crosses fails. The playback also measures the quiet bus delay, from the driver input to the
-receiver input at half the supply (design review DR-21). The largest time step is a fiftieth of
+receiver input at half the supply (design review DR-21), and the crossings that end each stage of
+the path: the gate at its input threshold, Q (the driver input), the driver output and the
+receiver input at half the supply, each but the gate at its last crossing. The latch, driver, wire
+and receiver stages are the differences of these times and add up to the path delay.
+``reports/paths.md`` gives each stage beside OpenSTA's for every case, kind and edge, because a
+path that is right in total can carry a driver error and a wire error of opposite sign. OpenSTA's
+latch stage includes the net from Q to the driver input and its receiver stage the output port,
+both of which it times at zero, so that its stages end at the same nodes. The largest time step is a fiftieth of
 the quiet bus delay: OpenSTA's for the quiet runs, the quiet playback's for the others, and
 ``tests/test_playback.py`` repeats the sky130 ebufn_1 case at N = 3 at half that step, both edges,
 within 0.5% (design review DR-3).
@@ -433,14 +456,15 @@ back every case.
 
 A driver whose paths miss 10% is left out of the written library, named with its measured error
 under ``path_misses`` in its kit description and in ``signoff/pending``, and its cases are left
-out by name. In this release that is sg13g2_ebufn_8 and sg13g2_einvn_8: with 250 µm Metal2
-segments the wire stage is most of the path (0.75 ns of 1.29 ns for sg13g2_ebufn_8 at N = 4,
-quiet, rising output), and OpenSTA's default delay calculator, ``dmp_ceff_elmore``, puts it
-+13.3% to +15.9% above the playback. The driver tables themselves pass the sign-off's arcs
-check. The kit flow's own set-up keeps that calculator for NLDM libraries, and so does
-``sta/path.tcl``. A probe of every case with ``dmp_ceff_two_pole`` instead, not committed, gave
--10.3% at worst (sg13g2_ebufn_8 at N = 5, opposite, falling output), optimistic where the
-default is pessimistic, and ``arnoldi`` +20.1% at worst (sg13g2_ebufn_4 at N = 5). The planted fault ``tests/faults/miller_factor_one.patch`` makes the
+out by name. No driver is left out in this release. The first release left out sg13g2_ebufn_8 and
+sg13g2_einvn_8, +13.3% to +15.9% above the playback, until the held enable arcs were disabled in
+the SDC (design review DR-25). With that line every case of ``make`` lies between +0.3% and +7.4%
+of its playback on sky130hd and between -2.5% and +3.8% on sg13g2. The stages still differ more
+than the paths do: on the sg13g2 buses OpenSTA's driver stage is 10 to 89 ps above ngspice and its
+wire stage up to 172 ps below it, because ``dmp_ceff_elmore`` drives the RC network from a
+single-ramp driver model. The kit flow's own set-up keeps that calculator for NLDM libraries, and
+so does ``sta/path.tcl``. A probe of every case with ``dmp_ceff_two_pole`` and ``arnoldi``, before
+the line was added and not committed, gave -10.3% and +20.1% at worst. The planted fault ``tests/faults/miller_factor_one.patch`` makes the
 opposite-switching OpenSTA session read the SPEF at factor 1 and must fail the opposite row of
 the ``ci_sample`` driver's case at N = 4.
 

@@ -9,6 +9,7 @@ from .header import read_header
 from .kit import ROOT, expand, load_kit, place
 
 LINES = ("v", "a1", "a2")
+DRIVERS = ("drive", "far1", "far2")
 NEIGHBOURS = {"v": ("a1", "a2"), "a1": ("v",), "a2": ("v",)}
 SEGMENTS = (3, 4, 5)
 KEYS = {"kit", "driver", "segments", "segment_um", "layer", "eta"}
@@ -256,7 +257,7 @@ def verilog(cells):
                   f".{cells.latch_gate}({p['gate']}), .{cells.latch_out}(q_{line}));",
                   f"  {cells.driver} {instance(line, 'drive')} (.{cells.driver_in}(q_{line}), "
                   f".{cells.driver_enable}({p['enable']}), .{cells.driver_out}({bus_net(line)}));"]
-        for role in ("far1", "far2"):
+        for role in DRIVERS[1:]:
             lines.append(f"  {cells.driver} {instance(line, role)} (.{cells.driver_in}({p['idle']}), "
                          f".{cells.driver_enable}({p['off']}), .{cells.driver_out}({bus_net(line)}));")
         lines.append(f"  {cells.receiver} {instance(line, 'receive')} (.{cells.receiver_in}({bus_net(line)}), "
@@ -266,19 +267,27 @@ def verilog(cells):
 
 
 def sdc(cells, header):
-    """Clocks on the latch gates with the playback ramp's transition, and the output of each line constrained."""
+    """Clocks on the latch gates with the playback ramp's transition, and the output of each line constrained.
+
+    Every driver's enable is held by case analysis, and its enable-to-output arcs are disabled as
+    well: OpenSTA 3.1.0 still computes the held three_state_enable and three_state_disable arcs,
+    falls back to the Elmore delay for their tiny input slews and keeps the largest load delay on
+    the net, which replaces the data arc's own (design review DR-25).
+    """
     time = header.scale["time_unit"]
     load = header.scale["capacitive_load_unit"]
     lines = []
     for line in LINES:
         p = ports(line)
+        drivers = " ".join(instance(line, role) for role in DRIVERS)
         lines += [f"create_clock -name {p['gate']} -period {CLOCK_PERIOD / time:g} [get_ports {p['gate']}]",
                   f"set_clock_transition {CLOCK_TRANSITION / time:g} [get_clocks {p['gate']}]",
                   f"set_output_delay 0 -clock {p['gate']} [get_ports {p['out']}]",
                   f"set_load {PORT_LOAD / load:g} [get_ports {p['out']}]",
                   f"set_case_analysis {cells.enabled} [get_ports {p['enable']}]",
                   f"set_case_analysis {1 - cells.enabled} [get_ports {p['off']}]",
-                  f"set_case_analysis 0 [get_ports {p['idle']}]"]
+                  f"set_case_analysis 0 [get_ports {p['idle']}]",
+                  f"set_disable_timing -from {cells.driver_enable} -to {cells.driver_out} [get_cells {{{drivers}}}]"]
     return "\n".join(lines) + "\n"
 
 
