@@ -23,6 +23,10 @@ meas tran delay trig v(<<gate>>) val=<<gate_level>> rise=1 td=<<launch>> targ v(
 meas tran first trig v(<<gate>>) val=<<gate_level>> rise=1 td=<<launch>> targ v(<<out>>) val=<<out_level>> <<out_direction>>=1 td=<<launch>>
 meas tran bus trig v(<<driver_in>>) val=<<half>> <<q_direction>>=1 td=<<launch>> targ v(<<receiver_in>>) val=<<half>> <<bus_direction>>=last
 meas tran q_at when v(<<driver_in>>)=<<half>> <<q_direction>>=1 td=<<launch>>
+* stage ends: the gate, the driver output and the receiver input, each at its last crossing
+meas tran gate_at when v(<<gate>>)=<<gate_level>> rise=1 td=<<launch>>
+meas tran z_at when v(<<driver_out>>)=<<half>> <<bus_direction>>=last
+meas tran a_at when v(<<receiver_in>>)=<<half>> <<bus_direction>>=last
 <<extra>>
 echo swbus_point <<index>>
 destroy all

@@ -300,7 +300,8 @@ def deck(plan, cells, kit, header):
         "gate_level": spice_number(threshold("input_threshold_pct", "rise") * vdd),
         "out_level": spice_number(threshold("output_threshold_pct", plan.edge) * vdd),
         "out_direction": plan.edge,
-        "driver_in": "q_v", "receiver_in": node(f"receive_v:{cells.receiver_in}"), "half": spice_number(vdd / 2),
+        "driver_in": "q_v", "driver_out": node(f"drive_v:{cells.driver_out}"),
+        "receiver_in": node(f"receive_v:{cells.receiver_in}"), "half": spice_number(vdd / 2),
         "q_direction": q_edge, "bus_direction": bus_edge, "extra": "",
     }
     launched = [line for line, (old_q, new_q, launch) in plan.aggressors.items() if launch is not None]
@@ -370,7 +371,7 @@ def run_plans(items, kit, header, jobs=None):
     prepared = []
     for plan, cells in items:
         folder, text, new, origin = cached_run(plan, cells, kit, header)
-        measures = ("before", "settled", "delay", "first", "bus", "q_at")
+        measures = ("before", "settled", "delay", "first", "bus", "q_at", "gate_at", "z_at", "a_at")
         if any(launch is not None for _, _, launch in plan.aggressors.values()):
             measures += ("victim_at", "aggressor_at")
         prepared.append((plan, folder, new, origin, Run(folder, text, 1, measures, tuple(kit.osdi))))
@@ -397,6 +398,15 @@ def run_plan(plan, cells, kit, header):
     return run_plans([(plan, cells)], kit, header, 1)[0]
 
 
+STAGES = ("latch", "driver", "wire", "receiver")
+
+
+def stage_delays(value):
+    """Latch, driver, wire and receiver delays of a run from its crossings at the stage ends."""
+    ends = [value["gate_at"], value["q_at"], value["z_at"], value["a_at"], value["gate_at"] + value["delay"]]
+    return dict(zip(STAGES, (after - before for before, after in zip(ends, ends[1:]))))
+
+
 def finish(plan, folder, value, new, origin, kit):
     """The result of one simulated plan, with its launch and settling checked, written to its folder."""
     vdd = kit.corner(kit.signed_corners[0]).vdd
@@ -410,7 +420,8 @@ def finish(plan, folder, value, new, origin, kit):
                          f"within 10% of {out_old:g} V; the bus has not settled")
     result = {"case": plan.case.name, "kind": plan.kind, "edge": plan.edge, "delay": value["delay"],
               "first": value["first"], "crossings": 1 if value["delay"] - value["first"] <= CROSSING_GAP else 2,
-              "bus_delay": value["bus"], "q_delay": value["q_at"] - plan.launch, "step": plan.step,
+              "bus_delay": value["bus"], "q_delay": value["q_at"] - plan.launch,
+              "stages": stage_delays(value), "step": plan.step,
               "launch": plan.launch, "stop": plan.stop, "provenance": origin}
     if "aggressor_at" in value:
         result["offset"] = value["aggressor_at"] - value["victim_at"]

@@ -106,15 +106,16 @@ def characterisation_report(kits=KITS):
 
 
 def stage_delays(edge):
-    """Latch, driver, wire and receiver delays of a timed path, in its order of stages."""
+    """Latch, driver, wire and receiver delays of a timed path, ending at the nodes where the playback
+    measures them: the net from Q to the driver input counts with the latch, and the receiver's output
+    port with the receiver."""
     found = {"latch": 0.0, "driver": 0.0, "wire": 0.0, "receiver": 0.0}
-    names = ["latch", None, "driver", "wire", "receiver", None]
+    names = ["latch", "latch", "driver", "wire", "receiver", "receiver"]
     cells = [stage for stage in edge["stages"]]
     if len(cells) != len(names):
         raise SwbusError(f"a timed path has {len(cells)} stages, not {len(names)}")
     for name, stage in zip(names, cells):
-        if name:
-            found[name] = stage["delay"]
+        found[name] += stage["delay"]
     return found
 
 
@@ -159,13 +160,15 @@ def paths_report(kits=KITS):
 
 
 def playback_lines(kit_name, folders):
-    """The playback of each timed case beside OpenSTA, kind by kind and edge by edge."""
-    from .playback import KINDS
+    """The playback of each timed case beside OpenSTA, kind by kind and edge by edge, whole and stage by stage."""
+    from .playback import KINDS, STAGES
 
     lines = ["Playback in ngspice (`swbus playback`, results under `build/playback/`), against OpenSTA at "
-             "the factor of its kind. A case without a playback of a kind and edge is marked so.", "",
-             "| case | kind | edge | OpenSTA (ns) | ngspice (ns) | error | crossings | step (ps) | "
-             "quiet bus delay, ngspice (ns) |", "|---|---|---|---|---|---|---|---|---|"]
+             "the factor of its kind. Each stage is given as OpenSTA / ngspice in ns, between the crossings of "
+             "the stage ends at their thresholds (the ngspice crossing is the last one). A case without a playback "
+             "of a kind and edge is marked so.", "",
+             "| case | kind | edge | OpenSTA (ns) | ngspice (ns) | error | "
+             + " | ".join(STAGES) + " | crossings | step (ps) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for path in folders:
         data = json.loads(path.read_text())
         results = {}
@@ -177,15 +180,22 @@ def playback_lines(kit_name, folders):
             results[key] = result
         for kind, factor in KINDS.items():
             for edge in ("rise", "fall"):
-                sta = data["factors"][f"{factor:g}"][edge]["delay"]
+                timed = data["factors"][f"{factor:g}"][edge]
+                sta = timed["delay"]
                 result = results.get((kind, edge))
                 if result is None:
-                    lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | not played back | | | | |")
+                    lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | not played back |"
+                                 + " |" * 7)
                     continue
+                if "stages" not in result:
+                    raise SwbusError(f"the playback of {data['case']} {kind} {edge} has no stage crossings; "
+                                     f"run swbus playback afresh")
                 error = 100.0 * (sta - result["delay"]) / result["delay"]
+                sta_stages = stage_delays(timed)
+                stages = " | ".join(f"{sta_stages[name] * 1e9:.4f} / {result['stages'][name] * 1e9:.4f}"
+                                    for name in STAGES)
                 lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | {result['delay'] * 1e9:.4f} | "
-                             f"{error:+.2f}% | {result['crossings']} | {result['step'] * 1e12:.2f} | "
-                             f"{result['bus_delay'] * 1e9:.4f} |")
+                             f"{error:+.2f}% | {stages} | {result['crossings']} | {result['step'] * 1e12:.2f} |")
     return lines + [""]
 
 

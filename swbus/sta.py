@@ -77,12 +77,30 @@ def run_sta(folder, values, name):
 
 
 ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$")
+PIN_LINE = re.compile(r"^\s*(?:-?[\d.]+\s+){2,3}(-?[\d.]+)\s+[v^]\s+(\S+)\s+\(.*\)\s*$")
+
+
+def pin_arrivals(text, time_scale):
+    """Arrival at each pin of a text report's data path, in seconds; a pin given twice fails."""
+    arrivals = {}
+    for line in text.splitlines():
+        if "data arrival time" in line:
+            break
+        match = PIN_LINE.match(line)
+        if not match:
+            continue
+        pin = match.group(2)
+        if pin in arrivals:
+            raise SwbusError(f"pin {pin} is given twice in a path report")
+        arrivals[pin] = float(match.group(1)) * time_scale
+    return arrivals
 
 
 def read_paths(prefix, time_scale):
-    """The victim's rising and falling paths of a session: the JSON path, and its arrival in seconds.
+    """The victim's rising and falling paths of a session: the JSON path, its arrival in seconds, and the
+    arrival at each of its pins.
 
-    The JSON report gives four significant digits, so the arrival is taken from the text report,
+    The JSON report gives four significant digits, so the arrivals are taken from the text report,
     which gives six decimals of the library's time unit.
     """
     paths = {}
@@ -101,7 +119,8 @@ def read_paths(prefix, time_scale):
         arrivals = [float(m.group(1)) for m in map(ARRIVAL.match, text.read_text().splitlines()) if m]
         if len(arrivals) != 2 or arrivals[0] != -arrivals[1]:
             raise SwbusError(f"{text}: the data arrival time is not given once, then negated, in the summary")
-        paths[edge] = {**checks[0], "arrival": arrivals[0] * time_scale}
+        paths[edge] = {**checks[0], "arrival": arrivals[0] * time_scale,
+                       "arrivals": pin_arrivals(text.read_text(), time_scale)}
     return paths
 
 
@@ -126,16 +145,21 @@ def stages(path, clock_transition):
     """Cell and wire steps of a path, from the launching clock pin on; that pin's slew is the clock transition.
 
     The JSON report gives the launching clock pin a slew of 0 although the text report shows the
-    clock transition, so the clock transition of the SDC is taken there.
+    clock transition, so the clock transition of the SDC is taken there. Delays come from the text
+    report's arrivals, and a pin that it lacks fails.
     """
     clock = path.get("source_clock_path", [])
     points = clock[-1:] + path.get("source_path", [])
     if len(points) < 3 or not clock:
         raise SwbusError(f"path to {path.get('endpoint')} has {len(points)} points")
+    arrivals = path.get("arrivals", {})
+    missing = [point["pin"] for point in points if point["pin"] not in arrivals]
+    if missing:
+        raise SwbusError(f"path to {path.get('endpoint')}: the text report gives no arrival at {', '.join(missing)}")
     found = []
     for before, after in zip(points, points[1:]):
         slew_in = clock_transition if before is points[0] else before["slew"]
-        delay = after["arrival"] - before["arrival"]
+        delay = arrivals[after["pin"]] - arrivals[before["pin"]]
         if before.get("instance") and before.get("instance") == after.get("instance"):
             found.append(Stage(before["instance"], before["cell"], before["pin"].split("/")[-1],
                                after["pin"].split("/")[-1], delay, slew_in, after["slew"],

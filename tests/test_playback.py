@@ -20,16 +20,18 @@ def crossing_deck(tmp_path, out_points):
     empty.write_text("* no cells\n")
     sources = ["vgate gate_v 0 pwl(0 0 1n 0 1.1n 1.8)",
                "vq q_v 0 pwl(0 1.8 1.2n 1.8 1.3n 0)",
+               "vdrive drive_v_z 0 pwl(0 1.8 1.3n 1.8 1.5n 0)",
                "vrecv receive_v_a 0 pwl(0 1.8 1.4n 1.8 1.6n 0)",
                "vout out_v 0 pwl(" + " ".join(f"{t}n {v}" for t, v in out_points) + ")"]
     values = {"case": "made-up", "kind": "quiet", "edge": "rise", "models": "", "netlist": empty, "temp": "25",
               "supplies": "", "instances": "", "parasitics": "", "sources": "\n".join(sources),
               "loads": "rload out_v 0 1meg", "q": "q_v", "out": "out_v", "gate": "gate_v", "launch": "0.9n",
               "gate_level": "0.9", "out_level": "0.9", "out_direction": "rise", "driver_in": "q_v",
-              "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall", "bus_direction": "fall",
+              "driver_out": "drive_v_z", "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall", "bus_direction": "fall",
               "extra": ""}
     deck = render("path.sp", values, [{"max_step": "1e-12", "stop": "6e-09"}])
-    return execute(Run(tmp_path / "run", deck, 1, ("before", "settled", "delay", "first", "bus", "q_at")))
+    return execute(Run(tmp_path / "run", deck, 1, ("before", "settled", "delay", "first", "bus", "q_at", "gate_at",
+                                                   "z_at", "a_at")))
 
 
 def test_one_clean_crossing(tools, tmp_path):
@@ -37,6 +39,18 @@ def test_one_clean_crossing(tools, tmp_path):
     # hand calculation: the gate crosses 0.9 V at 1.05 ns, the output at 2.1 ns
     assert value["delay"] == pytest.approx(1.05e-9, abs=2e-12)
     assert value["first"] == pytest.approx(value["delay"], abs=1e-12)
+
+
+def test_stage_ends_against_the_waveforms(tools, tmp_path):
+    from swbus.playback import stage_delays
+
+    value = crossing_deck(tmp_path, [(0, 0), (2.0, 0), (2.2, 1.8)]).values[0]
+    # hand calculation: 0.9 V is crossed by the gate at 1.05 ns, Q at 1.25 ns, the driver output at
+    # 1.4 ns, the receiver input at 1.5 ns and the output at 2.1 ns
+    expected = {"latch": 0.2e-9, "driver": 0.15e-9, "wire": 0.1e-9, "receiver": 0.6e-9}
+    found = stage_delays(value)
+    assert found == pytest.approx(expected, abs=2e-12)
+    assert sum(found.values()) == pytest.approx(value["delay"], abs=1e-15)
 
 
 def test_dip_back_and_cross_again_counts_the_last(tools, tmp_path):
@@ -215,6 +229,35 @@ def test_half_the_time_step_agrees_within_half_a_percent(tools, build):
     assert half_rise["step"] == pytest.approx(full_rise["step"] / 2, rel=1e-9, abs=0)
     for full, half in ((full_rise, half_rise), (full_fall, half_fall)):
         assert abs(half["delay"] - full["delay"]) <= 0.005 * half["delay"]
+
+
+def test_the_stages_add_up_to_the_path_on_both_sides(tools, build):
+    from swbus.bus import CLOCK_TRANSITION, bus_cells
+    from swbus.header import read_header
+    from swbus.playback import STAGES, STEP_SHARE, plan_run, run_plans
+    from swbus.report import stage_delays
+    from swbus.sta import time_case
+
+    kit = load_kit("sky130hd")
+    case = check_case(dict(CASE), "test")
+    folder, cells = write_case(case, LIBRARY)
+    timed = json.loads(json.dumps(time_case(folder, LIBRARY, cells, (1, 2), CLOCK_TRANSITION)))
+    header = read_header(kit.liberty(kit.signed_corners[0]))
+    edges = ("rise", "fall")
+    played = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
+                        for edge in edges], kit, header, 2)
+    for edge, result in zip(edges, played):
+        sta = stage_delays(timed["1"][edge])
+        # the text report gives each arrival to 1 fs
+        assert sum(sta.values()) == pytest.approx(timed["1"][edge]["delay"], abs=2e-15, rel=0)
+        assert sta["driver"] + sta["wire"] == pytest.approx(timed["1"][edge]["bus_delay"], abs=2e-15, rel=0)
+        spice = result["stages"]
+        assert set(spice) == set(STAGES) and all(value > 0 for value in spice.values())
+        assert sum(spice.values()) == pytest.approx(result["delay"], abs=1e-15, rel=0)
+        # driver plus wire against the bus delay, which ngspice measures with its own trigger and target
+        assert spice["driver"] + spice["wire"] == pytest.approx(result["bus_delay"], abs=0.5e-12, rel=0)
+        for name in STAGES:
+            assert spice[name] == pytest.approx(sta[name], rel=0.3, abs=5e-12)
 
 
 def timed_and_found(sta_delays, spice_delays):

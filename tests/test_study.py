@@ -13,6 +13,7 @@ def offset_deck(tmp_path, aggressor_points):
     sources = ["vgate gate_v 0 pwl(0 0 1n 0 1.1n 1.8)",
                "vq q_v 0 pwl(0 1.8 1.9n 1.8 2.1n 0)",
                "vqa q_a1 0 pwl(" + " ".join(f"{t}n {v}" for t, v in aggressor_points) + ")",
+               "vdrive drive_v_z 0 pwl(0 1.8 2.2n 1.8 2.4n 0)",
                "vrecv receive_v_a 0 pwl(0 1.8 2.4n 1.8 2.6n 0)",
                "vout out_v 0 pwl(0 0 2.6n 0 2.8n 1.8)"]
     extra = ("meas tran victim_at when v(q_v)=0.9 fall=1 td=0.9n\n"
@@ -21,8 +22,8 @@ def offset_deck(tmp_path, aggressor_points):
               "temp": "25", "supplies": "", "instances": "", "parasitics": "", "sources": "\n".join(sources),
               "loads": "rload out_v 0 1meg", "q": "q_v", "out": "out_v", "gate": "gate_v", "launch": "0.9n",
               "gate_level": "0.9", "out_level": "0.9", "out_direction": "rise", "driver_in": "q_v",
-              "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall", "bus_direction": "fall",
-              "extra": extra}
+              "driver_out": "drive_v_z", "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall",
+              "bus_direction": "fall", "extra": extra}
     deck = render("path.sp", values, [{"max_step": "1e-12", "stop": "6e-09"}])
     measures = ("before", "settled", "delay", "first", "bus", "q_at", "victim_at", "aggressor_at")
     value = execute(Run(tmp_path / "run", deck, 1, measures)).values[0]
