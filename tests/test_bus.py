@@ -200,11 +200,14 @@ def test_a_driver_whose_paths_miss_leaves_its_cases_out_of_ci_and_the_library(tm
     from swbus.bus import ci_cases
 
     kit = load_kit("sg13g2")
-    assert set(kit.path_misses) == {"sg13g2_ebufn_8", "sg13g2_einvn_8"}
+    assert kit.path_misses == {}
+    assert {case.driver for case in ci_cases(kit)} == set(kit.tristate)
+    missed = tmp_path / "sg13g2.toml"
+    missed.write_text(kit.source.read_text() + '\n[path_misses]\nsg13g2_einvn_8 = "+10.5% opposite rise at N = 4"\n')
+    kit = load_kit("sg13g2", tmp_path)
+    assert set(kit.path_misses) == {"sg13g2_einvn_8"}
     chosen = ci_cases(kit)
-    assert chosen and not [case for case in chosen if case.driver in kit.path_misses]
-    assert {case.driver for case in chosen} == set(kit.tristate) - set(kit.path_misses)
-    stray = tmp_path / "sg13g2.toml"
-    stray.write_text(kit.source.read_text().replace('sg13g2_einvn_8 = "', 'sg13g2_inv_1 = "', 1))
+    assert chosen and {case.driver for case in chosen} == set(kit.tristate) - {"sg13g2_einvn_8"}
+    missed.write_text(missed.read_text().replace('sg13g2_einvn_8 = "', 'sg13g2_inv_1 = "', 1))
     with pytest.raises(SwbusError, match="path_misses names sg13g2_inv_1"):
         load_kit("sg13g2", tmp_path)

@@ -4,7 +4,9 @@ import re
 from conftest import ROOT
 
 # the rows that the lock lets the project's list hold
-ALLOWED = ["sky130hd:liberty:*/present", "sg13g2:liberty:*/present", "swbus:*"]
+ALLOWED = ["sky130hd:liberty:*/present", "sg13g2:liberty:*/present", "sky130hd-extracted:liberty:*/present",
+           "sg13g2-extracted:liberty:*/present", "sky130hdll:liberty:*/present",
+           "sky130hdll-extracted:liberty:*/present", "swbus:*"]
 ACCURACY = {"arcs", "reference", "spec", "goals"}
 
 
