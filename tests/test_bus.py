@@ -211,3 +211,43 @@ def test_a_driver_whose_paths_miss_leaves_its_cases_out_of_ci_and_the_library(tm
     missed.write_text(missed.read_text().replace('sg13g2_einvn_8 = "', 'sg13g2_inv_1 = "', 1))
     with pytest.raises(SwbusError, match="path_misses names sg13g2_inv_1"):
         load_kit("sg13g2", tmp_path)
+
+
+REPORT = """\
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+               0.100000    0.000000    0.000000   clock gate_v (rise edge)
+               0.100000    0.000000    0.000000 ^ latch_v/GATE (sky130_fd_sc_hd__dlxtp_1)
+   0.004112    0.050831    0.241917    0.241917 ^ latch_v/Q (sky130_fd_sc_hd__dlxtp_1)
+               0.050831    0.000000    0.241917 ^ drive_v/A (sky130_fd_sc_hd__einvp_2)
+   0.048266    0.179243    0.156751    0.398668 v drive_v/Z (sky130_fd_sc_hd__einvp_2)
+                                       0.398668   data arrival time
+               0.100000   20.000000   20.000000   clock gate_v (rise edge)
+"""
+
+
+def test_pin_arrivals_of_a_text_report_and_a_pin_given_twice():
+    from swbus.sta import pin_arrivals
+
+    found = pin_arrivals(REPORT, 1e-9)
+    assert found == pytest.approx({"latch_v/GATE": 0.0, "latch_v/Q": 0.241917e-9, "drive_v/A": 0.241917e-9,
+                                   "drive_v/Z": 0.398668e-9}, abs=1e-18)
+    doubled = REPORT.replace("v drive_v/Z", "v latch_v/Q")
+    with pytest.raises(SwbusError, match="given twice"):
+        pin_arrivals(doubled, 1e-9)
+
+
+def test_a_stage_whose_pin_the_text_report_lacks_fails():
+    from swbus.sta import pin_arrivals
+
+    points = [{"instance": "latch_v", "cell": "dlxtp", "pin": pin, "arrival": 0.0, "slew": 0.0}
+              for pin in ("latch_v/GATE", "latch_v/Q")] + [
+             {"instance": "drive_v", "cell": "einvp", "pin": pin, "arrival": 0.0, "slew": 0.0}
+             for pin in ("drive_v/A", "drive_v/Z")]
+    path = {"source_clock_path": points[:1], "source_path": points[1:], "endpoint": "out_v",
+            "arrivals": pin_arrivals(REPORT, 1e-9)}
+    found = stages(path, 100e-12)
+    assert [round(stage.delay * 1e15) for stage in found] == [241917, 0, 156751]
+    del path["arrivals"]["drive_v/A"]
+    with pytest.raises(SwbusError, match="no arrival at drive_v/A"):
+        stages(path, 100e-12)

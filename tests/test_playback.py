@@ -14,13 +14,13 @@ CASE = {"kit": "sky130hd", "driver": "sky130_fd_sc_hd__ebufn_1", "segments": 3, 
         "layer": "met1", "eta": 1.0}
 
 
-def crossing_deck(tmp_path, out_points):
+def crossing_deck(tmp_path, out_points, drive="pwl(0 1.8 1.3n 1.8 1.5n 0)"):
     """The path deck's measures on waveforms written here: a gate edge at 1 ns and the given output."""
     empty = tmp_path / "empty.sp"
     empty.write_text("* no cells\n")
     sources = ["vgate gate_v 0 pwl(0 0 1n 0 1.1n 1.8)",
                "vq q_v 0 pwl(0 1.8 1.2n 1.8 1.3n 0)",
-               "vdrive drive_v_z 0 pwl(0 1.8 1.3n 1.8 1.5n 0)",
+               f"vdrive drive_v_z 0 {drive}",
                "vrecv receive_v_a 0 pwl(0 1.8 1.4n 1.8 1.6n 0)",
                "vout out_v 0 pwl(" + " ".join(f"{t}n {v}" for t, v in out_points) + ")"]
     values = {"case": "made-up", "kind": "quiet", "edge": "rise", "models": "", "netlist": empty, "temp": "25",
@@ -51,6 +51,11 @@ def test_stage_ends_against_the_waveforms(tools, tmp_path):
     found = stage_delays(value)
     assert found == pytest.approx(expected, abs=2e-12)
     assert sum(found.values()) == pytest.approx(value["delay"], abs=1e-15)
+
+
+def test_a_driver_output_that_never_crosses_fails(tools, tmp_path):
+    with pytest.raises(RunFailed, match="z_at"):
+        crossing_deck(tmp_path, [(0, 0), (2.0, 0), (2.2, 1.8)], drive="pwl(0 1.8 1.3n 1.8 1.5n 1.0)")
 
 
 def test_dip_back_and_cross_again_counts_the_last(tools, tmp_path):
