@@ -27,11 +27,9 @@ MAX_STEP = 1.9e-12
 # a point that ngspice gives up on is run again alone with this largest step
 RETRY_STEP = 1.7e-12
 REFERENCE_SEPARATION = 2e-9
-# a point's result can depend on the points run before it in the same ngspice process, so the rows
-# of a step are split into at most PARTS runs of at least MIN_ROWS rows, whatever the number of
-# workers, and a value is the same on a machine of any size
+# a point's values do not depend on the other points of its ngspice run, so the rows of a step are
+# split among the workers, with at least this many rows a run to pay for loading the models
 MIN_ROWS = 48
-PARTS = 4
 START_POINTS = 7
 SPACING_POWER = 0.25
 MAX_TRANSIENTS = 3000
@@ -348,11 +346,11 @@ class Tables:
         """Run {(constraint, point): [separations]}; values as {name: [[value per level]]}.
 
         Loading the device models costs seconds a run, so the rows of every constraint share at most
-        PARTS runs, which the workers take in parallel.
+        one run a worker.
         """
         rows = [(constraint, level, point, separation) for (constraint, point), separations in asked.items()
                 for separation in separations for level in constraint.levels]
-        count = max(1, min(PARTS, -(-len(rows) // MIN_ROWS)))
+        count = max(1, min(self.workers, -(-len(rows) // MIN_ROWS)))
         chunks = [rows[k::count] for k in range(count)]
         call = next(self.calls)
         runs = [constraint_run(self.bench, chunk, self.folder / f"{stage}{call}" / f"part{k}", self.load)
@@ -362,8 +360,7 @@ class Tables:
         self.cpu += sum(result.cpu for result in results)
 
         # ngspice can give up on a step at a breakpoint that falls on a whole number of largest
-        # steps, or after another analysis of the same run, so a failed point is run again alone
-        # with a slightly other largest step
+        # steps, so a failed point is run again alone with a slightly other largest step
         alone = [(row, runs[k].folder.parent / f"alone{k}-{index}")
                  for k, (chunk, result) in enumerate(zip(chunks, results)) for index in result.failed
                  for row in [chunk[index]]]
