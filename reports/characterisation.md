@@ -204,5 +204,5 @@ The last sign-off run ended in OPEN.
 | sg13g2_einvn_2 | 2138 | 292 |
 | sg13g2_einvn_4 | 2192 | 324 |
 | sg13g2_einvn_8 | 2074 | 268 |
-| sg13g2_dlhq_1 | 3620 | 3116 |
+| sg13g2_dlhq_1 | 3620 | 3211 |
 | sg13g2_inv_1 | 1591 | 126 |
