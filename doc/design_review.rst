@@ -329,18 +329,33 @@ Findings while timing the bus
        the scaled SPEF against a garbled line, and the unscaled SPEF read alike at factors 1 and 2,
        which fails once OpenSTA honours the option)
    * - DR-24
-     - A latch constraint point's value depends on the points run before it in the same ngspice
-       process. With the rows of a step split among as many processes as there were workers, CI
-       on 2 cores wrote one hold value of each latch 0.5 ps away from the committed one, and the
-       sign-off's rebuilt check failed. With the split fixed, the refinement of sg13g2_dlhq_1 ends
-       with D-GATE.setup_falling.fall 1.125 of the bound (2.25 ps at D 0.358 ns, GATE 0.578 ns)
-       at 2,920 of its 3,000 transients, where the committed grid of the last release had passed:
-       the outcome of that refinement is as close to its limit as the split's noise.
+     - CI on 2 cores wrote one hold value of each latch 0.5 ps away from the committed one
+       (sky130_fd_sc_hd__dlxtp_1 hold_falling fall at D 0.01 ns and GATE 0.01 ns, -29.578 ps
+       against -29.078 ps), and the sign-off's rebuilt check failed. This was put down to a point's
+       value depending on the points run before it in the same ngspice process, and the rows of a
+       step were split into at most 4 processes whatever the number of workers. The refinement of
+       sg13g2_dlhq_1 then ended with D-GATE.setup_falling.fall 1.125 of the bound (2.25 ps at
+       D 0.358 ns, GATE 0.578 ns) at 2,920 of its 3,000 transients, which was read as the split's
+       noise.
      - high
-     - The rows of a step go to at most 4 processes of at least 48 rows, whatever the number of
-       workers. The table that misses is left out of the written library alone, and listed by name
-       with its error; a table that missed when its grid was refined stays left out without
-       ``--refine``. A check point that misses is measured to 0.25 ps, not 1 ps.
-     - ``tests/test_left_out.py`` (a table just past the bound stays a miss, a constraint miss
-       leaves out its table and a delay miss the cell); ``tests/test_constraint.py`` (a measuring
-       search settles only at its precision); the row in ``signoff/pending``
+     - No dependence on other points was found. The 2,920 transients of the sg13g2_dlhq_1
+       refinement, run again in reverse order within each of their 97 processes, gave the same
+       five measures to every printed digit, and so did 150 points of each latch run one to a
+       process against the same points run together. The operating point and the number of time
+       points of a run were the same after a run that left Q at either level. The CI value is the
+       search path instead. The build without ``--refine`` then searched every point again from
+       1 ps about its committed value, and that search, run alone, settles the point at
+       -29.578 ps, where the corner search settles it at -29.688 ps. Committed values are now
+       confirmed without ``--refine``, and the rows of a step are split among the workers again,
+       at least 48 rows a process. The sg13g2_dlhq_1 refinement run again with 3 processes a step
+       ends on the same grid with the same values and the same miss, so the table that misses is
+       left out of the written library alone and listed by name with its error; a table that
+       missed when its grid was refined stays left out without ``--refine``. A check point that
+       misses is measured to 0.25 ps, not 1 ps.
+     - ``tests/test_constraint_neighbours.py`` (the sg13g2_dlhq_1 setup_falling fall point at
+       D 0.358 ns and GATE 0.578 ns settles within 0.05 ps of its value alone when every run of
+       its search follows three other points, and the rows of a step at and just past 48 rows a
+       process and one process a worker); ``tests/test_constraint.py`` (a confirmed value is kept
+       exactly, a measuring search settles only at its precision); ``tests/test_left_out.py`` (a
+       table just past the bound stays a miss, a constraint miss leaves out its table and a delay
+       miss the cell); the row in ``signoff/pending``

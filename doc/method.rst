@@ -128,22 +128,26 @@ one, and both change smoothly with the separation near the limit. A pulse width 
 not, so it takes the end that passed. The largest time step of a constraint run is 1.9 ps, because
 the limit moved by 0.4 ps between 5 ps and 2 ps and not at all below (sky130_fd_sc_hd__dlxtp_1, a
 probe of its four tables and pulse width at two points each, not committed). A step runs
-the open points of every table of the latch together, in at most 4 ngspice processes of at least
-48 rows, because a process loads the device models (about 10 s on sky130) and a transient costs a
-fraction of a second. The split never follows the number of workers: a point's result can depend
-on the points run before it in the same process, and with the split following the workers, CI on
-2 cores wrote one hold value of each latch 0.5 ps away from the committed one (sky130 -29.578 ps
-against -29.078 ps, the sign-off's rebuilt check of a clean-clone CI run). ngspice can give up on a time step at a breakpoint that falls on a whole number of largest steps
-(a sg13g2 pulse-width point ending at 6.054 ns with a 2 ps step ran through at 1.9 ps), and it
-carries some state from one analysis to the next within a process, so a point that fails in a
-shared run is run once more alone with a largest step of 1.7 ps, and fails the search if it fails
-again. A bracket that holds no change
-doubles until it does, and an outcome that does not grow with separation stops the search.
+the open points of every table of the latch together, split among the workers in ngspice
+processes of at least 48 rows, because a process loads the device models (about 10 s on sky130)
+and a transient costs a fraction of a second. A point's values do not depend on the other points
+of its process, so the split cannot move a value. The 2,920 transients of a sg13g2_dlhq_1
+refinement, run again in reverse order within each of their 97 processes, gave the same five
+measures to every printed digit, and so did 150 points of each latch run one to a process against
+the same points run together. ngspice can give up on a time step at a breakpoint that falls on a
+whole number of largest steps (a sg13g2 pulse-width point ending at 6.054 ns with a 2 ps step ran
+through at 1.9 ps), so a point that fails in a shared run is run once more alone with a largest
+step of 1.7 ps, and fails the search if it fails again. A bracket that holds no change doubles
+until it does, and an outcome that does not grow with separation stops the search.
 
 The corners of each table are searched first from a bracket of 100 ps about zero, then its edges,
 then its inside, each from a bracket of 4 ps about a value interpolated in the square roots of the
-slews, because setup and hold move with about the square root of each slew. Without ``--refine``
-every point starts from 1 ps about the committed table's value.
+slews, because setup and hold move with about the square root of each slew. A value depends on
+the path of its search by up to the 1 ps precision, because the seed places the brackets. The
+sky130_fd_sc_hd__dlxtp_1 hold_falling fall point at D 0.01 ns and GATE 0.01 ns settles at
+-29.688 ps from the corner bracket and at -29.578 ps from 1 ps about -29.078 ps. Without
+``--refine`` every point is therefore confirmed from the committed table's value: the value stands
+when it passes and the separation 1 ps shorter fails, and is searched afresh from there otherwise.
 
 A constraint table starts on 7 points an axis over the kit's constraint index range, spaced evenly
 in the fourth root of the slew: the error of a straight line through a square-root curve grows as
