@@ -136,7 +136,8 @@ refinement, run again in reverse order within each of their 97 processes, gave t
 measures to every printed digit, and so did 150 points of each latch run one to a process against
 the same points run together. ngspice can give up on a time step at a breakpoint that falls on a
 whole number of largest steps (a sg13g2 pulse-width point ending at 6.054 ns with a 2 ps step ran
-through at 1.9 ps), so a point that fails in a shared run is run once more alone with a largest
+through at 1.9 ps, a failure that 108 points run near it for this release did not repeat), so a
+point that fails in a shared run is run once more alone with a largest
 step of 1.7 ps, and fails the search if it fails again. A bracket that holds no change doubles
 until it does, and an outcome that does not grow with separation stops the search.
 
@@ -465,8 +466,8 @@ sg13g2_einvn_8, +13.3% to +15.9% above the playback, until the held enable arcs 
 the SDC (design review DR-25). With that line every case of ``make`` lies between +0.3% and +7.4%
 of its playback on sky130hd and between -2.5% and +3.8% on sg13g2. The stages still differ more
 than the paths do: on the sg13g2 buses OpenSTA's driver stage is 10 to 89 ps above ngspice and its
-wire stage up to 172 ps below it, because ``dmp_ceff_elmore`` drives the RC network from a
-single-ramp driver model. The kit flow's own set-up keeps that calculator for NLDM libraries, and
+wire stage up to 172 ps below it, errors of opposite sign that largely cancel over the path
+(``reports/paths.md``). The kit flow's own set-up keeps that calculator for NLDM libraries, and
 so does ``sta/path.tcl``. A probe of every case with ``dmp_ceff_two_pole`` and ``arnoldi``, before
 the line was added and not committed, gave -10.3% and +20.1% at worst. The planted fault ``tests/faults/miller_factor_one.patch`` makes the
 opposite-switching OpenSTA session read the SPEF at factor 1 and must fail the opposite row of
