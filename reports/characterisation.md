@@ -12,18 +12,19 @@ The last sign-off run ended in PASS.
 | `kit_median_error_tt_025C_1v80_plain_pct` | 10.2 |
 | `spec.constraints` | 0.625 |
 | `spec.disable` | 0.469 |
-| `spec.paths_ebufn_1_n3_met1_18um_eta1_opposite` | 2.08 |
+| `spec.paths` | 6.24 |
+| `spec.paths_ebufn_1_n3_met1_18um_eta1_opposite` | 2.07 |
 | `spec.paths_ebufn_1_n3_met1_18um_eta1_quiet` | 2.43 |
 | `spec.paths_ebufn_1_n4_met1_18um_eta1_opposite` | 2.02 |
 | `spec.paths_ebufn_1_n4_met1_18um_eta1_quiet` | 2.09 |
 | `spec.paths_ebufn_1_n5_met1_18um_eta1_opposite` | 1.87 |
 | `spec.paths_ebufn_1_n5_met1_18um_eta1_quiet` | 2.05 |
-| `spec.paths_ebufn_8_n4_met1_150um_eta1_opposite` | 1.77 |
-| `spec.paths_ebufn_8_n4_met1_150um_eta1_quiet` | 1.98 |
+| `spec.paths_ebufn_8_n4_met1_150um_eta1_opposite` | 1.03 |
+| `spec.paths_ebufn_8_n4_met1_150um_eta1_quiet` | 1.84 |
 | `spec.paths_einvn_4_n4_met1_75um_eta1_opposite` | 4.16 |
-| `spec.paths_einvn_4_n4_met1_75um_eta1_quiet` | 6.25 |
+| `spec.paths_einvn_4_n4_met1_75um_eta1_quiet` | 6.24 |
 | `spec.paths_einvp_2_n4_met1_40um_eta1_opposite` | 3.67 |
-| `spec.paths_einvp_2_n4_met1_40um_eta1_quiet` | 5.63 |
+| `spec.paths_einvp_2_n4_met1_40um_eta1_quiet` | 5.62 |
 
 | cell | disable bench, worst error / bound |
 |---|---|
@@ -104,28 +105,35 @@ The last sign-off run ended in OPEN.
 | sign-off figure | value |
 |---|---|
 | `kit_median_error_typ_1p20V_25C_constraints_pct` | 6.58 |
-| `kit_median_error_typ_1p20V_25C_plain_pct` | 5.79 |
+| `kit_median_error_typ_1p20V_25C_plain_pct` | 5.99 |
 | `spec.constraints` | 0.736 |
-| `spec.disable` | 0.491 |
-| `spec.paths_ebufn_2_n3_Metal2_155um_eta1_opposite` | 1.98 |
-| `spec.paths_ebufn_2_n3_Metal2_155um_eta1_quiet` | 2.78 |
-| `spec.paths_ebufn_2_n4_Metal2_155um_eta1_opposite` | 1.53 |
-| `spec.paths_ebufn_2_n4_Metal2_155um_eta1_quiet` | 2.14 |
-| `spec.paths_ebufn_2_n5_Metal2_155um_eta1_opposite` | 0.883 |
-| `spec.paths_ebufn_2_n5_Metal2_155um_eta1_quiet` | 1.46 |
-| `spec.paths_ebufn_4_n4_Metal2_225um_eta1_opposite` | 3.78 |
-| `spec.paths_ebufn_4_n4_Metal2_225um_eta1_quiet` | 4.43 |
-| `spec.paths_einvn_2_n4_Metal2_165um_eta1_opposite` | 1.76 |
-| `spec.paths_einvn_2_n4_Metal2_165um_eta1_quiet` | 2.54 |
-| `spec.paths_einvn_4_n4_Metal2_225um_eta1_opposite` | 2.47 |
-| `spec.paths_einvn_4_n4_Metal2_225um_eta1_quiet` | 2.72 |
+| `spec.disable` | 0.705 |
+| `spec.paths` | 2.7 |
+| `spec.paths_ebufn_2_n3_Metal2_155um_eta1_opposite` | 1.42 |
+| `spec.paths_ebufn_2_n3_Metal2_155um_eta1_quiet` | 2.04 |
+| `spec.paths_ebufn_2_n4_Metal2_155um_eta1_opposite` | 0.505 |
+| `spec.paths_ebufn_2_n4_Metal2_155um_eta1_quiet` | 1.11 |
+| `spec.paths_ebufn_2_n5_Metal2_155um_eta1_opposite` | 0.688 |
+| `spec.paths_ebufn_2_n5_Metal2_155um_eta1_quiet` | 0.176 |
+| `spec.paths_ebufn_4_n4_Metal2_225um_eta1_opposite` | 1.86 |
+| `spec.paths_ebufn_4_n4_Metal2_225um_eta1_quiet` | 1.38 |
+| `spec.paths_ebufn_8_n4_Metal2_250um_eta1_opposite` | 1.69 |
+| `spec.paths_ebufn_8_n4_Metal2_250um_eta1_quiet` | 2.7 |
+| `spec.paths_einvn_2_n4_Metal2_165um_eta1_opposite` | 0.815 |
+| `spec.paths_einvn_2_n4_Metal2_165um_eta1_quiet` | 1.65 |
+| `spec.paths_einvn_4_n4_Metal2_225um_eta1_opposite` | 1.25 |
+| `spec.paths_einvn_4_n4_Metal2_225um_eta1_quiet` | 0.139 |
+| `spec.paths_einvn_8_n4_Metal2_250um_eta1_opposite` | 0.594 |
+| `spec.paths_einvn_8_n4_Metal2_250um_eta1_quiet` | 1.8 |
 
 | cell | disable bench, worst error / bound |
 |---|---|
 | sg13g2_ebufn_2 | 0.49 |
 | sg13g2_ebufn_4 | 0.45 |
+| sg13g2_ebufn_8 | 0.44 |
 | sg13g2_einvn_2 | 0.47 |
 | sg13g2_einvn_4 | 0.43 |
+| sg13g2_einvn_8 | 0.70 |
 
 | cell | table | slew points | load points | transients | worst validation error / bound |
 |---|---|---|---|---|---|
