@@ -302,20 +302,20 @@ switching kind (``reports/model-KIT-SWEEP.png``).
 Results
 -------
 
-The figures here come from ``make model`` run on 2026-12-20 on the 41-offset study of every
-case of both kits (14 a kit; the sg13g2 ebufn_8 and einvn_8 cases are left out with their
-drivers), and ``reports/model.md`` holds them case by case.
+The figures here come from ``swbus model`` run on 2026-12-20 on the 41-offset study of every
+case of both kits (14 sky130hd cases and 20 sg13g2 cases, with sg13g2_ebufn_8 and sg13g2_einvn_8
+back in the library), and ``reports/model.md`` holds them case by case.
 
 ==========  ==================  ===========  ===================  ==================
 kit         median error size   worst error  thresholds decided   bounds that fail
 ==========  ==================  ===========  ===================  ==================
 sky130hd    11.5 %              +310.2 %     87 of 112            none
-sg13g2      13.3 %              +231.3 %     102 of 112           none
+sg13g2      14.5 %              +231.3 %     150 of 160           none
 ==========  ==================  ===========  ===================  ==================
 
 The late thresholds are all decided and the model's lie within 0.11 ns (sky130hd) and 0.10 ns
 (sg13g2) of the simulated ones at the median. The early thresholds of the model lie 2.1 ns and
-2.6 ns further out at the median: the model's noise pulse lasts longer than the transistor-level
+2.4 ns further out at the median: the model's noise pulse lasts longer than the transistor-level
 one. The double pole keeps the area and centroid of the linear pulse and its eq. 11 duration runs
 three to five steps of G1 τn; which part of the difference comes from the pulse shape and which
 from the nonlinear drivers was not separated here. The largest errors are of two kinds. Opposite noise that arrives just after the

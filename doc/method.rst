@@ -486,8 +486,9 @@ runs, both victim edges. Its runs are:
   that the offset between their driver inputs and the victim's sweeps a window of three times the
   case's quiet bus delay on either side (design review DR-21), 41 points in ``make`` and 9 in CI;
   CI studies only the ``ci_sample`` driver's case at N = 4 and η = 1 of each kit, because the 41
-  offsets of that sky130 case took 35 CPU minutes and of the sg13g2 one 20 (this release's
-  ``swbus study`` runs), about 12 CPU hours for every case of both kits;
+  offsets of that sky130 case took 41 CPU minutes and of the sg13g2 one 15, and every case took
+  12.2 CPU hours on sky130hd (14 cases) and 5.0 on sg13g2 (20 cases), summed over the runs of
+  this release's ``swbus study`` with other jobs on the machine;
 * the victim alone with its coupling grounded at factors 2, 3 and 4.
 
 The offset of a run is measured, from the victim's and the first aggressor's driver inputs crossing

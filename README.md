@@ -8,7 +8,7 @@ On a fresh machine with the tools below, from the project's root:
 
     make          # characterise every cell on the committed grids, write its Liberty under build/lib,
                   # build every bus case under build/bus, time it with OpenSTA, play it back in ngspice,
-                  # sweep its neighbours over offset (the correlation study; about 12 CPU hours), and
+                  # sweep its neighbours over offset (the correlation study; about 17 CPU hours), and
                   # play the single-pole crosstalk model back against that study (reports/model.md)
     make test     # install the package with its test extras into .venv and run the tests
 
