@@ -105,7 +105,7 @@ def characterisation_report(kits=KITS):
     return target
 
 
-def stage_delays(edge):
+def timed_stages(edge):
     """Latch, driver, wire and receiver delays of a timed path, ending at the nodes where the playback
     measures them: the net from Q to the driver input counts with the latch, and the receiver's output
     port with the receiver."""
@@ -147,7 +147,7 @@ def paths_report(kits=KITS):
             data = json.loads(path.read_text())
             for factor, edges in sorted(data["factors"].items()):
                 for edge, values in edges.items():
-                    delays = stage_delays(values)
+                    delays = timed_stages(values)
                     lines.append(
                         f"| {data['case']} | {edge} | {factor} | {values['delay'] * 1e9:.4f} | "
                         + " | ".join(f"{delays[k] * 1e9:.4f}" for k in ("latch", "driver", "wire", "receiver"))
@@ -188,11 +188,11 @@ def playback_lines(kit_name, folders):
                     lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | not played back |"
                                  + " |" * 7)
                     continue
-                if "stages" not in result:
-                    raise SwbusError(f"the playback of {data['case']} {kind} {edge} has no stage crossings; "
+                if set(result.get("stages", {})) != set(STAGES):
+                    raise SwbusError(f"the playback of {data['case']} {kind} {edge} lacks some of its stages; "
                                      f"run swbus playback afresh")
                 error = 100.0 * (sta - result["delay"]) / result["delay"]
-                sta_stages = stage_delays(timed)
+                sta_stages = timed_stages(timed)
                 stages = " | ".join(f"{sta_stages[name] * 1e9:.4f} / {result['stages'][name] * 1e9:.4f}"
                                     for name in STAGES)
                 lines.append(f"| {data['case']} | {kind} | {edge} | {sta * 1e9:.4f} | {result['delay'] * 1e9:.4f} | "

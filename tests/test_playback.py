@@ -240,7 +240,7 @@ def test_the_stages_add_up_to_the_path_on_both_sides(tools, build):
     from swbus.bus import CLOCK_TRANSITION, bus_cells
     from swbus.header import read_header
     from swbus.playback import STAGES, STEP_SHARE, plan_run, run_plans
-    from swbus.report import stage_delays
+    from swbus.report import timed_stages
     from swbus.sta import time_case
 
     kit = load_kit("sky130hd")
@@ -252,7 +252,7 @@ def test_the_stages_add_up_to_the_path_on_both_sides(tools, build):
     played = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
                         for edge in edges], kit, header, 2)
     for edge, result in zip(edges, played):
-        sta = stage_delays(timed["1"][edge])
+        sta = timed_stages(timed["1"][edge])
         # the text report gives each arrival to 1 fs
         assert sum(sta.values()) == pytest.approx(timed["1"][edge]["delay"], abs=2e-15, rel=0)
         assert sta["driver"] + sta["wire"] == pytest.approx(timed["1"][edge]["bus_delay"], abs=2e-15, rel=0)

@@ -28,3 +28,28 @@ def test_empty_bins_merge_into_one_row():
 
     rows = [(-5.0, 0.0, 2), (0.0, 5.0, 0), (5.0, 10.0, 0), (10.0, 15.0, 1), (15.0, 20.0, 0), (20.0, 25.0, 3)]
     assert merged_empty(rows) == [(-5.0, 0.0, 2), (0.0, 10.0, 0), (10.0, 15.0, 1), (15.0, 20.0, 0), (20.0, 25.0, 3)]
+
+
+def test_a_playback_without_every_stage_fails_the_paths_table(build):
+    import json
+
+    from swbus.report import playback_lines
+
+    # the nets from Q and to the output port count with the latch and the receiver
+    stages = [{"delay": value} for value in (0.7e-10, 0.3e-10, 1e-10, 1e-10, 0.8e-10, 0.2e-10)]
+    edges = {edge: {"delay": 4e-10, "stages": stages} for edge in ("rise", "fall")}
+    timed = build / "bus" / "sky130hd" / "made-up" / "sta.json"
+    timed.parent.mkdir(parents=True)
+    timed.write_text(json.dumps({"case": "made-up", "factors": {"1": edges, "2": edges}}))
+    result = build / "playback" / "sky130hd" / "made-up" / "quiet-rise-0" / "result.json"
+    result.parent.mkdir(parents=True)
+    played = {"kind": "quiet", "edge": "rise", "delay": 4e-10, "crossings": 1, "step": 1e-12,
+              "stages": {"latch": 1e-10, "driver": 1e-10, "wire": 1e-10, "receiver": 1e-10}}
+    result.write_text(json.dumps(played))
+    lines = playback_lines("sky130hd", [timed])
+    assert ("| made-up | quiet | rise | 0.4000 | 0.4000 | +0.00% | 0.1000 / 0.1000 | 0.1000 / 0.1000 | "
+            "0.1000 / 0.1000 | 0.1000 / 0.1000 | 1 | 1.00 |") in lines
+    del played["stages"]["wire"]
+    result.write_text(json.dumps(played))
+    with pytest.raises(SwbusError, match="lacks some of its stages"):
+        playback_lines("sky130hd", [timed])
