@@ -481,15 +481,20 @@ lines, each driven by its own latch, on the same decks, cache and last-crossing 
 runs, both victim edges. Its runs are:
 
 * the neighbours held at 0 and at 1 by their own enabled drivers, the quiet reference of each
-  side of the sweeps (design review DR-6);
+  side of the sweeps (design review DR-6), which also measure the slope of the receiver input at
+  its last half-supply crossing for the crosstalk model's band (design review DR-27);
 * the neighbours switching the other way (opposite) and the same way, their gate clocks shifted so
   that the offset between their driver inputs and the victim's sweeps a window of three times the
   case's quiet bus delay on either side (design review DR-21), 41 points in ``make`` and 9 in CI;
   CI studies only the ``ci_sample`` driver's case at N = 4 and η = 1 of each kit, because the 41
   offsets of that sky130 case took 41 CPU minutes and of the sg13g2 one 15, and every case took
   12.2 CPU hours on sky130hd (14 cases) and 5.0 on sg13g2 (20 cases), summed over the runs of
-  this release's ``swbus study`` with other jobs on the machine;
+  the first release's ``swbus study`` with other jobs on the machine;
+* the refining runs of the opposite sweep around its largest point (below);
 * the victim alone with its coupling grounded at factors 2, 3 and 4.
+
+A case file is studied like a kit's case, ``swbus study FILE --offsets N`` with any odd N of 3 or
+more; ``--ci`` takes a kit only, because it picks the kit's own sample case.
 
 The offset of a run is measured, from the victim's and the first aggressor's driver inputs crossing
 half the supply, and is what the curves are drawn against. The window is centred on the offset
@@ -497,13 +502,26 @@ at which the driver inputs cross together: the gate clocks are shifted by the ta
 difference of the latch's Q delays of the two edges in the quiet runs, because a latch's rise and
 fall delays differ (design review DR-6).
 
-The maximum of the opposite sweep is its largest delay; a sweep whose largest delay lies at an end
-of its window fails, because its maximum was not found. Beside it stand OpenSTA's delays at
-factors 0, 1 and 2, the error of factor 2 against the maximum, and the effective coupling factor,
-the factor at which the grounded circuit meets the maximum, found twice (design review DR-19): in
-OpenSTA at factors 0 to 4 in steps of 0.5, and from the transistor-level runs grounded at factors
-1 (the quiet timed run), 2, 3 and 4, each interpolated linearly between the two factors that bracket
-the maximum. A maximum above the delay at factor 4 is reported as beyond 4, never as 4.
+The maximum of the opposite sweep is found in two steps. The largest delay of the grid comes
+first; a sweep whose largest delay lies at an end of its window fails, because its maximum was not
+found. A falling sweep's maximum sits just before a sharp drop, where the noise stops pulling the
+victim back, so the grid can under-read it (design review DR-36). The grid's largest point and its
+two neighbours then bracket a golden-section search over the target offset, one run a step, until
+the bracket is within 1% of the quiet bus delay. It takes 8 runs on the 41-point grid and 11 on the
+9-point one, and fails past 16. The searches of every case of a kit run together, one run of each a
+round, to keep the workers busy. The refined maximum and its measured offset are the study's
+figures; the grid's stand beside them.
+
+Beside the maximum stand OpenSTA's delays at factors 0, 1 and 2, the error of factor 2 against it,
+and the effective coupling factor, the factor at which the grounded circuit meets the maximum,
+found twice (design review DR-19): in OpenSTA at factors 0 to 4 in steps of 0.5, and from the
+transistor-level runs grounded at factors 1 (the quiet timed run), 2, 3 and 4, each interpolated
+linearly between the two factors that bracket the maximum. A maximum above the delay at factor 4 is
+reported as beyond 4, never as 4. OpenSTA is timed before any simulation. Its scan ends at the first
+factor whose load or slew lies beyond a table, and a maximum above the last factor timed is
+reported as beyond that factor (table end), with the case, factor and stage that ended the scan
+(design review DR-37). Factors 1 and 2 must lie inside the tables, or the study of the case fails
+before it simulates.
 
 ``swbus report`` writes ``reports/study.md``, a table a kit, and one plot a case and edge under
 ``build/report/KIT/``.

@@ -153,6 +153,8 @@ def studied_cases(args):
     from .bus import ci_cases
 
     kit, cases = cases_of(args)
+    if args.ci and args.target.endswith(".toml"):
+        raise SwbusError(f"--ci picks the kit's own sample case, so it takes a kit, not the case file {args.target}")
     if args.ci:
         # one case a kit fits CI's hour: 9 offsets of a sky130 case take about 10 CPU minutes
         cases = [case for case in ci_cases(kit) if case.driver in kit.ci_sample and case.segments == 4]
@@ -166,7 +168,8 @@ def command_study(args):
     kit, cases = studied_cases(args)
     library = library_of(kit)
     header = read_header(kit.liberty(kit.signed_corners[0]))
-    found = run_study(kit, cases, library, header, OFFSETS_CI if args.ci else OFFSETS_MAKE, args.jobs)
+    count = args.offsets or (OFFSETS_CI if args.ci else OFFSETS_MAKE)
+    found = run_study(kit, cases, library, header, count, args.jobs)
     failed = [f"{case} {edge}" for case, edges in found.items() for edge, figure in edges.items()
               if "failure" in figure]
     if failed:
@@ -233,6 +236,7 @@ def main(argv=None):
     step = commands.add_parser("study", help="sweep the neighbours of each bus case over offset in ngspice")
     step.add_argument("target", help="a kit, or a case file (.toml)")
     step.add_argument("--ci", action="store_true", help="only the ci_sample driver's case at N = 4, with 9 offsets")
+    step.add_argument("--offsets", type=int, help="offsets a sweep (odd, 3 or more); 41, or 9 with --ci")
     step.add_argument("--jobs", type=int)
     step.set_defaults(run=command_study)
 

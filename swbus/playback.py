@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import re
 import shutil
 from dataclasses import dataclass, field
@@ -111,8 +112,16 @@ def line_of(name):
     return name.rsplit("_", 1)[-1]
 
 
+HASHES = {}
+
+
 def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    # every plan hashes the kit's model files, so a file's hash is kept while its size and time stand
+    status = Path(path).stat()
+    key = (str(Path(path).resolve()), status.st_size, status.st_mtime_ns, status.st_ino)
+    if key not in HASHES:
+        HASHES[key] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    return HASHES[key]
 
 
 INCLUDE = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)(?:\s+(\S+))?", re.I)
@@ -199,6 +208,7 @@ class Plan:
     step: float
     aggressors: dict = field(default_factory=dict)
     group: str = ""
+    slope: bool = False
 
 
 def driver_inverted(cells, kit):
@@ -312,11 +322,19 @@ def deck(plan, cells, kit, header):
         values["extra"] = (f"meas tran victim_at when v(q_v)={values['half']} {q_edge}=1 td={values['launch']}\n"
                            f"meas tran aggressor_at when v(q_{aggressor})={values['half']} "
                            f"{'rise' if new_q > old_q else 'fall'}=1 td={spice_number(min(launch, plan.launch))}")
+    if plan.slope:
+        values["extra"] += "\n" + slope_measure(values["receiver_in"], values["half"], bus_edge)
     row = {"max_step": spice_number(plan.step), "stop": spice_number(plan.stop)}
     return render("path.sp", values, [row]), new
 
 
 DATA_MOVE = 1000e-12
+
+
+def slope_measure(name, half, direction):
+    """The slope of node `name` at its last crossing of `half` in `direction`, in V/s."""
+    # meas deriv fails in ngspice's batch runs, so the derivative is taken as a vector first
+    return f"let slope_a = deriv(v({name}))\nmeas tran slope find slope_a when v({name})={half} {direction}=last"
 
 
 def edge_shape(header, vdd, slew, start):
@@ -374,6 +392,8 @@ def run_plans(items, kit, header, jobs=None):
         measures = ("before", "settled", "delay", "first", "bus", "q_at", "gate_at", "z_at", "a_at")
         if any(launch is not None for _, _, launch in plan.aggressors.values()):
             measures += ("victim_at", "aggressor_at")
+        if plan.slope:
+            measures += ("slope",)
         prepared.append((plan, folder, new, origin, Run(folder, text, 1, measures, tuple(kit.osdi))))
     asked = [entry for entry in prepared if not (entry[1] / "result.json").is_file()]
     values = dict(zip((id(entry) for entry in asked), run_all([entry[4] for entry in asked], jobs)))
@@ -425,5 +445,12 @@ def finish(plan, folder, value, new, origin, kit):
               "launch": plan.launch, "stop": plan.stop, "provenance": origin}
     if "aggressor_at" in value:
         result["offset"] = value["aggressor_at"] - value["victim_at"]
+    if "slope" in value:
+        # the crossing is taken in the bus edge's own direction, so only the size counts
+        slope = abs(value["slope"]) / vdd
+        if not (math.isfinite(slope) and slope > 0):
+            raise SwbusError(f"{folder}: the receiver input's slope {value['slope']!r} V/s at its last half-supply "
+                             f"crossing is not a rate of change")
+        result["bus_slope"] = slope
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result

@@ -211,6 +211,9 @@ def study_plot(case, edge, figure, target):
     for mode, style in (("opposite", "o-"), ("same", "s-")):
         points = figure["curves"][mode]
         axis.plot([a * 1e9 for a, _ in points], [d * 1e9 for _, d in points], style, label=f"{mode} switching")
+    if figure.get("refined"):
+        axis.plot([a * 1e9 for a, _ in figure["refined"]], [d * 1e9 for _, d in figure["refined"]], "x",
+                  color="black", label="refining runs (opposite)")
     for factor, style in (("0", ":"), ("1", "--"), ("2", "-.")):
         axis.axhline(figure["sta"][factor] * 1e9, linestyle=style, color="grey", label=f"OpenSTA factor {factor}")
     for name, value in sorted(figure["held"].items()):
@@ -226,10 +229,30 @@ def study_plot(case, edge, figure, target):
     pyplot.close(fig)
 
 
-def study_report(kits=KITS):
-    """reports/study.md from build/study/KIT/*.json, and a plot a case and edge under build/report/."""
+def study_row(case, offsets, edge, figure):
+    """One row of the study table: an edge of a case, its grid and refined maxima and its factors."""
     from .study import describe_factor
 
+    sta = " / ".join(f"{figure['sta'][f] * 1e9:.4f}" for f in ("0", "1", "2"))
+    held = [f"{figure['held'][f'held{m}'] * 1e9:.4f}" for m in (0, 1)]
+    note = figure.get("failure", "")
+    if figure.get("multiple_crossings"):
+        note = (note + "; " if note else "") + f"{figure['multiple_crossings']} runs crossed more than once"
+    if "sta_table_end" in figure:
+        note = (note + "; " if note else "") + f"OpenSTA scan ends: {figure['sta_table_end']}"
+    if "maximum" in figure:
+        moved = (figure["maximum"] - figure["grid_maximum"]) * 1e12
+        return (f"| {case} | {edge} | {offsets} | {held[0]} | {held[1]} | "
+                f"{figure['grid_maximum'] * 1e9:.4f} at {figure['grid_maximum_offset'] * 1e9:+.3f} | "
+                f"{figure['maximum'] * 1e9:.4f} at {figure['maximum_offset'] * 1e9:+.3f} | "
+                f"{moved:+.1f} | {figure['refine_runs']} | {sta} | "
+                f"{figure['sta2_error_pct']:+.1f}% | {describe_factor(figure['factor_sta'])} | "
+                f"{describe_factor(figure['factor_spice'])} | {note} |")
+    return f"| {case} | {edge} | {offsets} | {held[0]} | {held[1]} | | | | | {sta} | | | | {note} |"
+
+
+def study_report(kits=KITS):
+    """reports/study.md from build/study/KIT/*.json, and a plot a case and edge under build/report/."""
     lines = [
         "# Correlation study",
         "",
@@ -237,8 +260,12 @@ def study_report(kits=KITS):
         "wrote. Each case is played back with all three signal lines, each driven by its own latch: the "
         "neighbours held at 0 and at 1, and switching the other way (opposite) or the same way, swept over "
         "the measured offset between the victim's and the aggressors' driver inputs. The maximum is that of "
-        "the opposite sweep; its error is OpenSTA's factor-2 delay against it. The effective factor is the "
-        "coupling factor at which the grounded circuit meets the maximum, from OpenSTA (factors 0 to 4) and "
+        "the opposite sweep. The largest point of the grid is refined by a golden-section search over the "
+        "aggressors' offset until the bracket of the largest delay is within 1% of the quiet bus delay; the "
+        "table gives the grid's maximum, the refined one, how far it moved and the refining runs it took. "
+        "The factor-2 error is OpenSTA's factor-2 delay against the refined maximum. The effective factor is the "
+        "coupling factor at which the grounded circuit meets the refined maximum, from OpenSTA (factors 0 to 4, "
+        "up to the last factor whose loads and slews lie inside the tables, \"table end\") and "
         "from transistor-level runs grounded at factors 1 (the quiet run), 2, 3 and 4.",
         "",
     ]
@@ -248,25 +275,14 @@ def study_report(kits=KITS):
         if not files:
             lines += ["No case was studied.", ""]
             continue
-        lines += ["| case | edge | offsets | held 0 (ns) | held 1 (ns) | maximum (ns) | at offset (ns) | "
+        lines += ["| case | edge | offsets | held 0 (ns) | held 1 (ns) | grid maximum (ns) at offset (ns) | "
+                  "refined maximum (ns) at offset (ns) | moved (ps) | refining runs | "
                   "OpenSTA 0 / 1 / 2 (ns) | factor-2 error | factor, OpenSTA | factor, grounded runs | note |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for path in files:
             data = json.loads(path.read_text())
             for edge, figure in data["edges"].items():
-                sta = " / ".join(f"{figure['sta'][f] * 1e9:.4f}" for f in ("0", "1", "2"))
-                held = [f"{figure['held'][f'held{m}'] * 1e9:.4f}" for m in (0, 1)]
-                note = figure.get("failure", "")
-                if figure.get("multiple_crossings"):
-                    note = (note + "; " if note else "") + f"{figure['multiple_crossings']} runs crossed more than once"
-                if "maximum" in figure:
-                    lines.append(f"| {data['case']} | {edge} | {data['offsets']} | {held[0]} | {held[1]} | "
-                                 f"{figure['maximum'] * 1e9:.4f} | {figure['maximum_offset'] * 1e9:+.3f} | {sta} | "
-                                 f"{figure['sta2_error_pct']:+.1f}% | {describe_factor(figure['factor_sta'])} | "
-                                 f"{describe_factor(figure['factor_spice'])} | {note} |")
-                else:
-                    lines.append(f"| {data['case']} | {edge} | {data['offsets']} | {held[0]} | {held[1]} | | | {sta} | "
-                                 f"| | | {note} |")
+                lines.append(study_row(data["case"], data["offsets"], edge, figure))
                 study_plot(data["case"], edge, figure,
                            place("build") / "report" / name / f"{data['case']}-{edge}.png")
         lines.append("")

@@ -189,6 +189,10 @@ def table_axes(liberty, cell, pin, related):
     return (min(slews), max(slews)), (min(loads), max(loads)) if loads else None
 
 
+class AxisError(SwbusError):
+    """A cell stage whose slew or load lies beyond its table."""
+
+
 def check_axes(path_stages, liberty, time_scale, load_scale):
     """Every cell stage lies inside its table's axes; OpenSTA would extrapolate silently."""
     for stage in path_stages:
@@ -197,12 +201,12 @@ def check_axes(path_stages, liberty, time_scale, load_scale):
         (slew_low, slew_high), loads = table_axes(liberty, stage.cell, stage.end, stage.start)
         slew = stage.slew_in / time_scale
         if not slew_low <= slew <= slew_high:
-            raise SwbusError(f"stage {stage.instance} {stage.start} to {stage.end}: input slew {slew:.4g} lies "
+            raise AxisError(f"stage {stage.instance} {stage.start} to {stage.end}: input slew {slew:.4g} lies "
                              f"outside its table ({slew_low:g} to {slew_high:g})")
         if loads is not None and stage.load is not None:
             load = stage.load / load_scale
             if not loads[0] <= load <= loads[1]:
-                raise SwbusError(f"stage {stage.instance} {stage.start} to {stage.end}: load {load:.4g} lies "
+                raise AxisError(f"stage {stage.instance} {stage.start} to {stage.end}: load {load:.4g} lies "
                                  f"outside its table ({loads[0]:g} to {loads[1]:g})")
 
 

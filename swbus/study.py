@@ -6,11 +6,13 @@ first aggressor's driver inputs crossing half the supply, not taken from the shi
 clocks, because the latch's rise and fall delays differ (design review DR-6).
 """
 import json
+import math
+from dataclasses import dataclass, replace
 
 from . import SwbusError
 from .bus import CLOCK_TRANSITION, case_folder
 from .playback import STEP_SHARE, Plan, driver_inverted, plan_run, run_plans, victim_levels
-from .sta import time_case
+from .sta import AxisError, time_case
 
 OFFSETS_MAKE = 41
 OFFSETS_CI = 9
@@ -20,6 +22,9 @@ HELD = (0, 1)
 GROUNDED = (2.0, 3.0, 4.0)
 STA_FACTORS = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 AGGRESSORS = ("a1", "a2")
+REFINE_SHARE = 0.01
+REFINE_RUNS = 16
+GOLDEN = (3 - math.sqrt(5)) / 2
 
 
 def aggressor_q(mode, new, inverted):
@@ -90,23 +95,137 @@ def effective_factor(points, target):
 
 
 def sta_levels(case, cells, liberty, factors=STA_FACTORS):
-    """OpenSTA's path delay of each edge at each coupling factor."""
-    timed = time_case(case_folder(case), liberty, cells, factors, CLOCK_TRANSITION)
-    return {edge: {factor: timed[f"{factor:g}"][edge]["delay"] for factor in factors} for edge in ("rise", "fall")}
+    """OpenSTA's path delay of each edge at each coupling factor up to the last that the tables hold.
+
+    Returns the delays and, when a factor's slew or load lies beyond a table, the reason for
+    which the scan ends there. Factors 1 and 2 must lie inside the tables.
+    """
+    levels = {"rise": {}, "fall": {}}
+    for factor in sorted(factors):
+        try:
+            timed = time_case(case_folder(case), liberty, cells, [factor], CLOCK_TRANSITION)
+        except AxisError as error:
+            reason = f"{case.name} factor {factor:g}: {error}"
+            if factor <= 2.0:
+                raise SwbusError(reason) from None
+            return levels, reason
+        for edge in levels:
+            levels[edge][factor] = timed[f"{factor:g}"][edge]["delay"]
+    return levels, None
+
+
+class Refinement:
+    """Golden-section search for the largest delay of one sweep, from the grid's largest point and its neighbours.
+
+    Points are (target, offset, delay): the aggressors' planned offset, the measured one and the
+    path delay. The search ends when the bracket of targets is `width` wide; a search that needs
+    more than `runs` runs fails.
+    """
+
+    def __init__(self, grid, width, runs=REFINE_RUNS):
+        if not width > 0:
+            raise SwbusError(f"a bracket width of {width:g} s is not a width")
+        ordered = sorted(grid)
+        target, maximum = sweep_maximum([(t, d) for t, _, d in ordered])
+        index = [t for t, _, _ in ordered].index(target)
+        self.grid = ordered[index]
+        self.bracket = ordered[index - 1:index + 2]
+        self.width = width
+        self.runs = runs
+        self.taken = []
+
+    @property
+    def best(self):
+        return self.bracket[1]
+
+    def next_target(self):
+        """The next target offset to run, or None once the bracket is narrow enough."""
+        (low, _, _), (middle, _, _), (high, _, _) = self.bracket
+        if high - low <= self.width:
+            return None
+        if len(self.taken) >= self.runs:
+            raise SwbusError(f"the bracket of the largest delay is still {(high - low) * 1e12:.1f} ps wide after "
+                             f"{self.runs} runs, against {self.width * 1e12:.1f} ps")
+        if high - middle > middle - low:
+            return middle + GOLDEN * (high - middle)
+        return middle - GOLDEN * (middle - low)
+
+    def take(self, point):
+        """A run at the target that next_target gave."""
+        self.taken.append(point)
+        low, middle, high = self.bracket
+        if point[2] > middle[2]:
+            self.bracket = [low, point, middle] if point[0] < middle[0] else [middle, point, high]
+        else:
+            self.bracket = [point, middle, high] if point[0] < middle[0] else [low, middle, point]
+
+
+@dataclass
+class Search:
+    """The refinement of one edge of one case, with what it needs to plan its runs."""
+
+    case: object
+    cells: object
+    edge: str
+    refinement: Refinement
+    plan: Plan
+    skew: float
+    count: int
+    figure: dict
+    failure: str | None = None
+
+
+def grid_points(keys, results, edge, mode):
+    return sorted((target, result["offset"], result["delay"]) for (e, m, target), result in zip(keys, results)
+                  if e == edge and m == mode)
+
+
+def refine(searches, kit, header, jobs=None):
+    """Every search in lockstep, one run of each open search a round, so that the workers stay busy."""
+    while True:
+        asked = []
+        for search in searches:
+            if search.failure is not None:
+                continue
+            try:
+                target = search.refinement.next_target()
+            except SwbusError as error:
+                search.failure = str(error)
+                continue
+            if target is None:
+                continue
+            step = len(search.refinement.taken)
+            base = search.plan
+            shift = {line: (old, new, base.launch + target + search.skew) for line, (old, new, _) in
+                     base.aggressors.items()}
+            plan = replace(base, kind=f"oppositer{step:02d}of{search.count}", aggressors=shift)
+            asked.append((search, target, (plan, search.cells)))
+        if not asked:
+            return
+        results = run_plans([item for _, _, item in asked], kit, header, jobs)
+        for (search, target, _), result in zip(asked, results):
+            search.refinement.take((target, result["offset"], result["delay"]))
 
 
 def study_case(case, cells, kit, header, liberty, count, jobs=None):
-    """Every run of the study of one case, both victim edges; the figures of each edge."""
+    """The grid runs of the study of one case, both victim edges.
+
+    Returns the figures of each edge without their maximum, and the search of each edge's
+    opposite sweep that refine() runs.
+    """
     folder = case_folder(case)
     timed = json.loads((folder / "sta.json").read_text())["factors"]
     inverted = driver_inverted(cells, kit)
     edges = ("rise", "fall")
 
+    # OpenSTA first: a case past the tables must not cost its simulations
+    levels, table_end = sta_levels(case, cells, liberty)
+
     # the timed quiet run of each edge: the bus delay that sets the step and the window
     quiet = dict(zip(edges, run_plans(
         [(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells) for edge in edges],
         kit, header, jobs)))
-    figures = {}
+    figures, bases = {}, {}
     asked, keys = [], []
     for edge in edges:
         new, _, _ = victim_levels(edge, cells, kit)
@@ -126,20 +245,24 @@ def study_case(case, cells, kit, header, liberty, count, jobs=None):
             q = aggressor_q(mode, new, inverted)
             keys.append((edge, f"held{mode}", None))
             asked.append((Plan(case, f"held{mode}", edge, ("v", "a1", "a2"), 1.0, launch, stop, step,
-                               {line: (*q, None) for line in AGGRESSORS}, "study"), cells))
+                               {line: (*q, None) for line in AGGRESSORS}, "study", slope=True), cells))
         for mode in SWEEPS:
             q = aggressor_q(mode, new, inverted)
+            plan = Plan(case, "", edge, ("v", "a1", "a2"), 1.0, launch, stop, step,
+                        {line: (*q, launch) for line in AGGRESSORS}, "study")
+            if mode == "opposite":
+                bases[edge] = (plan, skew[mode])
             for k, target in enumerate(offsets(count, window)):
                 shift = target + skew[mode]
                 keys.append((edge, mode, target))
-                asked.append((Plan(case, f"{mode}{k:02d}of{count}", edge, ("v", "a1", "a2"), 1.0, launch, stop,
-                                   step, {line: (*q, launch + shift) for line in AGGRESSORS}, "study"), cells))
+                asked.append((replace(plan, kind=f"{mode}{k:02d}of{count}",
+                                      aggressors={line: (*q, launch + shift) for line in AGGRESSORS}), cells))
         for factor in GROUNDED:
             keys.append((edge, f"grounded{factor:g}", None))
             asked.append((Plan(case, f"grounded{factor:g}", edge, ("v",), factor, base.launch, base.stop, step,
                                {}, "study"), cells))
     results = run_plans(asked, kit, header, jobs)
-    levels = sta_levels(case, cells, liberty)
+    searches = []
     for edge in edges:
         mine = [(key, result) for key, result in zip(keys, results) if key[0] == edge]
         curves = {mode: sorted((result["offset"], result["delay"]) for (e, m, _), result in mine if m == mode)
@@ -153,46 +276,78 @@ def study_case(case, cells, kit, header, liberty, count, jobs=None):
         bus_curves = {mode: sorted((result["offset"], result["bus_delay"]) for (e, m, _), result in mine
                                    if m == mode) for mode in SWEEPS}
         held_bus = {m: result["bus_delay"] for (e, m, _), result in mine if m.startswith("held")}
+        held_slope = {m: result["bus_slope"] for (e, m, _), result in mine if m.startswith("held")}
         new, bus_edge, _ = victim_levels(edge, cells, kit)
         aggressor_bus = {mode: aggressor_levels(mode, new, inverted) for mode in SWEEPS}
         figure = {"quiet_delay": quiet[edge]["delay"], "quiet_bus_delay": quiet[edge]["bus_delay"],
                   "held": held, "curves": curves, "sta": {f"{f:g}": d for f, d in levels[edge].items()},
                   "grounded": {f"{f:g}": d for f, d in grounded}, "multiple_crossings": crossings,
                   "bus_edge": bus_edge, "aggressor_bus": aggressor_bus, "held_bus": held_bus,
-                  "bus_curves": bus_curves}
+                  "held_slope": held_slope, "bus_curves": bus_curves}
+        if table_end is not None:
+            figure["sta_table_end"] = table_end
         try:
-            offset, maximum = sweep_maximum(curves["opposite"])
-            figure["maximum"] = maximum
-            figure["maximum_offset"] = offset
-            figure["sta2_error_pct"] = 100.0 * (levels[edge][2.0] - maximum) / maximum
-            sta_factor, sta_beyond = effective_factor(list(levels[edge].items()), maximum)
-            spice_points = [(1.0, quiet[edge]["delay"])] + grounded
-            spice_factor, spice_beyond = effective_factor(spice_points, maximum)
-            figure["factor_sta"] = {"value": sta_factor, "beyond": sta_beyond}
-            figure["factor_spice"] = {"value": spice_factor, "beyond": spice_beyond}
+            width = REFINE_SHARE * quiet[edge]["bus_delay"]
+            plan, skew = bases[edge]
+            searches.append(Search(case, cells, edge, Refinement(grid_points(keys, results, edge, "opposite"),
+                                                                 width), plan, skew, count, figure))
         except SwbusError as error:
             figure["failure"] = str(error)
         figures[edge] = figure
-    return figures
+    return figures, searches
+
+
+def finish_figure(figure, refinement):
+    """The refined maximum of an edge and OpenSTA's and the grounded runs' factors that meet it."""
+    levels = {float(f): d for f, d in figure["sta"].items()}
+    _, grid_offset, grid_maximum = refinement.grid
+    _, offset, maximum = refinement.best
+    figure.update({"grid_maximum": grid_maximum, "grid_maximum_offset": grid_offset, "maximum": maximum,
+                   "maximum_offset": offset, "refined": [[o, d] for _, o, d in refinement.taken],
+                   "refine_runs": len(refinement.taken),
+                   "refine_bracket": refinement.bracket[2][0] - refinement.bracket[0][0]})
+    figure["sta2_error_pct"] = 100.0 * (levels[2.0] - maximum) / maximum
+    sta_factor, sta_beyond = effective_factor(list(levels.items()), maximum)
+    spice_points = [(1.0, figure["quiet_delay"])] + [(float(f), d) for f, d in figure["grounded"].items()]
+    spice_factor, spice_beyond = effective_factor(spice_points, maximum)
+    figure["factor_sta"] = {"value": sta_factor, "beyond": sta_beyond,
+                            "table_end": sta_beyond and "sta_table_end" in figure}
+    figure["factor_spice"] = {"value": spice_factor, "beyond": spice_beyond}
 
 
 def describe_factor(found):
     if found is None:
         return "none"
-    return f"beyond {found['value']:g}" if found["beyond"] else f"{found['value']:.2f}"
+    if found["beyond"]:
+        return f"beyond {found['value']:g}" + (" (table end)" if found.get("table_end") else "")
+    return f"{found['value']:.2f}"
 
 
 def run_study(kit, cases, library, header, count, jobs=None, report=print):
-    """The study of every case; writes build/study/KIT/CASE.json and returns the figures by case."""
+    """The study of every case; writes build/study/KIT/CASE.json and returns the figures by case.
+
+    The grid of each case runs first, then the refinement of every case's maxima together.
+    """
     from .bus import bus_cells
     from .kit import place
 
     out = place("build") / "study" / kit.name
     out.mkdir(parents=True, exist_ok=True)
-    found = {}
+    found, searches = {}, []
     for case in cases:
         cells = bus_cells(kit, case, library)
-        figures = study_case(case, cells, kit, header, library, count, jobs)
+        found[case.name], mine = study_case(case, cells, kit, header, library, count, jobs)
+        searches += mine
+    refine(searches, kit, header, jobs)
+    for search in searches:
+        try:
+            if search.failure is not None:
+                raise SwbusError(search.failure)
+            finish_figure(search.figure, search.refinement)
+        except SwbusError as error:
+            search.figure["failure"] = str(error)
+    for case in cases:
+        figures = found[case.name]
         (out / f"{case.name}.json").write_text(json.dumps({"case": case.name, "offsets": count, "edges": figures},
                                                           indent=1) + "\n")
         for edge, figure in figures.items():
@@ -200,8 +355,9 @@ def run_study(kit, cases, library, header, count, jobs=None, report=print):
                 report(f"FAIL {case.name} {edge}: {figure['failure']}")
             else:
                 report(f"{case.name} {edge}: maximum {figure['maximum'] * 1e9:.4f} ns at "
-                       f"{figure['maximum_offset'] * 1e9:+.4f} ns, OpenSTA factor 2 {figure['sta2_error_pct']:+.1f}%, "
+                       f"{figure['maximum_offset'] * 1e9:+.4f} ns (grid {figure['grid_maximum'] * 1e9:.4f} ns at "
+                       f"{figure['grid_maximum_offset'] * 1e9:+.4f} ns, {figure['refine_runs']} refining runs), "
+                       f"OpenSTA factor 2 {figure['sta2_error_pct']:+.1f}%, "
                        f"factor {describe_factor(figure['factor_sta'])} (OpenSTA), "
                        f"{describe_factor(figure['factor_spice'])} (grounded runs)")
-        found[case.name] = figures
     return found

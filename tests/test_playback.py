@@ -302,3 +302,17 @@ def test_an_edge_missing_from_either_side_fails(side):
         del found[("opposite", "fall")]
     with pytest.raises(SwbusError, match="opposite fall: no " + ("OpenSTA path" if side == "sta" else "playback")):
         case_errors("made-up", timed, found, report=lambda line: None)
+
+
+def test_a_file_hash_follows_a_change_of_the_file(tmp_path):
+    import hashlib
+    import os
+
+    from swbus.playback import sha256
+
+    path = tmp_path / "models.lib"
+    path.write_text("* first\n")
+    assert sha256(path) == hashlib.sha256(b"* first\n").hexdigest()
+    path.write_text("* other\n")
+    os.utime(path, ns=(1, 1))
+    assert sha256(path) == hashlib.sha256(b"* other\n").hexdigest()

@@ -53,3 +53,19 @@ def test_a_playback_without_every_stage_fails_the_paths_table(build):
     result.write_text(json.dumps(played))
     with pytest.raises(SwbusError, match="lacks some of its stages"):
         playback_lines("sky130hd", [timed])
+
+
+def test_study_row_gives_the_grid_and_refined_maxima():
+    from swbus.report import study_row
+    from swbus.study import Refinement, finish_figure
+
+    figure = {"sta": {"0": 0.9e-9, "1": 1.0e-9, "2": 1.4e-9, "3": 1.8e-9}, "quiet_delay": 1.0e-9,
+              "grounded": {"2": 1.5e-9, "3": 1.9e-9, "4": 2.3e-9}, "held": {"held0": 1.01e-9, "held1": 0.99e-9}}
+    refinement = Refinement([(-1e-9, -0.98e-9, 1.2e-9), (0.0, 0.01e-9, 1.6e-9), (1e-9, 1.02e-9, 1.1e-9)], 1e-12)
+    refinement.take((0.3e-9, 0.31e-9, 1.7e-9))
+    finish_figure(figure, refinement)
+    cells = [cell.strip() for cell in study_row("made-up", 9, "fall", figure).split("|")[1:-1]]
+    # 1.7 ns against the grid's 1.6 ns; factor 2 gives 1.4 ns, -17.6%; OpenSTA meets 1.7 ns at
+    # 2 + (1.7 - 1.4) / (1.8 - 1.4) = 2.75, the grounded runs at 2 + (1.7 - 1.5) / (1.9 - 1.5) = 2.5
+    assert cells[5:13] == ["1.6000 at +0.010", "1.7000 at +0.310", "+100.0", "1", "0.9000 / 1.0000 / 1.4000",
+                           "-17.6%", "2.75", "2.50"]

@@ -2,7 +2,8 @@ import pytest
 
 from swbus import SwbusError
 from swbus.spice import Run, RunFailed, execute, render
-from swbus.study import aggressor_levels, aggressor_q, effective_factor, offsets, sweep_maximum
+from swbus.study import (REFINE_RUNS, Refinement, aggressor_levels, aggressor_q, describe_factor, effective_factor,
+                         finish_figure, offsets, sta_levels, sweep_maximum)
 
 
 def offset_deck(tmp_path, aggressor_points):
@@ -167,3 +168,215 @@ def test_one_curve_point_against_a_second_simulation(tools, build, tmp_path):
     # 1.0800 ns against 1.0905 ns here, and 0.341 ns with the aggressor edge swapped
     assert abs(mine["bus_delay"] - opposite) <= 0.03 * opposite
     assert abs(mine["bus_delay"] - swapped) > 0.3 * swapped
+
+
+def sharp_drop(target, peak=0.9e-9):
+    """A made-up sweep that climbs to 2.339 ns at `peak` and falls to 1.306 ns just after it."""
+    if target <= peak:
+        return 1.2e-9 + 1.139e-9 * (target + 3e-9) / (peak + 3e-9)
+    return 1.306e-9
+
+
+def search(count, peak, runs=REFINE_RUNS, reverse=False):
+    grid = [(t, t + 2e-12, sharp_drop(t, peak)) for t in offsets(count, 3e-9)]
+    refinement = Refinement(grid[::-1] if reverse else grid, 0.01e-9, runs)
+    while (target := refinement.next_target()) is not None:
+        refinement.take((target, target + 2e-12, sharp_drop(target, peak)))
+    return refinement
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("count, peak, runs", [(41, 0.87e-9, 8), (41, -1.3e-9, 8), (9, 0.87e-9, 11)])
+def test_refinement_finds_the_peak_beside_a_sharp_drop(count, peak, runs, reverse):
+    refinement = search(count, peak, reverse=reverse)
+    target, offset, delay = refinement.best
+    # the grid under-reads the peak by more than 1%, the search closes in on it from the left
+    assert refinement.grid[2] < 0.99 * 2.339e-9
+    assert peak - 0.01e-9 <= target <= peak
+    assert offset == pytest.approx(target + 2e-12, abs=1e-18)
+    assert delay == pytest.approx(2.339e-9, rel=0.005) and delay > refinement.grid[2]
+    assert len(refinement.taken) <= runs
+    assert refinement.bracket[2][0] - refinement.bracket[0][0] <= 0.01e-9
+
+
+def test_refinement_one_run_short_of_its_bracket_fails():
+    needed = len(search(41, 0.87e-9).taken)
+    with pytest.raises(SwbusError, match=f"after {needed - 1} runs"):
+        search(41, 0.87e-9, runs=needed - 1)
+
+
+def test_refinement_keeps_the_earlier_point_on_a_tie():
+    grid = [(-1e-9, -1e-9, 1.0e-9), (0.0, 0.0, 2.0e-9), (1e-9, 1e-9, 1.0e-9)]
+    refinement = Refinement(grid, 0.5e-9)
+    target = refinement.next_target()
+    refinement.take((target, target, 2.0e-9))
+    assert refinement.best == (0.0, 0.0, 2.0e-9)
+    assert refinement.bracket[0][0] == target or refinement.bracket[2][0] == target
+
+
+@pytest.mark.parametrize("width", [0.0, -1e-12])
+def test_refinement_needs_a_width(width):
+    with pytest.raises(SwbusError, match="not a width"):
+        Refinement([(-1e-9, -1e-9, 1e-9), (0.0, 0.0, 2e-9), (1e-9, 1e-9, 1e-9)], width)
+
+
+def test_refinement_of_a_maximum_at_the_window_end_fails():
+    with pytest.raises(SwbusError, match="last offset"):
+        Refinement([(-1e-9, -1e-9, 1e-9), (0.0, 0.0, 2e-9), (1e-9, 1e-9, 3e-9)], 1e-12)
+
+
+def test_a_case_past_the_tables_at_factor_3_ends_the_scan_there(build):
+    from swbus.bus import read_case, write_case
+    from swbus.kit import ROOT
+
+    library = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
+    case = read_case(ROOT / "tests" / "cases" / "bus" / "sg13g2_einvn_4_n4_Metal3_300um.toml")
+    _, cells = write_case(case, library)
+    levels, end = sta_levels(case, cells, library)
+    assert sorted(levels["rise"]) == sorted(levels["fall"]) == [0.0, 0.5, 1.0, 1.5, 2.0, 2.5]
+    assert end.startswith(f"{case.name} factor 3: stage drive_v A to Z: load 2.227 lies outside its table")
+
+
+@pytest.mark.parametrize("factor", [1.0, 2.0])
+def test_a_factor_up_to_2_past_the_tables_fails(monkeypatch, factor):
+    import swbus.study as study
+
+    from swbus.sta import AxisError
+
+    def timed(folder, liberty, cells, factors, transition):
+        (asked,) = factors
+        if asked >= factor:
+            raise AxisError("stage drive_v A to Z: load 9 lies outside its table (0.01 to 2)")
+        return {f"{asked:g}": {edge: {"delay": 1e-9} for edge in ("rise", "fall")}}
+
+    class Case:
+        name = "made-up"
+
+    monkeypatch.setattr(study, "time_case", timed)
+    monkeypatch.setattr(study, "case_folder", lambda case: None)
+    with pytest.raises(SwbusError, match=f"made-up factor {factor:g}: stage drive_v A to Z: load 9"):
+        sta_levels(Case(), None, None)
+
+
+def table_end_figure(maximum):
+    figure = {"sta": {"0": 1.0e-9, "1": 1.2e-9, "2": 1.4e-9, "2.5": 1.5e-9}, "quiet_delay": 1.2e-9,
+              "grounded": {"2": 1.4e-9, "3": 1.6e-9, "4": 1.8e-9},
+              "sta_table_end": "made-up factor 3: stage drive_v A to Z: load 2.2 lies outside its table"}
+    refinement = Refinement([(-1e-9, -1e-9, 1e-9), (0.0, 0.0, maximum), (1e-9, 1e-9, 1e-9)], 3e-9)
+    finish_figure(figure, refinement)
+    return figure
+
+
+def test_a_maximum_past_the_table_end_is_beyond_its_last_factor():
+    figure = table_end_figure(1.7e-9)
+    assert describe_factor(figure["factor_sta"]) == "beyond 2.5 (table end)"
+    assert figure["factor_spice"] == {"value": pytest.approx(3.5), "beyond": False}
+    assert describe_factor(table_end_figure(1.45e-9)["factor_sta"]) == "2.25"
+
+
+def test_the_study_times_its_factors_before_any_simulation(monkeypatch, build):
+    import swbus.study as study
+
+    from swbus.bus import read_case
+
+    order = []
+    monkeypatch.setattr(study, "driver_inverted", lambda cells, kit: False)
+    monkeypatch.setattr(study, "case_folder", lambda case: build)
+    (build / "sta.json").parent.mkdir(parents=True, exist_ok=True)
+    (build / "sta.json").write_text('{"factors": {}}')
+
+    def scan(*args):
+        order.append("sta")
+        raise SwbusError("made-up factor 2: stage drive_v A to Z: load 9 lies outside its table")
+
+    monkeypatch.setattr(study, "sta_levels", scan)
+    monkeypatch.setattr(study, "run_plans", lambda *args: order.append("ngspice"))
+    from swbus.kit import ROOT
+
+    case = read_case(ROOT / "tests" / "cases" / "bus" / "sg13g2_einvn_4_n4_Metal3_300um.toml")
+    with pytest.raises(SwbusError, match="made-up factor 2"):
+        study.study_case(case, None, None, None, None, 9)
+    assert order == ["sta"]
+
+
+def test_a_case_file_is_studied_at_the_offsets_asked(monkeypatch, capsys):
+    import swbus.cli as cli
+    import swbus.study as study
+
+    from swbus.kit import ROOT
+
+    seen = {}
+    monkeypatch.setattr(cli, "library_of", lambda kit: "made-up.lib")
+    monkeypatch.setattr("swbus.header.read_header", lambda path: None)
+    monkeypatch.setattr(study, "run_study", lambda kit, cases, library, header, count, jobs:
+                        seen.update(cases=[case.name for case in cases], count=count) or {})
+    path = ROOT / "tests" / "cases" / "bus" / "sg13g2_einvn_4_n4_Metal3_300um.toml"
+    cli.main(["study", str(path), "--offsets", "9"])
+    assert seen == {"cases": ["einvn_4-n4-Metal3-300um-eta1.5"], "count": 9}
+    assert cli.main(["study", str(path), "--ci"]) == 1
+    assert "takes a kit, not the case file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ramps, expected", [
+    # one fall of 1.8 V in 200 ps, then a fall through half swing again at 1.8 V in 400 ps
+    ("0 1.8 2.4n 1.8 2.6n 0", -9e9),
+    ("0 1.8 2.4n 1.8 2.6n 0 3.0n 0 3.1n 1.8 3.5n 1.8 3.9n 0", -4.5e9),
+])
+def test_slope_at_the_last_half_swing_crossing(tools, tmp_path, ramps, expected):
+    from swbus.playback import slope_measure
+
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* no cells\n")
+    sources = ["vgate gate_v 0 pwl(0 0 1n 0 1.1n 1.8)", "vq q_v 0 pwl(0 1.8 1.9n 1.8 2.1n 0)",
+               "vdrive drive_v_z 0 pwl(0 1.8 2.2n 1.8 2.4n 0)", f"vrecv receive_v_a 0 pwl({ramps})",
+               "vout out_v 0 pwl(0 0 2.6n 0 2.8n 1.8)"]
+    values = {"case": "made-up", "kind": "held0", "edge": "rise", "models": "", "netlist": empty,
+              "temp": "25", "supplies": "", "instances": "", "parasitics": "", "sources": "\n".join(sources),
+              "loads": "rload out_v 0 1meg", "q": "q_v", "out": "out_v", "gate": "gate_v", "launch": "0.9n",
+              "gate_level": "0.9", "out_level": "0.9", "out_direction": "rise", "driver_in": "q_v",
+              "driver_out": "drive_v_z", "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall",
+              "bus_direction": "fall", "extra": slope_measure("receive_v_a", "0.9", "fall")}
+    deck = render("path.sp", values, [{"max_step": "1e-12", "stop": "6e-09"}])
+    value = execute(Run(tmp_path / "run", deck, 1, ("bus", "slope"))).values[0]
+    assert value["slope"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("slope", [0.0, float("nan")])
+def test_a_held_run_without_a_slope_fails(tmp_path, slope):
+    from types import SimpleNamespace
+
+    from swbus.playback import Plan, finish
+
+    kit = SimpleNamespace(signed_corners=["typ"], corner=lambda name: SimpleNamespace(vdd=1.8))
+    plan = Plan(SimpleNamespace(name="made-up"), "held0", "rise", ("v", "a1", "a2"), 1.0, 1e-9, 5e-9, 1e-12,
+                slope=True)
+    value = {"before": 1.8, "settled": 0.0, "delay": 1e-9, "first": 1e-9, "bus": 5e-10, "q_at": 1.1e-9,
+             "gate_at": 1.0e-9, "z_at": 1.2e-9, "a_at": 1.5e-9, "slope": slope}
+    with pytest.raises(SwbusError, match="is not a rate of change"):
+        finish(plan, tmp_path, value, 0, {}, kit)
+    value["slope"] = -9e9
+    assert finish(plan, tmp_path, value, 0, {}, kit)["bus_slope"] == pytest.approx(5e9)
+
+
+def test_a_search_past_its_run_limit_fails_alone(monkeypatch):
+    from types import SimpleNamespace
+
+    import swbus.study as study
+    from swbus.playback import Plan
+
+    def runs(items, kit, header, jobs):
+        found = []
+        for plan, _ in items:
+            target = plan.aggressors["a1"][2] - plan.launch
+            found.append({"offset": target, "delay": sharp_drop(target, 0.87e-9)})
+        return found
+
+    monkeypatch.setattr(study, "run_plans", runs)
+    grid = [(t, t, sharp_drop(t, 0.87e-9)) for t in offsets(41, 3e-9)]
+    plan = Plan(SimpleNamespace(name="made-up"), "", "fall", ("v", "a1", "a2"), 1.0, 10e-9, 20e-9, 1e-12,
+                {"a1": (1, 0, 10e-9), "a2": (1, 0, 10e-9)}, "study")
+    short = study.Search(None, None, "fall", Refinement(grid, 0.01e-9, runs=3), plan, 0.0, 41, {})
+    whole = study.Search(None, None, "rise", Refinement(grid, 0.01e-9), plan, 0.0, 41, {})
+    study.refine([short, whole], None, None)
+    assert "after 3 runs" in short.failure and len(short.refinement.taken) == 3
+    assert whole.failure is None and whole.refinement.best[2] == pytest.approx(2.339e-9, rel=0.005)
