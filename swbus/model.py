@@ -463,8 +463,9 @@ def transforms(eta, tau, sw, aggressor_tau=None):
         return ((1 + (1 + 2 * eta) * s * tau) * (1 + (1 + 2 * eta) * s * other)
                 - 2 * eta**2 * s**2 * tau * other)
 
+    # the quiet neighbours load the victim through their own RC, so the zero sits at their tau
     def step(s):
-        return (1 + (1 + 2 * eta) * s * tau) / (s * denominator(s))
+        return (1 + (1 + 2 * eta) * s * other) / (s * denominator(s))
 
     def pulse(s):
         return sw * tau * eta / denominator(s)

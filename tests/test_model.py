@@ -61,6 +61,35 @@ def test_unequal_noise_constants_against_numerical_inverse_laplace(aggressor_tau
     assert area == pytest.approx(2 * 0.7 * TAU, rel=0.01)
 
 
+def node_solution(eta, tau, aggressor_tau, s, victim_input, aggressor_input):
+    """Victim voltage from the three node equations: each line CT to ground and Cc = eta CT to each
+    neighbour, the neighbours' outer Cc grounded."""
+    ground = 10e-15
+    coupling = eta * ground
+    victim, aggressor = ground / tau, ground / aggressor_tau
+    admittance = np.array([
+        [victim + s * ground + 2 * s * coupling, -s * coupling, -s * coupling],
+        [-s * coupling, aggressor + s * ground + 2 * s * coupling, 0.0],
+        [-s * coupling, 0.0, aggressor + s * ground + 2 * s * coupling],
+    ])
+    currents = np.array([victim * victim_input, aggressor * aggressor_input, aggressor * aggressor_input])
+    return np.linalg.solve(admittance, currents)[0]
+
+
+def test_unequal_tau_transforms_against_node_equations():
+    # DR-29: the step's zero lies at the aggressors' tau; main's code gave 2.630e-11 here
+    eta, aggressor_tau, s = 0.7, 4e-12, 3e10
+    step, pulse, _ = model.transforms(eta, TAU, 2, aggressor_tau)
+    expected = node_solution(eta, TAU, aggressor_tau, s, 1 / s, 0.0)
+    assert expected == pytest.approx(1.969e-11, rel=1e-3)
+    assert step(s) == pytest.approx(expected, rel=1e-12)
+    assert pulse(s) == pytest.approx(node_solution(eta, TAU, aggressor_tau, s, 0.0, 1 / s), rel=1e-12)
+    # and in the other order, aggressors slower than the victim
+    step, pulse, _ = model.transforms(eta, aggressor_tau, 2, TAU)
+    assert step(s) == pytest.approx(node_solution(eta, aggressor_tau, TAU, s, 1 / s, 0.0), rel=1e-12)
+    assert pulse(s) == pytest.approx(node_solution(eta, aggressor_tau, TAU, s, 0.0, 1 / s), rel=1e-12)
+
+
 def test_noise_constants_at_equal_tau_are_the_papers():
     consts, base = model.noise_constants(1.0, TAU, TAU, 2)
     assert base == TAU
