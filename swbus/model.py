@@ -254,6 +254,70 @@ def delay(offset, consts, tau, sign=-1, window=40.0, points=40001, aggressor=Non
     return last_crossing(total, start, stop, 0.5, points)
 
 
+def last_crossings(total, starts, stops, level=0.5, points=40001, rows=16):
+    """last_crossing of every row of a block: row r of total(t, r) on its own window starts[r] to stops[r].
+
+    `total` takes a 2-D array of times, one row a window, and the numbers of those rows. The rows
+    are sampled and bisected together, `rows` at a time, so the search is that of last_crossing.
+    """
+    starts, stops = (np.atleast_1d(_finite("search window", value)) for value in (starts, stops))
+    if starts.shape != stops.shape or starts.ndim != 1:
+        raise SwbusError("search windows need one start and one stop a row")
+    if np.any(~(stops > starts)):
+        raise SwbusError("every search window must run forward")
+    if points < 3:
+        raise SwbusError(f"search grid needs 3 points or more, got {points}")
+
+    fractions = np.linspace(0.0, 1.0, points)
+    found = np.empty(starts.size)
+    for first in range(0, starts.size, rows):
+        index = np.arange(first, min(first + rows, starts.size))
+        grid = starts[index, None] + (stops - starts)[index, None] * fractions
+        grid[:, -1] = stops[index]
+        above = np.asarray(total(grid, index)) >= level
+        below = np.nonzero(~above[:, -1])[0]
+        if below.size:
+            row = index[below[0]]
+            raise SwbusError(f"waveform is still below {level:g} at the end of the window "
+                             f"{starts[row]:g} to {stops[row]:g} s")
+        changes = above[:, 1:] != above[:, :-1]
+        still = np.nonzero(~changes.any(axis=1))[0]
+        if still.size:
+            row = index[still[0]]
+            raise SwbusError(f"waveform never crosses {level:g} within {starts[row]:g} to {stops[row]:g} s")
+
+        last = points - 2 - np.argmax(changes[:, ::-1], axis=1)
+        span = np.arange(index.size)
+        low, high = grid[span, last], grid[span, last + 1]
+        for _ in range(100):
+            middle = 0.5 * (low + high)
+            moving = (middle != low) & (middle != high)
+            if not moving.any():
+                break
+            up = np.asarray(total(middle[:, None], index))[:, 0] >= level
+            high = np.where(moving & up, middle, high)
+            low = np.where(moving & ~up, middle, low)
+        found[index] = high
+    return found
+
+
+def delays(offsets, consts, tau, sign=-1, window=40.0, points=40001, aggressor=None):
+    """delay() at every offset of a list, searched a block of offsets at a time."""
+    _check_tau(tau)
+    _check_sign(sign)
+    offsets = np.atleast_1d(_finite("offset", offsets))
+    _finite("window", window)
+    if window <= 0:
+        raise SwbusError(f"search window must be positive, got {window:g} G0*tau")
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+
+    def total(t, rows):
+        return signal(t, consts, tau) + noise(t - offsets[rows, None], noise_consts, noise_tau, sign)
+
+    span = window * max(consts.G0 * tau, noise_consts.G1 * noise_tau)
+    return last_crossings(total, np.minimum(offsets, 0.0), np.maximum(offsets, 0.0) + span, 0.5, points)
+
+
 def offset_curve(sigma, consts, tau, sign=-1, aggressor=None):
     """Eq. 16: victim crossing time t(sigma) and offset alpha(sigma) = t(sigma) - sigma.
 
@@ -385,45 +449,69 @@ def quiet_band(consts, tau, limit):
     return limit / slope
 
 
+def _band_scan(consts, tau, limit, sign, aggressor, end, grid, points):
+    """The offset between 0 and `end` beyond which the delay of eq. 15 stays within the band.
+
+    The delay is sampled on `grid` offsets from 0 to `end`, and the last exit from the band is
+    closed by bisection. Returns 0 when no offset leaves the band.
+    """
+    if grid < 2:
+        raise SwbusError(f"the offset scan needs 2 offsets or more, got {grid}")
+    nominal = nominal_delay(consts, tau)
+    band = quiet_band(consts, tau, limit)
+
+    def outside(offsets):
+        found = delays(offsets, consts, tau, sign, points=points, aggressor=aggressor)
+        return np.abs(found - nominal) > band
+
+    offsets = np.linspace(0.0, end, grid)
+    flags = outside(offsets)
+    if flags[-1]:
+        raise SwbusError(f"the delay is still outside the band at {end:g} s, where no noise can reach it")
+    if not flags.any():
+        return 0.0
+    index = int(np.nonzero(flags)[0][-1])
+    low, high = offsets[index], offsets[index + 1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if outside(middle)[0]:
+            low = middle
+        else:
+            high = middle
+    return float(high)
+
+
 def late_threshold(consts, tau, limit, sign=-1, aggressor=None, grid=201, points=8001):
     """The least offset from which the neighbours switching later leave the delay within the band.
 
-    Eq. 17 gives the early side only. On the late side the delay of eq. 15 is scanned on `grid`
-    offsets from 0 to the offset past which no noise can move the last crossing: the nominal
+    The scan runs from 0 to the offset past which no noise can move the last crossing: the nominal
     delay for noise in the victim's direction, and for opposite noise the time at which the
-    signal stands the full noise peak above half swing. The crossing out of the band is closed
-    by bisection. Returns the offset, or 0 when no late offset leaves the band.
+    signal stands the full noise peak above half swing.
     """
     noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
-    nominal = nominal_delay(consts, tau)
-    band = quiet_band(consts, tau, limit)
     if sign > 0:
-        last = nominal
+        last = nominal_delay(consts, tau)
     else:
         peak = abs(noise_consts.A1) * noise_consts.G1 * noise_tau / math.e
         if peak >= 0.5:
             raise SwbusError(f"noise peak {peak:.4g} reaches half swing, so no late offset is free of it")
         last = consts.G0 * tau * math.log(consts.A0 / (0.5 - peak))
+    return _band_scan(consts, tau, limit, sign, aggressor, last, grid, points)
 
-    def outside(offset):
-        found = delay(offset, consts, tau, sign, points=points, aggressor=aggressor)
-        return abs(found - nominal) > band
 
-    offsets = np.linspace(0.0, last, grid)
-    flags = [outside(offset) for offset in offsets]
-    if flags[-1]:
-        raise SwbusError(f"the delay is still outside the band at {last:g} s, where no noise can reach it")
-    if not any(flags):
-        return 0.0
-    index = max(k for k, flag in enumerate(flags) if flag)
-    low, high = offsets[index], offsets[index + 1]
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if outside(middle):
-            low = middle
-        else:
-            high = middle
-    return float(high)
+def early_threshold(consts, tau, limit, sign=-1, aggressor=None, grid=201, points=8001, steps=100):
+    """The offset nearest 0 before which the neighbours switching earlier leave the delay within the band.
+
+    This is the late side's rule on negative offsets, where eq. 17 has its own figure. The scan
+    ends where the pulse has fallen for good to the level that moves the single-pole crossing by
+    the band at most, 0.5 (1 - exp(-band / (G0 tau))), from the victim's switching on.
+    """
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+    level = 0.5 * (1 - math.exp(-quiet_band(consts, tau, limit) / (consts.G0 * tau)))
+    settled = noise_duration(noise_consts, noise_tau, level, steps)
+    if settled.duration is None:
+        raise SwbusError(f"no early offset is free of the noise: {settled.reason}")
+    return _band_scan(consts, tau, limit, sign, aggressor, -settled.duration, grid, points)
 
 
 def talbot(transform, t, terms=24):
@@ -474,6 +562,63 @@ def transforms(eta, tau, sw, aggressor_tau=None):
         return step(s) - pulse(s)
 
     return step, pulse, noisy
+
+
+class LinearCircuit:
+    """The model's lumped circuit solved exactly, victim at tau and both neighbours at aggressor_tau.
+
+    The step response is (1 + (1+2eta) s ta) / (s P(s)) and the noise of SW neighbours
+    SW tau eta / P(s), with P(s) = (1 + (1+2eta) s tau)(1 + (1+2eta) s ta) - 2 eta^2 s^2 tau ta.
+    Both are sums over the residues at the two real poles of P.
+    """
+
+    def __init__(self, eta, tau, aggressor_tau, sw):
+        _check_eta(eta)
+        _check_tau(tau)
+        _check_tau(aggressor_tau)
+        _check_sw(sw)
+        first = 1 + 2 * eta
+        square = (first**2 - 2 * eta**2) * tau * aggressor_tau
+        linear = first * (tau + aggressor_tau)
+        spread = (first * (tau - aggressor_tau)) ** 2 + 8 * eta**2 * tau * aggressor_tau
+        if spread <= 1e-18 * linear**2:
+            raise SwbusError("the two poles of P coincide (eta 0 with equal taus), so there are no simple residues")
+
+        # the smaller root from the product of the roots, to keep its digits
+        root = -(linear + math.sqrt(spread)) / 2
+        self.poles = np.array([root / square, 1 / root])
+        slope = 2 * square * self.poles + linear
+        self.step_residues = (1 + first * aggressor_tau * self.poles) / (self.poles * slope)
+        self.noise_residues = sw * tau * eta / slope
+        self.slowest = 1 / abs(self.poles.max())
+
+    def _sum(self, t, residues):
+        t = _finite("t", t)
+        late = np.maximum(t, 0.0)
+        return np.where(t >= 0, np.exp(late[..., None] * self.poles) @ residues, 0.0)
+
+    def signal(self, t):
+        t = _finite("t", t)
+        return np.where(t >= 0, 1 + self._sum(t, self.step_residues), 0.0)
+
+    def noise(self, t, sign=-1):
+        _check_sign(sign)
+        return sign * self._sum(t, self.noise_residues)
+
+    def delays(self, offsets, sign=-1, window=40.0, points=40001):
+        """Last half-swing crossing of signal(t) + noise(t - offset) at every offset, searched
+        from the earlier switching event to `window` slowest time constants past the later one."""
+        _check_sign(sign)
+        offsets = np.atleast_1d(_finite("offset", offsets))
+        _finite("window", window)
+        if window <= 0:
+            raise SwbusError(f"search window must be positive, got {window:g} time constants")
+
+        def total(t, rows):
+            return self.signal(t) + self.noise(t - offsets[rows, None], sign)
+
+        span = window * self.slowest
+        return last_crossings(total, np.minimum(offsets, 0.0), np.maximum(offsets, 0.0) + span, 0.5, points)
 
 
 # the model against the study's curves

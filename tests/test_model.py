@@ -105,6 +105,73 @@ def test_talbot_against_partial_fractions():
         model.talbot(step, np.array([0.0, TAU]))
 
 
+@pytest.mark.parametrize("aggressor_tau", [TAU, 0.4 * TAU, 2.5 * TAU])
+def test_linear_circuit_against_talbot(aggressor_tau):
+    circuit = model.LinearCircuit(0.7, TAU, aggressor_tau, 2)
+    step, pulse, _ = model.transforms(0.7, TAU, 2, aggressor_tau)
+    grid = np.array([0.3, 1.0, 4.0, 20.0, 60.0]) * TAU
+    assert circuit.signal(grid) == pytest.approx(model.talbot(step, grid), abs=1e-7)
+    assert circuit.noise(grid, sign=1) == pytest.approx(model.talbot(pulse, grid), abs=1e-7)
+    assert circuit.noise(grid) == pytest.approx(-model.talbot(pulse, grid), abs=1e-7)
+    assert circuit.signal(np.array([-TAU, 0.0])) == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
+def test_linear_circuit_at_equal_tau_is_the_exact_response():
+    circuit = model.LinearCircuit(1.0, TAU, TAU, 2)
+    grid = np.array([0.3, 1.0, 4.0, 20.0]) * TAU
+    assert circuit.signal(grid) == pytest.approx(model.exact_signal(grid, 1.0, TAU), abs=1e-12)
+    assert circuit.noise(grid) == pytest.approx(model.exact_noise(grid, 1.0, TAU, 2), abs=1e-12)
+
+
+def test_linear_circuit_needs_distinct_poles():
+    with pytest.raises(SwbusError, match="coincide"):
+        model.LinearCircuit(0.0, TAU, TAU, 2)
+    # uncoupled with unequal taus the zero cancels the aggressors' pole and leaves a plain RC
+    circuit = model.LinearCircuit(0.0, TAU, 0.4 * TAU, 2)
+    grid = np.array([0.5, 2.0]) * TAU
+    assert circuit.signal(grid) == pytest.approx(1 - np.exp(-grid / TAU), abs=1e-12)
+    assert circuit.noise(grid) == pytest.approx([0.0, 0.0], abs=1e-12)
+    for values in ((1.0, 0.0, TAU, 2), (1.0, TAU, math.nan, 2), (1.0, TAU, TAU, 3)):
+        with pytest.raises(SwbusError):
+            model.LinearCircuit(*values)
+
+
+def test_delays_in_blocks_match_delay():
+    # offsets on both sides, one of them just after the crossing where the sum crosses three times
+    consts = model.constants(1.0, TAU, 2)
+    nominal = model.nominal_delay(consts, TAU)
+    offsets = np.array([-60e-12, nominal + 0.1 * TAU, 0.0, 5e-12, -3e-12])
+    found = model.delays(offsets, consts, TAU)
+    for offset, value in zip(offsets, found):
+        assert value == pytest.approx(model.delay(offset, consts, TAU), rel=1e-12, abs=0)
+    assert found[1] > nominal * 1.05
+
+
+def test_linear_delays_take_the_last_crossing():
+    circuit = model.LinearCircuit(1.0, TAU, 0.4 * TAU, 2)
+    quiet = model.last_crossing(circuit.signal, 0.0, 200 * TAU)
+    far, simultaneous, late = circuit.delays([-400 * TAU, 0.0, quiet + 0.1 * TAU])
+    assert far == pytest.approx(quiet, rel=1e-9, abs=0)
+    assert simultaneous > quiet
+    total = circuit.signal(np.array([late * (1 - 1e-6)])) + circuit.noise(np.array([late * (1 - 1e-6)]) - quiet - 0.1 * TAU)
+    assert total[0] < 0.5 and late > quiet + 0.1 * TAU
+    with pytest.raises(SwbusError, match="still below"):
+        circuit.delays([0.0, 1e-9], window=0.5)
+
+
+def test_block_search_fails_on_any_row():
+    def ramp(t, rows):
+        return t / np.array([1.0, 4.0])[rows, None]
+
+    assert model.last_crossings(ramp, [0.0, 0.0], [1.0, 4.0]) == pytest.approx([0.5, 2.0])
+    with pytest.raises(SwbusError, match="still below"):
+        model.last_crossings(ramp, [0.0, 0.0], [1.0, 1.0])
+    with pytest.raises(SwbusError, match="never crosses"):
+        model.last_crossings(ramp, [0.0, 2.5], [1.0, 4.0])
+    with pytest.raises(SwbusError, match="forward"):
+        model.last_crossings(ramp, [0.0, 1.0], [1.0, 1.0])
+
+
 # Listed miss: the single-pole fit places the half-swing crossing 1.9 %, 2.5 % and 2.1 % late
 # against the exact two-pole step (doc/crosstalk.rst, accuracy of the fits), beyond this 1 %.
 @pytest.mark.xfail(strict=True, reason="listed miss: eq. 7 is 1.9 to 2.5 % late against the exact step")
@@ -434,6 +501,57 @@ def test_late_threshold_leaves_the_band_just_before_it():
         after = model.delay(threshold * 1.001, consts, TAU, sign, points=8001)
         before = model.delay(threshold * 0.999, consts, TAU, sign, points=8001)
         assert abs(after - nominal) <= band < abs(before - nominal)
+
+
+def test_early_threshold_enters_the_band_just_after_it():
+    consts = model.constants(1.0, TAU, 2)
+    nominal = model.nominal_delay(consts, TAU)
+    band = model.quiet_band(consts, TAU, 0.05)
+    for sign in (-1, 1):
+        threshold = model.early_threshold(consts, TAU, 0.05, sign)
+        assert threshold < 0
+        before = model.delay(threshold * 1.001, consts, TAU, sign, points=8001)
+        after = model.delay(threshold * 0.999, consts, TAU, sign, points=8001)
+        assert abs(before - nominal) <= band < abs(after - nominal)
+
+
+def test_quiet_neighbours_leave_no_threshold():
+    consts = model.constants(1.0, TAU, 0)
+    assert model.early_threshold(consts, TAU, 0.05) == 0.0
+    assert model.late_threshold(consts, TAU, 0.05) == 0.0
+
+
+# the sky130 ebufn_1 case at N = 4, eta 1, victim bus rising, opposite switching, from the model
+# report of this release
+REVIEW_ETA = 0.7027662751462186
+REVIEW_TAU = 4.243277842073404e-10
+REVIEW_AGGRESSOR_TAU = (9562.604442192054 + 36.11624388298066) * 1.7660209999999998e-14
+
+
+def test_early_scan_and_eq17_differ_on_the_review_case():
+    # DR-28: eq. 17 rounds the noise duration up to whole steps of G1 tau, so its offset lies
+    # 0.53 ns beyond the offset at which the model's own delay enters the band
+    consts = model.constants(REVIEW_ETA, REVIEW_TAU, 2)
+    aggressor = model.noise_constants(REVIEW_ETA, REVIEW_TAU, REVIEW_AGGRESSOR_TAU, 2)
+    eq17 = model.overlap_threshold(consts, REVIEW_TAU, 0.05, -1, aggressor=aggressor)
+    scan = model.early_threshold(consts, REVIEW_TAU, 0.05, -1, aggressor=aggressor)
+    assert eq17.offset == pytest.approx(-2.862e-9, abs=1e-12)
+    assert scan == pytest.approx(-2.334e-9, abs=1e-12)
+    nominal = model.nominal_delay(consts, REVIEW_TAU)
+    band = model.quiet_band(consts, REVIEW_TAU, 0.05)
+    inside = model.delay(scan - 1e-12, consts, REVIEW_TAU, aggressor=aggressor)
+    outside = model.delay(scan + 1e-12, consts, REVIEW_TAU, aggressor=aggressor)
+    assert abs(inside - nominal) <= band < abs(outside - nominal)
+
+
+def test_band_scan_fails_short_of_the_noise():
+    consts = model.constants(1.0, TAU, 2)
+    with pytest.raises(SwbusError, match="still outside"):
+        model._band_scan(consts, TAU, 0.05, -1, None, -10e-12, 201, 8001)
+    with pytest.raises(SwbusError, match="2 offsets"):
+        model._band_scan(consts, TAU, 0.05, -1, None, -1e-9, 1, 8001)
+    with pytest.raises(SwbusError, match="no early offset"):
+        model.early_threshold(consts, TAU, 0.05, steps=2)
 
 
 def test_histogram_counts_with_an_error_on_a_bin_edge():
