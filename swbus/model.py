@@ -254,7 +254,10 @@ def delay(offset, consts, tau, sign=-1, window=40.0, points=40001, aggressor=Non
     return last_crossing(total, start, stop, 0.5, points)
 
 
-def last_crossings(total, starts, stops, level=0.5, points=40001, rows=16):
+CUTS = np.linspace(0.0, 1.0, 65)
+
+
+def last_crossings(total, starts, stops, level=0.5, points=40001, rows=32):
     """last_crossing of every row of a block: row r of total(t, r) on its own window starts[r] to stops[r].
 
     `total` takes a 2-D array of times, one row a window, and the numbers of those rows. The rows
@@ -289,14 +292,19 @@ def last_crossings(total, starts, stops, level=0.5, points=40001, rows=16):
         last = points - 2 - np.argmax(changes[:, ::-1], axis=1)
         span = np.arange(index.size)
         low, high = grid[span, last], grid[span, last + 1]
-        for _ in range(100):
-            middle = 0.5 * (low + high)
-            moving = (middle != low) & (middle != high)
-            if not moving.any():
+
+        # each bracket is cut into 64 at a time rather than halved, to keep the calls few
+        for _ in range(20):
+            open_rows = high - low > 4 * np.spacing(np.maximum(np.abs(low), np.abs(high)))
+            if not open_rows.any():
                 break
-            up = np.asarray(total(middle[:, None], index))[:, 0] >= level
-            high = np.where(moving & up, middle, high)
-            low = np.where(moving & ~up, middle, low)
+            inner = low[:, None] + (high - low)[:, None] * CUTS
+            inner[:, 0], inner[:, -1] = low, high
+            up = np.asarray(total(inner, index)) >= level
+            below = CUTS.size - 2 - np.argmax(~up[:, -2::-1], axis=1)
+            below = np.where(up[:, :-1].all(axis=1), 0, below)
+            low = np.where(open_rows, inner[span, below], low)
+            high = np.where(open_rows, inner[span, below + 1], high)
         found[index] = high
     return found
 
@@ -595,7 +603,8 @@ class LinearCircuit:
     def _sum(self, t, residues):
         t = _finite("t", t)
         late = np.maximum(t, 0.0)
-        return np.where(t >= 0, np.exp(late[..., None] * self.poles) @ residues, 0.0)
+        total = residues[0] * np.exp(self.poles[0] * late) + residues[1] * np.exp(self.poles[1] * late)
+        return np.where(t >= 0, total, 0.0)
 
     def signal(self, t):
         t = _finite("t", t)
@@ -626,6 +635,7 @@ class LinearCircuit:
 NLIM = 0.05
 SWITCHING = 2
 BIN_PCT = 5.0
+OFFSET_GRID = 201
 SWEEPS = ("opposite", "same")
 
 
@@ -755,18 +765,78 @@ def simulated_threshold(points, reference, band):
     return points[k][0], None
 
 
-def model_edge(figure, line, drivers, limit=NLIM):
+def held_band(figure, name, limit):
+    """The simulated band of a side: Nlim over the slope of its held run at its last half-swing crossing.
+
+    The study records each held run's slope as a positive fraction of the supply per second.
+    """
+    slopes = figure.get("held_slope")
+    if not isinstance(slopes, dict) or name not in slopes:
+        raise SwbusError(f"the study record has no held_slope of its {name} run; run swbus study again")
+    value = slopes[name]
+    try:
+        slope = float(value)
+    except (TypeError, ValueError):
+        slope = math.nan
+    if isinstance(value, bool) or not (math.isfinite(slope) and slope > 0):
+        raise SwbusError(f"the held_slope {value!r} of the {name} run is not a positive slope; "
+                         "run swbus study again")
+    return limit / slope
+
+
+def bound_check(bound, delays):
+    """A bound of eq. 19 against simulated delays: held, failed, or not tested when there are none."""
+    values = [float(value) for value in delays]
+    if not values:
+        return {"bound": bound, "largest": None, "points": 0, "status": "not tested"}
+    largest = max(values)
+    return {"bound": bound, "largest": largest, "points": len(values),
+            "status": "held" if largest <= bound else "failed"}
+
+
+def equal_delay_offset(offset, value, grid, curve):
+    """The offset nearest `offset` at which the curve, linear between its grid points, reaches `value`.
+
+    Returns None when the curve never reaches the value between its first and last grid point.
+    """
+    grid = np.asarray(_finite("offset grid", grid), dtype=float)
+    curve = np.asarray(_finite("delay curve", curve), dtype=float)
+    _finite("offset and delay", (offset, value))
+    if grid.ndim != 1 or grid.shape != curve.shape or grid.size < 2:
+        raise SwbusError("a delay curve needs one delay at each of 2 offsets or more")
+    if np.any(np.diff(grid) <= 0):
+        raise SwbusError("the offsets of a delay curve must rise")
+
+    low, high = curve[:-1] - value, curve[1:] - value
+    hits = np.nonzero(((low <= 0) & (high >= 0)) | ((low >= 0) & (high <= 0)))[0]
+    if not hits.size:
+        return None
+    left, right = grid[hits], grid[hits + 1]
+    flat = low[hits] == high[hits]
+    step = np.where(flat, 1.0, low[hits] - high[hits])
+    found = np.where(flat, np.clip(offset, left, right), left + low[hits] / step * (right - left))
+    return float(found[np.argmin(np.abs(found - offset))])
+
+
+def offset_error_pct(offset, value, grid, curve, quiet):
+    found = equal_delay_offset(offset, value, grid, curve)
+    return None if found is None else 100.0 * (found - offset) / quiet
+
+
+def model_edge(figure, line, drivers, quiet, limit=NLIM, grid=OFFSET_GRID):
     """The model against one edge of a studied case.
 
     `drivers` holds the fitted driver resistance of each bus edge. The victim takes its own
-    edge's, the noise that of the aggressors' edge in each sweep.
+    edge's, the noise that of the aggressors' edge in each sweep. `quiet` is the victim edge's
+    quiet bus delay, the unit of the offset errors, and `grid` the count of the dense offsets on
+    which both models are found between the sweep's ends.
     """
     victim = figure["bus_edge"]
     tau = (drivers[victim] + line.lumped_resistance) * line.ground
     consts = constants(line.eta, tau, SWITCHING)
     nominal = nominal_delay(consts, tau)
     band = quiet_band(consts, tau, limit)
-    found = {"bus_edge": victim, "tau": tau, "nominal": nominal, "band": band,
+    found = {"bus_edge": victim, "tau": tau, "nominal": nominal, "band": band, "quiet_bus_delay": quiet,
              "offset_bound": offset_bound(consts, tau, limit), "sweeps": {}}
     for mode in SWEEPS:
         old, new = figure["aggressor_bus"][mode]
@@ -776,45 +846,64 @@ def model_edge(figure, line, drivers, limit=NLIM):
         sign = 1 if aggressor_edge == victim else -1
         aggressor_tau = (drivers[aggressor_edge] + line.lumped_resistance) * line.ground
         aggressor = noise_constants(line.eta, tau, aggressor_tau, SWITCHING)
-        noise_tau = aggressor[1]
+        circuit = LinearCircuit(line.eta, tau, aggressor_tau, SWITCHING)
         curve = figure["bus_curves"][mode]
-        for value in [d for _, d in curve] + [figure["held_bus"][f"held{old}"], figure["held_bus"][f"held{new}"]]:
+        names = {"late": f"held{old}", "early": f"held{new}"}
+        references = {side: figure["held_bus"][name] for side, name in names.items()}
+        bands = {side: held_band(figure, name, limit) for side, name in names.items()}
+        for value in [d for _, d in curve] + list(references.values()):
             _finite("simulated bus delay", value)
             if value <= 0:
                 raise SwbusError(f"simulated bus delay {value!r} of the {mode} sweep is not a positive time")
+
+        # both models on the sweep's offsets and a dense grid between its ends
+        ordered = sorted((float(a), float(d)) for a, d in curve)
+        offsets = np.array([a for a, _ in ordered])
+        dense = np.union1d(np.linspace(offsets[0], offsets[-1], grid), offsets)
+        single = delays(dense, consts, tau, sign, aggressor=aggressor)
+        linear = circuit.delays(dense, sign)
         points = []
-        for offset, simulated in sorted(curve):
-            predicted = delay(offset, consts, tau, sign, aggressor=aggressor)
-            points.append({"offset": offset, "simulated": simulated, "model": predicted,
-                           "error_pct": 100.0 * (predicted - simulated) / simulated})
+        for (offset, simulated), index in zip(ordered, np.searchsorted(dense, offsets)):
+            points.append({"offset": offset, "simulated": simulated,
+                           "model": float(single[index]),
+                           "error_pct": 100.0 * (single[index] - simulated) / simulated,
+                           "offset_error_pct": offset_error_pct(offset, simulated, dense, single, quiet),
+                           "linear": float(linear[index]),
+                           "linear_error_pct": 100.0 * (linear[index] - simulated) / simulated,
+                           "linear_offset_error_pct": offset_error_pct(offset, simulated, dense, linear, quiet)})
 
-        early = overlap_threshold(consts, tau, limit, sign, aggressor=aggressor)
-        late = late_threshold(consts, tau, limit, sign, aggressor=aggressor)
+        # thresholds, each side's model scan against its own held run
+        eq17 = overlap_threshold(consts, tau, limit, sign, aggressor=aggressor)
+        modelled = {"early": early_threshold(consts, tau, limit, sign, aggressor=aggressor),
+                    "late": late_threshold(consts, tau, limit, sign, aggressor=aggressor)}
         late_side, early_side = sides(curve)
-        references = {"late": figure["held_bus"][f"held{old}"], "early": figure["held_bus"][f"held{new}"]}
         thresholds = {}
-        for side, half, modelled in (("early", early_side, early.offset), ("late", late_side, late)):
-            value, reason = simulated_threshold(half, references[side], band)
-            thresholds[side] = {"model": modelled, "simulated": value, "reason": reason,
-                                "reference": references[side]}
-        if early.offset is None:
-            thresholds["early"]["reason"] = early.reason
+        for side, half in (("early", early_side), ("late", late_side)):
+            value, reason = simulated_threshold(half, references[side], bands[side])
+            thresholds[side] = {"model": modelled[side], "simulated": value, "reason": reason,
+                                "reference": references[side], "band": bands[side]}
+        thresholds["early"]["eq17"] = eq17.offset
+        if eq17.offset is None:
+            thresholds["early"]["eq17_reason"] = eq17.reason
 
+        # bounds, each only where it applies
         simultaneous = simultaneous_bound(consts, tau, aggressor)
-        largest = max(point["simulated"] for point in points)
-        outside = [point["simulated"] for point in points
-                   if early.offset is not None and (point["offset"] <= early.offset or point["offset"] >= late)]
-        bounds = {"simultaneous": {"bound": simultaneous, "largest": largest, "holds": largest <= simultaneous},
-                  "offset": {"bound": found["offset_bound"], "largest": max(outside) if outside else None,
-                             "holds": (max(outside) <= found["offset_bound"]) if outside else None,
-                             "points": len(outside)}}
+        if mode == "opposite":
+            together = bound_check(simultaneous, [d for _, d in ordered])
+        else:
+            together = {"bound": simultaneous, "largest": None, "points": 0, "status": "not applied"}
+        bounds = {"simultaneous": together,
+                  "offset_early": bound_check(found["offset_bound"],
+                                              [d for a, d in early_side if a <= modelled["early"]]),
+                  "offset_late": bound_check(found["offset_bound"],
+                                             [d for a, d in late_side if a >= modelled["late"]])}
         found["sweeps"][mode] = {"aggressor_edge": aggressor_edge, "sign": sign, "aggressor_tau": aggressor_tau,
-                                 "noise_tau": noise_tau,
+                                 "noise_tau": aggressor[1],
                                  "points": points, "thresholds": thresholds, "bounds": bounds}
     return found
 
 
-def model_case(case, study, cells, library, folder):
+def model_case(case, study, cells, library, folder, grid=OFFSET_GRID):
     """The model of every edge of one studied case: the fits from its quiet runs, then each sweep."""
     line = line_of(case, cells, library)
     edges = study["edges"]
@@ -830,7 +919,8 @@ def model_case(case, study, cells, library, folder):
     return {"case": case.name, "offsets": study["offsets"],
             "line": {"resistance": line.resistance, "lumped_resistance": line.lumped_resistance,
                      "ground": line.ground, "coupling": line.coupling, "pins": line.pins, "eta": line.eta},
-            "fits": fits, "edges": {edge: model_edge(figure, line, drivers) for edge, figure in edges.items()}}
+            "fits": fits, "edges": {edge: model_edge(figure, line, drivers, fits[edge]["bus_delay"], grid=grid)
+                                    for edge, figure in edges.items()}}
 
 
 def summary(errors):
@@ -890,39 +980,48 @@ def run_model(kit, cases, library, report=print):
         except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
             raise SwbusError(f"{path} is garbled: {error!r}") from None
         for edge, figure in edges:
-            missing = [key for key in ("bus_edge", "aggressor_bus", "held_bus", "bus_curves") if key not in figure]
+            missing = [key for key in ("bus_edge", "aggressor_bus", "held_bus", "held_slope", "bus_curves") if key not in figure]
             if missing:
                 raise SwbusError(f"{path}: the {edge} edge has no {', '.join(missing)}; run swbus study again")
         cells = bus_cells(kit, case, library)
-        result = model_case(case, study, cells, library, place("build") / "playback" / kit.name / case.name)
+        result = model_case(case, study, cells, library, place("build") / "playback" / kit.name / case.name,
+                            grid=OFFSET_GRID)
         found.append(result)
         for edge, figure in result["edges"].items():
             for mode, sweep in figure["sweeps"].items():
                 _, worst = summary(point["error_pct"] for point in sweep["points"])
-                report(f"{case.name} {edge} {mode}: worst {worst:+.1f}%, thresholds "
-                       + ", ".join(f"{side} {describe_threshold(value)}" for side, value in sweep["thresholds"].items()))
+                _, linear = summary(point["linear_error_pct"] for point in sweep["points"])
+                report(f"{case.name} {edge} {mode}: worst {worst:+.1f}% single-pole, {linear:+.1f}% linear; "
+                       + ", ".join(f"{side} {describe_threshold(value)}" for side, value in sweep["thresholds"].items())
+                       + "; bounds " + ", ".join(f"{kind} {bound['status']}" for kind, bound in sweep["bounds"].items()))
     for mode in SWEEPS:
-        errors = [point["error_pct"] for result in found for figure in result["edges"].values()
+        points = [point for result in found for figure in result["edges"].values()
                   for point in figure["sweeps"][mode]["points"]]
-        if errors:
-            typical, worst = summary(errors)
-            report(f"{kit.name} {mode} switching: {len(errors)} offset points, median error size "
-                   f"{typical:.1f}%, worst {worst:+.1f}%")
+        for name, key in (("single-pole", "error_pct"), ("linear", "linear_error_pct")):
+            if points:
+                typical, worst = summary(point[key] for point in points)
+                report(f"{kit.name} {mode} switching, {name}: {len(points)} offset points, median error size "
+                       f"{typical:.1f}%, worst {worst:+.1f}%")
     (out / "model.json").write_text(json.dumps({"kit": kit.name, "limit": NLIM, "cases": found}, indent=1) + "\n")
+    columns = ("model", "error_pct", "offset_error_pct", "linear", "linear_error_pct", "linear_offset_error_pct")
     with open(out / "model.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["case", "edge", "sweep", "offset_s", "simulated_s", "model_s", "error_pct"])
+        writer.writerow(["case", "edge", "sweep", "offset_s", "simulated_s", "model_s", "error_pct", "offset_error_pct",
+                         "linear_s", "linear_error_pct", "linear_offset_error_pct"])
         for result in found:
             for edge, figure in result["edges"].items():
                 for mode, sweep in figure["sweeps"].items():
                     for point in sweep["points"]:
-                        writer.writerow([result["case"], edge, mode, f"{point['offset']:.6e}",
-                                         f"{point['simulated']:.6e}", f"{point['model']:.6e}",
-                                         f"{point['error_pct']:.3f}"])
+                        values = [point[key] for key in columns]
+                        writer.writerow([result["case"], edge, mode, f"{point['offset']:.6e}", f"{point['simulated']:.6e}"]
+                                        + ["" if value is None else f"{value:.6e}" if key in ("model", "linear")
+                                           else f"{value:.3f}" for key, value in zip(columns, values)])
     return found
 
 
 def describe_threshold(value):
-    model_text = "none" if value["model"] is None else f"{value['model'] * 1e9:+.4f}"
     simulated = "undecided" if value["simulated"] is None else f"{value['simulated'] * 1e9:+.4f}"
-    return f"model {model_text} ns, simulated {simulated}"
+    text = f"model {value['model'] * 1e9:+.4f} ns, simulated {simulated}"
+    if "eq17" in value:
+        text += ", eq. 17 " + ("none" if value["eq17"] is None else f"{value['eq17'] * 1e9:+.4f}")
+    return text

@@ -569,6 +569,10 @@ def test_histogram_needs_finite_errors():
             model.histogram(errors, width)
 
 
+GRID = 21
+SLOPE = 2.5e9
+
+
 def study_figure(bus_edge, scale=1.0):
     """One edge of a study record written out in the test: three offsets a sweep."""
     other = "rise" if bus_edge == "fall" else "fall"
@@ -576,6 +580,7 @@ def study_figure(bus_edge, scale=1.0):
     return {"bus_edge": bus_edge,
             "aggressor_bus": {"opposite": [new, 1 - new], "same": [1 - new, new]},
             "held_bus": {"held0": 200e-12 * scale, "held1": 210e-12 * scale},
+            "held_slope": {"held0": SLOPE / scale, "held1": SLOPE / scale},
             "bus_curves": {"opposite": [(-1e-9, 300e-12 * scale), (0.0, 400e-12 * scale), (1e-9, 205e-12 * scale)],
                            "same": [(-1e-9, 150e-12 * scale), (0.0, 120e-12 * scale), (1e-9, 202e-12 * scale)]},
             "_other": other}
@@ -586,14 +591,29 @@ def hand_study(scale=1.0):
             "edges": {"rise": study_figure("fall", scale), "fall": study_figure("rise", scale)}}
 
 
-def modelled(tmp_path, monkeypatch, scale=1.0):
+QUIET = {"rise": 2.826481e-10, "fall": 7.07502e-10}
+
+
+def runs_folder(tmp_path, factor=1.0):
+    """The committed quiet runs, with both bus delays times `factor` in their logs."""
+    folder = tmp_path / f"runs{factor:g}"
+    if not folder.is_dir():
+        for edge, value in QUIET.items():
+            shutil.copytree(RUNS / f"quiet-{edge}-run", folder / f"quiet-{edge}-run")
+            if factor != 1.0:
+                log = folder / f"quiet-{edge}-run" / "ngspice.log"
+                text = log.read_text()
+                line = f"bus                 =  {value:.6e}"
+                assert line in text
+                log.write_text(text.replace(line, f"bus                 =  {value * factor:.6e}"))
+    return folder
+
+
+def modelled(tmp_path, monkeypatch, scale=1.0, study=None, factor=1.0):
     line = model.Line(64.0, 17.7e-15, 12.4e-15, 4.0e-15)
     monkeypatch.setattr(model, "line_of", lambda case, cells, library: line)
-    folder = tmp_path / "runs"
-    if not folder.is_dir():
-        for edge in ("rise", "fall"):
-            shutil.copytree(RUNS / f"quiet-{edge}-run", folder / f"quiet-{edge}-run")
-    return model.model_case(SimpleNamespace(name="hand"), hand_study(scale), None, None, folder)
+    return model.model_case(SimpleNamespace(name="hand"), study or hand_study(scale), None, None,
+                            runs_folder(tmp_path, factor), grid=GRID)
 
 
 def test_fit_never_sees_an_offset_point(tmp_path, monkeypatch):
@@ -629,31 +649,38 @@ def test_noise_takes_the_aggressors_edge_in_both_orders(tmp_path, monkeypatch):
         assert opposite["thresholds"]["early"]["reference"] == hand_study()["edges"][edge]["held_bus"][f"held{new}"]
 
 
-def test_error_and_bounds_of_a_hand_case(tmp_path, monkeypatch):
-    found = modelled(tmp_path, monkeypatch)
-    sweep = found["edges"]["rise"]["sweeps"]["opposite"]
-    for point in sweep["points"]:
-        assert point["error_pct"] == pytest.approx(100 * (point["model"] / point["simulated"] - 1))
-    simultaneous = sweep["bounds"]["simultaneous"]
-    assert simultaneous["largest"] == 400e-12
-    assert simultaneous["holds"] == (400e-12 <= simultaneous["bound"])
-
-
-def test_bounds_just_past_their_values(tmp_path, monkeypatch):
+def test_errors_of_a_hand_case(tmp_path, monkeypatch):
     found = modelled(tmp_path, monkeypatch)
     figure = found["edges"]["rise"]
-    bound = figure["sweeps"]["opposite"]["bounds"]["simultaneous"]["bound"]
-    offset_bound = figure["offset_bound"]
-    for factor, holds in ((1 - 1e-9, True), (1 + 1e-9, False)):
-        study = hand_study()
-        curve = study["edges"]["rise"]["bus_curves"]["opposite"]
-        curve[1] = (0.0, bound * factor)
-        curve[0] = (-1e-9, 0.5 * offset_bound)
-        curve[2] = (1e-9, offset_bound * factor)
-        result = model.model_case(SimpleNamespace(name="hand"), study, None, None, tmp_path / "runs")
-        bounds = result["edges"]["rise"]["sweeps"]["opposite"]["bounds"]
-        assert bounds["simultaneous"]["holds"] is holds
-        assert bounds["offset"]["holds"] is holds
+    assert figure["quiet_bus_delay"] == QUIET["rise"]
+    for mode in ("opposite", "same"):
+        sweep = figure["sweeps"][mode]
+        for point in sweep["points"]:
+            assert point["error_pct"] == pytest.approx(100 * (point["model"] / point["simulated"] - 1))
+            assert point["linear_error_pct"] == pytest.approx(100 * (point["linear"] / point["simulated"] - 1))
+        circuit = model.LinearCircuit(found["line"]["eta"], figure["tau"], sweep["aggressor_tau"], 2)
+        offsets = [point["offset"] for point in sweep["points"]]
+        assert [point["linear"] for point in sweep["points"]] == \
+            pytest.approx(list(circuit.delays(offsets, sweep["sign"])), rel=1e-12)
+
+
+def test_offset_error_of_a_hand_case(tmp_path, monkeypatch):
+    # the rise edge's same sweep: the single-pole curve falls from the quiet delay to below 120 ps at
+    # offset 0, so each simulated delay is met on the dense curve at an offset of its own
+    found = modelled(tmp_path, monkeypatch)
+    figure = found["edges"]["rise"]
+    sweep = figure["sweeps"]["same"]
+    dense = np.union1d(np.linspace(-1e-9, 1e-9, GRID), [-1e-9, 0.0, 1e-9])
+    curve = model.delays(dense, model.constants(found["line"]["eta"], figure["tau"], 2), figure["tau"], 1,
+                         aggressor=model.noise_constants(found["line"]["eta"], figure["tau"],
+                                                         sweep["aggressor_tau"], 2))
+    for point in sweep["points"]:
+        expected = model.equal_delay_offset(point["offset"], point["simulated"], dense, curve)
+        if expected is None:
+            assert point["offset_error_pct"] is None
+        else:
+            assert point["offset_error_pct"] == pytest.approx(100 * (expected - point["offset"]) / QUIET["rise"])
+    assert any(point["offset_error_pct"] is not None for point in sweep["points"])
 
 
 def test_case_without_both_bus_edges_fails(tmp_path, monkeypatch):
@@ -661,7 +688,7 @@ def test_case_without_both_bus_edges_fails(tmp_path, monkeypatch):
     study = hand_study()
     study["edges"]["fall"]["bus_edge"] = "fall"
     with pytest.raises(SwbusError, match="not both"):
-        model.model_case(SimpleNamespace(name="hand"), study, None, None, tmp_path / "runs")
+        model.model_case(SimpleNamespace(name="hand"), study, None, None, runs_folder(tmp_path), grid=GRID)
 
 
 def test_planted_fit_on_an_offset_point_fails_the_test_that_forbids_it(tmp_path):
@@ -683,6 +710,156 @@ def test_planted_fit_on_an_offset_point_fails_the_test_that_forbids_it(tmp_path)
     assert where.stdout.strip() == str(copy / "swbus" / "model.py")
 
 
+# bounds of eq. 19 (DR-26)
+
+def test_bound_check_takes_the_largest_in_either_order():
+    bound = 1.0
+    assert model.bound_check(bound, [])["status"] == "not tested"
+    for values in ([1 + 1e-9, 0.5], [0.5, 1 + 1e-9]):
+        check = model.bound_check(bound, values)
+        assert (check["status"], check["largest"], check["points"]) == ("failed", 1 + 1e-9, 2)
+    for values in ([1.0, 0.5], [0.5, 1 - 1e-9]):
+        assert model.bound_check(bound, values)["status"] == "held"
+
+
+def test_offset_bound_is_not_tested_on_a_side_without_points_beyond_its_threshold(tmp_path, monkeypatch):
+    # the rise edge's model thresholds lie at -1.887 ns and +0.183 ns, so the early side of a
+    # sweep that ends at -1 ns has no point to hold the offset bound against
+    found = modelled(tmp_path, monkeypatch)
+    sweep = found["edges"]["rise"]["sweeps"]["opposite"]
+    assert sweep["thresholds"]["early"]["model"] < -1e-9 < 0 < sweep["thresholds"]["late"]["model"] < 1e-9
+    bounds = sweep["bounds"]
+    assert (bounds["offset_early"]["status"], bounds["offset_early"]["points"]) == ("not tested", 0)
+    assert (bounds["offset_late"]["status"], bounds["offset_late"]["points"]) == ("held", 1)
+    assert bounds["offset_late"]["largest"] == 205e-12
+
+
+def wide_study(early, inside, centre, late):
+    """The hand study with the rise edge's opposite sweep from -3 ns to +3 ns."""
+    study = hand_study()
+    study["edges"]["rise"]["bus_curves"]["opposite"] = [(-3e-9, early), (-1e-9, inside), (0.0, centre),
+                                                         (1e-9, late), (3e-9, 0.5 * late)]
+    return study
+
+
+def test_offset_bound_fails_on_each_side_just_past_it(tmp_path, monkeypatch):
+    figure = modelled(tmp_path, monkeypatch)["edges"]["rise"]
+    bound = figure["offset_bound"]
+    # the point at -1 ns lies inside the model's window and never counts
+    for early, late, verdicts in ((1 + 1e-9, 1 - 1e-9, ("failed", "held")),
+                                  (1 - 1e-9, 1 + 1e-9, ("held", "failed"))):
+        study = wide_study(early * bound, 1.2 * bound, 1.1 * bound, late * bound)
+        bounds = modelled(tmp_path, monkeypatch, study=study)["edges"]["rise"]["sweeps"]["opposite"]["bounds"]
+        assert (bounds["offset_early"]["status"], bounds["offset_late"]["status"]) == verdicts
+        assert (bounds["offset_early"]["points"], bounds["offset_late"]["points"]) == (1, 2)
+
+
+def test_simultaneous_bound_applies_to_opposite_sweeps_only(tmp_path, monkeypatch):
+    figure = modelled(tmp_path, monkeypatch)["edges"]["rise"]
+    bound = figure["sweeps"]["opposite"]["bounds"]["simultaneous"]["bound"]
+    for factor, status in ((1 - 1e-9, "held"), (1 + 1e-9, "failed")):
+        study = hand_study()
+        study["edges"]["rise"]["bus_curves"]["opposite"][1] = (0.0, bound * factor)
+        study["edges"]["rise"]["bus_curves"]["same"][1] = (0.0, 2 * bound)
+        sweeps = modelled(tmp_path, monkeypatch, study=study)["edges"]["rise"]["sweeps"]
+        opposite = sweeps["opposite"]["bounds"]["simultaneous"]
+        assert (opposite["status"], opposite["largest"], opposite["points"]) == (status, bound * factor, 3)
+        assert sweeps["same"]["bounds"]["simultaneous"]["status"] == "not applied"
+
+
+# the simulated band (DR-27)
+
+def test_simulated_thresholds_stay_when_the_fit_moves(tmp_path, monkeypatch):
+    # the late point of each sweep lies 60 ps from its reference, inside the model's own band of
+    # the doubled quiet delay and outside that of the plain one; the held runs' band is 20 ps
+    study = hand_study()
+    for figure in study["edges"].values():
+        for mode, (old, new) in figure["aggressor_bus"].items():
+            reference = figure["held_bus"][f"held{old}"]
+            figure["bus_curves"][mode] = [(-1e-9, figure["held_bus"][f"held{new}"] + 10e-12), (0.0, 400e-12),
+                                          (1e-9, reference + 60e-12)]
+    plain = modelled(tmp_path, monkeypatch, study=study)
+    slower = modelled(tmp_path, monkeypatch, study=study, factor=2.0)
+    for edge in ("rise", "fall"):
+        assert slower["edges"][edge]["tau"] > 1.9 * plain["edges"][edge]["tau"]
+        for mode in ("opposite", "same"):
+            before = plain["edges"][edge]["sweeps"][mode]["thresholds"]
+            after = slower["edges"][edge]["sweeps"][mode]["thresholds"]
+            for side in ("early", "late"):
+                assert after[side]["band"] == before[side]["band"] == pytest.approx(0.05 / SLOPE)
+                assert (after[side]["simulated"], after[side]["reason"]) == \
+                    (before[side]["simulated"], before[side]["reason"])
+                assert after[side]["model"] != before[side]["model"]
+            assert before["early"]["simulated"] == -1e-9
+            assert before["late"]["simulated"] is None
+
+
+def test_each_side_takes_the_slope_of_its_own_held_run(tmp_path, monkeypatch):
+    # the rise edge's opposite sweep: late reference held1, early reference held0
+    for slopes in ({"held0": 1e9, "held1": 4e9}, {"held0": 4e9, "held1": 1e9}):
+        study = hand_study()
+        study["edges"]["rise"]["held_slope"] = slopes
+        old, new = study["edges"]["rise"]["aggressor_bus"]["opposite"]
+        thresholds = modelled(tmp_path, monkeypatch, study=study)["edges"]["rise"]["sweeps"]["opposite"]["thresholds"]
+        assert thresholds["late"]["band"] == 0.05 / slopes[f"held{old}"]
+        assert thresholds["early"]["band"] == 0.05 / slopes[f"held{new}"]
+
+
+@pytest.mark.parametrize("slopes", [None, {"held0": 2.5e9}, {"held0": 2.5e9, "held1": 0.0},
+                                    {"held0": 2.5e9, "held1": -2.5e9}, {"held0": 2.5e9, "held1": math.nan},
+                                    {"held0": 2.5e9, "held1": math.inf}, {"held0": 2.5e9, "held1": "fast"},
+                                    {"held0": 2.5e9, "held1": None}, "2.5e9"])
+def test_missing_or_garbled_held_slope_fails(tmp_path, monkeypatch, slopes):
+    study = hand_study()
+    if slopes is None:
+        del study["edges"]["fall"]["held_slope"]
+    else:
+        study["edges"]["fall"]["held_slope"] = slopes
+    with pytest.raises(SwbusError, match="run swbus study again"):
+        modelled(tmp_path, monkeypatch, study=study)
+
+
+def test_held_band_just_inside_zero():
+    figure = {"held_slope": {"held0": 1e-300, "held1": 2.5e9}}
+    assert model.held_band(figure, "held1", 0.05) == pytest.approx(20e-12)
+    assert model.held_band(figure, "held0", 0.05) > 0
+    with pytest.raises(SwbusError, match="run swbus study again"):
+        model.held_band({"held_slope": {"held0": -1e-300}}, "held0", 0.05)
+
+
+# offset error
+
+def test_equal_delay_offset_between_grid_points():
+    grid = [0.0, 1.0, 2.0, 3.0]
+    curve = [10.0, 20.0, 10.0, 30.0]
+    # 15 is met at 0.5, 1.5 and 2.25; the nearest to each point is taken in either direction
+    assert model.equal_delay_offset(0.6, 15.0, grid, curve) == pytest.approx(0.5)
+    assert model.equal_delay_offset(1.4, 15.0, grid, curve) == pytest.approx(1.5)
+    assert model.equal_delay_offset(2.0, 15.0, grid, curve) == pytest.approx(2.25)
+    # in the last interval and on its end
+    assert model.equal_delay_offset(3.0, 25.0, grid, curve) == pytest.approx(2.75)
+    assert model.equal_delay_offset(3.0, 30.0, grid, curve) == pytest.approx(3.0)
+    # beyond the curve's reach
+    assert model.equal_delay_offset(1.0, 30.0 + 1e-9, grid, curve) is None
+    assert model.equal_delay_offset(1.0, 10.0 - 1e-9, grid, curve) is None
+
+
+def test_equal_delay_offset_on_a_flat_stretch():
+    grid = [0.0, 1.0, 2.0, 3.0]
+    curve = [5.0, 10.0, 10.0, 20.0]
+    assert model.equal_delay_offset(1.7, 10.0, grid, curve) == pytest.approx(1.7)
+    assert model.equal_delay_offset(2.6, 10.0, grid, curve) == pytest.approx(2.0)
+
+
+def test_equal_delay_offset_needs_a_curve():
+    for grid, curve in (([0.0], [1.0]), ([0.0, 1.0], [1.0]), ([1.0, 0.0], [1.0, 2.0]),
+                        ([0.0, 1.0], [1.0, math.nan]), ([0.0, 0.0], [1.0, 2.0])):
+        with pytest.raises(SwbusError):
+            model.equal_delay_offset(0.5, 1.5, grid, curve)
+    assert model.offset_error_pct(0.0, 15.0, [0.0, 1.0], [10.0, 20.0], 2.0) == pytest.approx(25.0)
+    assert model.offset_error_pct(0.0, 25.0, [0.0, 1.0], [10.0, 20.0], 2.0) is None
+
+
 def test_summary_takes_the_largest_size_in_either_order():
     assert model.summary([-30.0, 20.0, 1.0]) == (20.0, -30.0)
     assert model.summary([30.0, -20.0, 1.0]) == (20.0, 30.0)
@@ -699,7 +876,7 @@ def test_sweep_with_a_missing_or_zero_delay_fails(tmp_path, monkeypatch):
         curve = study["edges"]["rise"]["bus_curves"]["same"]
         curve[2] = (1e-9, value)
         with pytest.raises(SwbusError):
-            model.model_case(SimpleNamespace(name="hand"), study, None, None, tmp_path / "runs")
+            model.model_case(SimpleNamespace(name="hand"), study, None, None, runs_folder(tmp_path), grid=GRID)
 
 
 def test_garbled_study_record_fails(build, monkeypatch):
