@@ -275,78 +275,148 @@ def study_report(kits=KITS):
     return target
 
 
-def histogram_plot(rows, title, target):
-    """One PNG of a histogram from (low, high, count) rows."""
-    import matplotlib
+OFFSET_BIN_PCT = 10.0
+MODELS = (("single-pole", "error_pct", "offset_error_pct"), ("linear", "linear_error_pct", "linear_offset_error_pct"))
+BOUNDS = (("simultaneous", "simultaneous"), ("offset_early", "offset, early side"), ("offset_late", "offset, late side"))
 
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
 
-    fig, axis = pyplot.subplots(figsize=(6, 3.6))
-    axis.bar([low for low, _, _ in rows], [count for _, _, count in rows],
-             width=[high - low for low, high, _ in rows], align="edge", edgecolor="black")
-    axis.set_xlabel("model error against the playback (%)")
-    axis.set_ylabel("offset points")
-    axis.set_title(title, fontsize=9)
-    fig.tight_layout()
-    target.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(target, dpi=80, metadata={"Software": None})
-    pyplot.close(fig)
+def histogram_columns(columns, width):
+    """Counts of several error lists in one set of bins, as (low, high, counts) rows.
+
+    The bins are those of histogram() over all the lists together, so an error on an edge counts
+    in the bin above it.
+    """
+    from .model import histogram
+
+    frame = histogram([value for values in columns for value in values], width)
+    return [(low, high, tuple(sum(1 for value in values if low <= value < high) for values in columns))
+            for low, high, _ in frame]
 
 
 def merged_empty(rows):
     """Histogram rows with each run of empty bins as one row."""
     merged = []
     for low, high, count in rows:
-        if count == 0 and merged and merged[-1][2] == 0:
-            merged[-1] = (merged[-1][0], high, 0)
+        if not any(_counts(count)) and merged and not any(_counts(merged[-1][2])):
+            merged[-1] = (merged[-1][0], high, count)
         else:
             merged.append((low, high, count))
     return merged
 
 
+def _counts(count):
+    return count if isinstance(count, tuple) else (count,)
+
+
+def error_plot(panels, title, target):
+    """One PNG of histograms side by side; each panel is (axis label, series names, histogram_columns rows)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    fig, axes = pyplot.subplots(1, len(panels), figsize=(5.5 * len(panels), 3.6), squeeze=False)
+    for axis, (label, names, rows) in zip(axes[0], panels):
+        edges = [rows[0][0]] + [high for _, high, _ in rows]
+        for k, name in enumerate(names):
+            axis.stairs([counts[k] for _, _, counts in rows], edges, label=name, fill=k == 0, alpha=0.5 if k == 0 else 1)
+        axis.set_xlabel(label)
+        axis.set_ylabel("offset points")
+        axis.legend(fontsize=7)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(target, dpi=80, metadata={"Software": None})
+    pyplot.close(fig)
+
+
+def _ns(value):
+    return f"{value * 1e9:+.3f}"
+
+
 def threshold_cells(value):
-    if value["model"] is None:
-        modelled = "none"
-    else:
-        modelled = f"{value['model'] * 1e9:+.3f}"
+    """Model, simulated and model minus simulated of a threshold, in ns."""
     if value["simulated"] is None:
-        return modelled, "undecided", ""
-    simulated = f"{value['simulated'] * 1e9:+.3f}"
-    if value["model"] is None:
-        return modelled, simulated, ""
-    return modelled, simulated, f"{(value['model'] - value['simulated']) * 1e9:+.3f}"
+        return _ns(value["model"]), "undecided", ""
+    return _ns(value["model"]), _ns(value["simulated"]), _ns(value["model"] - value["simulated"])
 
 
 def bound_cell(bound):
-    if bound["holds"] is None:
-        return f"no point ({bound['bound'] * 1e9:.4f})"
-    word = "holds" if bound["holds"] else "fails"
-    return f"{word} ({bound['largest'] * 1e9:.4f} / {bound['bound'] * 1e9:.4f})"
+    if bound["status"] in ("held", "failed"):
+        return f"{bound['status']} ({bound['largest'] * 1e9:.4f} / {bound['bound'] * 1e9:.4f}, {bound['points']} points)"
+    return f"{bound['status']} ({bound['bound'] * 1e9:.4f})"
+
+
+def _size_cells(values, scale=1.0, unit="%", digits=1):
+    from .model import summary
+
+    if not values:
+        return "none", "none"
+    typical, worst = summary(values)
+    return f"{typical * scale:.{digits}f}{unit}", f"{worst * scale:+.{digits}f}{unit}"
+
+
+def model_record(path):
+    """A model.json with every figure that the report reads; an older or garbled record fails."""
+    from .model import SWEEPS
+
+    try:
+        data = json.loads(path.read_text())
+        for case in data["cases"]:
+            for figure in case["edges"].values():
+                for mode in SWEEPS:
+                    sweep = figure["sweeps"][mode]
+                    missing = [kind for kind, _ in BOUNDS if "status" not in sweep["bounds"].get(kind, {})]
+                    missing += [key for _, key, offset_key in MODELS for key in (key, offset_key)
+                                if any(key not in point for point in sweep["points"])]
+                    missing += [side for side in ("early", "late") if "band" not in sweep["thresholds"][side]]
+                    if "eq17" not in sweep["thresholds"]["early"]:
+                        missing.append("eq17")
+                    if missing or not sweep["points"]:
+                        raise SwbusError(f"{path}: {case['case']} {mode} has no {', '.join(missing) or 'points'}; "
+                                         "run swbus model again")
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise SwbusError(f"{path} is garbled: {error!r}; run swbus model again") from None
+    return data
 
 
 def model_report(kits=KITS):
     """reports/model.md and reports/model-KIT-SWEEP.png from build/model/KIT/model.json."""
-    from .model import BIN_PCT, NLIM, SWEEPS, histogram, summary
+    from .model import BIN_PCT, NLIM, OFFSET_GRID, SWEEPS, summary
 
     lines = [
-        "# Single-pole crosstalk model against the study",
+        "# Crosstalk model against the study",
         "",
         "Generated by `swbus report` (swbus/report.py) from `build/model/KIT/model.json`, which `swbus model` "
         "wrote from the study's runs (`build/study/KIT/CASE.json`) and the quiet playback run of each edge. "
-        "The model is that of the paper on skew-dependent delay in multi-segment bit-lines and the staggered "
-        "latch bus, Section III, derived again in doc/crosstalk.rst. Its delay is the bus part of each run: "
-        "from the victim driver's input crossing half the supply to the last crossing of the receiver's input. "
-        "The driver resistance of each bus edge is fitted to the quiet run of that edge alone (neighbours "
-        "grounded once), so no offset point and no held run enters the fit. The noise of each sweep takes the "
-        "aggressors' edge. The band is Nlim = "
-        f"{NLIM:g} of the swing over the model's quiet slope at half swing; each side of a sweep takes its "
-        "reference from the run with the neighbours held at the value that they have on that side. A simulated "
-        "threshold is the offset nearest the centre beyond which every point stays within the band, to the "
-        "sweep's step; it is undecided when the outermost point is outside. The early model threshold is eq. 17; "
-        "the late one is the model's own delay scanned over offset. The bounds of eq. 19 are held against "
-        "the whole sweep (simultaneous) and against the points outside the model's overlap window (offset); "
-        "each cell gives the largest simulated bus delay and the bound in ns.",
+        "Two models are set against the simulated bus delay at every offset of every sweep: the single-pole "
+        "model of the paper on skew-dependent delay in multi-segment bit-lines and the staggered latch bus, "
+        "Section III (eq. 15), and the exact response of the same lumped linear circuit, two poles with the "
+        "victim's step zero at the aggressors' time constant. Both are derived in doc/crosstalk.rst. The delay "
+        "is the bus part of each run, from the victim driver's input crossing half the supply to the last "
+        "crossing of the receiver's input. The driver resistance of each bus edge is fitted to the quiet run "
+        "of that edge alone, so no offset point and no held run enters the fit, and the noise of each sweep "
+        "takes the aggressors' edge.",
+        "",
+        "The delay error of a point is (model - simulated) / simulated. Its offset error is the distance along "
+        f"the offset axis from the point to the nearest offset at which the model's curve, found at {OFFSET_GRID} "
+        "offsets across the sweep and the sweep's own and taken as linear between them, meets the simulated "
+        "delay, in percent of the victim edge's quiet bus delay; a positive figure means the model meets it "
+        "later. A point whose delay the curve never meets within the sweep has no offset error and is counted "
+        "as unmet.",
+        "",
+        f"Nlim = {NLIM:g} of the swing becomes a delay band on each side. For the simulated curve it is Nlim over "
+        "the slope at the last half-swing crossing of the held run that is the side's reference (the neighbours "
+        "held at their final value on the early side, at their first value on the late side). For the model it "
+        "is Nlim over its quiet slope at half swing, 2 Nlim G0 tau. A simulated threshold is the offset nearest "
+        "the centre beyond which every point of the side lies within the band of its reference, to the sweep's "
+        "step, and is undecided when the outermost point lies outside. The model threshold of each side is the "
+        "offset beyond which the single-pole delay stays within its band, from a scan of eq. 15 closed by "
+        "bisection. Eq. 17's offset is given beside the early one as the paper's own figure. The simultaneous "
+        "bound of eq. 19 is held against every point of the opposite sweeps and is not applied to same-direction "
+        "sweeps. The offset bound is held on each side against the points beyond the model threshold of that "
+        "side and is not tested where the side has none. Bound cells give the largest simulated bus delay and "
+        "the bound in ns.",
         "",
     ]
     for name in kits:
@@ -355,71 +425,99 @@ def model_report(kits=KITS):
         if not path.is_file():
             lines += ["The model was not run on this kit.", ""]
             continue
-        data = json.loads(path.read_text())
+        data = model_record(path)
         lines += [f"Cases: {', '.join(case['case'] + ' (' + str(case['offsets']) + ' offsets)' for case in data['cases'])}.",
                   ""]
-        errors = {mode: [] for mode in SWEEPS}
-        for case in data["cases"]:
-            for edge, figure in case["edges"].items():
-                for mode, sweep in figure["sweeps"].items():
-                    errors[mode] += [point["error_pct"] for point in sweep["points"]]
-        lines += ["| switching | points | median of the error's size | worst error |", "|---|---|---|---|"]
+        points = {mode: [point for case in data["cases"] for figure in case["edges"].values()
+                         for point in figure["sweeps"][mode]["points"]] for mode in SWEEPS}
+
+        # errors of both models
+        lines += ["| switching | model | points | delay error, median size | worst | offset error, median size | "
+                  "worst | points never met |", "|---|---|---|---|---|---|---|---|"]
         for mode in SWEEPS:
-            typical, worst = summary(errors[mode])
-            lines.append(f"| {mode} | {len(errors[mode])} | {typical:.1f}% | {worst:+.1f}% |")
-        typical, worst = summary(errors["opposite"] + errors["same"])
-        lines += [f"| both | {len(errors['opposite']) + len(errors['same'])} | {typical:.1f}% | {worst:+.1f}% |", ""]
+            for model_name, key, offset_key in MODELS:
+                delay_cells = _size_cells([point[key] for point in points[mode]])
+                offsets = [point[offset_key] for point in points[mode] if point[offset_key] is not None]
+                offset_cells = _size_cells(offsets)
+                lines.append(f"| {mode} | {model_name} | {len(points[mode])} | {' | '.join(delay_cells)} | "
+                             f"{' | '.join(offset_cells)} | {len(points[mode]) - len(offsets)} |")
+        lines.append("")
+
         for mode in SWEEPS:
-            rows = histogram(errors[mode], BIN_PCT)
+            names = [model_name for model_name, _, _ in MODELS]
+            delay_rows = histogram_columns([[point[key] for point in points[mode]] for _, key, _ in MODELS], BIN_PCT)
+            offset_rows = histogram_columns([[point[key] for point in points[mode] if point[key] is not None]
+                                             for _, _, key in MODELS], OFFSET_BIN_PCT)
             image = f"model-{name}-{mode}.png"
-            histogram_plot(rows, f"{name}, {mode} switching: {len(errors[mode])} offset points",
-                           ROOT / "reports" / image)
-            lines += [f"### {mode} switching, error histogram", "", f"![{name} {mode}]({image})", "",
-                      "| error from (%) | to (%) | points |", "|---|---|---|"]
-            lines += [f"| {low:+.0f} | {high:+.0f} | {count} |" for low, high, count in merged_empty(rows)]
+            error_plot([("delay error against the playback (%)", names, delay_rows),
+                        ("offset error (% of the quiet bus delay)", names, offset_rows)],
+                       f"{name}, {mode} switching: {len(points[mode])} offset points", ROOT / "reports" / image)
+            lines += [f"### {mode} switching, error histograms", "", f"![{name} {mode}]({image})", "",
+                      "| delay error from (%) | to (%) | single-pole | linear |", "|---|---|---|---|"]
+            lines += [f"| {low:+.0f} | {high:+.0f} | {counts[0]} | {counts[1]} |"
+                      for low, high, counts in merged_empty(delay_rows)]
+            lines += ["", "| offset error from (%) | to (%) | single-pole | linear |", "|---|---|---|---|"]
+            lines += [f"| {low:+.0f} | {high:+.0f} | {counts[0]} | {counts[1]} |"
+                      for low, high, counts in merged_empty(offset_rows)]
             lines.append("")
+
+        # thresholds and bounds, sweep by sweep
         lines += ["### Cases", "",
-                  "| case | edge | switching | driver (ohm), victim / aggressor | median / worst error | "
-                  "early threshold model / simulated / difference (ns) | late threshold model / simulated / "
-                  "difference (ns) | simultaneous bound | offset bound |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "| case | edge | switching | driver (ohm), victim / aggressor | delay error median / worst, "
+                  "single-pole | linear | early threshold model / simulated / difference (ns) | eq. 17 (ns) | "
+                  "late threshold model / simulated / difference (ns) | simultaneous bound | offset bound, early | "
+                  "offset bound, late |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        decided, total, gaps, beyond = {"early": 0, "late": 0}, {"early": 0, "late": 0}, {"early": [], "late": []}, []
+        statuses = {kind: {} for kind, _ in BOUNDS}
         failed = []
-        decided, total, gaps = ({"early": 0, "late": 0}, {"early": 0, "late": 0}, {"early": [], "late": []})
         for case in data["cases"]:
             for edge, figure in case["edges"].items():
                 victim = case["fits"][edge]["driver_ohm"]
                 for mode, sweep in figure["sweeps"].items():
                     aggressor = next(fit["driver_ohm"] for fit in case["fits"].values()
                                      if fit["bus_edge"] == sweep["aggressor_edge"])
-                    values = [point["error_pct"] for point in sweep["points"]]
-                    early = threshold_cells(sweep["thresholds"]["early"])
-                    late = threshold_cells(sweep["thresholds"]["late"])
+                    thresholds = sweep["thresholds"]
                     for side in ("early", "late"):
                         total[side] += 1
-                        value = sweep["thresholds"][side]
-                        if value["simulated"] is not None:
+                        if thresholds[side]["simulated"] is not None:
                             decided[side] += 1
-                            if value["model"] is not None:
-                                gaps[side].append(value["model"] - value["simulated"])
-                    for kind, bound in sweep["bounds"].items():
-                        if bound["holds"] is False:
-                            failed.append(f"{case['case']} {edge} {mode} ({kind}, {bound['largest'] * 1e9:.4f} ns "
-                                          f"against {bound['bound'] * 1e9:.4f} ns)")
-                    typical, worst = summary(values)
+                            gaps[side].append(thresholds[side]["model"] - thresholds[side]["simulated"])
+                    eq17 = thresholds["early"]["eq17"]
+                    if eq17 is not None:
+                        beyond.append(eq17 - thresholds["early"]["model"])
+                    for kind, _ in BOUNDS:
+                        bound = sweep["bounds"][kind]
+                        statuses[kind][bound["status"]] = statuses[kind].get(bound["status"], 0) + 1
+                        if bound["status"] == "failed":
+                            failed.append(f"{case['case']} {edge} {mode} ({kind.replace('_', ', ')} side, "
+                                          f"{bound['largest'] * 1e9:.4f} ns against {bound['bound'] * 1e9:.4f} ns)"
+                                          .replace("simultaneous side", "simultaneous"))
+                    errors = []
+                    for _, key, _ in MODELS:
+                        typical, worst = summary(point[key] for point in sweep["points"])
+                        errors.append(f"{typical:.1f}% / {worst:+.1f}%")
                     lines.append(f"| {case['case']} | {edge} | {mode} | {victim:.0f} / {aggressor:.0f} | "
-                                 f"{typical:.1f}% / {worst:+.1f}% | "
-                                 f"{' / '.join(early)} | {' / '.join(late)} | {bound_cell(sweep['bounds']['simultaneous'])} | "
-                                 f"{bound_cell(sweep['bounds']['offset'])} |")
+                                 f"{' | '.join(errors)} | {' / '.join(threshold_cells(thresholds['early']))} | "
+                                 f"{'none' if eq17 is None else _ns(eq17)} | "
+                                 f"{' / '.join(threshold_cells(thresholds['late']))} | "
+                                 + " | ".join(bound_cell(sweep["bounds"][kind]) for kind, _ in BOUNDS) + " |")
+
         lines += ["", "| side | simulated thresholds decided | model minus simulated, median size (ns) | "
                   "largest size, with its sign (ns) |", "|---|---|---|---|"]
         for side in ("early", "late"):
-            if gaps[side]:
-                typical, worst = summary(gaps[side])
-                lines.append(f"| {side} | {decided[side]} of {total[side]} | {typical * 1e9:.3f} | {worst * 1e9:+.3f} |")
-            else:
-                lines.append(f"| {side} | {decided[side]} of {total[side]} | none | none |")
-        lines.append("")
-        lines += ["Bounds that fail: " + ("; ".join(failed) if failed else "none") + ".", ""]
+            typical, worst = _size_cells(gaps[side], 1e9, "", 3)
+            lines.append(f"| {side} | {decided[side]} of {total[side]} | {typical} | {worst} |")
+        typical, worst = _size_cells(beyond, 1e9, "", 3)
+        lines += ["", f"Eq. 17 against the early scan of the same model (eq. 17 minus scan): median size {typical} ns, "
+                  f"largest {worst} ns over {len(beyond)} sweeps.", ""]
+
+        lines += ["| bound | sweeps | tested | held | failed | not tested | not applied |", "|---|---|---|---|---|---|---|"]
+        for kind, label in BOUNDS:
+            count = statuses[kind]
+            held, lost = count.get("held", 0), count.get("failed", 0)
+            lines.append(f"| {label} | {sum(count.values())} | {held + lost} | {held} | {lost} | "
+                         f"{count.get('not tested', 0)} | {count.get('not applied', 0)} |")
+        lines += ["", "Bounds that fail: " + ("; ".join(failed) if failed else "none") + ".", ""]
     target = ROOT / "reports" / "model.md"
     target.write_text("\n".join(lines))
     return target

@@ -53,3 +53,98 @@ def test_a_playback_without_every_stage_fails_the_paths_table(build):
     result.write_text(json.dumps(played))
     with pytest.raises(SwbusError, match="lacks some of its stages"):
         playback_lines("sky130hd", [timed])
+
+
+def test_histogram_columns_share_their_bins_in_either_order():
+    from swbus.report import histogram_columns
+
+    first, second = [12.3, -7.5, 5.0], [0.0, -5.0, 4.999]
+    rows = histogram_columns([first, second], 5.0)
+    assert rows == [(-10.0, -5.0, (1, 0)), (-5.0, 0.0, (0, 1)), (0.0, 5.0, (0, 2)), (5.0, 10.0, (1, 0)),
+                    (10.0, 15.0, (1, 0))]
+    swapped = histogram_columns([second, first], 5.0)
+    assert [(low, high, counts[::-1]) for low, high, counts in swapped] == rows
+    assert histogram_columns([[], [1.0]], 5.0) == [(0.0, 5.0, (0, 1))]
+    with pytest.raises(SwbusError):
+        histogram_columns([[], []], 5.0)
+
+
+def test_empty_bins_of_every_column_merge():
+    from swbus.report import merged_empty
+
+    rows = [(0.0, 5.0, (1, 0)), (5.0, 10.0, (0, 0)), (10.0, 15.0, (0, 0)), (15.0, 20.0, (0, 2))]
+    assert merged_empty(rows) == [(0.0, 5.0, (1, 0)), (5.0, 15.0, (0, 0)), (15.0, 20.0, (0, 2))]
+
+
+def hand_model(build, tmp_path, monkeypatch):
+    """build/model/sky130hd/model.json from the hand study of the model tests, and the report's ROOT moved."""
+    import json
+
+    from swbus import model, report
+    from test_model import hand_study, modelled
+
+    study = hand_study()
+    study["edges"]["rise"]["bus_curves"]["same"][1] = (0.0, 5e-9)
+    found = modelled(tmp_path, monkeypatch, study=study)
+    path = build / "model" / "sky130hd" / "model.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"kit": "sky130hd", "limit": model.NLIM, "cases": [found]}))
+    (tmp_path / "reports").mkdir()
+    monkeypatch.setattr(report, "ROOT", tmp_path)
+    return found, path
+
+
+def test_model_report_counts_bounds_and_both_models(build, tmp_path, monkeypatch):
+    from swbus.report import model_report
+
+    found, _ = hand_model(build, tmp_path, monkeypatch)
+    text = model_report(("sky130hd", "sg13g2")).read_text()
+    assert (tmp_path / "reports" / "model-sky130hd-opposite.png").is_file()
+    assert "## sg13g2\n\nThe model was not run on this kit." in text
+
+    # the hand study's sweeps end at -1 ns, short of every model's early threshold
+    statuses = {}
+    for figure in found["edges"].values():
+        for sweep in figure["sweeps"].values():
+            for kind, bound in sweep["bounds"].items():
+                statuses.setdefault(kind, []).append(bound["status"])
+    assert statuses["offset_early"] == ["not tested"] * 4
+    assert statuses["simultaneous"].count("not applied") == 2
+    held = statuses["simultaneous"].count("held")
+    assert f"| simultaneous | 4 | 2 | {held} | {2 - held} | 0 | 2 |" in text
+    assert "| offset, early side | 4 | 0 | 0 | 0 | 4 | 0 |" in text
+    late = statuses["offset_late"]
+    assert (f"| offset, late side | 4 | {late.count('held') + late.count('failed')} | {late.count('held')} | "
+            f"{late.count('failed')} | {late.count('not tested')} | 0 |") in text
+
+    for mode in ("opposite", "same"):
+        for name, key in (("single-pole", "offset_error_pct"), ("linear", "linear_offset_error_pct")):
+            points = [point for figure in found["edges"].values() for point in figure["sweeps"][mode]["points"]]
+            unmet = sum(point[key] is None for point in points)
+            row = next(line for line in text.splitlines() if line.startswith(f"| {mode} | {name} | 6 |"))
+            assert row.endswith(f"| {unmet} |")
+
+
+def test_model_report_refuses_an_older_record(build, tmp_path, monkeypatch):
+    import json
+
+    from swbus.report import model_report
+
+    found, path = hand_model(build, tmp_path, monkeypatch)
+    for edit in ("bounds", "linear", "eq17", "points"):
+        case = json.loads(json.dumps(found))
+        sweep = case["edges"]["fall"]["sweeps"]["same"]
+        if edit == "bounds":
+            sweep["bounds"]["offset"] = sweep["bounds"].pop("offset_late")
+        elif edit == "linear":
+            del sweep["points"][1]["linear_offset_error_pct"]
+        elif edit == "eq17":
+            del sweep["thresholds"]["early"]["eq17"]
+        else:
+            sweep["points"] = []
+        path.write_text(json.dumps({"kit": "sky130hd", "cases": [case]}))
+        with pytest.raises(SwbusError, match="run swbus model again"):
+            model_report(("sky130hd",))
+    path.write_text('{"cases": [{"edges": ')
+    with pytest.raises(SwbusError, match="garbled"):
+        model_report(("sky130hd",))
