@@ -892,3 +892,47 @@ def test_garbled_study_record_fails(build, monkeypatch):
         (folder / "hand.json").write_text(text)
         with pytest.raises(SwbusError, match="garbled"):
             model.run_model(kit, [case], None, report=lambda line: None)
+
+
+def test_study_record_without_held_slopes_fails(build, monkeypatch):
+    from swbus.kit import load_kit
+
+    kit = load_kit("sky130hd")
+    folder = build / "study" / kit.name
+    folder.mkdir(parents=True)
+    study = hand_study()
+    del study["edges"]["rise"]["held_slope"]
+    (folder / "hand.json").write_text(json.dumps(study))
+    with pytest.raises(SwbusError, match="held_slope; run swbus study again"):
+        model.run_model(kit, [SimpleNamespace(name="hand")], None, report=lambda line: None)
+
+
+def test_run_model_writes_both_models(build, tmp_path, monkeypatch):
+    import csv
+
+    from swbus import bus
+    from swbus.kit import load_kit
+
+    kit = load_kit("sky130hd")
+    line = model.Line(64.0, 17.7e-15, 12.4e-15, 4.0e-15)
+    monkeypatch.setattr(model, "line_of", lambda case, cells, library: line)
+    monkeypatch.setattr(bus, "bus_cells", lambda kit, case, library: None)
+    monkeypatch.setattr(model, "OFFSET_GRID", GRID)
+    (build / "study" / kit.name).mkdir(parents=True)
+    (build / "study" / kit.name / "hand.json").write_text(json.dumps(hand_study()))
+    shutil.copytree(runs_folder(tmp_path), build / "playback" / kit.name / "hand")
+    printed = []
+    found = model.run_model(kit, [SimpleNamespace(name="hand")], None, report=printed.append)
+
+    rows = list(csv.DictReader(open(build / "model" / kit.name / "model.csv")))
+    assert len(rows) == 12
+    points = [point for figure in found[0]["edges"].values() for sweep in figure["sweeps"].values()
+              for point in sweep["points"]]
+    for row, point in zip(rows, points):
+        assert float(row["linear_s"]) == pytest.approx(point["linear"], rel=1e-6)
+        assert row["offset_error_pct"] == ("" if point["offset_error_pct"] is None
+                                           else f"{point['offset_error_pct']:.3f}")
+    assert json.loads((build / "model" / kit.name / "model.json").read_text())["cases"] == \
+        json.loads(json.dumps(found))
+    assert sum("single-pole" in text and "median error size" in text for text in printed) == 2
+    assert sum("linear:" in text for text in printed) == 2
