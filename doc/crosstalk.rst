@@ -122,6 +122,18 @@ returns these constants with τn, and at τa = τ they are those of ``constants`
 duration, the overlap threshold and the simultaneous bound then take (G1, A1) on τn, and the
 signal keeps (G0, A0) on the victim's τ.
 
+The quiet neighbours load the victim through their own RC, so the noise-free step response with
+unequal drivers has its zero at the aggressors' τa.
+
+.. math::
+
+   V_{bN}(s) = \frac{1 + (1+2\eta)s\tau_a}{s\,P(s)}, \qquad
+   P(s) = (1 + (1+2\eta)s\tau)(1 + (1+2\eta)s\tau_a) - 2\eta^2 s^2\tau\tau_a
+
+``transforms`` returns this step with τa. A test solves the three node equations directly at
+η = 0.7, τ = 10 ps, τa = 4 ps and s = 3·10¹⁰ s⁻¹ and holds the step (1.969·10⁻¹¹) and the noise
+against them, with the aggressors faster and slower than the victim (design review DR-29).
+
 Numerical inverse Laplace transform
 -----------------------------------
 
@@ -158,6 +170,20 @@ pulse is the difference of two exponentials with unequal time constants. The noi
 places the half-swing point about 2 % late. The noisy fit is meant for the 90 % point, which it
 places within 0.4 %.
 
+Linear circuit
+--------------
+
+``LinearCircuit`` is the exact response of the same lumped circuit with unequal drivers, which
+the playback compares beside the single-pole model. The victim's output is the step above plus
+the signed noise SW·τ·η/P(s) delayed by the offset. The discriminant of P is
+(1+2η)²(τ − τa)² + 8η²ττa, so for η > 0 its two poles are real, negative and distinct, and both
+responses are sums of two exponentials. At a pole p the step's residue is
+(1 + (1+2η)τa p)/(p P′(p)) and the noise's SW·τ·η/P′(p). The smaller pole is taken from the
+product of the two to keep its digits. At η = 0 with equal taus the poles coincide and the class
+raises. The tests hold both responses against ``talbot`` to 1e-7 of the swing at η = 0.7 with the
+aggressors at τ, 0.4·τ and 2.5·τ. The delay is the last half-swing crossing of the sum, searched
+as for ``delay`` over 40 time constants of the slower pole past the later switching event.
+
 Delay at an offset
 ------------------
 
@@ -168,6 +194,10 @@ crosses half swing. It samples the sum on a grid of 40001 points, from the earli
 A search that ends below half swing, or never changes side, raises. The window can be set in
 units of G0 τ. A dip narrower than one grid step, which is a thousandth of G0 τ by default, is
 not resolved.
+
+``delays`` runs the same search for a list of offsets, 32 at a time. Each window is sampled on the
+same grid, and each bracket is closed by cutting it into 64 parts at a time rather than halving
+it, which keeps the calls few. In the tests it agrees with ``delay`` to 1e-12.
 
 Noise duration
 --------------
@@ -273,38 +303,73 @@ offset point makes that test fail.
 
 Sweeps. The victim takes its own edge's RT. In each sweep the noise takes the aggressors' edge:
 in opposite switching the other edge's RT and the sign −1, in same-direction switching the
-victim's RT and the sign +1. The model's delay at every simulated offset is the last crossing of
-eq. 15, and the error is (model − simulated)/simulated.
+victim's RT and the sign +1. Both models are found at every simulated offset and on 201 offsets
+spread evenly between the ends of the sweep. The single-pole delay is the last crossing of
+eq. 15, and the linear one that of ``LinearCircuit`` with the same τ, τa and η.
 
-Band and references. Nlim is 0.05 of the swing. It becomes a delay band through the slope of the
-model's quiet signal at its half-swing crossing, 2·Nlim·G0 τ. Each side of a sweep takes its
-reference from the held run in which the neighbours sit at the value that they have on that side:
-their final value on the early side (negative offsets) and their first value on the late side.
+Errors. The delay error of a point is (model − simulated)/simulated. Near a jump of the model's
+delay a small misplacement along the offset axis becomes a large delay error, so each point
+also has an offset error. It is the distance from the point's offset to the nearest offset at
+which the model's curve, taken as linear between the 201 offsets and the sweep's own, meets the
+simulated delay, in percent of the victim edge's quiet bus delay. It is positive when the model
+meets the delay later. A point whose delay the curve never meets within the sweep has no offset
+error and is counted as unmet. On the flat ends of a sweep, where the model settles at another
+delay than the held run, the nearest equal delay lies on the model's nearest slope, so these
+points carry offset errors that grow with their distance from it.
+
+Band and references. Nlim is 0.05 of the swing. Each side of a sweep takes its reference from the
+held run in which the neighbours sit at the value that they have on that side: their final value
+on the early side (negative offsets) and their first value on the late side. The band of the
+simulated curve is Nlim over the slope of that same held run at its last half-swing crossing,
+which the study records as ``held_slope`` (a positive fraction of the supply per second), so
+the simulated thresholds do not move when the fit moves (design review DR-27). A study record
+without it, or with a slope that is not a positive finite number, fails with a request to run
+the study again. The model's own band is Nlim over its quiet slope at half swing, 2·Nlim·G0 τ.
 
 Thresholds. The simulated threshold of a side is the offset nearest the centre beyond which every
-point of that side lies within the band of its reference, to the sweep's step. When the outermost
-point is outside the band the sweep never settles on that side, and the threshold is undecided,
-never a number. The model's early threshold is eq. 17 with the aggressors' noise. Eq. 17 has no
-late side, so the model's late threshold is found from its own delay: ``late_threshold`` scans
-eq. 15 from offset 0 up to the offset past which no noise can move the last crossing and closes
-the last exit from the band by bisection.
+point of that side lies within the band of its reference, to the sweep's step. When the
+outermost point is outside the band the sweep never settles on that side, and the threshold is
+undecided, never a number. The model's threshold follows one rule on both sides (design review
+DR-28): eq. 15 is scanned on 201 offsets from 0 outward, and the last exit from the band is
+closed by bisection. ``late_threshold`` ends its scan where no noise can move the last crossing,
+at the nominal delay for noise in the victim's direction and, for opposite noise, where the
+signal stands the full noise peak above half swing. ``early_threshold`` ends it where the pulse
+has fallen for good to the level that moves the single-pole crossing by the band at most,
+0.5·(1 − exp(−band/(G0 τ))). A scan still outside the band at its end raises. Eq. 17 is
+reported beside the early threshold as the paper's own figure. Its rounding of the noise
+duration up to whole steps of G1 τ puts it further out: for sky130hd ebufn_1 at N = 4, η = 1,
+victim bus rising, opposite switching, eq. 17 gives −2.862 ns and the scan −2.334 ns, and a test
+holds both.
 
-Bounds. The simultaneous bound of eq. 19 is held against the largest simulated delay of the whole
-sweep. The offset bound is held against the largest simulated delay at offsets outside the model's
-overlap window, that is at or before its early threshold and at or after its late one; a sweep
-with no point there gives no answer for that bound, which the report says.
+Bounds. The simultaneous bound of eq. 19 is held against every point of the opposite sweeps and
+is not applied to same-direction sweeps, whose noise speeds the victim up. The offset bound is
+held on each side against the points beyond the model's threshold of that side, and a side with
+no such point is reported as not tested, never as held (design review DR-26).
 
-Histograms. ``histogram`` counts errors in bins of 5 % from a multiple of 5, each bin holding its
-lower edge and not its upper one. ``swbus report model`` writes ``reports/model.md`` with the
-tables, the thresholds and bounds of every case, edge and sweep, and a PNG histogram a kit and
-switching kind (``reports/model-KIT-SWEEP.png``).
+Histograms. ``histogram`` counts errors in bins from a multiple of the bin width, each bin
+holding its lower edge and not its upper one, 5 % wide for the delay error and 20 % for the
+offset error. ``swbus report model`` writes ``reports/model.md`` with both models' errors, the
+thresholds and bounds of every case, edge and sweep, the counts of bounds tested, held and
+failed, and one PNG a kit and switching kind (``reports/model-KIT-SWEEP.png``) with the delay
+error and the offset error of both models in two panels.
+
+Run time. ``model_case`` took 9.7 CPU seconds on the 41-offset sky130hd ebufn_1 case at N = 4,
+η = 2, against 6.0 s before the linear circuit, the offset errors and the early scan were added,
+and ``swbus model`` took 128 CPU seconds on the 14 sky130hd cases and 186 s on the 20 sg13g2
+cases. These runs read this release's study records with a stand-in ``held_slope``, which sets
+only the simulated thresholds.
 
 Results
 -------
 
-The figures here come from ``swbus model`` run on 2026-12-20 on the 41-offset study of every
-case of both kits (14 sky130hd cases and 20 sg13g2 cases, with sg13g2_ebufn_8 and sg13g2_einvn_8
-back in the library), and ``reports/model.md`` holds them case by case.
+The figures here come from the model report of this release (``reports/model.md``), which
+``swbus model`` wrote on 2026-12-20 from the 41-offset study of every case of both kits (14
+sky130hd cases and 20 sg13g2 cases, with sg13g2_ebufn_8 and sg13g2_einvn_8 back in the library).
+That run came before the rules above. Its simulated thresholds used the model's band, its early
+model thresholds were eq. 17, its offset bound was held against the points outside the model's
+window on both sides together, and it had neither the linear circuit nor the offset error. The
+study records of that run have no ``held_slope``, so these figures will be restated once the
+study has been run again.
 
 ==========  ==================  ===========  ===================  ==================
 kit         median error size   worst error  thresholds decided   bounds that fail
@@ -313,15 +378,24 @@ sky130hd    11.5 %              +310.2 %     87 of 112            none
 sg13g2      14.5 %              +231.3 %     150 of 160           none
 ==========  ==================  ===========  ===================  ==================
 
-The late thresholds are all decided and the model's lie within 0.11 ns (sky130hd) and 0.10 ns
-(sg13g2) of the simulated ones at the median. The early thresholds of the model lie 2.1 ns and
-2.4 ns further out at the median: the model's noise pulse lasts longer than the transistor-level
-one. The double pole keeps the area and centroid of the linear pulse and its eq. 11 duration runs
-three to five steps of G1 τn; which part of the difference comes from the pulse shape and which
-from the nonlinear drivers was not separated here. The largest errors are of two kinds. Opposite noise that arrives just after the
-victim's crossing pulls the model's single-pole victim back below half swing, so its last
-crossing jumps late (+310 % at sky130hd ebufn_1, N = 4, η = 2, victim bus rising), while the
-transistor-level victim has risen further by then. Same-direction noise that arrives early lifts
-the model's signal, which starts at 1 − A0 above zero, over half swing at once (−100 % at sg13g2
-ebufn_2, N = 4, η = 2). Both bounds of eq. 19 held on every sweep of both kits; they are loose,
-the simultaneous one lies 4 % to 24 % above the largest delay of the opposite sweeps.
+The late thresholds were all decided, and the model's lay within 0.11 ns (sky130hd) and 0.10 ns
+(sg13g2) of the simulated ones at the median. The early thresholds of eq. 17 lay 2.1 ns and
+2.4 ns further out at the median. Part of that is eq. 17's rounding to whole noise steps, which
+the early scan removes, and the rest is the model's noise pulse lasting longer than the
+transistor-level one. The double pole keeps the area and centroid of the linear pulse, and its
+eq. 11 duration runs three to five steps of G1 τn. Which part of the remaining difference comes
+from the pulse shape and which from the nonlinear drivers was not separated.
+
+The largest delay error is a misplaced jump. Opposite noise that arrives just after the victim's
+crossing pulls the single-pole victim back below half swing, so its last crossing jumps late
+until the noise arrives too late to do so. At sky130hd ebufn_1, N = 4, η = 2, victim bus rising,
+the model's late threshold, where that jump ends, is +2.944 ns, and the simulation's own late
+threshold is +2.602 ns. The model's jump is therefore 0.34 ns late. The sweep point at +2.927 ns
+lies between the two, where the simulated delay has settled at 0.959 ns and the model's is still
+3.933 ns, and the pointwise error makes that +310 %. The offset error is the figure that such a
+jump cannot dominate. The other large errors come from same-direction noise that arrives early
+and lifts the model's signal, which starts at 1 − A0 above zero, over half swing at once
+(−100 % at sg13g2 ebufn_2, N = 4, η = 2). Under that run's rules both bounds of eq. 19 were
+reported as held on every sweep of both kits, but the offset bound could not fail on the early
+side (design review DR-26). The simultaneous bound lay 4 % to 24 % above the largest delay of the
+opposite sweeps.

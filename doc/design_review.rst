@@ -394,3 +394,80 @@ playback decks at the same nodes. This finding continues the table above.
        wire stage without the line and more than 10% above it with the line, and an einvp_2 case
        whose active-high TE is disabled on every driver); the paths bench rows of both cases at
        N = 4
+
+Review of the crosstalk model
+-----------------------------
+
+The crosstalk model and its comparison with the study were read against the paper's Section III
+after the first release's model report. The model's equations (eqs. 7, 11, 14, 17 and 19) were
+found right, and the findings below are in its check against the simulated curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-26
+     - The offset bound of eq. 19 could not fail. It was held only against points outside the
+       model's window, and 135 of the 136 sweeps of both kits have no such point on the early side
+       (sky130hd ebufn_1, N = 4, victim bus rising: eq. 17 at -2.862 ns, the sweep ending at
+       -2.123 ns), so the bound was reported as held on the late points alone. The simultaneous bound was also
+       held against same-direction sweeps, whose largest delay is at most 0.648 of it.
+     - medium
+     - The offset bound is held on each side against the sweep points beyond the model's
+       threshold of that side, and a side with no such point is reported as not tested. The
+       simultaneous bound is held against opposite sweeps and reported as not applied to
+       same-direction ones. The model report counts the bounds tested, held and failed.
+     - ``tests/test_model.py`` (a made-up sweep with a point just above the offset bound on each
+       side in turn and one just above the simultaneous bound, a side without points beyond its
+       threshold, a same-direction sweep above the simultaneous bound, and the largest delay
+       taken in either order); ``tests/test_report.py`` (the counts of the report)
+   * - DR-27
+     - The simulated overlap threshold was found with the model's own band, 2·Nlim·G0·τ (18.7% to
+       23.3% of the model's delay), so the simulated figure moved when the fit moved.
+     - medium
+     - The band of each side is Nlim over the slope of that side's held run at its last
+       half-swing crossing, which the study records as ``held_slope``. A study record without
+       it, or with a slope that is not positive and finite, fails and asks for the study to be
+       run again.
+     - ``tests/test_model.py`` (the quiet bus delays doubled move τ and leave every simulated
+       threshold; each side takes its own run's slope, in both orders; a missing, zero,
+       negative, infinite or garbled slope fails)
+   * - DR-28
+     - The two sides used different rules: eq. 17, with its rounding to whole noise steps, on
+       the early side and a delay scan on the late side. At sky130hd ebufn_1, N = 4, η = 1,
+       victim bus rising, opposite switching, eq. 17 gives -2.862 ns, the model's own delay enters
+       the band at -2.345 ns in the review's reading (-2.334 ns by the scan closed by bisection)
+       and the simulation at -0.637 ns.
+     - medium
+     - The model's threshold is a delay scan on both sides, closed by bisection, and is compared
+       with the simulated one. Eq. 17 is reported beside the early threshold as the paper's
+       figure.
+     - ``tests/test_model.py`` (the early scan at the band edge on hand constants in both
+       directions of noise, eq. 17 and the scan on the constants of that case, and a scan that
+       ends outside the band); the model report
+   * - DR-29
+     - The step response for unequal drivers put its zero at the victim's τ. At η = 0.7,
+       τ = 10 ps, τa = 4 ps and s = 3·10¹⁰ s⁻¹ the node equations give 1.969·10⁻¹¹ and the code
+       gave 2.630·10⁻¹¹.
+     - low
+     - The zero lies at the aggressors' τa.
+     - ``tests/test_model.py`` (the three node equations solved in the test at that point, with
+       the aggressors faster and slower than the victim)
+   * - DR-30
+     - The model document gave the wrong cause of the +310% point (sky130hd ebufn_1, N = 4,
+       η = 2, victim bus rising, opposite switching). The model's late jump ends at +2.944 ns
+       against the simulation's own late threshold at +2.602 ns, 0.34 ns late, and the pointwise
+       error of the point between them is +310%.
+     - low
+     - The document describes it as a misplaced jump with both thresholds. Every point also has
+       an offset error, which a jump cannot dominate, and the exact response of the same linear
+       circuit is reported beside the single-pole model.
+     - ``tests/test_model.py`` (the offset error between grid points, in the last interval, on a
+       flat stretch and out of reach, and the linear circuit against the Talbot inversion); the
+       model report and ``doc/crosstalk.rst``, whose figures are restated after the study is run
+       again

@@ -275,7 +275,7 @@ def study_report(kits=KITS):
     return target
 
 
-OFFSET_BIN_PCT = 10.0
+OFFSET_BIN_PCT = 20.0
 MODELS = (("single-pole", "error_pct", "offset_error_pct"), ("linear", "linear_error_pct", "linear_offset_error_pct"))
 BOUNDS = (("simultaneous", "simultaneous"), ("offset_early", "offset, early side"), ("offset_late", "offset, late side"))
 
