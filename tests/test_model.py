@@ -780,18 +780,17 @@ def test_simulated_thresholds_stay_when_the_fit_moves(tmp_path, monkeypatch):
                                           (1e-9, reference + 60e-12)]
     plain = modelled(tmp_path, monkeypatch, study=study)
     slower = modelled(tmp_path, monkeypatch, study=study, factor=2.0)
+
+    def thresholds(found, key):
+        return [found["edges"][edge]["sweeps"][mode]["thresholds"][side][key]
+                for edge in ("rise", "fall") for mode in ("opposite", "same") for side in ("early", "late")]
+
     for edge in ("rise", "fall"):
         assert slower["edges"][edge]["tau"] > 1.9 * plain["edges"][edge]["tau"]
-        for mode in ("opposite", "same"):
-            before = plain["edges"][edge]["sweeps"][mode]["thresholds"]
-            after = slower["edges"][edge]["sweeps"][mode]["thresholds"]
-            for side in ("early", "late"):
-                assert after[side]["band"] == before[side]["band"] == pytest.approx(0.05 / SLOPE)
-                assert (after[side]["simulated"], after[side]["reason"]) == \
-                    (before[side]["simulated"], before[side]["reason"])
-                assert after[side]["model"] != before[side]["model"]
-            assert before["early"]["simulated"] == -1e-9
-            assert before["late"]["simulated"] is None
+    assert thresholds(slower, "simulated") == thresholds(plain, "simulated") == [-1e-9, None] * 4
+    assert thresholds(slower, "reason") == thresholds(plain, "reason")
+    assert all(before != after for before, after in zip(thresholds(plain, "model"), thresholds(slower, "model")))
+    assert thresholds(slower, "band") == thresholds(plain, "band") == [pytest.approx(0.05 / SLOPE)] * 8
 
 
 def test_each_side_takes_the_slope_of_its_own_held_run(tmp_path, monkeypatch):
