@@ -261,7 +261,7 @@ def last_crossings(total, starts, stops, level=0.5, points=40001, rows=32):
     """last_crossing of every row of a block: row r of total(t, r) on its own window starts[r] to stops[r].
 
     `total` takes a 2-D array of times, one row a window, and the numbers of those rows. The rows
-    are sampled and bisected together, `rows` at a time, so the search is that of last_crossing.
+    are searched together, `rows` at a time, on the grid of last_crossing.
     """
     starts, stops = (np.atleast_1d(_finite("search window", value)) for value in (starts, stops))
     if starts.shape != stops.shape or starts.ndim != 1:
@@ -848,6 +848,7 @@ def model_edge(figure, line, drivers, quiet, limit=NLIM, grid=OFFSET_GRID):
         aggressor = noise_constants(line.eta, tau, aggressor_tau, SWITCHING)
         circuit = LinearCircuit(line.eta, tau, aggressor_tau, SWITCHING)
         curve = figure["bus_curves"][mode]
+        _finite(f"offsets of the {mode} sweep", [a for a, _ in curve])
         names = {"late": f"held{old}", "early": f"held{new}"}
         references = {side: figure["held_bus"][name] for side, name in names.items()}
         bands = {side: held_band(figure, name, limit) for side, name in names.items()}

@@ -485,13 +485,12 @@ def model_report(kits=KITS):
                     eq17 = thresholds["early"]["eq17"]
                     if eq17 is not None:
                         beyond.append(eq17 - thresholds["early"]["model"])
-                    for kind, _ in BOUNDS:
+                    for kind, label in BOUNDS:
                         bound = sweep["bounds"][kind]
                         statuses[kind][bound["status"]] = statuses[kind].get(bound["status"], 0) + 1
                         if bound["status"] == "failed":
-                            failed.append(f"{case['case']} {edge} {mode} ({kind.replace('_', ', ')} side, "
-                                          f"{bound['largest'] * 1e9:.4f} ns against {bound['bound'] * 1e9:.4f} ns)"
-                                          .replace("simultaneous side", "simultaneous"))
+                            failed.append(f"{case['case']} {edge} {mode} ({label}, {bound['largest'] * 1e9:.4f} ns "
+                                          f"against {bound['bound'] * 1e9:.4f} ns)")
                     errors = []
                     for _, key, _ in MODELS:
                         typical, worst = summary(point[key] for point in sweep["points"])

@@ -870,10 +870,10 @@ def test_summary_takes_the_largest_size_in_either_order():
 
 def test_sweep_with_a_missing_or_zero_delay_fails(tmp_path, monkeypatch):
     modelled(tmp_path, monkeypatch)
-    for value in (0.0, None):
+    for point in ((1e-9, 0.0), (1e-9, None), (None, 202e-12), (math.nan, 202e-12)):
         study = hand_study()
         curve = study["edges"]["rise"]["bus_curves"]["same"]
-        curve[2] = (1e-9, value)
+        curve[2] = point
         with pytest.raises(SwbusError):
             model.model_case(SimpleNamespace(name="hand"), study, None, None, runs_folder(tmp_path), grid=GRID)
 
