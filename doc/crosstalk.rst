@@ -354,10 +354,10 @@ failed, and one PNG a kit and switching kind (``reports/model-KIT-SWEEP.png``) w
 error and the offset error of both models in two panels.
 
 Run time. On the 41-offset sky130hd ebufn_1 case at N = 4, η = 2, ``model_case`` took 6.8 to
-9.7 CPU seconds in five runs on a machine shared with other jobs, against 4.6 to 6.0 s before the
-linear circuit, the offset errors and the early scan were added. With the sweep cut to 9 offsets,
-the size of CI's case, it took 8.4 s against 4.9 s, because the 201 dense offsets do not depend on
-the sweep. ``swbus model`` took 128 CPU seconds on the 14 sky130hd cases and 186 s on the 20
+9.7 CPU seconds over six runs on a machine shared with other jobs, against 4.6 to 6.0 s over five
+runs of the code before the linear circuit, the offset errors and the early scan were added. With
+the sweep cut to 9 offsets, the size of CI's case, it took 8.4 s against 4.9 s, because the 201
+dense offsets do not depend on the sweep. ``swbus model`` took 128 CPU seconds on the 14 sky130hd cases and 186 s on the 20
 sg13g2 cases. These runs read this release's study records with a stand-in ``held_slope``, which
 sets only the simulated thresholds.
 
