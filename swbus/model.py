@@ -254,6 +254,78 @@ def delay(offset, consts, tau, sign=-1, window=40.0, points=40001, aggressor=Non
     return last_crossing(total, start, stop, 0.5, points)
 
 
+CUTS = np.linspace(0.0, 1.0, 65)
+
+
+def last_crossings(total, starts, stops, level=0.5, points=40001, rows=32):
+    """last_crossing of every row of a block: row r of total(t, r) on its own window starts[r] to stops[r].
+
+    `total` takes a 2-D array of times, one row a window, and the numbers of those rows. The rows
+    are searched together, `rows` at a time, on the grid of last_crossing.
+    """
+    starts, stops = (np.atleast_1d(_finite("search window", value)) for value in (starts, stops))
+    if starts.shape != stops.shape or starts.ndim != 1:
+        raise SwbusError("search windows need one start and one stop a row")
+    if np.any(~(stops > starts)):
+        raise SwbusError("every search window must run forward")
+    if points < 3:
+        raise SwbusError(f"search grid needs 3 points or more, got {points}")
+
+    fractions = np.linspace(0.0, 1.0, points)
+    found = np.empty(starts.size)
+    for first in range(0, starts.size, rows):
+        index = np.arange(first, min(first + rows, starts.size))
+        grid = starts[index, None] + (stops - starts)[index, None] * fractions
+        grid[:, -1] = stops[index]
+        above = np.asarray(total(grid, index)) >= level
+        below = np.nonzero(~above[:, -1])[0]
+        if below.size:
+            row = index[below[0]]
+            raise SwbusError(f"waveform is still below {level:g} at the end of the window "
+                             f"{starts[row]:g} to {stops[row]:g} s")
+        changes = above[:, 1:] != above[:, :-1]
+        still = np.nonzero(~changes.any(axis=1))[0]
+        if still.size:
+            row = index[still[0]]
+            raise SwbusError(f"waveform never crosses {level:g} within {starts[row]:g} to {stops[row]:g} s")
+
+        last = points - 2 - np.argmax(changes[:, ::-1], axis=1)
+        span = np.arange(index.size)
+        low, high = grid[span, last], grid[span, last + 1]
+
+        # each bracket is cut into 64 at a time rather than halved, to keep the calls few
+        for _ in range(20):
+            open_rows = high - low > 4 * np.spacing(np.maximum(np.abs(low), np.abs(high)))
+            if not open_rows.any():
+                break
+            inner = low[:, None] + (high - low)[:, None] * CUTS
+            inner[:, 0], inner[:, -1] = low, high
+            up = np.asarray(total(inner, index)) >= level
+            below = CUTS.size - 2 - np.argmax(~up[:, -2::-1], axis=1)
+            below = np.where(up[:, :-1].all(axis=1), 0, below)
+            low = np.where(open_rows, inner[span, below], low)
+            high = np.where(open_rows, inner[span, below + 1], high)
+        found[index] = high
+    return found
+
+
+def delays(offsets, consts, tau, sign=-1, window=40.0, points=40001, aggressor=None):
+    """delay() at every offset of a list, searched a block of offsets at a time."""
+    _check_tau(tau)
+    _check_sign(sign)
+    offsets = np.atleast_1d(_finite("offset", offsets))
+    _finite("window", window)
+    if window <= 0:
+        raise SwbusError(f"search window must be positive, got {window:g} G0*tau")
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+
+    def total(t, rows):
+        return signal(t, consts, tau) + noise(t - offsets[rows, None], noise_consts, noise_tau, sign)
+
+    span = window * max(consts.G0 * tau, noise_consts.G1 * noise_tau)
+    return last_crossings(total, np.minimum(offsets, 0.0), np.maximum(offsets, 0.0) + span, 0.5, points)
+
+
 def offset_curve(sigma, consts, tau, sign=-1, aggressor=None):
     """Eq. 16: victim crossing time t(sigma) and offset alpha(sigma) = t(sigma) - sigma.
 
@@ -385,45 +457,69 @@ def quiet_band(consts, tau, limit):
     return limit / slope
 
 
+def _band_scan(consts, tau, limit, sign, aggressor, end, grid, points):
+    """The offset between 0 and `end` beyond which the delay of eq. 15 stays within the band.
+
+    The delay is sampled on `grid` offsets from 0 to `end`, and the last exit from the band is
+    closed by bisection. Returns 0 when no offset leaves the band.
+    """
+    if grid < 2:
+        raise SwbusError(f"the offset scan needs 2 offsets or more, got {grid}")
+    nominal = nominal_delay(consts, tau)
+    band = quiet_band(consts, tau, limit)
+
+    def outside(offsets):
+        found = delays(offsets, consts, tau, sign, points=points, aggressor=aggressor)
+        return np.abs(found - nominal) > band
+
+    offsets = np.linspace(0.0, end, grid)
+    flags = outside(offsets)
+    if flags[-1]:
+        raise SwbusError(f"the delay is still outside the band at {end:g} s, where no noise can reach it")
+    if not flags.any():
+        return 0.0
+    index = int(np.nonzero(flags)[0][-1])
+    low, high = offsets[index], offsets[index + 1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if outside(middle)[0]:
+            low = middle
+        else:
+            high = middle
+    return float(high)
+
+
 def late_threshold(consts, tau, limit, sign=-1, aggressor=None, grid=201, points=8001):
     """The least offset from which the neighbours switching later leave the delay within the band.
 
-    Eq. 17 gives the early side only. On the late side the delay of eq. 15 is scanned on `grid`
-    offsets from 0 to the offset past which no noise can move the last crossing: the nominal
+    The scan runs from 0 to the offset past which no noise can move the last crossing: the nominal
     delay for noise in the victim's direction, and for opposite noise the time at which the
-    signal stands the full noise peak above half swing. The crossing out of the band is closed
-    by bisection. Returns the offset, or 0 when no late offset leaves the band.
+    signal stands the full noise peak above half swing.
     """
     noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
-    nominal = nominal_delay(consts, tau)
-    band = quiet_band(consts, tau, limit)
     if sign > 0:
-        last = nominal
+        last = nominal_delay(consts, tau)
     else:
         peak = abs(noise_consts.A1) * noise_consts.G1 * noise_tau / math.e
         if peak >= 0.5:
             raise SwbusError(f"noise peak {peak:.4g} reaches half swing, so no late offset is free of it")
         last = consts.G0 * tau * math.log(consts.A0 / (0.5 - peak))
+    return _band_scan(consts, tau, limit, sign, aggressor, last, grid, points)
 
-    def outside(offset):
-        found = delay(offset, consts, tau, sign, points=points, aggressor=aggressor)
-        return abs(found - nominal) > band
 
-    offsets = np.linspace(0.0, last, grid)
-    flags = [outside(offset) for offset in offsets]
-    if flags[-1]:
-        raise SwbusError(f"the delay is still outside the band at {last:g} s, where no noise can reach it")
-    if not any(flags):
-        return 0.0
-    index = max(k for k, flag in enumerate(flags) if flag)
-    low, high = offsets[index], offsets[index + 1]
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if outside(middle):
-            low = middle
-        else:
-            high = middle
-    return float(high)
+def early_threshold(consts, tau, limit, sign=-1, aggressor=None, grid=201, points=8001, steps=100):
+    """The offset nearest 0 before which the neighbours switching earlier leave the delay within the band.
+
+    This is the late side's rule on negative offsets, where eq. 17 has its own figure. The scan
+    ends where the pulse has fallen for good to the level that moves the single-pole crossing by
+    the band at most, 0.5 (1 - exp(-band / (G0 tau))), from the victim's switching on.
+    """
+    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
+    level = 0.5 * (1 - math.exp(-quiet_band(consts, tau, limit) / (consts.G0 * tau)))
+    settled = noise_duration(noise_consts, noise_tau, level, steps)
+    if settled.duration is None:
+        raise SwbusError(f"no early offset is free of the noise: {settled.reason}")
+    return _band_scan(consts, tau, limit, sign, aggressor, -settled.duration, grid, points)
 
 
 def talbot(transform, t, terms=24):
@@ -463,8 +559,9 @@ def transforms(eta, tau, sw, aggressor_tau=None):
         return ((1 + (1 + 2 * eta) * s * tau) * (1 + (1 + 2 * eta) * s * other)
                 - 2 * eta**2 * s**2 * tau * other)
 
+    # the quiet neighbours load the victim through their own RC, so the zero sits at their tau
     def step(s):
-        return (1 + (1 + 2 * eta) * s * tau) / (s * denominator(s))
+        return (1 + (1 + 2 * eta) * s * other) / (s * denominator(s))
 
     def pulse(s):
         return sw * tau * eta / denominator(s)
@@ -475,11 +572,70 @@ def transforms(eta, tau, sw, aggressor_tau=None):
     return step, pulse, noisy
 
 
+class LinearCircuit:
+    """The model's lumped circuit solved exactly, victim at tau and both neighbours at aggressor_tau.
+
+    The step response is (1 + (1+2eta) s ta) / (s P(s)) and the noise of SW neighbours
+    SW tau eta / P(s), with P(s) = (1 + (1+2eta) s tau)(1 + (1+2eta) s ta) - 2 eta^2 s^2 tau ta.
+    Both are sums over the residues at the two real poles of P.
+    """
+
+    def __init__(self, eta, tau, aggressor_tau, sw):
+        _check_eta(eta)
+        _check_tau(tau)
+        _check_tau(aggressor_tau)
+        _check_sw(sw)
+        first = 1 + 2 * eta
+        square = (first**2 - 2 * eta**2) * tau * aggressor_tau
+        linear = first * (tau + aggressor_tau)
+        spread = (first * (tau - aggressor_tau)) ** 2 + 8 * eta**2 * tau * aggressor_tau
+        if spread <= 1e-18 * linear**2:
+            raise SwbusError("the two poles of P coincide (eta 0 with equal taus), so there are no simple residues")
+
+        # the smaller root from the product of the roots, to keep its digits
+        root = -(linear + math.sqrt(spread)) / 2
+        self.poles = np.array([root / square, 1 / root])
+        slope = 2 * square * self.poles + linear
+        self.step_residues = (1 + first * aggressor_tau * self.poles) / (self.poles * slope)
+        self.noise_residues = sw * tau * eta / slope
+        self.slowest = 1 / abs(self.poles.max())
+
+    def _sum(self, t, residues):
+        t = _finite("t", t)
+        late = np.maximum(t, 0.0)
+        total = residues[0] * np.exp(self.poles[0] * late) + residues[1] * np.exp(self.poles[1] * late)
+        return np.where(t >= 0, total, 0.0)
+
+    def signal(self, t):
+        t = _finite("t", t)
+        return np.where(t >= 0, 1 + self._sum(t, self.step_residues), 0.0)
+
+    def noise(self, t, sign=-1):
+        _check_sign(sign)
+        return sign * self._sum(t, self.noise_residues)
+
+    def delays(self, offsets, sign=-1, window=40.0, points=40001):
+        """Last half-swing crossing of signal(t) + noise(t - offset) at every offset, searched
+        from the earlier switching event to `window` slowest time constants past the later one."""
+        _check_sign(sign)
+        offsets = np.atleast_1d(_finite("offset", offsets))
+        _finite("window", window)
+        if window <= 0:
+            raise SwbusError(f"search window must be positive, got {window:g} time constants")
+
+        def total(t, rows):
+            return self.signal(t) + self.noise(t - offsets[rows, None], sign)
+
+        span = window * self.slowest
+        return last_crossings(total, np.minimum(offsets, 0.0), np.maximum(offsets, 0.0) + span, 0.5, points)
+
+
 # the model against the study's curves
 
 NLIM = 0.05
 SWITCHING = 2
 BIN_PCT = 5.0
+OFFSET_GRID = 201
 SWEEPS = ("opposite", "same")
 
 
@@ -609,18 +765,78 @@ def simulated_threshold(points, reference, band):
     return points[k][0], None
 
 
-def model_edge(figure, line, drivers, limit=NLIM):
+def held_band(figure, name, limit):
+    """The simulated band of a side: Nlim over the slope of its held run at its last half-swing crossing.
+
+    The study records each held run's slope as a positive fraction of the supply per second.
+    """
+    slopes = figure.get("held_slope")
+    if not isinstance(slopes, dict) or name not in slopes:
+        raise SwbusError(f"the study record has no held_slope of its {name} run; run swbus study again")
+    value = slopes[name]
+    try:
+        slope = float(value)
+    except (TypeError, ValueError):
+        slope = math.nan
+    if isinstance(value, bool) or not (math.isfinite(slope) and slope > 0):
+        raise SwbusError(f"the held_slope {value!r} of the {name} run is not a positive slope; "
+                         "run swbus study again")
+    return limit / slope
+
+
+def bound_check(bound, delays):
+    """A bound of eq. 19 against simulated delays: held, failed, or not tested when there are none."""
+    values = [float(value) for value in delays]
+    if not values:
+        return {"bound": bound, "largest": None, "points": 0, "status": "not tested"}
+    largest = max(values)
+    return {"bound": bound, "largest": largest, "points": len(values),
+            "status": "held" if largest <= bound else "failed"}
+
+
+def equal_delay_offset(offset, value, grid, curve):
+    """The offset nearest `offset` at which the curve, linear between its grid points, reaches `value`.
+
+    Returns None when the curve never reaches the value between its first and last grid point.
+    """
+    grid = np.asarray(_finite("offset grid", grid), dtype=float)
+    curve = np.asarray(_finite("delay curve", curve), dtype=float)
+    _finite("offset and delay", (offset, value))
+    if grid.ndim != 1 or grid.shape != curve.shape or grid.size < 2:
+        raise SwbusError("a delay curve needs one delay at each of 2 offsets or more")
+    if np.any(np.diff(grid) <= 0):
+        raise SwbusError("the offsets of a delay curve must rise")
+
+    low, high = curve[:-1] - value, curve[1:] - value
+    hits = np.nonzero(((low <= 0) & (high >= 0)) | ((low >= 0) & (high <= 0)))[0]
+    if not hits.size:
+        return None
+    left, right = grid[hits], grid[hits + 1]
+    flat = low[hits] == high[hits]
+    step = np.where(flat, 1.0, low[hits] - high[hits])
+    found = np.where(flat, np.clip(offset, left, right), left + low[hits] / step * (right - left))
+    return float(found[np.argmin(np.abs(found - offset))])
+
+
+def offset_error_pct(offset, value, grid, curve, quiet):
+    found = equal_delay_offset(offset, value, grid, curve)
+    return None if found is None else 100.0 * (found - offset) / quiet
+
+
+def model_edge(figure, line, drivers, quiet, limit=NLIM, grid=OFFSET_GRID):
     """The model against one edge of a studied case.
 
     `drivers` holds the fitted driver resistance of each bus edge. The victim takes its own
-    edge's, the noise that of the aggressors' edge in each sweep.
+    edge's, the noise that of the aggressors' edge in each sweep. `quiet` is the victim edge's
+    quiet bus delay, the unit of the offset errors, and `grid` the count of the dense offsets on
+    which both models are found between the sweep's ends.
     """
     victim = figure["bus_edge"]
     tau = (drivers[victim] + line.lumped_resistance) * line.ground
     consts = constants(line.eta, tau, SWITCHING)
     nominal = nominal_delay(consts, tau)
     band = quiet_band(consts, tau, limit)
-    found = {"bus_edge": victim, "tau": tau, "nominal": nominal, "band": band,
+    found = {"bus_edge": victim, "tau": tau, "nominal": nominal, "band": band, "quiet_bus_delay": quiet,
              "offset_bound": offset_bound(consts, tau, limit), "sweeps": {}}
     for mode in SWEEPS:
         old, new = figure["aggressor_bus"][mode]
@@ -630,45 +846,65 @@ def model_edge(figure, line, drivers, limit=NLIM):
         sign = 1 if aggressor_edge == victim else -1
         aggressor_tau = (drivers[aggressor_edge] + line.lumped_resistance) * line.ground
         aggressor = noise_constants(line.eta, tau, aggressor_tau, SWITCHING)
-        noise_tau = aggressor[1]
+        circuit = LinearCircuit(line.eta, tau, aggressor_tau, SWITCHING)
         curve = figure["bus_curves"][mode]
-        for value in [d for _, d in curve] + [figure["held_bus"][f"held{old}"], figure["held_bus"][f"held{new}"]]:
+        _finite(f"offsets of the {mode} sweep", [a for a, _ in curve])
+        names = {"late": f"held{old}", "early": f"held{new}"}
+        references = {side: figure["held_bus"][name] for side, name in names.items()}
+        bands = {side: held_band(figure, name, limit) for side, name in names.items()}
+        for value in [d for _, d in curve] + list(references.values()):
             _finite("simulated bus delay", value)
             if value <= 0:
                 raise SwbusError(f"simulated bus delay {value!r} of the {mode} sweep is not a positive time")
+
+        # both models on the sweep's offsets and a dense grid between its ends
+        ordered = sorted((float(a), float(d)) for a, d in curve)
+        offsets = np.array([a for a, _ in ordered])
+        dense = np.union1d(np.linspace(offsets[0], offsets[-1], grid), offsets)
+        single = delays(dense, consts, tau, sign, aggressor=aggressor)
+        linear = circuit.delays(dense, sign)
         points = []
-        for offset, simulated in sorted(curve):
-            predicted = delay(offset, consts, tau, sign, aggressor=aggressor)
-            points.append({"offset": offset, "simulated": simulated, "model": predicted,
-                           "error_pct": 100.0 * (predicted - simulated) / simulated})
+        for (offset, simulated), index in zip(ordered, np.searchsorted(dense, offsets)):
+            points.append({"offset": offset, "simulated": simulated,
+                           "model": float(single[index]),
+                           "error_pct": 100.0 * (single[index] - simulated) / simulated,
+                           "offset_error_pct": offset_error_pct(offset, simulated, dense, single, quiet),
+                           "linear": float(linear[index]),
+                           "linear_error_pct": 100.0 * (linear[index] - simulated) / simulated,
+                           "linear_offset_error_pct": offset_error_pct(offset, simulated, dense, linear, quiet)})
 
-        early = overlap_threshold(consts, tau, limit, sign, aggressor=aggressor)
-        late = late_threshold(consts, tau, limit, sign, aggressor=aggressor)
+        # thresholds, each side's model scan against its own held run
+        eq17 = overlap_threshold(consts, tau, limit, sign, aggressor=aggressor)
+        modelled = {"early": early_threshold(consts, tau, limit, sign, aggressor=aggressor),
+                    "late": late_threshold(consts, tau, limit, sign, aggressor=aggressor)}
         late_side, early_side = sides(curve)
-        references = {"late": figure["held_bus"][f"held{old}"], "early": figure["held_bus"][f"held{new}"]}
         thresholds = {}
-        for side, half, modelled in (("early", early_side, early.offset), ("late", late_side, late)):
-            value, reason = simulated_threshold(half, references[side], band)
-            thresholds[side] = {"model": modelled, "simulated": value, "reason": reason,
-                                "reference": references[side]}
-        if early.offset is None:
-            thresholds["early"]["reason"] = early.reason
+        for side, half in (("early", early_side), ("late", late_side)):
+            value, reason = simulated_threshold(half, references[side], bands[side])
+            thresholds[side] = {"model": modelled[side], "simulated": value, "reason": reason,
+                                "reference": references[side], "band": bands[side]}
+        thresholds["early"]["eq17"] = eq17.offset
+        if eq17.offset is None:
+            thresholds["early"]["eq17_reason"] = eq17.reason
 
+        # bounds, each only where it applies
         simultaneous = simultaneous_bound(consts, tau, aggressor)
-        largest = max(point["simulated"] for point in points)
-        outside = [point["simulated"] for point in points
-                   if early.offset is not None and (point["offset"] <= early.offset or point["offset"] >= late)]
-        bounds = {"simultaneous": {"bound": simultaneous, "largest": largest, "holds": largest <= simultaneous},
-                  "offset": {"bound": found["offset_bound"], "largest": max(outside) if outside else None,
-                             "holds": (max(outside) <= found["offset_bound"]) if outside else None,
-                             "points": len(outside)}}
+        if mode == "opposite":
+            together = bound_check(simultaneous, [d for _, d in ordered])
+        else:
+            together = {"bound": simultaneous, "largest": None, "points": 0, "status": "not applied"}
+        bounds = {"simultaneous": together,
+                  "offset_early": bound_check(found["offset_bound"],
+                                              [d for a, d in early_side if a <= modelled["early"]]),
+                  "offset_late": bound_check(found["offset_bound"],
+                                             [d for a, d in late_side if a >= modelled["late"]])}
         found["sweeps"][mode] = {"aggressor_edge": aggressor_edge, "sign": sign, "aggressor_tau": aggressor_tau,
-                                 "noise_tau": noise_tau,
+                                 "noise_tau": aggressor[1],
                                  "points": points, "thresholds": thresholds, "bounds": bounds}
     return found
 
 
-def model_case(case, study, cells, library, folder):
+def model_case(case, study, cells, library, folder, grid=OFFSET_GRID):
     """The model of every edge of one studied case: the fits from its quiet runs, then each sweep."""
     line = line_of(case, cells, library)
     edges = study["edges"]
@@ -684,7 +920,8 @@ def model_case(case, study, cells, library, folder):
     return {"case": case.name, "offsets": study["offsets"],
             "line": {"resistance": line.resistance, "lumped_resistance": line.lumped_resistance,
                      "ground": line.ground, "coupling": line.coupling, "pins": line.pins, "eta": line.eta},
-            "fits": fits, "edges": {edge: model_edge(figure, line, drivers) for edge, figure in edges.items()}}
+            "fits": fits, "edges": {edge: model_edge(figure, line, drivers, fits[edge]["bus_delay"], grid=grid)
+                                    for edge, figure in edges.items()}}
 
 
 def summary(errors):
@@ -744,39 +981,48 @@ def run_model(kit, cases, library, report=print):
         except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
             raise SwbusError(f"{path} is garbled: {error!r}") from None
         for edge, figure in edges:
-            missing = [key for key in ("bus_edge", "aggressor_bus", "held_bus", "bus_curves") if key not in figure]
+            missing = [key for key in ("bus_edge", "aggressor_bus", "held_bus", "held_slope", "bus_curves") if key not in figure]
             if missing:
                 raise SwbusError(f"{path}: the {edge} edge has no {', '.join(missing)}; run swbus study again")
         cells = bus_cells(kit, case, library)
-        result = model_case(case, study, cells, library, place("build") / "playback" / kit.name / case.name)
+        result = model_case(case, study, cells, library, place("build") / "playback" / kit.name / case.name,
+                            grid=OFFSET_GRID)
         found.append(result)
         for edge, figure in result["edges"].items():
             for mode, sweep in figure["sweeps"].items():
                 _, worst = summary(point["error_pct"] for point in sweep["points"])
-                report(f"{case.name} {edge} {mode}: worst {worst:+.1f}%, thresholds "
-                       + ", ".join(f"{side} {describe_threshold(value)}" for side, value in sweep["thresholds"].items()))
+                _, linear = summary(point["linear_error_pct"] for point in sweep["points"])
+                report(f"{case.name} {edge} {mode}: worst {worst:+.1f}% single-pole, {linear:+.1f}% linear; "
+                       + ", ".join(f"{side} {describe_threshold(value)}" for side, value in sweep["thresholds"].items())
+                       + "; bounds " + ", ".join(f"{kind} {bound['status']}" for kind, bound in sweep["bounds"].items()))
     for mode in SWEEPS:
-        errors = [point["error_pct"] for result in found for figure in result["edges"].values()
+        points = [point for result in found for figure in result["edges"].values()
                   for point in figure["sweeps"][mode]["points"]]
-        if errors:
-            typical, worst = summary(errors)
-            report(f"{kit.name} {mode} switching: {len(errors)} offset points, median error size "
-                   f"{typical:.1f}%, worst {worst:+.1f}%")
+        for name, key in (("single-pole", "error_pct"), ("linear", "linear_error_pct")):
+            if points:
+                typical, worst = summary(point[key] for point in points)
+                report(f"{kit.name} {mode} switching, {name}: {len(points)} offset points, median error size "
+                       f"{typical:.1f}%, worst {worst:+.1f}%")
     (out / "model.json").write_text(json.dumps({"kit": kit.name, "limit": NLIM, "cases": found}, indent=1) + "\n")
+    columns = ("model", "error_pct", "offset_error_pct", "linear", "linear_error_pct", "linear_offset_error_pct")
     with open(out / "model.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["case", "edge", "sweep", "offset_s", "simulated_s", "model_s", "error_pct"])
+        writer.writerow(["case", "edge", "sweep", "offset_s", "simulated_s", "model_s", "error_pct", "offset_error_pct",
+                         "linear_s", "linear_error_pct", "linear_offset_error_pct"])
         for result in found:
             for edge, figure in result["edges"].items():
                 for mode, sweep in figure["sweeps"].items():
                     for point in sweep["points"]:
-                        writer.writerow([result["case"], edge, mode, f"{point['offset']:.6e}",
-                                         f"{point['simulated']:.6e}", f"{point['model']:.6e}",
-                                         f"{point['error_pct']:.3f}"])
+                        values = [point[key] for key in columns]
+                        writer.writerow([result["case"], edge, mode, f"{point['offset']:.6e}", f"{point['simulated']:.6e}"]
+                                        + ["" if value is None else f"{value:.6e}" if key in ("model", "linear")
+                                           else f"{value:.3f}" for key, value in zip(columns, values)])
     return found
 
 
 def describe_threshold(value):
-    model_text = "none" if value["model"] is None else f"{value['model'] * 1e9:+.4f}"
     simulated = "undecided" if value["simulated"] is None else f"{value['simulated'] * 1e9:+.4f}"
-    return f"model {model_text} ns, simulated {simulated}"
+    text = f"model {value['model'] * 1e9:+.4f} ns, simulated {simulated}"
+    if "eq17" in value:
+        text += ", eq. 17 " + ("none" if value["eq17"] is None else f"{value['eq17'] * 1e9:+.4f}")
+    return text
