@@ -353,40 +353,58 @@ thresholds and bounds of every case, edge and sweep, the counts of bounds tested
 failed, and one PNG a kit and switching kind (``reports/model-KIT-SWEEP.png``) with the delay
 error and the offset error of both models in two panels.
 
-Run time. On the 41-offset sky130hd ebufn_1 case at N = 4, η = 2, ``model_case`` took 6.8 to
-9.7 CPU seconds over six runs on a machine shared with other jobs, against 4.6 to 6.0 s over five
-runs of the code before the linear circuit, the offset errors and the early scan were added. With
-the sweep cut to 9 offsets, the size of CI's case, it took 8.4 s against 4.9 s, because the 201
-dense offsets do not depend on the sweep. ``swbus model`` took 128 CPU seconds on the 14 sky130hd cases and 186 s on the 20
-sg13g2 cases. These runs read this release's study records with a stand-in ``held_slope``, which
-sets only the simulated thresholds.
+Run time. ``swbus model`` took 104 CPU seconds (127 s wall) on the 14 sky130hd cases and 141 CPU
+seconds (184 s wall) on the 20 sg13g2 cases, each of 41 offsets, in the run that wrote this
+release's model report. Most of it is the 201 dense offsets of both models, which do not shrink
+with the sweep, so CI's 9-offset case costs about as much as one 41-offset case.
 
 Results
 -------
 
 The figures here come from the model report of this release (``reports/model.md``), which
-``swbus model`` wrote on 2026-12-20 from the 41-offset study of every case of both kits (14
-sky130hd cases and 20 sg13g2 cases, with sg13g2_ebufn_8 and sg13g2_einvn_8 back in the library).
-That run came before the rules above. Its simulated thresholds used the model's band, its early
-model thresholds were eq. 17, its offset bound was held against the points outside the model's
-window on both sides together, and it had neither the linear circuit nor the offset error. The
-study records of that run have no ``held_slope``, so these figures will be restated once the
-study has been run again.
+``swbus model`` wrote on 2026-12-21 from the 41-offset study of every case of both kits (14
+sky130hd cases and 20 sg13g2 cases), run again with the held runs' slopes and the refined maxima.
+Errors are over both switching directions, and the offset error is in percent of the victim
+edge's quiet bus delay.
 
-==========  ==================  ===========  ===================  ==================
-kit         median error size   worst error  thresholds decided   bounds that fail
-==========  ==================  ===========  ===================  ==================
-sky130hd    11.5 %              +310.2 %     87 of 112            none
-sg13g2      14.5 %              +231.3 %     150 of 160           none
-==========  ==================  ===========  ===================  ==================
+==========  ===================  ===================  ===================  ===================
+kit         delay error,         delay error,         offset error,        offset error,
+            single-pole          linear circuit       single-pole          linear circuit
+==========  ===================  ===================  ===================  ===================
+sky130hd    11.5 %, +310.2 %     9.6 %, +334.1 %      95.0 %, +572.8 %     69.2 %, +515.9 %
+sg13g2      14.5 %, +231.3 %     7.2 %, +232.7 %      116.9 %, +476.8 %    75.5 %, +497.8 %
+==========  ===================  ===================  ===================  ===================
 
-The late thresholds were all decided, and the model's lay within 0.11 ns (sky130hd) and 0.10 ns
-(sg13g2) of the simulated ones at the median. The early thresholds of eq. 17 lay 2.1 ns and
-2.4 ns further out at the median. Part of that is eq. 17's rounding to whole noise steps, which
-the early scan removes, and the rest is the model's noise pulse lasting longer than the
+Each cell gives the median of the error's size and the error of largest size. The offset errors
+are over the points whose delay the curve meets, 2,026 and 1,558 of 2,296 points on sky130hd and
+2,770 and 2,638 of 3,280 on sg13g2. The linear circuit halves the single-pole model's median delay
+error on sg13g2 and takes a sixth off it on sky130hd, so most of the single-pole model's error
+near zero offset is its single-pole form. Neither model removes the large errors, which the two
+share.
+
+==========  =====================  =====================  ============================
+kit         early thresholds       late thresholds        bounds tested, held, failed
+==========  =====================  =====================  ============================
+sky130hd    28 of 56, 1.62 ns      56 of 56, 0.110 ns     85, 85, 0
+sg13g2      43 of 80, 1.79 ns      80 of 80, 0.107 ns     120, 120, 0
+==========  =====================  =====================  ============================
+
+The threshold cells give the simulated thresholds decided and the median size of the model's
+scan threshold minus the simulated one. The late thresholds are all decided, and the model's lie
+about 0.11 ns from the simulated ones at the median, at most +0.343 ns (sky130hd) and +0.716 ns
+(sg13g2). On the early side the model's scan lies 1.6 ns and 1.8 ns further out at the median,
+and eq. 17 lies a further 0.27 ns and 0.25 ns out beside it, from its rounding of the noise
+duration up to whole steps of G1 τn. The model's noise pulse lasts longer than the
 transistor-level one. The double pole keeps the area and centroid of the linear pulse, and its
 eq. 11 duration runs three to five steps of G1 τn. Which part of the remaining difference comes
-from the pulse shape and which from the nonlinear drivers was not separated.
+from the pulse shape and which from the nonlinear drivers was not separated. At the median the
+model's curve meets a simulated delay about one quiet bus delay away along the offset axis. The
+wide early window and the flat ends of the sweeps, where the model settles at another delay than
+the held run, both add to that, and the two were not separated. The held runs' bands are
+narrower than the model's (6.5 % to 15 % of the held bus delay, against 19 % to 20 % of the
+model's delay at the median), so a sweep whose outermost early point still lies outside its band
+leaves the simulated early threshold undecided, 28 of 56 sweeps on sky130hd and 37 of 80 on
+sg13g2.
 
 The largest delay error is a misplaced jump. Opposite noise that arrives just after the victim's
 crossing pulls the single-pole victim back below half swing, so its last crossing jumps late
@@ -394,10 +412,15 @@ until the noise arrives too late to do so. At sky130hd ebufn_1, N = 4, η = 2, v
 the model's late threshold, where that jump ends, is +2.944 ns, and the simulation's own late
 threshold is +2.602 ns. The model's jump is therefore 0.34 ns late. The sweep point at +2.927 ns
 lies between the two, where the simulated delay has settled at 0.959 ns and the model's is still
-3.933 ns, and the pointwise error makes that +310 %. The offset error is the figure that such a
-jump cannot dominate. The other large errors come from same-direction noise that arrives early
-and lifts the model's signal, which starts at 1 − A0 above zero, over half swing at once
-(−100 % at sg13g2 ebufn_2, N = 4, η = 2). Under that run's rules both bounds of eq. 19 were
-reported as held on every sweep of both kits, but the offset bound could not fail on the early
-side (design review DR-26). The simultaneous bound lay 4 % to 24 % above the largest delay of the
-opposite sweeps.
+3.933 ns, and the pointwise error makes that +310 %. Its offset error is +2.9 % of the quiet bus
+delay, because the model's curve falls to 0.959 ns just past that point. The linear circuit's
+jump ends later still, and its worst point (+334 %) is the next offset, +3.252 ns. The other large
+errors come from same-direction noise that arrives early and lifts the single-pole signal, which
+starts at 1 − A0 above zero, over half swing at once (−100 % at sg13g2 ebufn_2, N = 4, η = 2,
+where the linear circuit is −23 % and −37 %).
+
+The simultaneous bound of eq. 19 held on all 68 opposite sweeps, 4 % to 24 % above their largest
+delay. The offset bound held on the late side of all 136 sweeps, where the largest points lie at
+0.79 to 0.93 of it. It was tested on the early side of one sweep only, because the model's early
+threshold lies beyond the sweep's window in every other, so the early side of the offset bound
+stands untested on these cases (design review DR-26).

@@ -421,7 +421,9 @@ found right, and the findings below are in its check against the simulated curve
      - The offset bound is held on each side against the sweep points beyond the model's
        threshold of that side, and a side with no such point is reported as not tested. The
        simultaneous bound is held against opposite sweeps and reported as not applied to
-       same-direction ones. The model report counts the bounds tested, held and failed.
+       same-direction ones. The model report counts the bounds tested, held and failed. In this
+       release's report the early side stays untested on 135 of the 136 sweeps, because the
+       model's early threshold lies beyond the window there.
      - ``tests/test_model.py`` (a made-up sweep with a point just above the offset bound on each
        side in turn and one just above the simultaneous bound, a side without points beyond its
        threshold, a same-direction sweep above the simultaneous bound, and the largest delay
@@ -469,5 +471,53 @@ found right, and the findings below are in its check against the simulated curve
        circuit is reported beside the single-pole model.
      - ``tests/test_model.py`` (the offset error between grid points, in the last interval, on a
        flat stretch and out of reach, and the linear circuit against the Talbot inversion); the
-       model report and ``doc/crosstalk.rst``, whose figures are restated after the study is run
-       again
+       model report and ``doc/crosstalk.rst``, restated from this release's study run
+
+Review of the study on cases of its own
+---------------------------------------
+
+Two bus cases that no kit description holds were built, timed, played back and studied at
+review with the project's own commands from case files. These findings continue the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-36
+     - Two bus cases outside the kit descriptions, built and studied from case files (sky130hd
+       einvn_4, N = 4, η = 0.5, met3, 147 µm, and sg13g2 einvn_4, N = 4, η = 1.5, Metal3, 200 and
+       300 µm): OpenSTA lay within +0.2% to +4.2% of the playback in every kind and edge, but the
+       falling sweep's maximum sat just before a sharp drop (2.339 ns at +0.80 ns, 2.322 ns at
+       +0.96 ns, 1.306 ns at +1.12 ns), so the 41-point grid can under-read it.
+     - medium
+     - After the grid, a golden-section search over the aggressors' offset, started from the
+       grid's largest point and its two neighbours, runs until the bracket is within 1% of the
+       quiet bus delay, and fails past 16 runs. The study reports the refined maximum and its
+       offset beside the grid's.
+     - ``tests/test_study.py`` (a made-up sweep that falls sharply beside its peak, in both orders
+       and on both grids, a search one run short of its bracket, a tie, a search that fails alone);
+       ``reports/study.md``
+   * - DR-37
+     - sg13g2 einvn_4, N = 4, η = 1.5, Metal3, 300 µm passed ``swbus sta``, whose axis check
+       looks at factors 1 and 2, and the study refused it after all its simulations (863 CPU s),
+       when OpenSTA's factor-3 load of 2.227 pF passed the axis end of 2.098 pF, with a message
+       that named neither the case nor the factor.
+     - medium
+     - The study times OpenSTA at every factor before it simulates. The scan ends at the first
+       factor beyond a table, a maximum above the last factor timed is reported as beyond it
+       (table end) with the case, factor and stage, and the grounded runs still give their
+       factor. Factors 1 and 2 beyond a table fail the case before any run.
+     - ``tests/test_study.py`` (the case file of that bus, whose scan ends at factor 3 with the
+       load of 2.227, factors 1 and 2 beyond a table, OpenSTA timed before any simulation, a
+       maximum beyond the table end)
+   * - DR-38
+     - A case file could not be studied at 9 offsets, because ``--ci`` replaced it with the kit's
+       own case.
+     - low
+     - ``swbus study FILE --offsets N``; ``--ci`` takes a kit only.
+     - ``tests/test_study.py`` (a case file studied at 9 offsets, ``--ci`` on a case file fails)

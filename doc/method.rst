@@ -489,7 +489,9 @@ runs, both victim edges. Its runs are:
   CI studies only the ``ci_sample`` driver's case at N = 4 and η = 1 of each kit, because the 41
   offsets of that sky130 case took 41 CPU minutes and of the sg13g2 one 15, and every case took
   12.2 CPU hours on sky130hd (14 cases) and 5.0 on sg13g2 (20 cases), summed over the runs of
-  the first release's ``swbus study`` with other jobs on the machine;
+  the first release's ``swbus study`` with other jobs on the machine. This release ran the held
+  runs again for their slopes and added the refining runs, 1.4 CPU hours on sky130hd and 0.6 on
+  sg13g2, with the grid runs taken from the cache;
 * the refining runs of the opposite sweep around its largest point (below);
 * the victim alone with its coupling grounded at factors 2, 3 and 4.
 
@@ -507,10 +509,13 @@ first; a sweep whose largest delay lies at an end of its window fails, because i
 found. A falling sweep's maximum sits just before a sharp drop, where the noise stops pulling the
 victim back, so the grid can under-read it (design review DR-36). The grid's largest point and its
 two neighbours then bracket a golden-section search over the target offset, one run a step, until
-the bracket is within 1% of the quiet bus delay. It takes 8 runs on the 41-point grid and 11 on the
-9-point one, and fails past 16. The searches of every case of a kit run together, one run of each a
-round, to keep the workers busy. The refined maximum and its measured offset are the study's
-figures; the grid's stand beside them.
+the bracket is within 1% of the quiet bus delay, and fails past 16 runs. It took 7 or 8 runs a sweep
+on the 41-point grids of this release's ``make`` and 10 or 11 on CI's 9-point grid. The searches of
+every case of a kit run together, one run of each a round, to keep the workers busy. The refined
+maximum and its measured offset are the study's figures, and the grid's stand beside them. On the
+kits' own cases the refined maximum lay 0 to 14.7 ps (0.53 % at most) above the grid's, and it lay
+more above it on the case file of design review DR-36, as ``reports/study.md`` and that review
+row give.
 
 Beside the maximum stand OpenSTA's delays at factors 0, 1 and 2, the error of factor 2 against it,
 and the effective coupling factor, the factor at which the grounded circuit meets the maximum,

@@ -8,11 +8,12 @@ On a fresh machine with the tools below, from the project's root:
 
     make          # characterise every cell on the committed grids, write its Liberty under build/lib,
                   # build every bus case under build/bus, time it with OpenSTA, play it back in ngspice,
-                  # sweep its neighbours over offset (the correlation study; about 17 CPU hours), and
-                  # play the single-pole crosstalk model back against that study (reports/model.md)
+                  # sweep its neighbours over offset (the correlation study; about 19 CPU hours), and
+                  # set the single-pole crosstalk model and its exact linear circuit against that study
+                  # (reports/model.md)
     make test     # install the package with its test extras into .venv and run the tests
 
-`make lib` copies the Liberty from `build/lib` into the committed `lib/`. `swbus bus CASEFILE`, `swbus sta CASEFILE` and `swbus playback CASEFILE` build, time and play back one bus case written as TOML (keys `kit`, `driver`, `segments`, `segment_um`, `layer`, `eta`; `tests/cases/bus/` holds one), `swbus study CASEFILE` sweeps its neighbours, `swbus model CASEFILE` plays the crosstalk model of `doc/crosstalk.rst` back against that sweep, and `make report` (`swbus report`) writes `reports/` with a plot a studied case and edge under `build/report/`; `swbus report model` writes only `reports/model.md` and its histograms. `make grids` repeats the grid search and rewrites `grids/`. `make signoff` runs the sign-off on both kits.
+`make lib` copies the Liberty from `build/lib` into the committed `lib/`. `swbus bus CASEFILE`, `swbus sta CASEFILE` and `swbus playback CASEFILE` build, time and play back one bus case written as TOML (keys `kit`, `driver`, `segments`, `segment_um`, `layer`, `eta`; `tests/cases/bus/` holds one), `swbus study CASEFILE [--offsets N]` sweeps its neighbours (41 offsets unless N is given), `swbus model CASEFILE` plays the crosstalk model of `doc/crosstalk.rst` back against that sweep, and `make report` (`swbus report`) writes `reports/` with a plot a studied case and edge under `build/report/`; `swbus report model` writes only `reports/model.md` and its histograms. `make grids` repeats the grid search and rewrites `grids/`. `make signoff` runs the sign-off on both kits.
 
 ## Required tools
 
