@@ -492,27 +492,18 @@ def test_sides_split_at_the_centre():
         model.sides([(0.0, 1), (1.0, 2)])
 
 
-def test_late_threshold_leaves_the_band_just_before_it():
+@pytest.mark.parametrize("side", ["early", "late"])
+def test_threshold_is_the_band_edge_on_either_side(side):
     consts = model.constants(1.0, TAU, 2)
     nominal = model.nominal_delay(consts, TAU)
     band = model.quiet_band(consts, TAU, 0.05)
+    scan = model.early_threshold if side == "early" else model.late_threshold
     for sign in (-1, 1):
-        threshold = model.late_threshold(consts, TAU, 0.05, sign)
-        after = model.delay(threshold * 1.001, consts, TAU, sign, points=8001)
-        before = model.delay(threshold * 0.999, consts, TAU, sign, points=8001)
-        assert abs(after - nominal) <= band < abs(before - nominal)
-
-
-def test_early_threshold_enters_the_band_just_after_it():
-    consts = model.constants(1.0, TAU, 2)
-    nominal = model.nominal_delay(consts, TAU)
-    band = model.quiet_band(consts, TAU, 0.05)
-    for sign in (-1, 1):
-        threshold = model.early_threshold(consts, TAU, 0.05, sign)
-        assert threshold < 0
-        before = model.delay(threshold * 1.001, consts, TAU, sign, points=8001)
-        after = model.delay(threshold * 0.999, consts, TAU, sign, points=8001)
-        assert abs(before - nominal) <= band < abs(after - nominal)
+        threshold = scan(consts, TAU, 0.05, sign)
+        assert threshold < 0 if side == "early" else threshold > 0
+        outer = model.delay(threshold * 1.001, consts, TAU, sign, points=8001)
+        inner = model.delay(threshold * 0.999, consts, TAU, sign, points=8001)
+        assert abs(outer - nominal) <= band < abs(inner - nominal)
 
 
 def test_quiet_neighbours_leave_no_threshold():
