@@ -498,7 +498,9 @@ review with the project's own commands from case files. These findings continue 
      - After the grid, a golden-section search over the aggressors' offset, started from the
        grid's largest point and its two neighbours, runs until the bracket is within 1% of the
        quiet bus delay, and fails past 16 runs. The study reports the refined maximum and its
-       offset beside the grid's.
+       offset beside the grid's. On that sky130hd case the grid's 2.3395 ns at +0.800 ns refined
+       to 2.3427 ns at +0.885 ns in 8 runs, and on the kits' own cases the refinement moved the
+       maximum by 14.7 ps at most.
      - ``tests/test_study.py`` (a made-up sweep that falls sharply beside its peak, in both orders
        and on both grids, a search one run short of its bracket, a tie, a search that fails alone);
        ``reports/study.md``
@@ -511,7 +513,9 @@ review with the project's own commands from case files. These findings continue 
      - The study times OpenSTA at every factor before it simulates. The scan ends at the first
        factor beyond a table, a maximum above the last factor timed is reported as beyond it
        (table end) with the case, factor and stage, and the grounded runs still give their
-       factor. Factors 1 and 2 beyond a table fail the case before any run.
+       factor. Factors 1 and 2 beyond a table fail the case before any run. Studied so at 41
+       offsets, that case's falling maximum of 4.3595 ns lies beyond OpenSTA's factor 2.5
+       (table end), and the grounded runs meet it at 2.74.
      - ``tests/test_study.py`` (the case file of that bus, whose scan ends at factor 3 with the
        load of 2.227, factors 1 and 2 beyond a table, OpenSTA timed before any simulation, a
        maximum beyond the table end)

@@ -513,9 +513,10 @@ the bracket is within 1% of the quiet bus delay, and fails past 16 runs. It took
 on the 41-point grids of this release's ``make`` and 10 or 11 on CI's 9-point grid. The searches of
 every case of a kit run together, one run of each a round, to keep the workers busy. The refined
 maximum and its measured offset are the study's figures, and the grid's stand beside them. On the
-kits' own cases the refined maximum lay 0 to 14.7 ps (0.53 % at most) above the grid's, and it lay
-more above it on the case file of design review DR-36, as ``reports/study.md`` and that review
-row give.
+kits' own cases the refined maximum lay 0 to 14.7 ps (0.53 % at most) above the grid's
+(``reports/study.md``). On the case file of design review DR-36, studied at 41 offsets outside
+``make``, the falling sweep's grid maximum of 2.3395 ns at +0.800 ns refined to 2.3427 ns at
++0.885 ns, 3.2 ps higher, in 8 runs, just before the drop to 1.306 ns.
 
 Beside the maximum stand OpenSTA's delays at factors 0, 1 and 2, the error of factor 2 against it,
 and the effective coupling factor, the factor at which the grounded circuit meets the maximum,
