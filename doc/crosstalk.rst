@@ -197,7 +197,8 @@ not resolved.
 
 ``delays`` runs the same search for a list of offsets, 32 at a time. Each window is sampled on the
 same grid, and each bracket is closed by cutting it into 64 parts at a time rather than halving
-it, which keeps the calls few. In the tests it agrees with ``delay`` to 1e-12.
+it, which keeps the calls few. ``delay`` and ``last_crossing`` are its one-window form, and a test
+holds it against a bisection written in the test to 1e-12.
 
 Noise duration
 --------------

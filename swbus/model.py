@@ -190,35 +190,11 @@ def noise_duration(consts, tau, limit, steps=100):
 def last_crossing(waveform, start, stop, level=0.5, points=40001):
     """Last time in [start, stop] at which waveform(t) crosses level, ending above it.
 
-    Brackets come from a grid of `points` samples and each is closed by bisection. A dip that
-    fits between two samples is not seen.
+    This is last_crossings on one window: brackets come from a grid of `points` samples and are
+    closed by cutting. A dip that fits between two samples is not seen.
     """
     _finite("search window and level", (start, stop, level))
-    if not stop > start:
-        raise SwbusError(f"search window must run forward, got {start:g} to {stop:g} s")
-    if points < 3:
-        raise SwbusError(f"search grid needs 3 points or more, got {points}")
-
-    grid = np.linspace(start, stop, points)
-    above = np.asarray(waveform(grid)) >= level
-    if not above[-1]:
-        raise SwbusError(
-            f"waveform is still below {level:g} at the end of the window {start:g} to {stop:g} s"
-        )
-    changes = np.nonzero(above[1:] != above[:-1])[0]
-    if changes.size == 0:
-        raise SwbusError(f"waveform never crosses {level:g} within {start:g} to {stop:g} s")
-
-    low, high = grid[changes[-1]], grid[changes[-1] + 1]
-    for _ in range(100):
-        middle = 0.5 * (low + high)
-        if middle in (low, high):
-            break
-        if np.asarray(waveform(np.array([middle])))[0] >= level:
-            high = middle
-        else:
-            low = middle
-    return high
+    return float(last_crossings(lambda t, rows: waveform(t), [start], [stop], level, points)[0])
 
 
 def _aggressor(consts, tau, aggressor):
@@ -238,20 +214,9 @@ def delay(offset, consts, tau, sign=-1, window=40.0, points=40001, aggressor=Non
     when the sum has not settled above half swing by then. `aggressor` holds the constants and
     tau of the noise when the aggressors switch on another edge than the victim.
     """
-    _check_tau(tau)
-    _check_sign(sign)
-    _finite("offset", offset)
-    _finite("window", window)
-    if window <= 0:
-        raise SwbusError(f"search window must be positive, got {window:g} G0*tau")
-    noise_consts, noise_tau = _aggressor(consts, tau, aggressor)
-
-    def total(t):
-        return signal(t, consts, tau) + noise(t - offset, noise_consts, noise_tau, sign)
-
-    start = min(0.0, offset)
-    stop = max(0.0, offset) + window * max(consts.G0 * tau, noise_consts.G1 * noise_tau)
-    return last_crossing(total, start, stop, 0.5, points)
+    if np.ndim(offset) != 0:
+        raise SwbusError(f"delay takes one offset, not {offset!r}; delays takes a list")
+    return float(delays([offset], consts, tau, sign, window, points, aggressor)[0])
 
 
 CUTS = np.linspace(0.0, 1.0, 65)

@@ -126,7 +126,7 @@ class Refinement:
         if not width > 0:
             raise SwbusError(f"a bracket width of {width:g} s is not a width")
         ordered = sorted(grid)
-        target, maximum = sweep_maximum([(t, d) for t, _, d in ordered])
+        target, _ = sweep_maximum([(t, d) for t, _, d in ordered])
         index = [t for t, _, _ in ordered].index(target)
         self.grid = ordered[index]
         self.bracket = ordered[index - 1:index + 2]
@@ -164,9 +164,7 @@ class Refinement:
 class Search:
     """The refinement of one edge of one case, with what it needs to plan its runs."""
 
-    case: object
     cells: object
-    edge: str
     refinement: Refinement
     plan: Plan
     skew: float
@@ -289,8 +287,8 @@ def study_case(case, cells, kit, header, liberty, count, jobs=None):
         try:
             width = REFINE_SHARE * quiet[edge]["bus_delay"]
             plan, skew = bases[edge]
-            searches.append(Search(case, cells, edge, Refinement(grid_points(keys, results, edge, "opposite"),
-                                                                 width), plan, skew, count, figure))
+            refinement = Refinement(grid_points(keys, results, edge, "opposite"), width)
+            searches.append(Search(cells, refinement, plan, skew, count, figure))
         except SwbusError as error:
             figure["failure"] = str(error)
         figures[edge] = figure

@@ -136,14 +136,33 @@ def test_linear_circuit_needs_distinct_poles():
             model.LinearCircuit(*values)
 
 
-def test_delays_in_blocks_match_delay():
+def bisected_crossing(total, start, stop, points=40001):
+    """A second search, written here: the last change of side on a sampled grid, closed by halving."""
+    grid = np.linspace(start, stop, points)
+    above = total(grid) >= 0.5
+    change = np.nonzero(above[1:] != above[:-1])[0][-1]
+    low, high = grid[change], grid[change + 1]
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if middle in (low, high):
+            break
+        low, high = (low, middle) if total(np.array([middle]))[0] >= 0.5 else (middle, high)
+    return high
+
+
+def test_delays_in_blocks_match_a_second_search():
     # offsets on both sides, one of them just after the crossing where the sum crosses three times
     consts = model.constants(1.0, TAU, 2)
     nominal = model.nominal_delay(consts, TAU)
     offsets = np.array([-60e-12, nominal + 0.1 * TAU, 0.0, 5e-12, -3e-12])
     found = model.delays(offsets, consts, TAU)
     for offset, value in zip(offsets, found):
-        assert value == pytest.approx(model.delay(offset, consts, TAU), rel=1e-12, abs=0)
+        def total(t):
+            return model.signal(t, consts, TAU) + model.noise(t - offset, consts, TAU)
+
+        stop = max(0.0, offset) + 40 * max(consts.G0, consts.G1) * TAU
+        assert value == pytest.approx(bisected_crossing(total, min(0.0, offset), stop), rel=1e-12, abs=0)
+        assert model.delay(offset, consts, TAU) == value
     assert found[1] > nominal * 1.05
 
 

@@ -375,8 +375,8 @@ def test_a_search_past_its_run_limit_fails_alone(monkeypatch):
     grid = [(t, t, sharp_drop(t, 0.87e-9)) for t in offsets(41, 3e-9)]
     plan = Plan(SimpleNamespace(name="made-up"), "", "fall", ("v", "a1", "a2"), 1.0, 10e-9, 20e-9, 1e-12,
                 {"a1": (1, 0, 10e-9), "a2": (1, 0, 10e-9)}, "study")
-    short = study.Search(None, None, "fall", Refinement(grid, 0.01e-9, runs=3), plan, 0.0, 41, {})
-    whole = study.Search(None, None, "rise", Refinement(grid, 0.01e-9), plan, 0.0, 41, {})
+    short = study.Search(None, Refinement(grid, 0.01e-9, runs=3), plan, 0.0, 41, {})
+    whole = study.Search(None, Refinement(grid, 0.01e-9), plan, 0.0, 41, {})
     study.refine([short, whole], None, None)
     assert "after 3 runs" in short.failure and len(short.refinement.taken) == 3
     assert whole.failure is None and whole.refinement.best[2] == pytest.approx(2.339e-9, rel=0.005)
