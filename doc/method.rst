@@ -8,6 +8,24 @@ in ``kits/`` names these files. No delay, slew, capacitance or power value is re
 Liberty. The cell function, the ``three_state`` expression and the index ranges are read from the
 kit's Liberty of the corner, and the area from the kit's LEF.
 
+Targets
+-------
+
+Every stage runs for one target: a kit, one of the corners that its description lists, and a
+netlist view. The target gives the stage the corner's device model lines, supply and temperature,
+the kit's Liberty of that corner (its header and the cells' functions and index ranges), the
+view's transistor netlist and the stage's folders and library name. The command line names it with
+``--corner`` and ``--view``; without them a stage takes the kit's ``typical`` corner and the
+``plain`` view (the kits' schematic netlists), the target that the first release signed off and
+that ``make`` runs. That target keeps the first release's folders (``build/bus/KIT/CASE``,
+``build/playback/KIT/CASE`` and so on) and library name ``swbus_KIT_CORNER``; any other target
+writes its per-case files under ``KIT/VIEW/CORNER/`` and its cell records, runs and grids under
+``KIT/VIEW/CORNER/`` for a view other than plain. A corner that the kit description does not list
+stops the stage with the corner named, and a stage asked for a corner with no grid or no written
+library stops on that corner's missing file, never falling back to another corner
+(``tests/test_target.py``). A Liberty file is read once by each command, its header and each cell
+group parsed the first time they are asked for, and handed down.
+
 Thresholds, units and input edge
 --------------------------------
 
@@ -21,7 +39,7 @@ the output crossing ``output_threshold_pct_rise`` (or ``_fall``). A slew is the 
 slew thresholds divided by ``slew_derate_from_library``. The input edge follows the header's
 ``normalized_driver_waveform`` where there is one (sky130), interpolated in slew. Without one
 (sg13g2) it is a straight ramp whose time between the slew thresholds is the index slew times the
-derate. In both kits at their signed corners this is a full-swing ramp of 1/0.6 times the slew.
+derate. In both kits at their typical corners this is a full-swing ramp of 1/0.6 times the slew.
 
 Decks
 -----

@@ -1,12 +1,12 @@
 import math
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import SwbusError
-from .header import read_header
+from .arcs import latch_pins, literal
 from .kit import ROOT, expand, load_kit, place
+from .kitlib import as_liberty
 
 LINES = ("v", "a1", "a2")
 DRIVERS = ("drive", "far1", "far2")
@@ -58,7 +58,7 @@ def check_case(data, where):
     kit = load_kit(str(data["kit"]))
     if data["driver"] not in kit.tristate:
         raise SwbusError(f"{where}: kit {kit.name} has no three-state driver {data['driver']!r}")
-    layer_rc(kit, str(data["layer"]))
+    layer_line(kit, str(data["layer"]))
     return Case(kit.name, data["driver"], segments, segment_um, str(data["layer"]), eta, str(where))
 
 
@@ -82,8 +82,9 @@ def kit_cases(kit):
     return [check_case({"kit": kit.name, **entry}, f"{kit.source} case {k + 1}") for k, entry in enumerate(entries)]
 
 
-def layer_rc(kit, layer):
-    """Resistance (ohm/um) and ground capacitance (F/um) of a layer, from the flow platform's setRC.tcl."""
+def layer_line(kit, layer):
+    """Resistance and ground capacitance per micron of a layer, in the units of the kit's Liberty,
+    from the flow platform's setRC.tcl."""
     path = Path(expand(f"$FLOW_HOME/platforms/{kit.signoff_kit}/setRC.tcl"))
     if not path.is_file():
         raise SwbusError(f"layer RC file {path} does not exist")
@@ -95,11 +96,17 @@ def layer_rc(kit, layer):
                 resistance, capacitance = float(options["-resistance"]), float(options["-capacitance"])
             except (KeyError, ValueError):
                 raise SwbusError(f"{path}: layer {layer} has a garbled set_layer_rc line") from None
-            # setRC.tcl is in the units of the kit's Liberty, per micron
-            header = read_header(kit.liberty(kit.signed_corners[0]))
-            return (resistance * header.scale["pulling_resistance_unit"],
-                    capacitance * header.scale["capacitive_load_unit"])
+            return resistance, capacitance
     raise SwbusError(f"{path} has no layer {layer!r}")
+
+
+def layer_rc(target, layer):
+    """Resistance (ohm/um) and ground capacitance (F/um) of a layer; setRC.tcl is in the units of the
+    kit's Liberty, taken from the target's header."""
+    resistance, capacitance = layer_line(target.kit, layer)
+    header = target.header
+    return (resistance * header.scale["pulling_resistance_unit"],
+            capacitance * header.scale["capacitive_load_unit"])
 
 
 @dataclass
@@ -109,9 +116,8 @@ class Segment:
     coupling: float
 
 
-def segment(case):
-    kit = load_kit(case.kit)
-    ohm_per_um, farad_per_um = layer_rc(kit, case.layer)
+def segment(case, target):
+    ohm_per_um, farad_per_um = layer_rc(target, case.layer)
     ground = farad_per_um * case.segment_um
     return Segment(ohm_per_um * case.segment_um, ground, case.eta * ground)
 
@@ -135,13 +141,13 @@ def ff(value):
     return f"{value * 1e15:.6g}"
 
 
-def spef(case, pins):
+def spef(case, pins, target):
     """The bus lines as SPEF: N pi sections a line, coupling Cc = eta CT to each neighbour's same segment.
 
     A grounded line lies outside each aggressor, so an aggressor's outer coupling is capacitance
     to ground. `pins` holds the driver's output pin and the receiver's input pin.
     """
-    seg = segment(case)
+    seg = segment(case, target)
     n = case.segments
     driver_out, receiver_in = pins["driver_out"], pins["receiver_in"]
     lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "path"', '*DATE "none"', '*VENDOR "swbus"',
@@ -213,27 +219,23 @@ def listed_miss(cell, pending=None):
     return " | ".join(rows) if rows else f"signoff/pending names no miss of {cell}"
 
 
-def bus_cells(kit, case, library):
-    """The cells of a case from a written library; a cell that the library lacks leaves the case out."""
-    from .characterise import latch_pins, literal
-    from .kitlib import read_kit_cell
-
-    text = Path(library).read_text() if Path(library).is_file() else None
-    if text is None:
-        raise SwbusError(f"written library {library} does not exist")
-    corner = kit.signed_corners[0]
-    missing = [cell for cell in (kit.latch, case.driver, kit.receiver)
-               if not re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)]
+def bus_cells(target, case, library):
+    """The cells of a case from a written library (a Liberty object); a cell that the library lacks
+    leaves the case out. Their pins come from the kit's Liberty of the target."""
+    kit = target.kit
+    library = as_liberty(library)
+    check_kit(case, target)
+    missing = [cell for cell in (kit.latch, case.driver, kit.receiver) if not library.has_cell(cell)]
     if missing:
         raise SwbusError(f"case {case.name} is left out: the written library lacks {', '.join(missing)}"
                          f" ({'; '.join(listed_miss(cell) for cell in missing)})")
-    latch = read_kit_cell(kit.liberty(corner), kit.latch)
+    latch = target.library.kit_cell(kit.latch)
     gate, data, q = latch_pins(latch)
-    driver = read_kit_cell(kit.liberty(corner), case.driver)
+    driver = target.library.kit_cell(case.driver)
     output, logic = next(iter(driver.outputs.items()))
     driver_in, _ = literal(logic["function"], case.driver)
     enable, enable_inverted = literal(logic["three_state"], case.driver)
-    receiver = read_kit_cell(kit.liberty(corner), kit.receiver)
+    receiver = target.library.kit_cell(kit.receiver)
     receiver_out, receiver_logic = next(iter(receiver.outputs.items()))
     receiver_in, receiver_inverted = literal(receiver_logic["function"], kit.receiver)
     return Cells(kit.latch, data, gate, q, case.driver, driver_in, enable, output, 1 if enable_inverted else 0,
@@ -291,64 +293,37 @@ def sdc(cells, header):
     return "\n".join(lines) + "\n"
 
 
-def case_folder(case):
-    return place("build") / "bus" / case.kit / case.name
+def check_kit(case, target):
+    if case.kit != target.kit.name:
+        raise SwbusError(f"case {case.name} is a bus of kit {case.kit}, not of {target.name}")
 
 
-def write_case(case, library):
-    """path.v, path.sdc and bus.spef of a case under build/bus/KIT/CASE."""
-    kit = load_kit(case.kit)
-    header = read_header(kit.liberty(kit.signed_corners[0]))
-    cells = bus_cells(kit, case, library)
-    folder = case_folder(case)
+def case_folder(case, target):
+    """build/bus/KIT/CASE for the reference target, with the view and corner between for any other."""
+    check_kit(case, target)
+    return target.case_folder(place("build") / "bus") / case.name
+
+
+def write_case(case, target, library):
+    """path.v, path.sdc and bus.spef of a case of a target, with the cells of a written library."""
+    library = as_liberty(library)
+    cells = bus_cells(target, case, library)
+    folder = case_folder(case, target)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path.v").write_text(verilog(cells))
-    (folder / "path.sdc").write_text(sdc(cells, header))
-    (folder / "bus.spef").write_text(spef(case, {"driver_out": cells.driver_out, "receiver_in": cells.receiver_in}))
+    (folder / "path.sdc").write_text(sdc(cells, target.header))
+    (folder / "bus.spef").write_text(spef(case, {"driver_out": cells.driver_out, "receiver_in": cells.receiver_in},
+                                          target))
     return folder, cells
 
 
-def pin_capacitance(library, cell, pin):
-    """Capacitance of one pin of a written library, in farads."""
-    from .kitlib import cell_group
-
-    header = read_header(library)
-    for pin_group in cell_group(library, cell).get_groups("pin"):
-        if str(pin_group.args[0]).strip('"') == pin:
-            if pin_group["capacitance"] is None:
-                raise SwbusError(f"{library}: pin {pin} of {cell} has no capacitance")
-            return float(pin_group["capacitance"]) * header.scale["capacitive_load_unit"]
-    raise SwbusError(f"{library}: {cell} has no pin {pin}")
-
-
-def net_load(case, cells, library, factor):
+def net_load(case, cells, library, factor, target):
     """The load that OpenSTA puts on the victim's driver at a coupling factor: wire, coupling and pins."""
-    seg = segment(case)
+    seg = segment(case, target)
     wire = case.segments * (seg.ground + factor * len(NEIGHBOURS["v"]) * seg.coupling)
-    pins = (3 * pin_capacitance(library, cells.driver, cells.driver_out)
-            + pin_capacitance(library, cells.receiver, cells.receiver_in))
+    pins = (3 * library.pin_capacitance(cells.driver, cells.driver_out)
+            + library.pin_capacitance(cells.receiver, cells.receiver_in))
     return wire + pins
-
-
-AXIS_FACTOR = 4.0
-AXIS_MARGIN = 1.2
-
-
-def committed_library(kit):
-    from .liberty import COMMITTED, merged_path
-
-    path = merged_path(COMMITTED, kit, kit.signed_corners[0])
-    if not path.is_file():
-        raise SwbusError(f"committed library {path} does not exist; its pin capacitances size the bus axes")
-    return path
-
-
-def largest_load(kit, driver, library=None):
-    """The largest load that a kit's cases put on a driver at the axes' coupling factor, or None without a case."""
-    library = library or committed_library(kit)
-    loads = [net_load(case, bus_cells(kit, case, library), library, AXIS_FACTOR)
-             for case in kit_cases(kit) if case.driver == driver]
-    return max(loads) if loads else None
 
 
 def ci_cases(kit):

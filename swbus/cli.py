@@ -4,6 +4,7 @@ import sys
 
 from . import SwbusError
 from .kit import load_kit, place
+from .target import VIEWS, target_of
 
 
 def cells_of(kit, args):
@@ -17,38 +18,40 @@ def cells_of(kit, args):
     return list(kit.ci_sample) if args.sample else kit.cells
 
 
+def target_from(kit, args):
+    """The target of a command: its kit, --corner (the kit's typical corner unless named) and --view."""
+    return target_of(kit, args.corner, args.view)
+
+
 def command_characterise(args):
     from .characterise import characterise
     kit = load_kit(args.kit)
-    failed = []
-    for corner in args.corner or kit.signed_corners:
-        cells = cells_of(kit, args)
-        _, failures = characterise(kit, corner, cells, refine=args.refine, jobs=args.jobs)
-        failed += failures
+    _, failed = characterise(target_from(kit, args), cells_of(kit, args), refine=args.refine, jobs=args.jobs)
     if failed:
         raise SwbusError(f"{len(failed)} cell(s) have no record: " + "; ".join(failed))
 
 
 def command_liberty(args):
     from .liberty import write_library
-    kit = load_kit(args.kit)
-    for corner in args.corner or kit.signed_corners:
-        write_library(kit, corner, committed=args.committed)
+    write_library(target_from(load_kit(args.kit), args), committed=args.committed)
 
 
-def library_of(kit):
-    from .liberty import merged_path
-
-    return merged_path(place("build") / "lib", kit, kit.signed_corners[0])
+def library_of(target):
+    """The written library of a target under build/lib, read once for the command."""
+    path = target.merged(place("build") / "lib")
+    if not path.is_file():
+        raise SwbusError(f"{target.name}: the written library {path} does not exist; "
+                         f"run swbus characterise and swbus liberty for it first")
+    return target.liberty(path)
 
 
 def cases_of(args):
-    """The cases named on the command line: every case of a kit, or one case file."""
+    """The target and the cases named on the command line: every case of a kit, or one case file."""
     from .bus import kit_cases, read_case
 
     if args.target.endswith(".toml"):
         case = read_case(args.target)
-        return load_kit(case.kit), [case]
+        return target_from(load_kit(case.kit), args), [case]
     from .bus import ci_cases
 
     kit = load_kit(args.target)
@@ -64,18 +67,18 @@ def cases_of(args):
     if getattr(args, "ci", False):
         chosen = {case.name for case in ci_cases(kit)}
         cases = [case for case in cases if case.driver in kit.ci_sample or case.name in chosen]
-    return kit, cases
+    return target_from(kit, args), cases
 
 
 def command_bus(args):
     from .bus import write_case
 
-    kit, cases = cases_of(args)
-    library = library_of(kit)
+    target, cases = cases_of(args)
+    library = library_of(target)
     left_out = []
     for case in cases:
         try:
-            folder, _ = write_case(case, library)
+            folder, _ = write_case(case, target, library)
         except SwbusError as error:
             if "is left out" not in str(error):
                 raise
@@ -91,16 +94,16 @@ def command_sta(args):
     from .bus import CLOCK_TRANSITION, bus_cells, case_folder
     from .sta import time_case
 
-    kit, cases = cases_of(args)
-    library = library_of(kit)
+    target, cases = cases_of(args)
+    library = library_of(target)
     failed = []
     for case in cases:
-        folder = case_folder(case)
+        folder = case_folder(case, target)
         if not (folder / "path.v").is_file():
             print(f"{case.name}: left out, no bus files (see swbus bus)")
             continue
         try:
-            result = time_case(folder, library, bus_cells(kit, case, library), (1, 2), CLOCK_TRANSITION)
+            result = time_case(folder, library, bus_cells(target, case, library), (1, 2), CLOCK_TRANSITION)
         except SwbusError as error:
             failed.append(f"{case.name}: {error}")
             print(f"FAIL {case.name}: {error}")
@@ -114,30 +117,29 @@ def command_sta(args):
 
 def command_playback(args):
     from .bus import bus_cells, case_folder, ci_cases
-    from .header import read_header
     from .playback import KINDS, STEP_SHARE, plan_run, run_plans
 
-    kit, cases = cases_of(args)
+    target, cases = cases_of(args)
+    kit = target.kit
     if args.ci:
         cases = ci_cases(kit)
-    library = library_of(kit)
-    header = read_header(kit.liberty(kit.signed_corners[0]))
+    library = library_of(target)
     timed, cells = {}, {}
     for case in cases:
-        timing = case_folder(case) / "sta.json"
+        timing = case_folder(case, target) / "sta.json"
         if not timing.is_file():
-            raise SwbusError(f"case {case.name} has not been timed; run swbus sta first")
+            raise SwbusError(f"case {case.name} has not been timed at {target.name}; run swbus sta first")
         timed[case.name] = json.loads(timing.read_text())["factors"]
-        cells[case.name] = bus_cells(kit, case, library)
+        cells[case.name] = bus_cells(target, case, library)
     # the quiet runs first: their bus delay sets the time step of the other kinds (design review DR-21)
     edges = [(case, edge) for case in cases for edge in ("rise", "fall")]
     quiet = run_plans([(plan_run(case, "quiet", edge, timed[case.name],
                                  timed[case.name]["1"][edge]["bus_delay"] / STEP_SHARE), cells[case.name])
-                       for case, edge in edges], kit, header, args.jobs)
+                       for case, edge in edges], target, args.jobs)
     others = [(plan_run(case, kind, edge, timed[case.name], done["bus_delay"] / STEP_SHARE), cells[case.name])
               for (case, edge), done in zip(edges, quiet) for kind in KINDS if kind != "quiet"]
-    rows = quiet + run_plans(others, kit, header, args.jobs)
-    summary = place("build") / "playback" / kit.name / "playback.csv"
+    rows = quiet + run_plans(others, target, args.jobs)
+    summary = target.case_folder(place("build") / "playback") / "playback.csv"
     summary.parent.mkdir(parents=True, exist_ok=True)
     lines = ["case,kind,edge,delay_ns,bus_delay_ns,crossings,step_ps"]
     lines += [f"{r['case']},{r['kind']},{r['edge']},{r['delay'] * 1e9:.6f},{r['bus_delay'] * 1e9:.6f},"
@@ -152,24 +154,23 @@ def studied_cases(args):
     """The cases of the study: those named, or with --ci the sample driver's case at N = 4."""
     from .bus import ci_cases
 
-    kit, cases = cases_of(args)
+    target, cases = cases_of(args)
+    kit = target.kit
     if args.ci and args.target.endswith(".toml"):
         raise SwbusError(f"--ci picks the kit's own sample case, so it takes a kit, not the case file {args.target}")
     if args.ci:
         # one case a kit fits CI's hour: 9 offsets of a sky130 case take about 10 CPU minutes
         cases = [case for case in ci_cases(kit) if case.driver in kit.ci_sample and case.segments == 4]
-    return kit, cases
+    return target, cases
 
 
 def command_study(args):
-    from .header import read_header
     from .study import OFFSETS_CI, OFFSETS_MAKE, run_study
 
-    kit, cases = studied_cases(args)
-    library = library_of(kit)
-    header = read_header(kit.liberty(kit.signed_corners[0]))
+    target, cases = studied_cases(args)
+    library = library_of(target)
     count = args.offsets or (OFFSETS_CI if args.ci else OFFSETS_MAKE)
-    found = run_study(kit, cases, library, header, count, args.jobs)
+    found = run_study(target, cases, library, count, args.jobs)
     failed = [f"{case} {edge}" for case, edges in found.items() for edge, figure in edges.items()
               if "failure" in figure]
     if failed:
@@ -179,8 +180,8 @@ def command_study(args):
 def command_model(args):
     from .model import run_model
 
-    kit, cases = studied_cases(args)
-    run_model(kit, cases, library_of(kit))
+    target, cases = studied_cases(args)
+    run_model(target, cases, library_of(target))
 
 
 def command_report(args):
@@ -192,13 +193,18 @@ def command_report(args):
         print(writers[part]())
 
 
+def corner_and_view(step):
+    step.add_argument("--corner", help="a corner of the kit description; the kit's typical corner by default")
+    step.add_argument("--view", choices=VIEWS, help="the netlist view; plain by default")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="swbus")
     commands = parser.add_subparsers(dest="command", required=True)
 
     step = commands.add_parser("characterise", help="simulate the cells of a kit and write their records")
     step.add_argument("kit")
-    step.add_argument("--corner", action="append")
+    corner_and_view(step)
     step.add_argument("--cells")
     step.add_argument("--sample", action="store_true", help="only the kit's ci_sample")
     step.add_argument("--refine", action="store_true", help="search the grid again and write grids/")
@@ -207,13 +213,14 @@ def main(argv=None):
 
     step = commands.add_parser("liberty", help="write Liberty from the records")
     step.add_argument("kit")
-    step.add_argument("--corner", action="append")
+    corner_and_view(step)
     step.add_argument("--committed", action="store_true",
                       help="take cells without a fresh record from the committed lib/")
     step.set_defaults(run=command_liberty)
 
     step = commands.add_parser("bus", help="write the Verilog, SDC and SPEF of bus cases under build/bus")
     step.add_argument("target", help="a kit, or a case file (.toml)")
+    corner_and_view(step)
     step.add_argument("--sample", action="store_true", help="only the cases of the kit's ci_sample driver")
     step.add_argument("--ci", action="store_true",
                       help="the cases of the ci_sample driver and those that CI plays back")
@@ -221,6 +228,7 @@ def main(argv=None):
 
     step = commands.add_parser("sta", help="time the bus cases with OpenSTA at coupling factors 1 and 2")
     step.add_argument("target", help="a kit, or a case file (.toml)")
+    corner_and_view(step)
     step.add_argument("--sample", action="store_true", help="only the cases of the kit's ci_sample driver")
     step.add_argument("--ci", action="store_true",
                       help="the cases of the ci_sample driver and those that CI plays back")
@@ -228,6 +236,7 @@ def main(argv=None):
 
     step = commands.add_parser("playback", help="play the timed bus cases back in ngspice")
     step.add_argument("target", help="a kit, or a case file (.toml)")
+    corner_and_view(step)
     step.add_argument("--sample", action="store_true", help="only the cases of the kit's ci_sample driver")
     step.add_argument("--ci", action="store_true", help="only the cases that CI plays back")
     step.add_argument("--jobs", type=int)
@@ -235,6 +244,7 @@ def main(argv=None):
 
     step = commands.add_parser("study", help="sweep the neighbours of each bus case over offset in ngspice")
     step.add_argument("target", help="a kit, or a case file (.toml)")
+    corner_and_view(step)
     step.add_argument("--ci", action="store_true", help="only the ci_sample driver's case at N = 4, with 9 offsets")
     step.add_argument("--offsets", type=int, help="offsets a sweep (odd, 3 or more); 41, or 9 with --ci")
     step.add_argument("--jobs", type=int)
@@ -242,6 +252,7 @@ def main(argv=None):
 
     step = commands.add_parser("model", help="play the single-pole crosstalk model back against the study's curves")
     step.add_argument("target", help="a kit, or a case file (.toml)")
+    corner_and_view(step)
     step.add_argument("--ci", action="store_true", help="only the case that CI studies")
     step.set_defaults(run=command_model)
 

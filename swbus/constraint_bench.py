@@ -3,14 +3,16 @@ import sys
 from pathlib import Path
 
 from . import SwbusError, grid
-from .characterise import Bench, latch_pins
+from .arcs import latch_pins
+from .bench import Bench
 from .constraint import MEASURE_PRECISION, SEED_WIDTH, Tables, latch_constraints, lookup
 from .disable_bench import environment, ratio, worst
-from .header import read_header
 from .jobs import run_all, workers
 from .kit import load_kit
-from .kitlib import read_kit_cell
-from .liberty import read_constraint
+from .kitlib import Liberty
+from .liberty import CONSTRAINT_TABLES
+from .refine import grid_misses
+from .target import PLAIN, VIEWS, Target
 
 
 def bench_points(axes):
@@ -29,29 +31,26 @@ def bench_points(axes):
     return [((xs[i] + xs[i + 1]) / 2.0, (ys[j] + ys[j + 1]) / 2.0) for i, j in sorted(cells)]
 
 
-def left_out(names, kit, corner, cell):
+def left_out(names, target, cell):
     """Constraint tables that the library lacks must be those that its committed grid lists as misses."""
-    from .characterise import grid_misses
-
-    listed = {m["arc"] for m in grid_misses(kit, corner, cell) if m.get("constraint")}
+    listed = {m["arc"] for m in grid_misses(target, cell) if m.get("constraint")}
     stray = [name for name in names if name not in listed]
     if stray:
         raise SwbusError(f"the library lacks {cell} {', '.join(stray)}, which its grid lists as no miss")
 
 
-def compare(kit_name, cell, liberty, report=print, jobs=None):
+def compare(kit_name, cell, liberty, report=print, jobs=None, view=PLAIN):
     """Worst ratio of error to the arc bound of each constraint table of a latch at points it never held."""
     settings = environment()
     kit = load_kit(kit_name)
-    corner = settings["SIGNOFF_CORNER"]
-    kit.corner(corner)
-    liberty = Path(liberty)
-    header = read_header(liberty)
+    target = Target(kit, settings["SIGNOFF_CORNER"], view)
+    liberty = Liberty(liberty)
+    header = liberty.header
     bound = grid.arc_bound(kit.name)
-    kit_cell = read_kit_cell(kit.liberty(corner), cell)
+    kit_cell = target.library.kit_cell(cell)
     if kit_cell.latch is None:
         raise SwbusError(f"{cell} is not a latch")
-    bench = Bench(kit, corner, header, cell, kit_cell,
+    bench = Bench(target, header, cell, kit_cell,
                   models=f'.include "{settings["SIGNOFF_HEADER"]}"', netlist=settings["SIGNOFF_NETLIST"])
     constraints = latch_constraints(*latch_pins(kit_cell))
     load = kit_cell.load_range[0] * header.scale["capacitive_load_unit"]
@@ -59,7 +58,7 @@ def compare(kit_name, cell, liberty, report=print, jobs=None):
     seeds, tables, absent = {}, {}, []
     for constraint in constraints:
         try:
-            axes, values = read_constraint(liberty, cell, constraint, header.scale["time_unit"])
+            axes, values = liberty.constraint(cell, constraint, CONSTRAINT_TABLES[constraint.edge])
         except SwbusError as error:
             if "has no" not in str(error):
                 raise
@@ -71,7 +70,7 @@ def compare(kit_name, cell, liberty, report=print, jobs=None):
         for point in bench_points(axes):
             seeds[(constraint, point)] = lookup(axes, values, point)
 
-    left_out([c.name for c in absent], kit, corner, cell)
+    left_out([c.name for c in absent], target, cell)
     constraints = [c for c in constraints if c not in absent]
     search = Tables(bench, constraints, load, Path(settings["SIGNOFF_DIR"]) / "runs",
                     lambda runs, **options: run_all(runs, jobs, **options), workers(jobs))
@@ -101,9 +100,10 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("liberty")
     parser.add_argument("cell")
+    parser.add_argument("--view", choices=VIEWS, default=PLAIN, help="the netlist view of the library")
     args = parser.parse_args(argv)
     try:
-        worst_of = compare(args.kit, args.cell, args.liberty)
+        worst_of = compare(args.kit, args.cell, args.liberty, view=args.view)
         if not worst_of:
             raise SwbusError("no constraint table was compared")
     except SwbusError as error:

@@ -5,13 +5,14 @@ import sys
 from pathlib import Path
 
 from . import SwbusError, grid
-from .characterise import Bench, Characteriser, tristate_arcs
-from .header import disable_current_pct, read_header
+from .arcs import tristate_arcs
+from .bench import Bench, point_values
+from .header import disable_current_pct
 from .jobs import run_all
 from .kit import load_kit
-from .kitlib import read_kit_cell
-from .liberty import read_table
+from .kitlib import Liberty
 from .table import linear
+from .target import PLAIN, VIEWS, Target
 
 BENCH_POINTS = 3
 TAIL = 200e-12
@@ -49,9 +50,11 @@ def environment():
     return values
 
 
-def cell_runs(kit, corner, settings, header, share, cell, liberty):
-    kit_cell = read_kit_cell(kit.liberty(corner), cell)
-    bench = Bench(kit, corner, header, cell, kit_cell,
+def cell_runs(target, settings, header, share, cell, liberty):
+    """The disable runs of one cell at the quarters of its written tables' intervals; `liberty` is the
+    written library (a Liberty object), `header` its header."""
+    kit_cell = target.library.kit_cell(cell)
+    bench = Bench(target, header, cell, kit_cell,
                   models=f'.include "{settings["SIGNOFF_HEADER"]}"', netlist=settings["SIGNOFF_NETLIST"])
     time_scale = header.scale["time_unit"]
     plans, runs = [], []
@@ -59,11 +62,11 @@ def cell_runs(kit, corner, settings, header, share, cell, liberty):
         if not arc.disable:
             continue
         delay_name, transition_name = TABLES[arc.edge]
-        slews, _, delays = read_table(liberty, cell, arc.output, arc.related, arc.timing_type, delay_name)
-        transition_slews, _, transitions = read_table(liberty, cell, arc.output, arc.related, arc.timing_type,
-                                                      transition_name)
+        slews, _, delays = liberty.table(cell, arc.output, arc.related, arc.timing_type, delay_name)
+        transition_slews, _, transitions = liberty.table(cell, arc.output, arc.related, arc.timing_type,
+                                                         transition_name)
         if transition_slews != slews:
-            raise SwbusError(f"{liberty}: {cell} {arc.name} has different indices for delay and transition")
+            raise SwbusError(f"{liberty.path}: {cell} {arc.name} has different indices for delay and transition")
         points = []
         for slew in unseen_slews(slews):
             expected = (abs(linear(slews, delays, slew)) + linear(slews, transitions, slew)) * time_scale
@@ -91,30 +94,29 @@ def library_cells(kit_name, liberty, report=print):
     return held
 
 
-def compare(kit_name, cells, liberty, report=print):
+def compare(kit_name, cells, liberty, report=print, view=PLAIN):
     """Worst ratio of error to the arc bound of each cell's disable tables at slews that they never held."""
     if not cells:
         raise SwbusError("no cell was named")
     settings = environment()
     kit = load_kit(kit_name)
-    corner = settings["SIGNOFF_CORNER"]
-    kit.corner(corner)
-    liberty = Path(liberty)
-    header = read_header(liberty)
-    share = disable_current_pct(read_header(kit.liberty(corner)), kit) / 100.0
+    target = Target(kit, settings["SIGNOFF_CORNER"], view)
+    liberty = Liberty(liberty)
+    header = liberty.header
+    share = disable_current_pct(target.header, kit) / 100.0
     bound = grid.arc_bound(kit.name)
     time_scale = header.scale["time_unit"]
 
     plans, runs = [], []
     for cell in cells:
-        cell_plans, cell_list = cell_runs(kit, corner, settings, header, share, cell, liberty)
+        cell_plans, cell_list = cell_runs(target, settings, header, share, cell, liberty)
         plans += cell_plans
         runs += cell_list
 
     rows = {cell: [] for cell in cells}
     for (cell, arc, slews, tables), result in zip(plans, run_all(runs)):
         for slew, value in zip(unseen_slews(slews), result.values):
-            truth = Characteriser.values(arc, value, header.slew_derate)
+            truth = point_values(arc, value, header.slew_derate)
             for quantity, values in tables.items():
                 table = linear(slews, values, slew) * time_scale
                 share_of_bound = ratio(table, truth[quantity], bound)
@@ -143,9 +145,11 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("liberty")
     parser.add_argument("cells", nargs="*", help="default: every three-state cell of the kit that the library holds")
+    parser.add_argument("--view", choices=VIEWS, default=PLAIN, help="the netlist view of the library")
     args = parser.parse_args(argv)
     try:
-        worst_of, count = compare(args.kit, args.cells or library_cells(args.kit, args.liberty), args.liberty)
+        worst_of, count = compare(args.kit, args.cells or library_cells(args.kit, args.liberty), args.liberty,
+                                  view=args.view)
         printed = figures(worst_of)
     except SwbusError as error:
         print(f"disable bench: {error}", file=sys.stderr)

@@ -1,7 +1,6 @@
 import math
 import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import SwbusError
 from .table import bilinear, linear

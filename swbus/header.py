@@ -80,11 +80,17 @@ def header_text(text):
 
 
 def read_header(path):
+    """The header of a Liberty file, parsed from the file; swbus/kitlib.py keeps one per file read."""
     path = Path(path)
     if not path.is_file():
         raise SwbusError(f"Liberty header {path} does not exist")
+    return parse_header(path.read_text(), path)
+
+
+def parse_header(text, path):
+    """The header of a Liberty file's text; `path` names it in errors."""
     try:
-        library = parse_liberty(header_text(path.read_text()))
+        library = parse_liberty(header_text(text))
     except Exception as error:
         raise SwbusError(f"{path}: garbled Liberty header ({type(error).__name__}: {error})") from None
 

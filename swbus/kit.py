@@ -34,7 +34,8 @@ class Kit:
     osdi: list
     supplies: dict
     corners: dict
-    signed_corners: list
+    # the corner of the plain view, which the first release signed off; the default of every stage
+    typical: str
     tristate: list
     latch: str
     receiver: str
@@ -111,7 +112,7 @@ def load_kit(name, kit_dir=None):
             osdi=[str(existing(path, f"kit {name} OSDI model")) for path in data["osdi"]],
             supplies=dict(data["supplies"]),
             corners=corners,
-            signed_corners=list(data["signed_corners"]),
+            typical=str(data["typical"]),
             tristate=list(cells["tristate"]),
             latch=cells["latch"],
             receiver=cells["receiver"],
@@ -125,8 +126,7 @@ def load_kit(name, kit_dir=None):
 
     if kit.name != name:
         raise SwbusError(f"{source} names kit {kit.name!r}, not {name!r}")
-    for corner in kit.signed_corners:
-        kit.corner(corner)
+    kit.corner(kit.typical)
     stray = [cell for cell in kit.path_misses if cell not in kit.tristate]
     if stray:
         raise SwbusError(f"{source}: path_misses names {', '.join(stray)}, which is no three-state driver of the kit")

@@ -1,3 +1,4 @@
+"""Reading Liberty files, the kits' and the written ones: one object a file, each part parsed once."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import SwbusError
+from .header import parse_header
 
 
 @dataclass
@@ -33,20 +35,133 @@ def cell_text(text, cell, source="Liberty"):
     raise SwbusError(f"cell {cell} in {source} is not closed")
 
 
-def cell_group(path, cell):
-    """One cell group of a Liberty file, parsed alone."""
-    path = Path(path)
-    text = cell_text(path.read_text(), cell, path)
+def parse_cell(text, path, cell):
+    """One cell group of a Liberty file's text, parsed alone."""
+    body = cell_text(text, cell, path)
     try:
-        return parse_liberty("library (one) {\n" + text + "\n}\n").get_groups("cell")[0]
+        return parse_liberty("library (one) {\n" + body + "\n}\n").get_groups("cell")[0]
     except Exception as error:
         raise SwbusError(f"{path}: cell {cell} is garbled ({error})") from None
 
 
-def read_kit_cell(path, cell):
-    """Logic and index ranges of a kit cell; no figure of its tables is used."""
-    path = Path(path)
-    group = cell_group(path, cell)
+def unquoted(value):
+    return str(value).strip('"')
+
+
+class Liberty:
+    """A Liberty file read once: its text is read when it is opened, and its header and each cell
+    group are parsed the first time that they are asked for, then kept. A stage opens each file
+    once and hands the object down."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise SwbusError(f"Liberty file {self.path} does not exist")
+        self.text = self.path.read_text()
+        self._header = None
+        self._groups = {}
+        self._kit_cells = {}
+
+    def __repr__(self):
+        return f"Liberty({str(self.path)!r})"
+
+    @property
+    def header(self):
+        if self._header is None:
+            self._header = parse_header(self.text, self.path)
+        return self._header
+
+    def has_cell(self, cell):
+        return re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', self.text, re.M) is not None
+
+    def cell(self, cell):
+        if cell not in self._groups:
+            self._groups[cell] = parse_cell(self.text, self.path, cell)
+        return self._groups[cell]
+
+    def kit_cell(self, cell):
+        """Logic and index ranges of a cell; no figure of its tables is used."""
+        if cell not in self._kit_cells:
+            self._kit_cells[cell] = read_kit_cell(self.cell(cell), self.path, cell)
+        return self._kit_cells[cell]
+
+    def timings(self, cell, pin):
+        for pin_group in self.cell(cell).get_groups("pin"):
+            if unquoted(pin_group.args[0]) == pin:
+                yield from pin_group.get_groups("timing")
+
+    def table(self, cell, pin, related, timing_type, name):
+        """Indices (library units) and values of one table."""
+        for timing in self.timings(cell, pin):
+            if unquoted(timing["related_pin"]) == related and unquoted(timing["timing_type"]) == timing_type:
+                tables = timing.get_groups(name)
+                if not tables:
+                    break
+                table = tables[0]
+                slews = [float(v) for v in table.get_array("index_1").ravel()]
+                values = table.get_array("values")
+                if "index_2" in {a.name for a in table.attributes}:
+                    loads = [float(v) for v in table.get_array("index_2").ravel()]
+                    return slews, loads, [[float(v) for v in line] for line in values]
+                return slews, None, [float(v) for v in values.ravel()]
+        raise SwbusError(f"{self.path}: cell {cell} has no {name} of pin {pin} from {related} ({timing_type})")
+
+    def constraint(self, cell, constraint, table_name):
+        """Axes (s) and values {point: s} of one constraint table (`table_name`, rise_constraint or
+        fall_constraint) of a latch's `constraint`."""
+        time_scale = self.header.scale["time_unit"]
+        table = None
+        for timing in self.timings(cell, constraint.pin):
+            if unquoted(timing["related_pin"]) == constraint.related and unquoted(timing["timing_type"]) == constraint.kind:
+                found = timing.get_groups(table_name)
+                table = found[0] if found else None
+        if table is None:
+            raise SwbusError(f"{self.path}: cell {cell} has no {table_name} of {constraint.kind} on pin {constraint.pin}")
+        try:
+            first = tuple(float(v) * time_scale for v in table.get_array("index_1").ravel())
+            values = table.get_array("values")
+            if constraint.two_index:
+                second = tuple(float(v) * time_scale for v in table.get_array("index_2").ravel())
+                points = {(x, y): float(values[i][j]) * time_scale
+                          for i, x in enumerate(first) for j, y in enumerate(second)}
+                return (first, second), points
+            flat = values.ravel()
+            return (first,), {(x,): float(flat[i]) * time_scale for i, x in enumerate(first)}
+        except (IndexError, ValueError, TypeError) as error:
+            raise SwbusError(f"{self.path}: a constraint table of {cell} is garbled ({error})") from None
+
+    def pin_capacitance(self, cell, pin):
+        """Capacitance of one pin, in farads."""
+        for pin_group in self.cell(cell).get_groups("pin"):
+            if unquoted(pin_group.args[0]) == pin:
+                if pin_group["capacitance"] is None:
+                    raise SwbusError(f"{self.path}: pin {pin} of {cell} has no capacitance")
+                return float(pin_group["capacitance"]) * self.header.scale["capacitive_load_unit"]
+        raise SwbusError(f"{self.path}: {cell} has no pin {pin}")
+
+    def delay_axes(self, cell, pin, related):
+        """Smallest and largest slew and load of every delay table of an arc."""
+        slews, loads = [], []
+        for timing in self.timings(cell, pin):
+            if unquoted(timing["related_pin"]) != related:
+                continue
+            for name in ("cell_rise", "cell_fall"):
+                for table in timing.get_groups(name):
+                    slews += [float(v) for v in table.get_array("index_1").ravel()]
+                    if "index_2" in {a.name for a in table.attributes}:
+                        loads += [float(v) for v in table.get_array("index_2").ravel()]
+        if not slews:
+            raise SwbusError(f"{self.path}: {cell} has no delay table from {related} to {pin}")
+        return (min(slews), max(slews)), (min(loads), max(loads)) if loads else None
+
+
+def as_liberty(library):
+    """A Liberty object as it is, or a path opened once here."""
+    return library if isinstance(library, Liberty) else Liberty(library)
+
+
+def read_kit_cell(group, path, cell):
+    """Logic and index ranges of a parsed cell group; no figure of its tables is used."""
 
     inputs, outputs, slews, loads, constraints = [], {}, [], [], []
     for pin in group.get_groups("pin"):

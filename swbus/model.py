@@ -632,17 +632,17 @@ class Line:
         return self.resistance * (spread / 2 + self.pins) / (spread + self.pins)
 
 
-def line_of(case, cells, library):
-    """The line of a case from its segments and the written library's pin capacitances.
+def line_of(case, cells, library, target):
+    """The line of a case of a target from its segments and the written library's pin capacitances.
 
     CT holds the wire's ground capacitance, the receiver's input and the two disabled drivers at
     the far end; the victim's own driver is in the fitted resistance. Cc is each neighbour's.
     """
-    from .bus import pin_capacitance, segment
+    from .bus import segment
 
-    seg = segment(case)
-    pins = (pin_capacitance(library, cells.receiver, cells.receiver_in)
-            + 2 * pin_capacitance(library, cells.driver, cells.driver_out))
+    seg = segment(case, target)
+    pins = (library.pin_capacitance(cells.receiver, cells.receiver_in)
+            + 2 * library.pin_capacitance(cells.driver, cells.driver_out))
     n = case.segments
     return Line(n * seg.resistance, n * seg.ground + pins, n * seg.coupling, pins)
 
@@ -869,9 +869,9 @@ def model_edge(figure, line, drivers, quiet, limit=NLIM, grid=OFFSET_GRID):
     return found
 
 
-def model_case(case, study, cells, library, folder, grid=OFFSET_GRID):
-    """The model of every edge of one studied case: the fits from its quiet runs, then each sweep."""
-    line = line_of(case, cells, library)
+def model_case(case, study, cells, library, folder, grid=OFFSET_GRID, target=None):
+    """The model of every edge of one studied case of a target: the fits from its quiet runs, then each sweep."""
+    line = line_of(case, cells, library, target)
     edges = study["edges"]
     drivers, fits = {}, {}
     for edge, figure in edges.items():
@@ -927,13 +927,16 @@ def histogram(errors, width=BIN_PCT):
     return rows
 
 
-def run_model(kit, cases, library, report=print):
-    """The model of every case from build/study/KIT/CASE.json; writes build/model/KIT/model.json and .csv."""
-    from .bus import bus_cells
+def run_model(target, cases, library, report=print):
+    """The model of every case of a target from build/study/KIT/CASE.json; writes
+    build/model/KIT/model.json and .csv (with the view and corner after KIT for a target other than
+    the reference)."""
+    from . import bus
     from .kit import place
 
-    source = place("build") / "study" / kit.name
-    out = place("build") / "model" / kit.name
+    kit = target.kit
+    source = target.case_folder(place("build") / "study")
+    out = target.case_folder(place("build") / "model")
     out.mkdir(parents=True, exist_ok=True)
     found = []
     for case in cases:
@@ -949,9 +952,9 @@ def run_model(kit, cases, library, report=print):
             missing = [key for key in ("bus_edge", "aggressor_bus", "held_bus", "held_slope", "bus_curves") if key not in figure]
             if missing:
                 raise SwbusError(f"{path}: the {edge} edge has no {', '.join(missing)}; run swbus study again")
-        cells = bus_cells(kit, case, library)
-        result = model_case(case, study, cells, library, place("build") / "playback" / kit.name / case.name,
-                            grid=OFFSET_GRID)
+        cells = bus.bus_cells(target, case, library)
+        result = model_case(case, study, cells, library, target.case_folder(place("build") / "playback") / case.name,
+                            grid=OFFSET_GRID, target=target)
         found.append(result)
         for edge, figure in result["edges"].items():
             for mode, sweep in figure["sweeps"].items():

@@ -8,8 +8,10 @@ from . import SwbusError
 from .bus import CLOCK_TRANSITION, bus_cells, case_folder, ci_cases
 from .disable_bench import environment
 from .kit import load_kit, place
+from .kitlib import Liberty
 from .playback import KINDS, included_files, sha256
 from .sta import time_case
+from .target import PLAIN, VIEWS, Target
 
 
 
@@ -59,9 +61,9 @@ def check_provenance(result, header, netlist, cells):
             raise SwbusError(f"{result['case']}: cell {cell} of the playback differs from the sign-off's netlist")
 
 
-def playback_results(case):
-    """The cached playback of each kind and edge of a case; one of each must exist."""
-    folder = place("build") / "playback" / case.kit / case.name
+def playback_results(case, target):
+    """The cached playback of each kind and edge of a case of a target; one of each must exist."""
+    folder = target.case_folder(place("build") / "playback") / case.name
     found = {}
     for path in sorted(folder.glob("*/result.json")):
         result = json.loads(path.read_text())
@@ -105,17 +107,19 @@ def figure(*parts):
     return "_".join(re.sub(r"\W", "_", part) for part in parts)
 
 
-def compare(kit_name, liberty, report=print):
+def compare(kit_name, liberty, report=print, view=PLAIN):
     settings = environment()
     kit = load_kit(kit_name)
+    target = Target(kit, settings["SIGNOFF_CORNER"], view)
+    liberty = Liberty(liberty)
     rows = {}
     for case in ci_cases(kit):
-        cells = bus_cells(kit, case, liberty)
-        found = playback_results(case)
+        cells = bus_cells(target, case, liberty)
+        found = playback_results(case, target)
         used = {cells.latch, cells.driver, cells.receiver}
         for result in found.values():
             check_provenance(result, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], used)
-        timed = time_case(case_folder(case), liberty, cells, sorted(set(KINDS.values())), CLOCK_TRANSITION)
+        timed = time_case(case_folder(case, target), liberty, cells, sorted(set(KINDS.values())), CLOCK_TRANSITION)
         for kind, errors in case_errors(case.name, timed, found, report).items():
             rows[figure(case.name, kind)] = max(abs(value) for value in errors.values())
     if not rows:
@@ -127,9 +131,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="swbus-paths-bench")
     parser.add_argument("kit")
     parser.add_argument("liberty")
+    parser.add_argument("--view", choices=VIEWS, default=PLAIN, help="the netlist view of the library")
     args = parser.parse_args(argv)
     try:
-        rows = compare(args.kit, args.liberty)
+        rows = compare(args.kit, args.liberty, view=args.view)
     except SwbusError as error:
         print(f"paths bench: {error}", file=sys.stderr)
         return 1

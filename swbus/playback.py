@@ -7,10 +7,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import SwbusError
+from .arcs import PREPARE_EDGE, STORE_FROM, STORE_TO, literal
 from .bus import CLOCK_TRANSITION, LINES, PORT_LOAD, case_folder, ports
-from .characterise import PREPARE_EDGE, STORE_FROM, STORE_TO
-from .header import read_header
-from .kit import expand, load_kit, place
+from .kit import expand, place
 from .jobs import run_all
 from .spice import Run, pwl, render, spice_number
 
@@ -211,35 +210,33 @@ class Plan:
     slope: bool = False
 
 
-def driver_inverted(cells, kit):
+def driver_inverted(cells, target):
     """Whether the case's three-state driver inverts its data input."""
-    from .characterise import literal
-    from .kitlib import read_kit_cell
-
-    driver = read_kit_cell(kit.liberty(kit.signed_corners[0]), cells.driver)
+    driver = target.library.kit_cell(cells.driver)
     _, logic = next(iter(driver.outputs.items()))
     return literal(logic["function"], cells.driver)[1]
 
 
-def victim_levels(edge, cells, kit):
+def victim_levels(edge, cells, target):
     """The victim latch's Q after the launch (0 or 1), and the bus and Q edges, for an output edge."""
     bus_edge = ("fall" if edge == "rise" else "rise") if cells.receiver_inverted else edge
-    q_edge = ("fall" if bus_edge == "rise" else "rise") if driver_inverted(cells, kit) else bus_edge
+    q_edge = ("fall" if bus_edge == "rise" else "rise") if driver_inverted(cells, target) else bus_edge
     return (1 if q_edge == "rise" else 0), bus_edge, q_edge
 
 
-def deck(plan, cells, kit, header):
-    """The playback deck of a plan from the case's path.v and bus.spef."""
-    folder = case_folder(plan.case)
+def deck(plan, cells, target):
+    """The playback deck of a plan from the case's path.v and bus.spef, with the target's netlist,
+    models, supplies and header."""
+    kit, header = target.kit, target.header
+    folder = case_folder(plan.case, target)
     netlist = read_verilog(folder / "path.v")
     nets = read_spef(folder / "bus.spef")
-    corner = kit.corner(kit.signed_corners[0])
-    vdd = corner.vdd
+    vdd = target.vdd
 
-    new, bus_edge, q_edge = victim_levels(plan.edge, cells, kit)
+    new, bus_edge, q_edge = victim_levels(plan.edge, cells, target)
 
     pin_nodes = {pin for net in nets.values() for pin in net.pins}
-    supplies = {port: (vdd if level == "vdd" else float(level)) for port, level in kit.supplies.items()}
+    supplies = target.supplies
     lines = []
     for cell, name, pins in netlist.instances:
         if line_of(name) not in plan.lines:
@@ -302,7 +299,7 @@ def deck(plan, cells, kit, header):
     threshold = header.threshold
     values = {
         "case": plan.case.name, "kind": plan.kind, "edge": plan.edge,
-        "models": "\n".join(corner.models), "netlist": kit.spice, "temp": spice_number(corner.temp),
+        "models": "\n".join(target.models), "netlist": target.netlist, "temp": spice_number(target.temp),
         "supplies": "", "instances": "\n".join(lines), "parasitics": "\n".join(parasitics),
         "sources": "\n".join(sources), "loads": "\n".join(loads),
         "q": "q_v", "out": node(victim["out"]), "gate": node(victim["gate"]),
@@ -350,16 +347,16 @@ STOP_MARGIN = 1e-9
 CROSSING_GAP = 1e-12
 
 
-def provenance(kit):
+def provenance(target):
     """The files that a playback deck includes, with their hashes, and its temperature and supply."""
-    corner = kit.corner(kit.signed_corners[0])
-    files = model_files(corner.models) + [Path(kit.spice)] + [Path(p) for p in kit.osdi]
-    wrapped = set(wrappers(corner.models))
+    kit, models = target.kit, target.models
+    files = model_files(models) + [target.netlist] + [Path(p) for p in kit.osdi]
+    wrapped = set(wrappers(models))
     return {"models": [{"path": str(path), "sha256": sha256(path), "wrapper": path in wrapped}
-                       for path in model_files(corner.models)],
-            "netlist": {"path": str(kit.spice), "sha256": sha256(kit.spice)},
+                       for path in model_files(models)],
+            "netlist": {"path": str(target.netlist), "sha256": sha256(target.netlist)},
             "osdi": [{"path": str(p), "sha256": sha256(p)} for p in kit.osdi],
-            "temp": corner.temp, "vdd": corner.vdd, "digest": hashlib.sha256(
+            "temp": target.temp, "vdd": target.vdd, "digest": hashlib.sha256(
                 "".join(sha256(path) for path in files).encode()).hexdigest()}
 
 
@@ -373,28 +370,28 @@ def plan_run(case, kind, edge, timed, step):
     return Plan(case, kind, edge, lines, KINDS.get(kind, 1.0), launch, stop, step)
 
 
-def cached_run(plan, cells, kit, header):
+def cached_run(plan, cells, target):
     """The deck of a plan and its cache folder, named by the hash of the deck and of every file it includes."""
-    text, new = deck(plan, cells, kit, header)
-    origin = provenance(kit)
+    text, new = deck(plan, cells, target)
+    origin = provenance(target)
     digest = hashlib.sha256((text + origin["digest"]).encode()).hexdigest()[:16]
-    case_dir = place("build") / "playback" / plan.case.kit / plan.case.name
+    case_dir = target.case_folder(place("build") / "playback") / plan.case.name
     folder = (case_dir / plan.group if plan.group else case_dir) / f"{plan.kind}-{plan.edge}-{digest}"
     return folder, text, new, origin
 
 
-def run_plans(items, kit, header, jobs=None):
+def run_plans(items, target, jobs=None):
     """Simulate plans, one ngspice process a worker, each taken from the cache when its deck and every
     file it includes are unchanged. `items` holds (plan, cells) pairs; results come in their order."""
     prepared = []
     for plan, cells in items:
-        folder, text, new, origin = cached_run(plan, cells, kit, header)
+        folder, text, new, origin = cached_run(plan, cells, target)
         measures = ("before", "settled", "delay", "first", "bus", "q_at", "gate_at", "z_at", "a_at")
         if any(launch is not None for _, _, launch in plan.aggressors.values()):
             measures += ("victim_at", "aggressor_at")
         if plan.slope:
             measures += ("slope",)
-        prepared.append((plan, folder, new, origin, Run(folder, text, 1, measures, tuple(kit.osdi))))
+        prepared.append((plan, folder, new, origin, Run(folder, text, 1, measures, tuple(target.kit.osdi))))
     asked = [entry for entry in prepared if not (entry[1] / "result.json").is_file()]
     values = dict(zip((id(entry) for entry in asked), run_all([entry[4] for entry in asked], jobs)))
     results = []
@@ -403,7 +400,7 @@ def run_plans(items, kit, header, jobs=None):
         if id(entry) not in values:
             results.append(json.loads((folder / "result.json").read_text()))
             continue
-        results.append(finish(plan, folder, values[id(entry)].values[0], new, origin, kit))
+        results.append(finish(plan, folder, values[id(entry)].values[0], new, origin, target))
     # an older run of a kind and edge that this call ran is stale once the new one exists
     current = {entry[1] for entry in prepared}
     for plan, folder, _, _, _ in prepared:
@@ -413,9 +410,9 @@ def run_plans(items, kit, header, jobs=None):
     return results
 
 
-def run_plan(plan, cells, kit, header):
+def run_plan(plan, cells, target):
     """One plan through run_plans."""
-    return run_plans([(plan, cells)], kit, header, 1)[0]
+    return run_plans([(plan, cells)], target, 1)[0]
 
 
 STAGES = ("latch", "driver", "wire", "receiver")
@@ -427,9 +424,9 @@ def stage_delays(value):
     return dict(zip(STAGES, (after - before for before, after in zip(ends, ends[1:]))))
 
 
-def finish(plan, folder, value, new, origin, kit):
+def finish(plan, folder, value, new, origin, target):
     """The result of one simulated plan, with its launch and settling checked, written to its folder."""
-    vdd = kit.corner(kit.signed_corners[0]).vdd
+    vdd = target.vdd
     stored = (1 - new) * vdd
     if abs(value["before"] - stored) > SETTLE_SHARE * vdd:
         raise SwbusError(f"{folder}: Q is at {value['before']:.3f} V just before the launch, not within "

@@ -3,8 +3,14 @@ import tomllib
 
 from . import SwbusError
 from .kit import ROOT, load_kit, place
+from .target import target_of
 
 KITS = ("sky130hd", "sg13g2")
+
+
+def reference(name):
+    """The target whose figures reports/ gives: the plain view at the kit's typical corner."""
+    return target_of(load_kit(name))
 
 
 def signoff_figures(kit):
@@ -60,26 +66,24 @@ def characterisation_report(kits=KITS):
         lines += ["", "| cell | table | slew points | load points | transients | worst validation error / bound |",
                   "|---|---|---|---|---|---|"]
         totals, jumps = [], []
-        for corner in kit.signed_corners:
-            for cell in kit.cells:
-                grid_file = place("grids") / name / corner / f"{cell}.toml"
-                if not grid_file.is_file():
-                    lines.append(f"| {cell} | no grid | | | | |")
-                    continue
-                data = tomllib.loads(grid_file.read_text())
-                totals.append((cell, data["transients"], data["cpu_seconds"]))
-                for table in data["table"]:
-                    lines.append(f"| {cell} | {table['arc']} | {len(table['slew_ns'])} | {len(table.get('load_pf', [])) or '-'} "
-                                 f"| {table['transients']} | {table['worst_ratio']:.2f} |")
-                    for jump in table.get("jump", []):
-                        low, high = jump["slew_ns"]
-                        jumps.append(f"| {cell} | {table['arc']} | {low * 1e3:.3f} to {high * 1e3:.3f} | "
-                                     f"{jump['delay_ps']:.2f} | {jump['transition_ps']:.2f} |")
-        constraint_lines = []
-        for corner in kit.signed_corners:
-            grid_file = place("grids") / name / corner / f"{kit.latch}.toml"
+        grids = reference(name).cell_folder(place("grids"))
+        for cell in kit.cells:
+            grid_file = grids / f"{cell}.toml"
             if not grid_file.is_file():
+                lines.append(f"| {cell} | no grid | | | | |")
                 continue
+            data = tomllib.loads(grid_file.read_text())
+            totals.append((cell, data["transients"], data["cpu_seconds"]))
+            for table in data["table"]:
+                lines.append(f"| {cell} | {table['arc']} | {len(table['slew_ns'])} | {len(table.get('load_pf', [])) or '-'} "
+                             f"| {table['transients']} | {table['worst_ratio']:.2f} |")
+                for jump in table.get("jump", []):
+                    low, high = jump["slew_ns"]
+                    jumps.append(f"| {cell} | {table['arc']} | {low * 1e3:.3f} to {high * 1e3:.3f} | "
+                                 f"{jump['delay_ps']:.2f} | {jump['transition_ps']:.2f} |")
+        constraint_lines = []
+        grid_file = grids / f"{kit.latch}.toml"
+        if grid_file.is_file():
             data = tomllib.loads(grid_file.read_text())
             for table in data.get("constraint", []):
                 size = " by ".join(str(len(table[k])) for k in ("data_ns", "gate_ns") if k in table)
@@ -135,8 +139,8 @@ def paths_report(kits=KITS):
         "",
     ]
     for name in kits:
-        kit = load_kit(name)
-        folders = sorted((place("build") / "bus" / name).glob("*/sta.json"))
+        target = reference(name)
+        folders = sorted(target.case_folder(place("build") / "bus").glob("*/sta.json"))
         lines += [f"## {name}", ""]
         if not folders:
             lines += ["No case was timed.", ""]
@@ -154,13 +158,13 @@ def paths_report(kits=KITS):
                         + f" | {values['bus_delay'] * 1e9:.4f} | {values['driver_load'] * 1e15:.1f} | "
                           f"{values['z_share'] * 100:.1f}% |")
         lines.append("")
-        lines += playback_lines(name, folders)
+        lines += playback_lines(target, folders)
     target = ROOT / "reports" / "paths.md"
     target.write_text("\n".join(lines))
     return target
 
 
-def playback_lines(kit_name, folders):
+def playback_lines(target, folders):
     """The playback of each timed case beside OpenSTA, kind by kind and edge by edge, whole and stage by stage."""
     from .playback import KINDS, STAGES
 
@@ -173,7 +177,7 @@ def playback_lines(kit_name, folders):
     for path in folders:
         data = json.loads(path.read_text())
         results = {}
-        for result_file in sorted((place("build") / "playback" / kit_name / data["case"]).glob("*/result.json")):
+        for result_file in sorted((target.case_folder(place("build") / "playback") / data["case"]).glob("*/result.json")):
             result = json.loads(result_file.read_text())
             key = (result["kind"], result["edge"])
             if key in results:
@@ -270,7 +274,7 @@ def study_report(kits=KITS):
         "",
     ]
     for name in kits:
-        files = sorted((place("build") / "study" / name).glob("*.json"))
+        files = sorted(reference(name).case_folder(place("build") / "study").glob("*.json"))
         lines += [f"## {name}", ""]
         if not files:
             lines += ["No case was studied.", ""]
@@ -436,7 +440,7 @@ def model_report(kits=KITS):
         "",
     ]
     for name in kits:
-        path = place("build") / "model" / name / "model.json"
+        path = reference(name).case_folder(place("build") / "model") / "model.json"
         lines += [f"## {name}", ""]
         if not path.is_file():
             lines += ["The model was not run on this kit.", ""]

@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -7,9 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SwbusError
-from .header import read_header
-from .kitlib import cell_group
+from .kitlib import as_liberty
 from .spice import fill
+from .table import bilinear
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "path.tcl"
 TIMEOUT = 300
@@ -169,36 +168,16 @@ def stages(path, clock_transition):
     return found
 
 
-def table_axes(liberty, cell, pin, related):
-    """Smallest and largest slew and load of every delay table of an arc of a written Liberty."""
-    group = cell_group(liberty, cell)
-    slews, loads = [], []
-    for pin_group in group.get_groups("pin"):
-        if str(pin_group.args[0]).strip('"') != pin:
-            continue
-        for timing in pin_group.get_groups("timing"):
-            if str(timing["related_pin"]).strip('"') != related:
-                continue
-            for name in ("cell_rise", "cell_fall"):
-                for table in timing.get_groups(name):
-                    slews += [float(v) for v in table.get_array("index_1").ravel()]
-                    if "index_2" in {a.name for a in table.attributes}:
-                        loads += [float(v) for v in table.get_array("index_2").ravel()]
-    if not slews:
-        raise SwbusError(f"{liberty}: {cell} has no delay table from {related} to {pin}")
-    return (min(slews), max(slews)), (min(loads), max(loads)) if loads else None
-
-
 class AxisError(SwbusError):
     """A cell stage whose slew or load lies beyond its table."""
 
 
-def check_axes(path_stages, liberty, time_scale, load_scale):
-    """Every cell stage lies inside its table's axes; OpenSTA would extrapolate silently."""
+def check_axes(path_stages, library, time_scale, load_scale):
+    """Every cell stage lies inside its table's axes in a written library; OpenSTA would extrapolate silently."""
     for stage in path_stages:
         if stage.wire:
             continue
-        (slew_low, slew_high), loads = table_axes(liberty, stage.cell, stage.end, stage.start)
+        (slew_low, slew_high), loads = library.delay_axes(stage.cell, stage.end, stage.start)
         slew = stage.slew_in / time_scale
         if not slew_low <= slew <= slew_high:
             raise AxisError(f"stage {stage.instance} {stage.start} to {stage.end}: input slew {slew:.4g} lies "
@@ -227,9 +206,10 @@ def session_values(folder, liberty, cells, name, parasitics, sdf_line):
             "report": name, "net": "bus_v", "sdf": sdf_line}
 
 
-def time_factor(folder, liberty, cells, factor):
+def time_factor(folder, library, cells, factor):
     """OpenSTA at one coupling factor, then again from the SDF that it wrote; both must agree."""
     folder = Path(folder)
+    liberty = library.path
     spef = spef_for(folder, factor)
     name = f"factor{factor:g}"
     sdf = folder / f"path.{name}.sdf"
@@ -238,7 +218,7 @@ def time_factor(folder, liberty, cells, factor):
                                    f'write_sdf -digits 6 "{sdf.name}"'), name)
     if not sdf.is_file():
         raise SwbusError(f"sta wrote no {sdf}")
-    time_scale = read_header(liberty).scale["time_unit"]
+    time_scale = library.header.scale["time_unit"]
     paths = read_paths(folder / name, time_scale)
     back = f"{name}.sdf"
     run_sta(folder, session_values(folder, liberty, cells, back, f'read_sdf "{sdf.name}"', ""), back)
@@ -262,37 +242,35 @@ def driver_stage(path_stages, cells):
     return found[0]
 
 
-def z_share(liberty, cells, stage, edge):
+def z_share(library, cells, stage, edge):
     """Share of a driver stage's delay that OpenSTA's adding of the driver's own Z pin capacitance makes.
 
     It is the table's delay at the stage's input slew and total load, less the delay with the Z
     capacitance taken off, over the stage delay. OpenSTA looks its tables up at an effective
     capacitance below the total, so this is an estimate, stated as such in the report.
     """
-    from .bus import pin_capacitance
-    from .liberty import read_table
-    from .table import bilinear
-
-    header = read_header(liberty)
+    header = library.header
     time, load = header.scale["time_unit"], header.scale["capacitive_load_unit"]
-    slews, loads, values = read_table(liberty, cells.driver, cells.driver_out, cells.driver_in, "combinational",
-                                      "cell_rise" if edge == "rise" else "cell_fall")
-    own = pin_capacitance(liberty, cells.driver, cells.driver_out)
+    slews, loads, values = library.table(cells.driver, cells.driver_out, cells.driver_in, "combinational",
+                                         "cell_rise" if edge == "rise" else "cell_fall")
+    own = library.pin_capacitance(cells.driver, cells.driver_out)
     full = bilinear(slews, loads, values, stage.slew_in / time, stage.load / load) * time
     without = bilinear(slews, loads, values, stage.slew_in / time, (stage.load - own) / load) * time
     return (full - without) / stage.delay, own
 
 
-def time_case(folder, liberty, cells, factors, clock_transition):
-    """Both victim edges of a case at each factor, with the stages and the checks of their table axes."""
-    header = read_header(liberty)
+def time_case(folder, library, cells, factors, clock_transition):
+    """Both victim edges of a case at each factor, with the stages and the checks of their table axes;
+    `library` is the written library, a Liberty object or its path."""
+    library = as_liberty(library)
+    header = library.header
     result = {}
     for factor in factors:
-        paths = time_factor(folder, liberty, cells, factor)
+        paths = time_factor(folder, library, cells, factor)
         edges = {}
         for edge, path in paths.items():
             found = stages(path, clock_transition)
-            check_axes(found, liberty, header.scale["time_unit"], header.scale["capacitive_load_unit"])
+            check_axes(found, library, header.scale["time_unit"], header.scale["capacitive_load_unit"])
             driver = driver_stage(found, cells)
             index = found.index(driver)
             wire = found[index + 1]
@@ -302,34 +280,9 @@ def time_case(folder, liberty, cells, factors, clock_transition):
                 raise SwbusError(f"{Path(folder).name} {edge}: the quiet far-end slew {receiver.slew_in * 1e9:.3f} ns "
                                  f"exceeds the header's default_max_transition {limit * 1e9:g} ns")
             bus_edge = ("fall" if edge == "rise" else "rise") if cells.receiver_inverted else edge
-            share, own = z_share(liberty, cells, driver, bus_edge)
+            share, own = z_share(library, cells, driver, bus_edge)
             edges[edge] = {"delay": path["arrival"], "stages": [stage.__dict__ for stage in found],
                            "driver_load": driver.load, "bus_delay": driver.delay + wire.delay,
                            "bus_edge": bus_edge, "z_capacitance": own, "z_share": share}
         result[f"{factor:g}"] = edges
     return result
-
-
-def largest_receiver_slew(kit, library):
-    """The largest input slew that OpenSTA gives the receiver over the kit's cases at the axes' coupling factor.
-
-    The driver tables must already reach the cases' loads, since OpenSTA extrapolates silently.
-    """
-    from .bus import AXIS_FACTOR, CLOCK_TRANSITION, bus_cells, case_folder, kit_cases, write_case
-
-    header = read_header(library)
-    largest = 0.0
-    for case in kit_cases(kit):
-        folder, cells = write_case(case, library)
-        spef = spef_for(folder, AXIS_FACTOR)
-        name = f"factor{AXIS_FACTOR:g}"
-        run_sta(folder, session_values(folder, library, cells, name, f'read_spef "{spef.name}"', ""), name)
-        for path in read_paths(folder / name, header.scale["time_unit"]).values():
-            found = stages(path, CLOCK_TRANSITION)
-            driver = driver_stage(found, cells)
-            check_axes([driver], library, header.scale["time_unit"], header.scale["capacitive_load_unit"])
-            receiver = [s for s in found if s.cell == cells.receiver]
-            if len(receiver) != 1:
-                raise SwbusError(f"{folder}: the path holds {len(receiver)} receiver stages")
-            largest = max(largest, receiver[0].slew_in)
-    return largest

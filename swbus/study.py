@@ -10,7 +10,8 @@ import math
 from dataclasses import dataclass, replace
 
 from . import SwbusError
-from .bus import CLOCK_TRANSITION, case_folder
+from .bus import CLOCK_TRANSITION, bus_cells, case_folder
+from .kit import place
 from .playback import STEP_SHARE, Plan, driver_inverted, plan_run, run_plans, victim_levels
 from .sta import AxisError, time_case
 
@@ -94,7 +95,7 @@ def effective_factor(points, target):
     raise SwbusError(f"the delays {[d for _, d in ordered]} do not rise through {target * 1e9:.4f} ns")
 
 
-def sta_levels(case, cells, liberty, factors=STA_FACTORS):
+def sta_levels(case, cells, target, library, factors=STA_FACTORS):
     """OpenSTA's path delay of each edge at each coupling factor up to the last that the tables hold.
 
     Returns the delays and, when a factor's slew or load lies beyond a table, the reason for
@@ -103,7 +104,7 @@ def sta_levels(case, cells, liberty, factors=STA_FACTORS):
     levels = {"rise": {}, "fall": {}}
     for factor in sorted(factors):
         try:
-            timed = time_case(case_folder(case), liberty, cells, [factor], CLOCK_TRANSITION)
+            timed = time_case(case_folder(case, target), library, cells, [factor], CLOCK_TRANSITION)
         except AxisError as error:
             reason = f"{case.name} factor {factor:g}: {error}"
             if factor <= 2.0:
@@ -174,11 +175,11 @@ class Search:
 
 
 def grid_points(keys, results, edge, mode):
-    return sorted((target, result["offset"], result["delay"]) for (e, m, target), result in zip(keys, results)
+    return sorted((aim, result["offset"], result["delay"]) for (e, m, aim), result in zip(keys, results)
                   if e == edge and m == mode)
 
 
-def refine(searches, kit, header, jobs=None):
+def refine(searches, target, jobs=None):
     """Every search in lockstep, one run of each open search a round, so that the workers stay busy."""
     while True:
         asked = []
@@ -186,47 +187,47 @@ def refine(searches, kit, header, jobs=None):
             if search.failure is not None:
                 continue
             try:
-                target = search.refinement.next_target()
+                aim = search.refinement.next_target()
             except SwbusError as error:
                 search.failure = str(error)
                 continue
-            if target is None:
+            if aim is None:
                 continue
             step = len(search.refinement.taken)
             base = search.plan
-            shift = {line: (old, new, base.launch + target + search.skew) for line, (old, new, _) in
+            shift = {line: (old, new, base.launch + aim + search.skew) for line, (old, new, _) in
                      base.aggressors.items()}
             plan = replace(base, kind=f"oppositer{step:02d}of{search.count}", aggressors=shift)
-            asked.append((search, target, (plan, search.cells)))
+            asked.append((search, aim, (plan, search.cells)))
         if not asked:
             return
-        results = run_plans([item for _, _, item in asked], kit, header, jobs)
-        for (search, target, _), result in zip(asked, results):
-            search.refinement.take((target, result["offset"], result["delay"]))
+        results = run_plans([item for _, _, item in asked], target, jobs)
+        for (search, aim, _), result in zip(asked, results):
+            search.refinement.take((aim, result["offset"], result["delay"]))
 
 
-def study_case(case, cells, kit, header, liberty, count, jobs=None):
+def study_case(case, cells, target, library, count, jobs=None):
     """The grid runs of the study of one case, both victim edges.
 
     Returns the figures of each edge without their maximum, and the search of each edge's
     opposite sweep that refine() runs.
     """
-    folder = case_folder(case)
+    folder = case_folder(case, target)
     timed = json.loads((folder / "sta.json").read_text())["factors"]
-    inverted = driver_inverted(cells, kit)
+    inverted = driver_inverted(cells, target)
     edges = ("rise", "fall")
 
     # OpenSTA first: a case past the tables must not cost its simulations
-    levels, table_end = sta_levels(case, cells, liberty)
+    levels, table_end = sta_levels(case, cells, target, library)
 
     # the timed quiet run of each edge: the bus delay that sets the step and the window
     quiet = dict(zip(edges, run_plans(
         [(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells) for edge in edges],
-        kit, header, jobs)))
+        target, jobs)))
     figures, bases = {}, {}
     asked, keys = [], []
     for edge in edges:
-        new, _, _ = victim_levels(edge, cells, kit)
+        new, _, _ = victim_levels(edge, cells, target)
         bus = quiet[edge]["bus_delay"]
         step = bus / STEP_SHARE
         base = plan_run(case, "quiet", edge, timed, step)
@@ -250,16 +251,16 @@ def study_case(case, cells, kit, header, liberty, count, jobs=None):
                         {line: (*q, launch) for line in AGGRESSORS}, "study")
             if mode == "opposite":
                 bases[edge] = (plan, skew[mode])
-            for k, target in enumerate(offsets(count, window)):
-                shift = target + skew[mode]
-                keys.append((edge, mode, target))
+            for k, aim in enumerate(offsets(count, window)):
+                shift = aim + skew[mode]
+                keys.append((edge, mode, aim))
                 asked.append((replace(plan, kind=f"{mode}{k:02d}of{count}",
                                       aggressors={line: (*q, launch + shift) for line in AGGRESSORS}), cells))
         for factor in GROUNDED:
             keys.append((edge, f"grounded{factor:g}", None))
             asked.append((Plan(case, f"grounded{factor:g}", edge, ("v",), factor, base.launch, base.stop, step,
                                {}, "study"), cells))
-    results = run_plans(asked, kit, header, jobs)
+    results = run_plans(asked, target, jobs)
     searches = []
     for edge in edges:
         mine = [(key, result) for key, result in zip(keys, results) if key[0] == edge]
@@ -275,7 +276,7 @@ def study_case(case, cells, kit, header, liberty, count, jobs=None):
                                    if m == mode) for mode in SWEEPS}
         held_bus = {m: result["bus_delay"] for (e, m, _), result in mine if m.startswith("held")}
         held_slope = {m: result["bus_slope"] for (e, m, _), result in mine if m.startswith("held")}
-        new, bus_edge, _ = victim_levels(edge, cells, kit)
+        new, bus_edge, _ = victim_levels(edge, cells, target)
         aggressor_bus = {mode: aggressor_levels(mode, new, inverted) for mode in SWEEPS}
         figure = {"quiet_delay": quiet[edge]["delay"], "quiet_bus_delay": quiet[edge]["bus_delay"],
                   "held": held, "curves": curves, "sta": {f"{f:g}": d for f, d in levels[edge].items()},
@@ -321,22 +322,21 @@ def describe_factor(found):
     return f"{found['value']:.2f}"
 
 
-def run_study(kit, cases, library, header, count, jobs=None, report=print):
-    """The study of every case; writes build/study/KIT/CASE.json and returns the figures by case.
+def run_study(target, cases, library, count, jobs=None, report=print):
+    """The study of every case of a target with a written library (a Liberty object); writes
+    build/study/KIT/CASE.json (with the view and corner after KIT for a target other than the
+    reference) and returns the figures by case.
 
     The grid of each case runs first, then the refinement of every case's maxima together.
     """
-    from .bus import bus_cells
-    from .kit import place
-
-    out = place("build") / "study" / kit.name
+    out = target.case_folder(place("build") / "study")
     out.mkdir(parents=True, exist_ok=True)
     found, searches = {}, []
     for case in cases:
-        cells = bus_cells(kit, case, library)
-        found[case.name], mine = study_case(case, cells, kit, header, library, count, jobs)
+        cells = bus_cells(target, case, library)
+        found[case.name], mine = study_case(case, cells, target, library, count, jobs)
         searches += mine
-    refine(searches, kit, header, jobs)
+    refine(searches, target, jobs)
     for search in searches:
         try:
             if search.failure is not None:

@@ -10,7 +10,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import SwbusError
-from .characterise import literal
+from .arcs import literal
 from .spice import fill
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "sta"

@@ -5,14 +5,18 @@ import subprocess
 import pytest
 
 from swbus import SwbusError
-from swbus.bus import (NEIGHBOURS, PIN_STUB_OHM, Case, bus_cells, check_case, layer_rc, net_load, pin_capacitance,
-                       listed_miss, read_case, segment, write_case)
+from swbus.bus import (NEIGHBOURS, PIN_STUB_OHM, Case, bus_cells, check_case, layer_rc, net_load, listed_miss,
+                       read_case, segment, write_case)
 from swbus.kit import ROOT, load_kit
-from swbus.sta import Stage, check_axes, scaled_spef, stages, table_axes, time_factor
+from swbus.kitlib import Liberty
+from swbus.sta import Stage, check_axes, scaled_spef, stages, time_factor
+from swbus.target import target_of
 
 from conftest import CASES
 
 LIBRARY = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
+WRITTEN = Liberty(LIBRARY)
+TARGET = target_of(load_kit("sky130hd"))
 CASE = {"kit": "sky130hd", "driver": "sky130_fd_sc_hd__ebufn_1", "segments": 3, "segment_um": 20.0,
         "layer": "met1", "eta": 1.0}
 
@@ -22,7 +26,7 @@ def sample_case():
 
 
 def test_layer_rc_from_the_platform_in_si_units():
-    ohm, farad = layer_rc(load_kit("sky130hd"), "met1")
+    ohm, farad = layer_rc(TARGET, "met1")
     # setRC.tcl: met1 8.929e-04 kohm/um and 1.72375E-04 pF/um
     assert ohm == pytest.approx(0.8929)
     assert farad == pytest.approx(0.172375e-15, rel=1e-9, abs=0)
@@ -39,7 +43,7 @@ def spef_totals(text, net):
 
 
 def test_spef_of_the_victim_against_a_hand_calculation(build):
-    folder, _ = write_case(sample_case(), LIBRARY)
+    folder, _ = write_case(sample_case(), TARGET, LIBRARY)
     ground, coupling, resistance = spef_totals((folder / "bus.spef").read_text(), "bus_v")
     # hand calculation: 3 segments of 20 um, CT = 20 * 0.172375 fF = 3.4475 fF, Cc = CT to each of two aggressors
     assert ground == pytest.approx(3 * 3.4475, rel=1e-4)
@@ -58,32 +62,32 @@ def report_net(folder, factor):
 
 @pytest.mark.parametrize("factor", [1, 2])
 def test_opensta_net_load_at_each_factor(tools, build, factor):
-    folder, cells = write_case(sample_case(), LIBRARY)
-    time_factor(folder, LIBRARY, cells, factor)
-    seg = segment(sample_case())
+    folder, cells = write_case(sample_case(), TARGET, LIBRARY)
+    time_factor(folder, WRITTEN, cells, factor)
+    seg = segment(sample_case(), TARGET)
     # hand calculation: ground 3 CT plus factor times the coupling to both aggressors
     expected = 3 * seg.ground + factor * 2 * 3 * seg.coupling
     assert report_net(folder, factor) == pytest.approx(expected, rel=1e-3, abs=0)
     other = 3 - factor
     assert report_net(folder, factor) != pytest.approx(3 * seg.ground + other * 2 * 3 * seg.coupling, rel=0.05, abs=0)
-    assert net_load(sample_case(), cells, LIBRARY, factor) == pytest.approx(
-        expected + 3 * pin_capacitance(LIBRARY, cells.driver, cells.driver_out)
-        + pin_capacitance(LIBRARY, cells.receiver, cells.receiver_in), rel=1e-6, abs=0)
+    assert net_load(sample_case(), cells, WRITTEN, factor, TARGET) == pytest.approx(
+        expected + 3 * WRITTEN.pin_capacitance(cells.driver, cells.driver_out)
+        + WRITTEN.pin_capacitance(cells.receiver, cells.receiver_in), rel=1e-6, abs=0)
 
 
 def test_wire_delay_against_a_hand_elmore_calculation(tools, build):
     case = sample_case()
-    folder, cells = write_case(case, LIBRARY)
-    path = time_factor(folder, LIBRARY, cells, 1)["rise"]
+    folder, cells = write_case(case, TARGET, LIBRARY)
+    path = time_factor(folder, WRITTEN, cells, 1)["rise"]
     wire = [s for s in stages(path, 100e-12) if s.wire and s.start == f"drive_v/{cells.driver_out}"][0]
-    seg = segment(case)
+    seg = segment(case, TARGET)
     node = seg.ground + 2 * seg.coupling
-    far = (2 * pin_capacitance(LIBRARY, cells.driver, cells.driver_out)
-           + pin_capacitance(LIBRARY, cells.receiver, cells.receiver_in))
+    far = (2 * WRITTEN.pin_capacitance(cells.driver, cells.driver_out)
+           + WRITTEN.pin_capacitance(cells.receiver, cells.receiver_in))
     # hand calculation: R times the capacitance downstream of it, pi sections of half a node at each end
     downstream = [2.5 * node + far, 1.5 * node + far, 0.5 * node + far]
-    elmore = sum(seg.resistance * c for c in downstream) + PIN_STUB_OHM * pin_capacitance(
-        LIBRARY, cells.receiver, cells.receiver_in)
+    elmore = sum(seg.resistance * c for c in downstream) + PIN_STUB_OHM * WRITTEN.pin_capacitance(
+        cells.receiver, cells.receiver_in)
     assert wire.delay == pytest.approx(elmore, rel=0.02, abs=0.1e-12)
 
 
@@ -108,7 +112,7 @@ def test_library_without_the_latch_or_receiver_leaves_every_case_out_by_name(bui
         case = check_case(data, "test")
         with pytest.raises(SwbusError, match=f"case {case.name} is left out: the written library lacks {cell} "
                                              f"\\(signoff/pending names no miss of {cell}\\)"):
-            bus_cells(kit, case, library)
+            bus_cells(target_of(kit), case, library)
 
 
 def test_a_left_out_case_carries_its_cells_listed_miss(tmp_path):
@@ -135,7 +139,7 @@ def test_bad_case_file_fails_and_writes_nothing(build, tmp_path, change, message
     path = tmp_path / "case.toml"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SwbusError, match=message):
-        write_case(read_case(path), LIBRARY)
+        write_case(read_case(path), TARGET, LIBRARY)
     assert not (build / "bus").exists()
 
 
@@ -149,17 +153,17 @@ def test_garbled_or_missing_case_file_fails(tmp_path):
 
 
 def test_load_just_past_an_axis_end_fails_and_just_inside_passes():
-    cells = bus_cells(load_kit("sky130hd"), sample_case(), LIBRARY)
-    (slew_low, _), (load_low, load_high) = table_axes(LIBRARY, cells.driver, cells.driver_out, cells.driver_in)
+    cells = bus_cells(TARGET, sample_case(), LIBRARY)
+    (slew_low, _), (load_low, load_high) = WRITTEN.delay_axes(cells.driver, cells.driver_out, cells.driver_in)
 
     def stage(load, slew=slew_low * 1.5e-9):
         return Stage("drive_v", cells.driver, cells.driver_in, cells.driver_out, 1e-10, slew, 1e-10, load)
 
-    check_axes([stage(load_high * 0.999e-12)], LIBRARY, 1e-9, 1e-12)
+    check_axes([stage(load_high * 0.999e-12)], WRITTEN, 1e-9, 1e-12)
     with pytest.raises(SwbusError, match="outside its table"):
-        check_axes([stage(load_high * 1.001e-12)], LIBRARY, 1e-9, 1e-12)
+        check_axes([stage(load_high * 1.001e-12)], WRITTEN, 1e-9, 1e-12)
     with pytest.raises(SwbusError, match="input slew"):
-        check_axes([stage(load_low * 2e-12, slew=slew_low * 0.999e-9)], LIBRARY, 1e-9, 1e-12)
+        check_axes([stage(load_low * 2e-12, slew=slew_low * 0.999e-9)], WRITTEN, 1e-9, 1e-12)
 
 
 def test_scaled_spef_multiplies_only_coupling_and_fails_on_a_garbled_line():
@@ -172,7 +176,7 @@ def test_scaled_spef_multiplies_only_coupling_and_fails_on_a_garbled_line():
 
 def test_opensta_reads_every_coupling_factor_alike(tools, build):
     """The reason for the scaled SPEFs (design review DR-23); a fixed OpenSTA fails this test."""
-    folder, _ = write_case(sample_case(), LIBRARY)
+    folder, _ = write_case(sample_case(), TARGET, LIBRARY)
     loads = []
     for factor in (1, 2):
         script = folder / f"probe{factor}.tcl"
@@ -189,9 +193,9 @@ def test_opensta_reads_every_coupling_factor_alike(tools, build):
 def test_a_user_case_file_is_built_and_timed(tools, build):
     case = read_case(CASES / "bus" / "sky130hd_ebufn_1_n4_met1_30um.toml")
     assert case.name == "ebufn_1-n4-met1-30um-eta0.8"
-    folder, cells = write_case(case, LIBRARY)
+    folder, cells = write_case(case, TARGET, LIBRARY)
     assert folder == build / "bus" / "sky130hd" / case.name
-    paths = time_factor(folder, LIBRARY, cells, 1)
+    paths = time_factor(folder, WRITTEN, cells, 1)
     assert set(paths) == {"rise", "fall"}
     assert all(path["arrival"] > 0 for path in paths.values())
 

@@ -5,14 +5,15 @@ import numpy as np
 import pytest
 
 from swbus import SwbusError
-from swbus.characterise import Bench, Characteriser, literal, record_path, tristate_arcs
+from swbus.arcs import literal, tristate_arcs
+from swbus.bench import Bench
+from swbus.characterise import Characteriser, record_path
 from swbus.cli import main
-from swbus.header import read_header
 from swbus.kit import load_kit
-from swbus.kitlib import KitCell, read_kit_cell
+from swbus.kitlib import KitCell
 from swbus.spice import execute
 
-from conftest import CASES
+from conftest import CASES, reference
 
 
 def kit_cell(function, three_state, enable):
@@ -53,7 +54,7 @@ def broken_kit(tmp_path, monkeypatch, replace):
 
 
 def stale_record():
-    path = record_path(load_kit("sg13g2"), "typ_1p20V_25C", "sg13g2_ebufn_2")
+    path = record_path(reference("sg13g2"), "sg13g2_ebufn_2")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("{}\n")
     return path
@@ -78,11 +79,9 @@ def test_ngspice_error_exit_leaves_no_record(tools, tmp_path, monkeypatch, build
 
 
 def sg13g2_bench():
-    kit = load_kit("sg13g2")
-    corner = kit.signed_corners[0]
-    header = read_header(kit.liberty(corner))
+    target = reference("sg13g2")
     cell = "sg13g2_ebufn_2"
-    return kit, corner, Bench(kit, corner, header, cell, read_kit_cell(kit.liberty(corner), cell))
+    return target.kit, target.corner, Bench(target, target.header, cell, target.library.kit_cell(cell))
 
 
 def ngspice(folder, deck):

@@ -4,8 +4,10 @@ import pytest
 
 from swbus.bus import check_case, write_case
 from swbus.kit import ROOT
-from swbus.kitlib import cell_group
+from swbus.kitlib import Liberty
 from swbus.sta import stages, time_factor
+
+from conftest import reference
 
 SG13G2 = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
 SKY130 = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
@@ -20,7 +22,7 @@ def net_block(text, net):
 
 
 def pin_edge_capacitance(library, cell, pin, edge):
-    for group in cell_group(library, cell).get_groups("pin"):
+    for group in Liberty(library).cell(cell).get_groups("pin"):
         if str(group.args[0]).strip('"') == pin:
             return float(group[f"{edge}_capacitance"]) * 1e-12
     raise AssertionError(f"{cell} has no pin {pin}")
@@ -60,7 +62,7 @@ def elmore(spef_text, net, source, sink, pin_caps):
 
 
 def wire_delays(folder, library, cells):
-    paths = time_factor(folder, library, cells, 1)
+    paths = time_factor(folder, Liberty(library), cells, 1)
     found = {}
     for edge, path in paths.items():
         wires = [s for s in stages(path, 100e-12) if s.wire and s.start == f"drive_v/{cells.driver_out}"]
@@ -71,7 +73,7 @@ def wire_delays(folder, library, cells):
 
 def test_held_enable_arcs_no_longer_set_the_wire_delay(tools, build):
     """Design review DR-25: without the disabled enable arcs OpenSTA's wire stage is the Elmore sum."""
-    folder, cells = write_case(check_case(dict(EBUFN_8), "test"), SG13G2)
+    folder, cells = write_case(check_case(dict(EBUFN_8), "test"), reference("sg13g2"), SG13G2)
     spef = (folder / "bus.spef").read_text()
 
     # hand calculation: the SPEF tree to the receiver input, with each pin's capacitance of the bus edge
@@ -96,9 +98,9 @@ def test_held_enable_arcs_no_longer_set_the_wire_delay(tools, build):
 
 
 def test_an_active_high_enable_is_disabled_on_every_driver(tools, build):
-    folder, cells = write_case(check_case(dict(EINVP_2), "test"), SKY130)
+    folder, cells = write_case(check_case(dict(EINVP_2), "test"), reference("sky130hd"), SKY130)
     assert cells.driver_enable == "TE"
-    paths = time_factor(folder, SKY130, cells, 1)
+    paths = time_factor(folder, Liberty(SKY130), cells, 1)
     assert all(path["arrival"] > 0 for path in paths.values())
 
     script = folder / "disabled.tcl"

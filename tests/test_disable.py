@@ -2,13 +2,12 @@ import numpy as np
 import pytest
 
 from swbus import SwbusError
-from swbus.characterise import Bench, check_initial, tristate_arcs
-from swbus.header import disable_current_pct, read_header
-from swbus.kit import load_kit
-from swbus.kitlib import read_kit_cell
+from swbus.arcs import tristate_arcs
+from swbus.bench import Bench, check_initial
+from swbus.header import disable_current_pct
 from swbus.spice import execute
 
-from conftest import CASES
+from conftest import CASES, reference
 from test_characterise import broken_kit, ngspice, waveform_crossing
 
 SLEW = 0.1e-9
@@ -18,10 +17,8 @@ def stand_in_bench(tmp_path, monkeypatch, netlist):
     broken_kit(tmp_path, monkeypatch, {
         'spice = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"':
             f'spice = "{CASES / "netlists" / netlist}"'})
-    kit = load_kit("sg13g2")
-    corner = kit.signed_corners[0]
-    header = read_header(kit.liberty(corner))
-    return Bench(kit, corner, header, "sg13g2_ebufn_2", read_kit_cell(kit.liberty(corner), "sg13g2_ebufn_2"))
+    target = reference("sg13g2")
+    return Bench(target, target.header, "sg13g2_ebufn_2", target.library.kit_cell("sg13g2_ebufn_2"))
 
 
 def disable_values(bench, folder, share):
@@ -66,11 +63,10 @@ def test_criterion_follows_the_share(tools, tmp_path, monkeypatch, build):
 
 def test_disable_delay_against_waveform(tools, tmp_path, build):
     """One disable delay against the current read from a waveform of a deck written here."""
-    kit = load_kit("sg13g2")
-    corner = kit.signed_corners[0]
-    header = read_header(kit.liberty(corner))
+    target = reference("sg13g2")
+    kit, header = target.kit, target.header
     cell = "sg13g2_ebufn_2"
-    bench = Bench(kit, corner, header, cell, read_kit_cell(kit.liberty(corner), cell))
+    bench = Bench(target, header, cell, target.library.kit_cell(cell))
     share = disable_current_pct(header, kit) / 100
     values = disable_values(bench, tmp_path / "product", share)
     delays = {edge: value["delay"] for edge, value in values.items()}
@@ -112,7 +108,7 @@ def test_disable_delay_against_waveform(tools, tmp_path, build):
     ("rise", -1.1e-6, True), ("rise", -0.9e-6, False), ("rise", 1e-3, False),
     ("fall", 1.1e-6, True), ("fall", 0.9e-6, False), ("fall", -1e-3, False)])
 def test_current_before_the_edge(edge, current, good):
-    arc = next(a for a in tristate_arcs(read_kit_cell(load_kit("sg13g2").liberty("typ_1p20V_25C"), "sg13g2_ebufn_2"))
+    arc = next(a for a in tristate_arcs(reference("sg13g2").library.kit_cell("sg13g2_ebufn_2"))
                if a.disable and a.edge == edge)
     if good:
         check_initial(arc, current)

@@ -73,7 +73,7 @@ def test_environment_must_be_set(monkeypatch):
 
 def signoff_like(tmp_path, monkeypatch, header_exists=True):
     kit = load_kit("sg13g2")
-    corner = kit.corner(kit.signed_corners[0])
+    corner = kit.corner(kit.typical)
     header = tmp_path / "header.spice"
     if header_exists:
         header.write_text(f"* {corner.name}\n" + "\n".join(corner.models) + "\n.temp 25\n")

@@ -1,14 +1,15 @@
 import numpy as np
 import pytest
 
-from swbus.characterise import Bench, Characteriser, tristate_arcs
+from swbus.arcs import tristate_arcs
+from swbus.bench import Bench, point_values
 from swbus.grid import arc_bound
-from swbus.header import read_header
-from swbus.kit import ROOT, load_kit
-from swbus.kitlib import read_kit_cell
-from swbus.liberty import read_table
+from swbus.kit import ROOT
+from swbus.kitlib import Liberty
 from swbus.spice import execute
 from swbus.table import linear
+
+from conftest import reference
 
 # The end of the straight input ramp steps the output current of sg13g2_einvn_2 up by about 1% of
 # its value before the edge. Where the ramp ends just as the current falls through 20%, the current
@@ -20,11 +21,9 @@ LIBRARIES = {"sky130hd": ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v8
 
 
 def disable_fall(kit_name, cell):
-    kit = load_kit(kit_name)
-    corner = kit.signed_corners[0]
-    header = read_header(kit.liberty(corner))
-    kit_cell = read_kit_cell(kit.liberty(corner), cell)
-    bench = Bench(kit, corner, header, cell, kit_cell)
+    target = reference(kit_name)
+    kit_cell = target.library.kit_cell(cell)
+    bench = Bench(target, target.header, cell, kit_cell)
     arc = next(a for a in tristate_arcs(kit_cell) if a.disable and a.edge == "fall")
     return bench, arc
 
@@ -65,9 +64,9 @@ def test_point_once_missed_is_within_the_bound(tools, tmp_path, kit_name, cell, 
     scale = bench.header.scale["time_unit"]
     run = bench.disable_run(arc, [(slew, bench.edge(slew, arc.input_rising)[1] + 2e-9, 0.1e-12)],
                             tmp_path / "point", 0.2)
-    truth = Characteriser.values(arc, execute(run).values[0], bench.header.slew_derate)
+    truth = point_values(arc, execute(run).values[0], bench.header.slew_derate)
     bound = arc_bound(kit_name)
     for quantity, name in (("delay", "cell_fall"), ("transition", "fall_transition")):
-        slews, _, values = read_table(library, cell, arc.output, arc.related, arc.timing_type, name)
+        slews, _, values = Liberty(library).table(cell, arc.output, arc.related, arc.timing_type, name)
         table = linear(slews, values, slew / scale) * scale
         assert abs(table - truth[quantity]) <= bound.of(truth[quantity]), (quantity, table, truth[quantity])

@@ -5,11 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from swbus.grid import arc_bound
-from swbus.kit import ROOT, load_kit
-from swbus.kitlib import read_kit_cell
-from swbus.liberty import read_table
-from swbus.characterise import literal
+from swbus.kit import ROOT
+from swbus.arcs import literal
+from swbus.kitlib import Liberty
 from swbus.table import bilinear
+
+from conftest import reference
 
 # The sign-off starts an enable arc from an operating point in which the output floats, then holds
 # it at the other rail for a few nanoseconds. The node between the two series pull-up transistors
@@ -70,16 +71,16 @@ def centres(axis):
 
 
 def test_enable_rise_centres_against_a_held_start(tools, tmp_path):
-    kit = load_kit(KIT)
-    corner = kit.corner(kit.signed_corners[0])
-    library = ROOT / "lib" / KIT / f"swbus_{KIT}_{corner.name}.lib"
+    target = reference(KIT)
+    kit, corner = target.kit, target.settings
+    library = Liberty(ROOT / "lib" / KIT / f"swbus_{KIT}_{corner.name}.lib")
     bound = arc_bound(KIT)
     jobs = []
     # the drivers of the written library; a driver left out for its bus paths has no table here
     for cell in [c for c in kit.tristate if c not in kit.path_misses]:
-        logic = read_kit_cell(kit.liberty(corner.name), cell).outputs["Z"]
+        logic = target.library.kit_cell(cell).outputs["Z"]
         _, inverted = literal(logic["function"], cell)
-        tables = {name: read_table(library, cell, "Z", "TE_B", "three_state_enable", name)
+        tables = {name: library.table(cell, "Z", "TE_B", "three_state_enable", name)
                   for name in ("cell_rise", "rise_transition")}
         slews, loads, delays = tables["cell_rise"]
         transitions = tables["rise_transition"][2]

@@ -99,7 +99,7 @@ def test_driver_waveform_between_and_beyond_slews():
 @pytest.mark.parametrize("kit_name, time_unit, vdd", [("sky130hd", 1e-9, 1.8), ("sg13g2", 1e-9, 1.2)])
 def test_kit_headers(tools, kit_name, time_unit, vdd):
     kit = load_kit(kit_name)
-    header = read_header(kit.liberty(kit.signed_corners[0]))
+    header = read_header(kit.liberty(kit.typical))
     assert header.scale["time_unit"] == time_unit
     assert header.nom_voltage == vdd
     assert header.threshold("input_threshold_pct", "rise") == 0.5

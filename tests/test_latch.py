@@ -3,24 +3,24 @@ import subprocess
 import pytest
 
 from swbus import SwbusError
-from swbus.characterise import Bench, Characteriser, latch_arcs, latch_pins
+from swbus.arcs import latch_arcs, latch_pins
+from swbus.bench import Bench, point_values
 from swbus.constraint import Constraint
-from swbus.header import read_header
-from swbus.kit import ROOT, load_kit
-from swbus.kitlib import read_kit_cell
-from swbus.liberty import read_constraint
+from swbus.kit import ROOT
+from swbus.kitlib import Liberty
+from swbus.liberty import CONSTRAINT_TABLES
 from swbus.spice import execute
+
+from conftest import reference
 
 LIBRARIES = {"sky130hd": ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib",
              "sg13g2": ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"}
 
 
 def latch_bench(kit_name):
-    kit = load_kit(kit_name)
-    corner = kit.signed_corners[0]
-    header = read_header(kit.liberty(corner))
-    kit_cell = read_kit_cell(kit.liberty(corner), kit.latch)
-    return Bench(kit, corner, header, kit.latch, kit_cell)
+    target = reference(kit_name)
+    kit = target.kit
+    return Bench(target, target.header, kit.latch, target.library.kit_cell(kit.latch))
 
 
 @pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
@@ -30,7 +30,7 @@ def test_launch_stores_the_other_value_first(tools, tmp_path, kit_name, edge):
     arc = next(a for a in latch_arcs(bench.kit_cell) if a.launch and a.edge == edge)
     _, end = bench.edge(0.1e-9, True, arc.start)
     value = execute(bench.arc_run(arc, [(0.1e-9, 5e-15, end + 3e-9, 1e-12)], tmp_path / "launch")).values[0]
-    timed = Characteriser.values(arc, value, bench.header.slew_derate, bench.vdd)
+    timed = point_values(arc, value, bench.header.slew_derate, bench.vdd)
     assert abs(value["before"] - (0.0 if edge == "rise" else bench.vdd)) < 0.1 * bench.vdd
     assert 20e-12 < timed["delay"] < 1e-9
 
@@ -44,7 +44,7 @@ def test_launch_without_the_store_pulse_fails(tools, tmp_path):
     run.deck = run.deck.replace("1e-10 0 1.5e-10 1.8 6e-10 1.8 6.5e-10 0", "1e-10 0 1.5e-10 0 6e-10 0 6.5e-10 0")
     value = execute(run).values[0]
     with pytest.raises(SwbusError, match="just before the launching edge"):
-        Characteriser.values(arc, value, bench.header.slew_derate, bench.vdd)
+        point_values(arc, value, bench.header.slew_derate, bench.vdd)
 
 
 def ramp(at_middle, slew, rising, vdd):
@@ -98,8 +98,7 @@ def test_written_setup_against_a_second_simulation(tools, tmp_path, kit_name):
     bench = latch_bench(kit_name)
     enable, data, output = bench.latch
     constraint = Constraint("setup_falling", data, enable, output, "rise")
-    axes, values = read_constraint(LIBRARIES[kit_name], bench.cell, constraint,
-                                   read_header(LIBRARIES[kit_name]).scale["time_unit"])
+    axes, values = Liberty(LIBRARIES[kit_name]).constraint(bench.cell, constraint, CONSTRAINT_TABLES[constraint.edge])
     point = (axes[0][0], axes[1][0])
     setup = values[point]
     vdd, start = bench.vdd, 1e-9
@@ -122,8 +121,7 @@ def test_written_hold_against_a_second_simulation(tools, tmp_path, kit_name):
     bench = latch_bench(kit_name)
     enable, data, output = bench.latch
     constraint = Constraint("hold_falling", data, enable, output, "fall")
-    axes, values = read_constraint(LIBRARIES[kit_name], bench.cell, constraint,
-                                   read_header(LIBRARIES[kit_name]).scale["time_unit"])
+    axes, values = Liberty(LIBRARIES[kit_name]).constraint(bench.cell, constraint, CONSTRAINT_TABLES[constraint.edge])
     point = (axes[0][0], axes[1][0])
     hold = values[point]
     vdd, gate_middle = bench.vdd, 2e-9

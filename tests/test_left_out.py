@@ -1,7 +1,8 @@
 import pytest
 
 from swbus import SwbusError
-from swbus.characterise import grid_misses
+from swbus.refine import grid_misses
+from swbus.target import target_of
 from swbus.kit import load_kit
 from swbus.liberty import kept_record
 
@@ -37,10 +38,10 @@ def write_grid(folder, monkeypatch, **ratios):
 def test_a_table_just_past_the_bound_stays_a_miss_without_refinement(tmp_path, monkeypatch):
     kit = load_kit("sg13g2")
     write_grid(tmp_path, monkeypatch, delay=0.99, setup=1.001, hold=1.0)
-    assert grid_misses(kit, "typ_1p20V_25C", "sg13g2_dlhq_1") == [
+    assert grid_misses(target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1") == [
         {"arc": "D-GATE.setup_falling.fall", "worst_ratio": 1.001, "at": "0.35789 0.577938 ns", "constraint": True}]
     write_grid(tmp_path, monkeypatch, delay=1.01, setup=0.5, hold=0.5)
-    assert grid_misses(kit, "typ_1p20V_25C", "sg13g2_dlhq_1") == [
+    assert grid_misses(target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1") == [
         {"arc": "GATE-Q.rising_edge.rise", "worst_ratio": 1.01, "at": "inner 5 0"}]
 
 
@@ -49,10 +50,10 @@ def test_a_garbled_or_missing_grid_fails(tmp_path, monkeypatch):
     path = write_grid(tmp_path, monkeypatch, delay=0.5, setup=0.5, hold=0.5)
     path.write_text(path.read_text().replace("worst_ratio = 0.5\nworst_at = \"inner 5 0\"", "worst_at = 1"))
     with pytest.raises(SwbusError, match="garbled"):
-        grid_misses(kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
+        grid_misses(target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1")
     path.unlink()
     with pytest.raises(SwbusError, match="garbled or missing"):
-        grid_misses(kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
+        grid_misses(target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1")
 
 
 def record(misses):
@@ -77,7 +78,7 @@ def test_the_bench_takes_a_missing_table_only_where_the_grid_lists_its_miss(tmp_
 
     kit = load_kit("sg13g2")
     write_grid(tmp_path, monkeypatch, delay=0.5, setup=1.125, hold=0.9)
-    left_out(["D-GATE.setup_falling.fall"], kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
-    left_out([], kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
+    left_out(["D-GATE.setup_falling.fall"], target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1")
+    left_out([], target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1")
     with pytest.raises(SwbusError, match="D-GATE.hold_falling.fall, which its grid lists as no miss"):
-        left_out(["D-GATE.setup_falling.fall", "D-GATE.hold_falling.fall"], kit, "typ_1p20V_25C", "sg13g2_dlhq_1")
+        left_out(["D-GATE.setup_falling.fall", "D-GATE.hold_falling.fall"], target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1")

@@ -13,6 +13,7 @@ import pytest
 
 from swbus import SwbusError
 from swbus import model
+from swbus.target import target_of
 
 TAU = 10e-12
 
@@ -621,7 +622,7 @@ def runs_folder(tmp_path, factor=1.0):
 
 def modelled(tmp_path, monkeypatch, scale=1.0, study=None, factor=1.0):
     line = model.Line(64.0, 17.7e-15, 12.4e-15, 4.0e-15)
-    monkeypatch.setattr(model, "line_of", lambda case, cells, library: line)
+    monkeypatch.setattr(model, "line_of", lambda case, cells, library, target: line)
     return model.model_case(SimpleNamespace(name="hand"), study or hand_study(scale), None, None,
                             runs_folder(tmp_path, factor), grid=GRID)
 
@@ -896,11 +897,11 @@ def test_garbled_study_record_fails(build, monkeypatch):
     folder = build / "study" / kit.name
     folder.mkdir(parents=True)
     with pytest.raises(SwbusError, match="does not exist"):
-        model.run_model(kit, [case], None, report=lambda line: None)
+        model.run_model(target_of(kit), [case], None, report=lambda line: None)
     for text in ('{"edges": ', '{"offsets": 3}', "[]"):
         (folder / "hand.json").write_text(text)
         with pytest.raises(SwbusError, match="garbled"):
-            model.run_model(kit, [case], None, report=lambda line: None)
+            model.run_model(target_of(kit), [case], None, report=lambda line: None)
 
 
 def test_study_record_without_held_slopes_fails(build, monkeypatch):
@@ -913,7 +914,7 @@ def test_study_record_without_held_slopes_fails(build, monkeypatch):
     del study["edges"]["rise"]["held_slope"]
     (folder / "hand.json").write_text(json.dumps(study))
     with pytest.raises(SwbusError, match="held_slope; run swbus study again"):
-        model.run_model(kit, [SimpleNamespace(name="hand")], None, report=lambda line: None)
+        model.run_model(target_of(kit), [SimpleNamespace(name="hand")], None, report=lambda line: None)
 
 
 def test_run_model_writes_both_models(build, tmp_path, monkeypatch):
@@ -924,14 +925,14 @@ def test_run_model_writes_both_models(build, tmp_path, monkeypatch):
 
     kit = load_kit("sky130hd")
     line = model.Line(64.0, 17.7e-15, 12.4e-15, 4.0e-15)
-    monkeypatch.setattr(model, "line_of", lambda case, cells, library: line)
-    monkeypatch.setattr(bus, "bus_cells", lambda kit, case, library: None)
+    monkeypatch.setattr(model, "line_of", lambda case, cells, library, target: line)
+    monkeypatch.setattr(bus, "bus_cells", lambda target, case, library: None)
     monkeypatch.setattr(model, "OFFSET_GRID", GRID)
     (build / "study" / kit.name).mkdir(parents=True)
     (build / "study" / kit.name / "hand.json").write_text(json.dumps(hand_study()))
     shutil.copytree(runs_folder(tmp_path), build / "playback" / kit.name / "hand")
     printed = []
-    found = model.run_model(kit, [SimpleNamespace(name="hand")], None, report=printed.append)
+    found = model.run_model(target_of(kit), [SimpleNamespace(name="hand")], None, report=printed.append)
 
     rows = list(csv.DictReader(open(build / "model" / kit.name / "model.csv")))
     assert len(rows) == 12

@@ -9,6 +9,8 @@ from swbus.paths_bench import error_pct, figure
 from swbus.playback import model_files, read_spef, read_verilog
 from swbus.spice import Run, RunFailed, execute, render
 
+from conftest import reference
+
 LIBRARY = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
 CASE = {"kit": "sky130hd", "driver": "sky130_fd_sc_hd__ebufn_1", "segments": 3, "segment_um": 20.0,
         "layer": "met1", "eta": 1.0}
@@ -82,7 +84,7 @@ def test_error_and_its_worst_in_either_order(order):
 
 
 def test_netlist_and_spef_readers_fail_on_garbled_lines(build, tmp_path):
-    folder, _ = write_case(check_case(dict(CASE), "test"), LIBRARY)
+    folder, _ = write_case(check_case(dict(CASE), "test"), reference("sky130hd"), LIBRARY)
     netlist = read_verilog(folder / "path.v")
     assert len(netlist.instances) == 15 and "out_v" in netlist.outputs
     nets = read_spef(folder / "bus.spef")
@@ -121,11 +123,11 @@ def sg13g2_plan(tmp_path, monkeypatch):
     """A plan of the sample sg13g2 case whose kit reads a copy of its model files."""
     import dataclasses
     import shutil
-    from swbus.header import read_header
     from swbus.playback import Plan
+    from swbus.target import target_of
 
     kit = load_kit("sg13g2")
-    corner = kit.corner(kit.signed_corners[0])
+    corner = kit.corner(kit.typical)
     copies = tmp_path / "models"
     copies.mkdir()
     for path in model_files(corner.models):
@@ -136,17 +138,18 @@ def sg13g2_plan(tmp_path, monkeypatch):
     library = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
     case = check_case({"kit": "sg13g2", "driver": "sg13g2_ebufn_2", "segments": 3, "segment_um": 100.0,
                        "layer": "Metal2", "eta": 1.0}, "test")
-    folder, cells = write_case(case, library)
+    target = target_of(kit)
+    folder, cells = write_case(case, target, library)
     plan = Plan(case, "quiet", "rise", ("v",), 1.0, 3e-9, 6e-9, 1e-11)
-    return plan, cells, kit, read_header(library), copies, folder
+    return plan, cells, target, copies, folder
 
 
 def test_the_cache_serves_the_same_deck_and_runs_a_changed_one_again(build, tmp_path, monkeypatch):
     from swbus import playback
 
-    plan, cells, kit, header, copies, case_dir = sg13g2_plan(tmp_path, monkeypatch)
-    folder, _, _, _ = playback.cached_run(plan, cells, kit, header)
-    assert playback.cached_run(plan, cells, kit, header)[0] == folder
+    plan, cells, target, copies, case_dir = sg13g2_plan(tmp_path, monkeypatch)
+    folder, _, _, _ = playback.cached_run(plan, cells, target)
+    assert playback.cached_run(plan, cells, target)[0] == folder
     folder.mkdir(parents=True)
     (folder / "result.json").write_text(json.dumps({"served": True}))
 
@@ -156,15 +159,15 @@ def test_the_cache_serves_the_same_deck_and_runs_a_changed_one_again(build, tmp_
     from swbus import jobs
 
     monkeypatch.setattr(jobs, "execute", lambda run, partial=False: no_simulation(run))
-    assert playback.run_plan(plan, cells, kit, header) == {"served": True}
+    assert playback.run_plan(plan, cells, target) == {"served": True}
 
     # a model file that a model file includes changes: a new folder, so the deck runs again
     nested = copies / "sg13g2_moslv_parm.lib"
     nested.write_text(nested.read_text() + "\n* changed\n")
-    changed_model = playback.cached_run(plan, cells, kit, header)[0]
+    changed_model = playback.cached_run(plan, cells, target)[0]
     assert changed_model != folder
     with pytest.raises(AssertionError, match="simulated again"):
-        playback.run_plan(plan, cells, kit, header)
+        playback.run_plan(plan, cells, target)
 
     # one resistor of the SPEF changes: a new folder again
     spef = case_dir / "bus.spef"
@@ -174,15 +177,16 @@ def test_the_cache_serves_the_same_deck_and_runs_a_changed_one_again(build, tmp_
     words = text[first_res:line_end].split()
     words[-1] = f"{float(words[-1]) * 1.01:g}"
     spef.write_text(text[:first_res] + " ".join(words) + text[line_end:])
-    assert playback.cached_run(plan, cells, kit, header)[0] not in (folder, changed_model)
+    assert playback.cached_run(plan, cells, target)[0] not in (folder, changed_model)
 
 
 def test_the_bench_fails_on_a_changed_model_file_and_on_another_temperature(build, tmp_path, monkeypatch):
     from swbus.paths_bench import check_provenance
     from swbus.playback import provenance
 
-    plan, cells, kit, header, copies, _ = sg13g2_plan(tmp_path, monkeypatch)
-    result = {"case": plan.case.name, "kind": "quiet", "edge": "rise", "provenance": provenance(kit)}
+    plan, cells, target, copies, _ = sg13g2_plan(tmp_path, monkeypatch)
+    kit = target.kit
+    result = {"case": plan.case.name, "kind": "quiet", "edge": "rise", "provenance": provenance(target)}
     signoff_header = tmp_path / "header.spice"
     signoff_header.write_text(f"* typ\n.lib {copies / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n")
     used = {cells.latch, cells.driver, cells.receiver}
@@ -205,8 +209,9 @@ def test_the_bench_fails_on_a_model_file_that_the_header_does_not_name(build, tm
     from swbus.paths_bench import check_provenance
     from swbus.playback import provenance
 
-    plan, cells, kit, header, copies, _ = sg13g2_plan(tmp_path, monkeypatch)
-    result = {"case": plan.case.name, "kind": "quiet", "edge": "rise", "provenance": provenance(kit)}
+    plan, cells, target, copies, _ = sg13g2_plan(tmp_path, monkeypatch)
+    kit = target.kit
+    result = {"case": plan.case.name, "kind": "quiet", "edge": "rise", "provenance": provenance(target)}
     signoff_header = tmp_path / "header.spice"
     signoff_header.write_text(f"* typ\n.include {copies / 'sg13g2_moslv_parm.lib'}\n.temp 25\n")
     with pytest.raises(SwbusError, match="sg13g2_moslv_mod.lib, which the sign-off's header does not name"):
@@ -215,42 +220,38 @@ def test_the_bench_fails_on_a_model_file_that_the_header_does_not_name(build, tm
 
 def test_half_the_time_step_agrees_within_half_a_percent(tools, build):
     """Design review DR-3: the largest step of a fiftieth of the quiet bus delay is fine enough."""
-    from swbus.bus import CLOCK_TRANSITION, bus_cells
-    from swbus.header import read_header
+    from swbus.bus import CLOCK_TRANSITION
     from swbus.playback import STEP_SHARE, plan_run, run_plans
     from swbus.sta import time_case
 
-    kit = load_kit("sky130hd")
+    target = reference("sky130hd")
     case = check_case(dict(CASE), "test")
-    folder, cells = write_case(case, LIBRARY)
+    folder, cells = write_case(case, target, LIBRARY)
     timed = time_case(folder, LIBRARY, cells, (1, 2), CLOCK_TRANSITION)
     timed = json.loads(json.dumps(timed))
-    header = read_header(kit.liberty(kit.signed_corners[0]))
     quiet = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
-                       for edge in ("rise", "fall")], kit, header, 2)
+                       for edge in ("rise", "fall")], target, 2)
     plans = [(plan_run(case, "quiet", edge, timed, result["bus_delay"] / STEP_SHARE / share), cells)
              for edge, result in zip(("rise", "fall"), quiet) for share in (1, 2)]
-    full_rise, half_rise, full_fall, half_fall = run_plans(plans, kit, header, 2)
+    full_rise, half_rise, full_fall, half_fall = run_plans(plans, target, 2)
     assert half_rise["step"] == pytest.approx(full_rise["step"] / 2, rel=1e-9, abs=0)
     for full, half in ((full_rise, half_rise), (full_fall, half_fall)):
         assert abs(half["delay"] - full["delay"]) <= 0.005 * half["delay"]
 
 
 def test_the_stages_add_up_to_the_path_on_both_sides(tools, build):
-    from swbus.bus import CLOCK_TRANSITION, bus_cells
-    from swbus.header import read_header
+    from swbus.bus import CLOCK_TRANSITION
     from swbus.playback import STAGES, STEP_SHARE, plan_run, run_plans
     from swbus.report import timed_stages
     from swbus.sta import time_case
 
-    kit = load_kit("sky130hd")
+    target = reference("sky130hd")
     case = check_case(dict(CASE), "test")
-    folder, cells = write_case(case, LIBRARY)
+    folder, cells = write_case(case, target, LIBRARY)
     timed = json.loads(json.dumps(time_case(folder, LIBRARY, cells, (1, 2), CLOCK_TRANSITION)))
-    header = read_header(kit.liberty(kit.signed_corners[0]))
     edges = ("rise", "fall")
     played = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
-                        for edge in edges], kit, header, 2)
+                        for edge in edges], target, 2)
     for edge, result in zip(edges, played):
         sta = timed_stages(timed["1"][edge])
         # the text report gives each arrival to 1 fs

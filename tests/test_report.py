@@ -1,7 +1,9 @@
 import pytest
 
 from swbus import SwbusError
+from swbus.kit import load_kit
 from swbus.report import bench_figures
+from swbus.target import target_of
 
 
 def bench_log(build, text):
@@ -46,13 +48,13 @@ def test_a_playback_without_every_stage_fails_the_paths_table(build):
     played = {"kind": "quiet", "edge": "rise", "delay": 4e-10, "crossings": 1, "step": 1e-12,
               "stages": {"latch": 1e-10, "driver": 1e-10, "wire": 1e-10, "receiver": 1e-10}}
     result.write_text(json.dumps(played))
-    lines = playback_lines("sky130hd", [timed])
+    lines = playback_lines(target_of(load_kit("sky130hd")), [timed])
     assert ("| made-up | quiet | rise | 0.4000 | 0.4000 | +0.00% | 0.1000 / 0.1000 | 0.1000 / 0.1000 | "
             "0.1000 / 0.1000 | 0.1000 / 0.1000 | 1 | 1.00 |") in lines
     del played["stages"]["wire"]
     result.write_text(json.dumps(played))
     with pytest.raises(SwbusError, match="lacks some of its stages"):
-        playback_lines("sky130hd", [timed])
+        playback_lines(target_of(load_kit("sky130hd")), [timed])
 
 
 def test_study_row_gives_the_grid_and_refined_maxima():

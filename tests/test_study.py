@@ -5,6 +5,8 @@ from swbus.spice import Run, RunFailed, execute, render
 from swbus.study import (REFINE_RUNS, Refinement, aggressor_levels, aggressor_q, describe_factor, effective_factor,
                          finish_figure, offsets, sta_levels, sweep_maximum)
 
+from conftest import reference
+
 
 def offset_deck(tmp_path, aggressor_points):
     """The path deck's offset measures on waveforms written here: the victim's Q falls through 0.9 V at 2 ns."""
@@ -101,7 +103,7 @@ def second_bus_deck(tmp_path, kit, seg, segments, victim_rises, aggressors_rise,
 
     vdd = 1.8
     ports = {"ebufn": "A TE_B VGND VNB VPB VPWR Z", "inv": "A VGND VNB VPB VPWR Y"}
-    lines = ["* second view of a bus at zero offset", *kit.corner(kit.signed_corners[0]).models,
+    lines = ["* second view of a bus at zero offset", *kit.corner(kit.typical).models,
              f'.include "{kit.spice}"', ".temp 25", "vgnd vgnd 0 0", "vpwr vpwr 0 1.8", "voff voff 0 1.8",
              "von von 0 0"]
     for name, rises in (("v", victim_rises), ("a1", aggressors_rise), ("a2", aggressors_rise)):
@@ -135,24 +137,23 @@ def second_bus_deck(tmp_path, kit, seg, segments, victim_rises, aggressors_rise,
 def test_one_curve_point_against_a_second_simulation(tools, build, tmp_path):
     """Zero offset of the opposite sweep on the smallest sample case, both kinds of aggressor edge written
     here: the product's run lies near the opposite one and far from the swapped one."""
-    from swbus.bus import CLOCK_TRANSITION, bus_cells, check_case, segment, write_case
-    from swbus.header import read_header
-    from swbus.kit import ROOT, load_kit
+    from swbus.bus import CLOCK_TRANSITION, check_case, segment, write_case
+    from swbus.kit import ROOT
     from swbus.playback import STEP_SHARE, Plan, plan_run, run_plans
     from swbus.sta import time_case
     from swbus.study import aggressor_q
 
     library = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
-    kit = load_kit("sky130hd")
+    target = reference("sky130hd")
+    kit = target.kit
     case = check_case({"kit": "sky130hd", "driver": "sky130_fd_sc_hd__ebufn_1", "segments": 3, "segment_um": 18,
                        "layer": "met1", "eta": 1.0}, "test")
-    folder, cells = write_case(case, library)
+    folder, cells = write_case(case, target, library)
     import json
     timed = json.loads(json.dumps(time_case(folder, library, cells, (1, 2), CLOCK_TRANSITION)))
-    header = read_header(kit.liberty(kit.signed_corners[0]))
     # the receiver output falls: the bus and the victim's Q rise, the aggressors' Q fall
     quiet = {edge: run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE),
-                               cells)], kit, header, 1)[0] for edge in ("rise", "fall")}
+                               cells)], target, 1)[0] for edge in ("rise", "fall")}
     step = quiet["fall"]["bus_delay"] / STEP_SHARE
     base = plan_run(case, "quiet", "fall", timed, step)
     skew = quiet["fall"]["q_delay"] - quiet["rise"]["q_delay"]
@@ -160,9 +161,9 @@ def test_one_curve_point_against_a_second_simulation(tools, build, tmp_path):
     q = aggressor_q("opposite", 1, False)
     plan = Plan(case, "opposite-zero", "fall", ("v", "a1", "a2"), 1.0, launch, base.stop + 2e-9, step,
                 {line: (*q, launch + skew) for line in ("a1", "a2")}, "study")
-    (mine,) = run_plans([(plan, cells)], kit, header, 1)
+    (mine,) = run_plans([(plan, cells)], target, 1)
     assert abs(mine["offset"]) < 10e-12
-    seg = segment(case)
+    seg = segment(case, target)
     opposite = second_bus_deck(tmp_path / "opposite", kit, seg, 3, True, False, 5e-15)
     swapped = second_bus_deck(tmp_path / "same", kit, seg, 3, True, True, 5e-15)
     # 1.0800 ns against 1.0905 ns here, and 0.341 ns with the aggressor edge swapped
@@ -228,11 +229,13 @@ def test_refinement_of_a_maximum_at_the_window_end_fails():
 def test_a_case_past_the_tables_at_factor_3_ends_the_scan_there(build):
     from swbus.bus import read_case, write_case
     from swbus.kit import ROOT
+    from swbus.kitlib import Liberty
 
-    library = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
+    library = Liberty(ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib")
+    target = reference("sg13g2")
     case = read_case(ROOT / "tests" / "cases" / "bus" / "sg13g2_einvn_4_n4_Metal3_300um.toml")
-    _, cells = write_case(case, library)
-    levels, end = sta_levels(case, cells, library)
+    _, cells = write_case(case, target, library)
+    levels, end = sta_levels(case, cells, target, library)
     assert sorted(levels["rise"]) == sorted(levels["fall"]) == [0.0, 0.5, 1.0, 1.5, 2.0, 2.5]
     assert end.startswith(f"{case.name} factor 3: stage drive_v A to Z: load 2.227 lies outside its table")
 
@@ -253,9 +256,9 @@ def test_a_factor_up_to_2_past_the_tables_fails(monkeypatch, factor):
         name = "made-up"
 
     monkeypatch.setattr(study, "time_case", timed)
-    monkeypatch.setattr(study, "case_folder", lambda case: None)
+    monkeypatch.setattr(study, "case_folder", lambda case, target: None)
     with pytest.raises(SwbusError, match=f"made-up factor {factor:g}: stage drive_v A to Z: load 9"):
-        sta_levels(Case(), None, None)
+        sta_levels(Case(), None, None, None)
 
 
 def table_end_figure(maximum):
@@ -280,8 +283,8 @@ def test_the_study_times_its_factors_before_any_simulation(monkeypatch, build):
     from swbus.bus import read_case
 
     order = []
-    monkeypatch.setattr(study, "driver_inverted", lambda cells, kit: False)
-    monkeypatch.setattr(study, "case_folder", lambda case: build)
+    monkeypatch.setattr(study, "driver_inverted", lambda cells, target: False)
+    monkeypatch.setattr(study, "case_folder", lambda case, target: build)
     (build / "sta.json").parent.mkdir(parents=True, exist_ok=True)
     (build / "sta.json").write_text('{"factors": {}}')
 
@@ -295,7 +298,7 @@ def test_the_study_times_its_factors_before_any_simulation(monkeypatch, build):
 
     case = read_case(ROOT / "tests" / "cases" / "bus" / "sg13g2_einvn_4_n4_Metal3_300um.toml")
     with pytest.raises(SwbusError, match="made-up factor 2"):
-        study.study_case(case, None, None, None, None, 9)
+        study.study_case(case, None, None, None, 9)
     assert order == ["sta"]
 
 
@@ -306,9 +309,8 @@ def test_a_case_file_is_studied_at_the_offsets_asked(monkeypatch, capsys):
     from swbus.kit import ROOT
 
     seen = {}
-    monkeypatch.setattr(cli, "library_of", lambda kit: "made-up.lib")
-    monkeypatch.setattr("swbus.header.read_header", lambda path: None)
-    monkeypatch.setattr(study, "run_study", lambda kit, cases, library, header, count, jobs:
+    monkeypatch.setattr(cli, "library_of", lambda target: "made-up.lib")
+    monkeypatch.setattr(study, "run_study", lambda target, cases, library, count, jobs:
                         seen.update(cases=[case.name for case in cases], count=count) or {})
     path = ROOT / "tests" / "cases" / "bus" / "sg13g2_einvn_4_n4_Metal3_300um.toml"
     cli.main(["study", str(path), "--offsets", "9"])
@@ -347,15 +349,15 @@ def test_a_held_run_without_a_slope_fails(tmp_path, slope):
 
     from swbus.playback import Plan, finish
 
-    kit = SimpleNamespace(signed_corners=["typ"], corner=lambda name: SimpleNamespace(vdd=1.8))
+    target = SimpleNamespace(vdd=1.8)
     plan = Plan(SimpleNamespace(name="made-up"), "held0", "rise", ("v", "a1", "a2"), 1.0, 1e-9, 5e-9, 1e-12,
                 slope=True)
     value = {"before": 1.8, "settled": 0.0, "delay": 1e-9, "first": 1e-9, "bus": 5e-10, "q_at": 1.1e-9,
              "gate_at": 1.0e-9, "z_at": 1.2e-9, "a_at": 1.5e-9, "slope": slope}
     with pytest.raises(SwbusError, match="is not a rate of change"):
-        finish(plan, tmp_path, value, 0, {}, kit)
+        finish(plan, tmp_path, value, 0, {}, target)
     value["slope"] = -9e9
-    assert finish(plan, tmp_path, value, 0, {}, kit)["bus_slope"] == pytest.approx(5e9)
+    assert finish(plan, tmp_path, value, 0, {}, target)["bus_slope"] == pytest.approx(5e9)
 
 
 def test_a_search_past_its_run_limit_fails_alone(monkeypatch):
@@ -364,7 +366,7 @@ def test_a_search_past_its_run_limit_fails_alone(monkeypatch):
     import swbus.study as study
     from swbus.playback import Plan
 
-    def runs(items, kit, header, jobs):
+    def runs(items, target, jobs):
         found = []
         for plan, _ in items:
             target = plan.aggressors["a1"][2] - plan.launch
@@ -377,6 +379,6 @@ def test_a_search_past_its_run_limit_fails_alone(monkeypatch):
                 {"a1": (1, 0, 10e-9), "a2": (1, 0, 10e-9)}, "study")
     short = study.Search(None, Refinement(grid, 0.01e-9, runs=3), plan, 0.0, 41, {})
     whole = study.Search(None, Refinement(grid, 0.01e-9), plan, 0.0, 41, {})
-    study.refine([short, whole], None, None)
+    study.refine([short, whole], None)
     assert "after 3 runs" in short.failure and len(short.refinement.taken) == 3
     assert whole.failure is None and whole.refinement.best[2] == pytest.approx(2.339e-9, rel=0.005)

@@ -15,6 +15,8 @@ On a fresh machine with the tools below, from the project's root:
 
 `make lib` copies the Liberty from `build/lib` into the committed `lib/`. `swbus bus CASEFILE`, `swbus sta CASEFILE` and `swbus playback CASEFILE` build, time and play back one bus case written as TOML (keys `kit`, `driver`, `segments`, `segment_um`, `layer`, `eta`; `tests/cases/bus/` holds one), `swbus study CASEFILE [--offsets N]` sweeps its neighbours (41 offsets unless N is given), `swbus model CASEFILE` plays the crosstalk model of `doc/crosstalk.rst` back against that sweep, and `make report` (`swbus report`) writes `reports/` with a plot a studied case and edge under `build/report/`; `swbus report model` writes only `reports/model.md` and its histograms. `make grids` repeats the grid search and rewrites `grids/`. `make signoff` runs the sign-off on both kits.
 
+Every stage runs for one target: a kit, a corner and a netlist view. `--corner` names a corner of the kit description and `--view` a view (`plain`, the kits' schematic netlists; the extracted view is not built yet); without them a stage takes the kit's `typical` corner and the plain view, which is what `make` runs. The target gives the stage its device models, supply, temperature and Liberty header (the kit's Liberty of that corner), its netlist and its folders: the plain view at the typical corner keeps the folders named in this file, and any other target writes its bus, playback, study and model files under `KIT/VIEW/CORNER/` and its library as `swbus_KIT_CORNER` (with `_VIEW` after it for a view other than plain). The kit descriptions list the slow and fast corners of each kit, at which no cell is characterised yet, so a stage asked for one of them stops and names that corner's missing grid or library.
+
 ## Required tools
 
 | tool | use |
@@ -39,7 +41,7 @@ What is not met or not built yet is listed in `signoff/pending`, and a run that 
 
 | path | contents |
 |---|---|
-| `swbus/` | the package |
+| `swbus/` | the package: `kit.py`, `target.py` (kit, corner and view of a run), `header.py` and `kitlib.py` (Liberty read once a file), `spice.py`, `jobs.py`, `table.py`, `grid.py`; characterisation in `arcs.py` (arcs from a cell's function), `bench.py` (the decks), `refine.py` (the grid and its refinement), `constraint.py` (latch constraints), `axes.py` (axis ends sized from the bus cases) and `characterise.py` (the orchestration); `liberty.py`, `bus.py`, `sta.py`, `playback.py`, `study.py`, `model.py`, `report.py`, `techmap.py`, `cli.py` and the sign-off benches; `tests/test_target.py` fails on any import circle |
 | `decks/` | SPICE deck templates |
 | `sta/` | Yosys mapping script and OpenSTA Tcl of the bus paths |
 | `kits/` | kit descriptions |
