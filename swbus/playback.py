@@ -224,17 +224,8 @@ def victim_levels(edge, cells, target):
     return (1 if q_edge == "rise" else 0), bus_edge, q_edge
 
 
-def deck(plan, cells, target):
-    """The playback deck of a plan from the case's path.v and bus.spef, with the target's netlist,
-    models, supplies and header."""
-    kit, header = target.kit, target.header
-    folder = case_folder(plan.case, target)
-    netlist = read_verilog(folder / "path.v")
-    nets = read_spef(folder / "bus.spef")
-    vdd = target.vdd
-
-    new, bus_edge, q_edge = victim_levels(plan.edge, cells, target)
-
+def instance_lines(plan, netlist, nets, target, where):
+    """The subcircuit instances of the lines that a plan plays back, each port on its SPEF pin node."""
     pin_nodes = {pin for net in nets.values() for pin in net.pins}
     supplies = target.supplies
     lines = []
@@ -242,17 +233,22 @@ def deck(plan, cells, target):
         if line_of(name) not in plan.lines:
             continue
         connected = []
-        for port in kit.ports(cell):
+        for port in target.kit.ports(cell):
             if port in supplies:
                 connected.append(node(port))
             elif port not in pins:
-                raise SwbusError(f"{folder / 'path.v'}: instance {name} leaves port {port} open")
+                raise SwbusError(f"{where}: instance {name} leaves port {port} open")
             elif f"{name}:{port}" in pin_nodes:
                 connected.append(node(f"{name}:{port}"))
             else:
                 connected.append(node(pins[port]))
         lines.append(f"x{name} {' '.join(connected)} {cell}")
+    return lines
 
+
+def parasitic_lines(plan, nets):
+    """The SPEF's R and C elements of the lines played back; a coupling capacitor to a line held is
+    grounded at the plan's factor."""
     parasitics, count, seen = [], 0, set()
     for net_name, net in nets.items():
         if line_of(net_name) not in plan.lines:
@@ -276,8 +272,14 @@ def deck(plan, cells, target):
             else:
                 # a neighbour that is not played back: its coupling grounded at the plan's factor
                 parasitics.append(f"c{count} {node(a)} 0 {spice_number(farad * plan.factor)}")
+    return parasitics
 
-    sources = [f"v{node(port)} {node(port)} 0 {spice_number(level)}" for port, level in supplies.items()]
+
+def source_lines(plan, cells, target, new):
+    """The supplies, and the gate, data and enable sources of each line played back: a gate pulse
+    stores the old Q, the data moves, and a launching gate edge where the plan gives one."""
+    vdd, header = target.vdd, target.header
+    sources = [f"v{node(port)} {node(port)} 0 {spice_number(level)}" for port, level in target.supplies.items()]
     settings = {"v": (1 - new, new, plan.launch), **plan.aggressors}
     for line in plan.lines:
         p = ports(line)
@@ -292,6 +294,22 @@ def deck(plan, cells, target):
                     f"v{node(p['enable'])} {node(p['enable'])} 0 {spice_number(cells.enabled * vdd)}",
                     f"v{node(p['off'])} {node(p['off'])} 0 {spice_number((1 - cells.enabled) * vdd)}",
                     f"v{node(p['idle'])} {node(p['idle'])} 0 0"]
+    return sources
+
+
+def deck(plan, cells, target):
+    """The playback deck of a plan from the case's path.v and bus.spef, with the target's netlist,
+    models, supplies and header."""
+    header = target.header
+    folder = case_folder(plan.case, target)
+    netlist = read_verilog(folder / "path.v")
+    nets = read_spef(folder / "bus.spef")
+    vdd = target.vdd
+
+    new, bus_edge, q_edge = victim_levels(plan.edge, cells, target)
+    lines = instance_lines(plan, netlist, nets, target, folder / "path.v")
+    parasitics = parasitic_lines(plan, nets)
+    sources = source_lines(plan, cells, target, new)
     loads = [f"c{node(ports(line)['out'])} {node(ports(line)['out'])} 0 {spice_number(PORT_LOAD)}"
              for line in plan.lines]
 
