@@ -525,3 +525,43 @@ review with the project's own commands from case files. These findings continue 
      - low
      - ``swbus study FILE --offsets N``; ``--ci`` takes a kit only.
      - ``tests/test_study.py`` (a case file studied at 9 offsets, ``--ci`` on a case file fails)
+
+Review of the code for the second release
+-----------------------------------------
+
+The second release runs every stage at several corners and in two netlist views. A drawing of the
+package's imports and a walk of the corner through every stage found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-39
+     - The first signed corner of the kit description was read in 11 places (the bus flow,
+       playback and the command line), so no stage could run at another corner or know a
+       netlist view; the bus flow, characterisation and OpenSTA imported each other in a circle;
+       ``characterise.py`` held 833 lines with one method of 185; a study parsed the kit's
+       Liberty header four times and the written library three times.
+     - medium
+     - A target (kit, corner, view) that every stage takes from ``--corner`` and ``--view``
+       (the kit's ``typical`` corner and the plain view by default) and that gives it its models,
+       supply, temperature, header, netlist, folders and library name. The axis ends sized from
+       the bus cases moved to ``axes.py`` above the bus flow and OpenSTA, the arc and pin helpers
+       to ``arcs.py`` below them; characterisation is split into ``arcs.py``, ``bench.py``,
+       ``refine.py`` and ``characterise.py``; a Liberty file is opened once a command and each
+       header and cell group parsed once (one 9-offset study of the sky130hd sample case parsed
+       97 headers and 167 cell groups before, 2 and 6 after). Every cell of both kits
+       characterised on the committed grids before and after the change gave the same records,
+       ``lib/``, ``reports/characterisation.md`` and ``reports/paths.md`` byte for byte; a fresh
+       refinement of sky130_fd_sc_hd__ebufn_1, sky130_fd_sc_hd__inv_1 and sg13g2_ebufn_2 wrote
+       the same grids (CPU seconds aside); the 9-offset study and model of each kit's sample case
+       and the sign-off figures and bench figures of both kits were equal.
+     - ``tests/test_target.py`` (the package's imports have no circle, with the circle finder
+       tested on made-up graphs; every stage at a corner that the kit lists but has not
+       characterised names that corner and writes nothing, with the typical corner's library
+       present; a Liberty file parsed once however often asked)
