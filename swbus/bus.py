@@ -6,7 +6,7 @@ from pathlib import Path
 from . import SwbusError
 from .arcs import latch_pins, literal
 from .kit import ROOT, expand, load_kit, place
-from .kitlib import as_liberty
+from .kitlib import opened
 
 LINES = ("v", "a1", "a2")
 DRIVERS = ("drive", "far1", "far2")
@@ -223,7 +223,7 @@ def bus_cells(target, case, library):
     """The cells of a case from a written library (a Liberty object); a cell that the library lacks
     leaves the case out. Their pins come from the kit's Liberty of the target."""
     kit = target.kit
-    library = as_liberty(library)
+    library = opened(library)
     check_kit(case, target)
     missing = [cell for cell in (kit.latch, case.driver, kit.receiver) if not library.has_cell(cell)]
     if missing:
@@ -306,7 +306,6 @@ def case_folder(case, target):
 
 def write_case(case, target, library):
     """path.v, path.sdc and bus.spef of a case of a target, with the cells of a written library."""
-    library = as_liberty(library)
     cells = bus_cells(target, case, library)
     folder = case_folder(case, target)
     folder.mkdir(parents=True, exist_ok=True)

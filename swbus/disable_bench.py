@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ from .bench import Bench, point_values
 from .header import disable_current_pct
 from .jobs import run_all
 from .kit import load_kit
-from .kitlib import Liberty
+from .kitlib import Liberty, opened
 from .table import linear
 from .target import PLAIN, VIEWS, Target
 
@@ -81,27 +80,24 @@ def cell_runs(target, settings, header, share, cell, liberty):
 
 
 def library_cells(kit_name, liberty, report=print):
-    """The kit's three-state cells that a written library holds, in the kit's order."""
-    path = Path(liberty)
-    if not path.is_file():
-        raise SwbusError(f"library {path} does not exist")
-    text = path.read_text()
+    """The kit's three-state cells that a written library (an opened Liberty object) holds, in the kit's order."""
     kit = load_kit(kit_name)
-    held = [cell for cell in kit.tristate if re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)]
+    held = [cell for cell in kit.tristate if liberty.has_cell(cell)]
     absent = [cell for cell in kit.tristate if cell not in held]
     if absent:
-        report(f"not in {path.name}, so not compared: {', '.join(absent)}")
+        report(f"not in {liberty.path.name}, so not compared: {', '.join(absent)}")
     return held
 
 
 def compare(kit_name, cells, liberty, report=print, view=PLAIN):
-    """Worst ratio of error to the arc bound of each cell's disable tables at slews that they never held."""
+    """Worst ratio of error to the arc bound of each cell's disable tables at slews that they never held;
+    `liberty` is the written library, an opened Liberty object."""
     if not cells:
         raise SwbusError("no cell was named")
     settings = environment()
     kit = load_kit(kit_name)
     target = Target(kit, settings["SIGNOFF_CORNER"], view)
-    liberty = Liberty(liberty)
+    liberty = opened(liberty)
     header = liberty.header
     share = disable_current_pct(target.header, kit) / 100.0
     bound = grid.arc_bound(kit.name)
@@ -148,8 +144,8 @@ def main(argv=None):
     parser.add_argument("--view", choices=VIEWS, default=PLAIN, help="the netlist view of the library")
     args = parser.parse_args(argv)
     try:
-        worst_of, count = compare(args.kit, args.cells or library_cells(args.kit, args.liberty), args.liberty,
-                                  view=args.view)
+        liberty = Liberty(args.liberty)
+        worst_of, count = compare(args.kit, args.cells or library_cells(args.kit, liberty), liberty, view=args.view)
         printed = figures(worst_of)
     except SwbusError as error:
         print(f"disable bench: {error}", file=sys.stderr)

@@ -79,16 +79,9 @@ def header_text(text):
     return text if match is None else text[: match.start()] + "}\n"
 
 
-def read_header(path):
-    """The header of a Liberty file, parsed from the file; swbus/kitlib.py keeps one per file read."""
-    path = Path(path)
-    if not path.is_file():
-        raise SwbusError(f"Liberty header {path} does not exist")
-    return parse_header(path.read_text(), path)
-
-
 def parse_header(text, path):
-    """The header of a Liberty file's text; `path` names it in errors."""
+    """The header of a Liberty file's text; `path` names it in errors. swbus/kitlib.py parses it
+    once a file opened."""
     try:
         library = parse_liberty(header_text(text))
     except Exception as error:

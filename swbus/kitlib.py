@@ -155,9 +155,12 @@ class Liberty:
         return (min(slews), max(slews)), (min(loads), max(loads)) if loads else None
 
 
-def as_liberty(library):
-    """A Liberty object as it is, or a path opened once here."""
-    return library if isinstance(library, Liberty) else Liberty(library)
+def opened(library):
+    """A Liberty object that a caller opened once and hands down; a path fails, because opening it
+    here would parse the file again on every call."""
+    if not isinstance(library, Liberty):
+        raise SwbusError(f"{library!r} is not an opened Liberty file; open it once and hand it down")
+    return library
 
 
 def read_kit_cell(group, path, cell):

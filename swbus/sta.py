@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SwbusError
-from .kitlib import as_liberty
+from .kitlib import opened
 from .spice import fill
 from .table import bilinear
 
@@ -261,8 +261,8 @@ def z_share(library, cells, stage, edge):
 
 def time_case(folder, library, cells, factors, clock_transition):
     """Both victim edges of a case at each factor, with the stages and the checks of their table axes;
-    `library` is the written library, a Liberty object or its path."""
-    library = as_liberty(library)
+    `library` is the written library, an opened Liberty object."""
+    library = opened(library)
     header = library.header
     result = {}
     for factor in factors:

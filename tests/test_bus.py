@@ -43,7 +43,7 @@ def spef_totals(text, net):
 
 
 def test_spef_of_the_victim_against_a_hand_calculation(build):
-    folder, _ = write_case(sample_case(), TARGET, LIBRARY)
+    folder, _ = write_case(sample_case(), TARGET, WRITTEN)
     ground, coupling, resistance = spef_totals((folder / "bus.spef").read_text(), "bus_v")
     # hand calculation: 3 segments of 20 um, CT = 20 * 0.172375 fF = 3.4475 fF, Cc = CT to each of two aggressors
     assert ground == pytest.approx(3 * 3.4475, rel=1e-4)
@@ -62,7 +62,7 @@ def report_net(folder, factor):
 
 @pytest.mark.parametrize("factor", [1, 2])
 def test_opensta_net_load_at_each_factor(tools, build, factor):
-    folder, cells = write_case(sample_case(), TARGET, LIBRARY)
+    folder, cells = write_case(sample_case(), TARGET, WRITTEN)
     time_factor(folder, WRITTEN, cells, factor)
     seg = segment(sample_case(), TARGET)
     # hand calculation: ground 3 CT plus factor times the coupling to both aggressors
@@ -77,7 +77,7 @@ def test_opensta_net_load_at_each_factor(tools, build, factor):
 
 def test_wire_delay_against_a_hand_elmore_calculation(tools, build):
     case = sample_case()
-    folder, cells = write_case(case, TARGET, LIBRARY)
+    folder, cells = write_case(case, TARGET, WRITTEN)
     path = time_factor(folder, WRITTEN, cells, 1)["rise"]
     wire = [s for s in stages(path, 100e-12) if s.wire and s.start == f"drive_v/{cells.driver_out}"][0]
     seg = segment(case, TARGET)
@@ -112,7 +112,7 @@ def test_library_without_the_latch_or_receiver_leaves_every_case_out_by_name(bui
         case = check_case(data, "test")
         with pytest.raises(SwbusError, match=f"case {case.name} is left out: the written library lacks {cell} "
                                              f"\\(signoff/pending names no miss of {cell}\\)"):
-            bus_cells(target_of(kit), case, library)
+            bus_cells(target_of(kit), case, Liberty(library))
 
 
 def test_a_left_out_case_carries_its_cells_listed_miss(tmp_path):
@@ -139,7 +139,7 @@ def test_bad_case_file_fails_and_writes_nothing(build, tmp_path, change, message
     path = tmp_path / "case.toml"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SwbusError, match=message):
-        write_case(read_case(path), TARGET, LIBRARY)
+        write_case(read_case(path), TARGET, WRITTEN)
     assert not (build / "bus").exists()
 
 
@@ -153,7 +153,7 @@ def test_garbled_or_missing_case_file_fails(tmp_path):
 
 
 def test_load_just_past_an_axis_end_fails_and_just_inside_passes():
-    cells = bus_cells(TARGET, sample_case(), LIBRARY)
+    cells = bus_cells(TARGET, sample_case(), WRITTEN)
     (slew_low, _), (load_low, load_high) = WRITTEN.delay_axes(cells.driver, cells.driver_out, cells.driver_in)
 
     def stage(load, slew=slew_low * 1.5e-9):
@@ -176,7 +176,7 @@ def test_scaled_spef_multiplies_only_coupling_and_fails_on_a_garbled_line():
 
 def test_opensta_reads_every_coupling_factor_alike(tools, build):
     """The reason for the scaled SPEFs (design review DR-23); a fixed OpenSTA fails this test."""
-    folder, _ = write_case(sample_case(), TARGET, LIBRARY)
+    folder, _ = write_case(sample_case(), TARGET, WRITTEN)
     loads = []
     for factor in (1, 2):
         script = folder / f"probe{factor}.tcl"
@@ -193,7 +193,7 @@ def test_opensta_reads_every_coupling_factor_alike(tools, build):
 def test_a_user_case_file_is_built_and_timed(tools, build):
     case = read_case(CASES / "bus" / "sky130hd_ebufn_1_n4_met1_30um.toml")
     assert case.name == "ebufn_1-n4-met1-30um-eta0.8"
-    folder, cells = write_case(case, TARGET, LIBRARY)
+    folder, cells = write_case(case, TARGET, WRITTEN)
     assert folder == build / "bus" / "sky130hd" / case.name
     paths = time_factor(folder, WRITTEN, cells, 1)
     assert set(paths) == {"rise", "fall"}

@@ -73,7 +73,7 @@ def wire_delays(folder, library, cells):
 
 def test_held_enable_arcs_no_longer_set_the_wire_delay(tools, build):
     """Design review DR-25: without the disabled enable arcs OpenSTA's wire stage is the Elmore sum."""
-    folder, cells = write_case(check_case(dict(EBUFN_8), "test"), reference("sg13g2"), SG13G2)
+    folder, cells = write_case(check_case(dict(EBUFN_8), "test"), reference("sg13g2"), Liberty(SG13G2))
     spef = (folder / "bus.spef").read_text()
 
     # hand calculation: the SPEF tree to the receiver input, with each pin's capacitance of the bus edge
@@ -98,7 +98,7 @@ def test_held_enable_arcs_no_longer_set_the_wire_delay(tools, build):
 
 
 def test_an_active_high_enable_is_disabled_on_every_driver(tools, build):
-    folder, cells = write_case(check_case(dict(EINVP_2), "test"), reference("sky130hd"), SKY130)
+    folder, cells = write_case(check_case(dict(EINVP_2), "test"), reference("sky130hd"), Liberty(SKY130))
     assert cells.driver_enable == "TE"
     paths = time_factor(folder, Liberty(SKY130), cells, 1)
     assert all(path["arrival"] > 0 for path in paths.values())

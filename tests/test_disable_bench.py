@@ -6,7 +6,7 @@ from swbus import SwbusError
 from swbus.disable_bench import compare, environment, figures, library_cells, main, ratio, unseen_slews, worst
 from swbus.grid import Bound, validation_points
 from swbus.kit import ROOT, load_kit
-from swbus.kitlib import cell_text
+from swbus.kitlib import Liberty, cell_text
 
 BOUND = Bound(5.0, 2e-12)
 LIBRARY = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
@@ -56,12 +56,12 @@ def test_bench_takes_the_cells_that_the_library_holds(tmp_path):
     path = tmp_path / "cut.lib"
     path.write_text(cut)
     said = []
-    cells = library_cells("sg13g2", path, report=said.append)
+    cells = library_cells("sg13g2", Liberty(path), report=said.append)
     written = [cell for cell in load_kit("sg13g2").tristate if cell not in load_kit("sg13g2").path_misses]
     assert "sg13g2_einvn_2" not in cells and "sg13g2_ebufn_2" in cells and len(cells) == len(written) - 1
     assert "sg13g2_einvn_2" in said[0]
     with pytest.raises(SwbusError, match="does not exist"):
-        library_cells("sg13g2", tmp_path / "none.lib")
+        library_cells("sg13g2", Liberty(tmp_path / "none.lib"))
 
 
 def test_environment_must_be_set(monkeypatch):
@@ -121,7 +121,7 @@ def test_library_without_the_disable_arc_fails(tools, tmp_path, monkeypatch):
     signoff_like(tmp_path, monkeypatch)
     path = one_cell_library(tmp_path, lambda cell: cell.replace("three_state_disable", "three_state_enable"))
     with pytest.raises(SwbusError, match="three_state_disable"):
-        compare("sg13g2", ["sg13g2_ebufn_2"], path, report=lambda text: None)
+        compare("sg13g2", ["sg13g2_ebufn_2"], Liberty(path), report=lambda text: None)
 
 
 def test_library_ten_percent_slow_fails(tools, tmp_path, monkeypatch):
@@ -135,5 +135,6 @@ def test_library_ten_percent_slow_fails(tools, tmp_path, monkeypatch):
                         block)
         return cell[:start] + scaled
 
-    worst_of, _ = compare("sg13g2", ["sg13g2_ebufn_2"], one_cell_library(tmp_path, slower), report=lambda text: None)
+    worst_of, _ = compare("sg13g2", ["sg13g2_ebufn_2"], Liberty(one_cell_library(tmp_path, slower)),
+                          report=lambda text: None)
     assert worst_of["sg13g2_ebufn_2"][0] > 1.0

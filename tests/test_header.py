@@ -3,12 +3,18 @@ import re
 import pytest
 
 from swbus import SwbusError
-from swbus.header import THRESHOLDS, disable_current_pct, read_header
+from swbus.header import THRESHOLDS, disable_current_pct
+from swbus.kitlib import Liberty
 from swbus.kit import load_kit
 
 from conftest import CASES
 
 HEADERS = CASES / "headers"
+
+
+def read_header(path):
+    """The header of a Liberty file as a stage reads it."""
+    return Liberty(path).header
 
 
 def test_full_header_reads():

@@ -5,6 +5,7 @@ import pytest
 from swbus import SwbusError
 from swbus.bus import check_case, write_case
 from swbus.kit import ROOT, load_kit
+from swbus.kitlib import Liberty
 from swbus.paths_bench import error_pct, figure
 from swbus.playback import model_files, read_spef, read_verilog
 from swbus.spice import Run, RunFailed, execute, render
@@ -84,7 +85,7 @@ def test_error_and_its_worst_in_either_order(order):
 
 
 def test_netlist_and_spef_readers_fail_on_garbled_lines(build, tmp_path):
-    folder, _ = write_case(check_case(dict(CASE), "test"), reference("sky130hd"), LIBRARY)
+    folder, _ = write_case(check_case(dict(CASE), "test"), reference("sky130hd"), Liberty(LIBRARY))
     netlist = read_verilog(folder / "path.v")
     assert len(netlist.instances) == 15 and "out_v" in netlist.outputs
     nets = read_spef(folder / "bus.spef")
@@ -139,7 +140,7 @@ def sg13g2_plan(tmp_path, monkeypatch):
     case = check_case({"kit": "sg13g2", "driver": "sg13g2_ebufn_2", "segments": 3, "segment_um": 100.0,
                        "layer": "Metal2", "eta": 1.0}, "test")
     target = target_of(kit)
-    folder, cells = write_case(case, target, library)
+    folder, cells = write_case(case, target, Liberty(library))
     plan = Plan(case, "quiet", "rise", ("v",), 1.0, 3e-9, 6e-9, 1e-11)
     return plan, cells, target, copies, folder
 
@@ -226,8 +227,9 @@ def test_half_the_time_step_agrees_within_half_a_percent(tools, build):
 
     target = reference("sky130hd")
     case = check_case(dict(CASE), "test")
-    folder, cells = write_case(case, target, LIBRARY)
-    timed = time_case(folder, LIBRARY, cells, (1, 2), CLOCK_TRANSITION)
+    written = Liberty(LIBRARY)
+    folder, cells = write_case(case, target, written)
+    timed = time_case(folder, written, cells, (1, 2), CLOCK_TRANSITION)
     timed = json.loads(json.dumps(timed))
     quiet = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
                        for edge in ("rise", "fall")], target, 2)
@@ -247,8 +249,9 @@ def test_the_stages_add_up_to_the_path_on_both_sides(tools, build):
 
     target = reference("sky130hd")
     case = check_case(dict(CASE), "test")
-    folder, cells = write_case(case, target, LIBRARY)
-    timed = json.loads(json.dumps(time_case(folder, LIBRARY, cells, (1, 2), CLOCK_TRANSITION)))
+    written = Liberty(LIBRARY)
+    folder, cells = write_case(case, target, written)
+    timed = json.loads(json.dumps(time_case(folder, written, cells, (1, 2), CLOCK_TRANSITION)))
     edges = ("rise", "fall")
     played = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
                         for edge in edges], target, 2)

@@ -143,8 +143,8 @@ def test_one_curve_point_against_a_second_simulation(tools, build, tmp_path):
     from swbus.sta import time_case
     from swbus.study import aggressor_q
 
-    library = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
     target = reference("sky130hd")
+    library = target.liberty(ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib")
     kit = target.kit
     case = check_case({"kit": "sky130hd", "driver": "sky130_fd_sc_hd__ebufn_1", "segments": 3, "segment_um": 18,
                        "layer": "met1", "eta": 1.0}, "test")

@@ -177,3 +177,15 @@ def test_a_liberty_file_is_parsed_once_however_often_it_is_asked(monkeypatch):
         assert target.liberty(library.path) is library
     # the kit's header and the written one; the kit's latch, driver and receiver, the written driver and receiver
     assert counts == {"header": 2, "cell": 5}
+
+
+def test_a_stage_given_a_library_path_instead_of_an_opened_library_fails():
+    from swbus.bus import bus_cells, read_case
+    from swbus.sta import time_case
+
+    target = target_of(load_kit("sky130hd"))
+    path = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
+    with pytest.raises(SwbusError, match="is not an opened Liberty file"):
+        bus_cells(target, read_case(CASE), path)
+    with pytest.raises(SwbusError, match="is not an opened Liberty file"):
+        time_case(Path("."), path, None, (1,), 100e-12)
