@@ -25,13 +25,18 @@ def imports(package):
     for path in sorted(Path(package).glob("*.py")):
         found = set()
         for node in ast.walk(ast.parse(path.read_text(), str(path))):
-            if isinstance(node, ast.ImportFrom) and node.level == 1:
-                names = [node.module.split(".")[0]] if node.module else [a.name for a in node.names]
-                found |= {name for name in names if (Path(package) / f"{name}.py").is_file()}
-            elif isinstance(node, ast.ImportFrom) and node.level == 0 and (node.module or "").startswith("swbus."):
-                found.add(node.module.split(".")[1])
+            if isinstance(node, ast.ImportFrom):
+                # the package itself is "." or "swbus"; a name imported from it may be a module
+                within = node.level == 1 or (node.level == 0 and (node.module or "").split(".")[0] == "swbus")
+                if not within:
+                    continue
+                parts = (node.module or "").split(".")[node.level == 0:]
+                names = [parts[0]] if parts and parts[0] else [a.name for a in node.names]
             elif isinstance(node, ast.Import):
-                found |= {a.name.split(".")[1] for a in node.names if a.name.startswith("swbus.")}
+                names = [a.name.split(".")[1] for a in node.names if a.name.startswith("swbus.")]
+            else:
+                continue
+            found |= {name for name in names if (Path(package) / f"{name}.py").is_file()}
         graph[path.stem] = found - {path.stem}
     return graph
 
@@ -68,6 +73,30 @@ def test_the_import_reader_sees_imports_inside_functions(tmp_path):
     (tmp_path / "high.py").write_text("from .low import X\n")
     (tmp_path / "late.py").write_text("def f():\n    from .high import X\n    from . import low\n    return X\n")
     assert imports(tmp_path) == {"low": set(), "high": {"low"}, "late": {"high", "low"}}
+
+
+def test_the_import_reader_sees_every_absolute_form(tmp_path):
+    (tmp_path / "low.py").write_text("X = 1\n")
+    (tmp_path / "mid.py").write_text("Y = 2\n")
+    (tmp_path / "top.py").write_text("Z = 3\n")
+    (tmp_path / "name.py").write_text("def f():\n    from swbus import low, SwbusError\n    return low\n")
+    (tmp_path / "dotted.py").write_text("from swbus.mid import Y\n")
+    (tmp_path / "plain.py").write_text("import swbus.top\nimport numpy\n")
+    (tmp_path / "foreign.py").write_text("from swbusx import low\nfrom numpy import top\n")
+    graph = imports(tmp_path)
+    assert graph["name"] == {"low"}
+    assert graph["dotted"] == {"mid"}
+    assert graph["plain"] == {"top"}
+    assert graph["foreign"] == set()
+
+
+def test_an_absolute_import_from_the_package_closes_a_circle(tmp_path):
+    for path in PACKAGE.glob("*.py"):
+        shutil.copy(path, tmp_path / path.name)
+    bus = tmp_path / "bus.py"
+    bus.write_text(bus.read_text() + "\n\ndef late():\n    from swbus import characterise\n    return characterise\n")
+    found = circles(imports(tmp_path))
+    assert found and all("characterise" in circle and "bus" in circle for circle in found)
 
 
 def test_the_package_has_no_import_circle():
