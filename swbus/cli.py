@@ -165,11 +165,12 @@ def studied_cases(args):
 
 
 def command_study(args):
-    from .study import OFFSETS_CI, OFFSETS_MAKE, run_study
+    from .study import OFFSETS_CI, OFFSETS_MAKE, check_count, run_study
 
+    count = args.offsets if args.offsets is not None else (OFFSETS_CI if args.ci else OFFSETS_MAKE)
+    check_count(count)
     target, cases = studied_cases(args)
     library = library_of(target)
-    count = args.offsets or (OFFSETS_CI if args.ci else OFFSETS_MAKE)
     found = run_study(target, cases, library, count, args.jobs)
     failed = [f"{case} {edge}" for case, edges in found.items() for edge, figure in edges.items()
               if "failure" in figure]

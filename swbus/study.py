@@ -49,10 +49,14 @@ def aggressor_levels(mode, new, inverted):
     return [1 - q if inverted else q for q in aggressor_q(mode, new, inverted)]
 
 
+def check_count(count):
+    if isinstance(count, bool) or not isinstance(count, int) or count < 3 or count % 2 == 0:
+        raise SwbusError(f"a sweep needs an odd count of three or more offsets, not {count}")
+
+
 def offsets(count, window):
     """`count` target offsets evenly over [-window, +window], both ends included."""
-    if count < 3 or count % 2 == 0:
-        raise SwbusError(f"a sweep needs an odd count of three or more offsets, not {count}")
+    check_count(count)
     if not window > 0:
         raise SwbusError(f"a sweep window of {window:g} s is not a window")
     return [-window + 2.0 * window * k / (count - 1) for k in range(count)]
@@ -95,12 +99,26 @@ def effective_factor(points, target):
     raise SwbusError(f"the delays {[d for _, d in ordered]} do not rise through {target * 1e9:.4f} ns")
 
 
+def timed_case(case, target):
+    """What swbus sta wrote for a case."""
+    path = case_folder(case, target) / "sta.json"
+    if not path.is_file():
+        raise SwbusError(f"case {case.name} has not been timed at {target.name}; run swbus sta first")
+    try:
+        return json.loads(path.read_text())["factors"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise SwbusError(f"{path} is garbled ({error})") from None
+
+
 def sta_levels(case, cells, target, library, factors=STA_FACTORS):
     """OpenSTA's path delay of each edge at each coupling factor up to the last that the tables hold.
 
     Returns the delays and, when a factor's slew or load lies beyond a table, the reason for
     which the scan ends there. Factors 1 and 2 must lie inside the tables.
     """
+    folder = case_folder(case, target)
+    if not (folder / "path.v").is_file():
+        raise SwbusError(f"case {case.name} has no bus files in {folder}; run swbus bus first")
     levels = {"rise": {}, "fall": {}}
     for factor in sorted(factors):
         try:
@@ -213,12 +231,13 @@ def study_case(case, cells, target, library, count, jobs=None):
     opposite sweep that refine() runs.
     """
     folder = case_folder(case, target)
-    timed = json.loads((folder / "sta.json").read_text())["factors"]
     inverted = driver_inverted(cells, target)
     edges = ("rise", "fall")
 
-    # OpenSTA first: a case past the tables must not cost its simulations
+    # OpenSTA first, with the checks of swbus sta: a case that it refuses or that lies past the
+    # tables must not cost its simulations
     levels, table_end = sta_levels(case, cells, target, library)
+    timed = timed_case(case, target)
 
     # the timed quiet run of each edge: the bus delay that sets the step and the window
     quiet = dict(zip(edges, run_plans(
@@ -329,8 +348,8 @@ def run_study(target, cases, library, count, jobs=None, report=print):
 
     The grid of each case runs first, then the refinement of every case's maxima together.
     """
+    check_count(count)
     out = target.case_folder(place("build") / "study")
-    out.mkdir(parents=True, exist_ok=True)
     found, searches = {}, []
     for case in cases:
         cells = bus_cells(target, case, library)
@@ -344,6 +363,7 @@ def run_study(target, cases, library, count, jobs=None, report=print):
             finish_figure(search.figure, search.refinement)
         except SwbusError as error:
             search.figure["failure"] = str(error)
+    out.mkdir(parents=True, exist_ok=True)
     for case in cases:
         figures = found[case.name]
         (out / f"{case.name}.json").write_text(json.dumps({"case": case.name, "offsets": count, "edges": figures},

@@ -241,7 +241,7 @@ def test_a_case_past_the_tables_at_factor_3_ends_the_scan_there(build):
 
 
 @pytest.mark.parametrize("factor", [1.0, 2.0])
-def test_a_factor_up_to_2_past_the_tables_fails(monkeypatch, factor):
+def test_a_factor_up_to_2_past_the_tables_fails(monkeypatch, tmp_path, factor):
     import swbus.study as study
 
     from swbus.sta import AxisError
@@ -256,7 +256,8 @@ def test_a_factor_up_to_2_past_the_tables_fails(monkeypatch, factor):
         name = "made-up"
 
     monkeypatch.setattr(study, "time_case", timed)
-    monkeypatch.setattr(study, "case_folder", lambda case, target: None)
+    (tmp_path / "path.v").write_text("")
+    monkeypatch.setattr(study, "case_folder", lambda case, target: tmp_path)
     with pytest.raises(SwbusError, match=f"made-up factor {factor:g}: stage drive_v A to Z: load 9"):
         sta_levels(Case(), None, None, None)
 
@@ -382,3 +383,65 @@ def test_a_search_past_its_run_limit_fails_alone(monkeypatch):
     study.refine([short, whole], None)
     assert "after 3 runs" in short.failure and len(short.refinement.taken) == 3
     assert whole.failure is None and whole.refinement.best[2] == pytest.approx(2.339e-9, rel=0.005)
+
+
+@pytest.mark.parametrize("count", ["0", "2", "-3"])
+def test_an_offset_count_that_is_not_odd_and_three_or_more_fails_before_any_run(build, capsys, count):
+    import swbus.cli as cli
+
+    from swbus.kit import ROOT
+
+    path = ROOT / "tests" / "cases" / "bus" / "sky130hd_einvn_4_n4_met3_147um.toml"
+    assert cli.main(["study", str(path), "--offsets", count]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("swbus study: a sweep needs an odd count of three or more offsets, not " + count), error
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("count, allowed", [(3, True), (1, False), (4, False), (5, True), (True, False), (3.0, False)])
+def test_the_offset_count_check_on_either_side(count, allowed):
+    from swbus.study import check_count
+
+    if allowed:
+        check_count(count)
+    else:
+        with pytest.raises(SwbusError, match="odd count of three or more"):
+            check_count(count)
+
+
+def test_a_case_that_swbus_sta_refuses_fails_the_study_with_its_message(tools, build, capsys):
+    import shutil
+
+    import swbus.cli as cli
+
+    from swbus.kit import ROOT
+
+    path = ROOT / "tests" / "cases" / "bus" / "sky130hd_einvn_4_n4_met3_160um.toml"
+    shutil.copytree(ROOT / "lib" / "sky130hd", build / "lib" / "sky130hd")
+    assert cli.main(["bus", str(path)]) == 0
+    capsys.readouterr()
+    assert cli.main(["sta", str(path)]) == 1
+    refused = capsys.readouterr()
+    assert "exceeds the header's default_max_transition 1.5 ns" in refused.err, refused
+    assert cli.main(["study", str(path), "--offsets", "3"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("swbus study: einvn_4-n4-met3-160um-eta0.5 fall: the quiet far-end slew 1.6"), error
+    assert "exceeds the header's default_max_transition 1.5 ns" in error, error
+    assert "Traceback" not in error
+    assert not (build / "runs").exists() and not (build / "study").exists()
+
+
+def test_a_case_that_swbus_bus_has_not_built_fails_the_study_by_name(build, capsys):
+    import shutil
+
+    import swbus.cli as cli
+
+    from swbus.kit import ROOT
+
+    path = ROOT / "tests" / "cases" / "bus" / "sky130hd_einvn_4_n4_met3_160um.toml"
+    shutil.copytree(ROOT / "lib" / "sky130hd", build / "lib" / "sky130hd")
+    assert cli.main(["study", str(path), "--offsets", "3"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("swbus study: case einvn_4-n4-met3-160um-eta0.5 has no bus files"), error
+    assert "run swbus bus first" in error
+    assert not (build / "runs").exists() and not (build / "study").exists()
