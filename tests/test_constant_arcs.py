@@ -8,6 +8,7 @@ from swbus.kitlib import Liberty
 from swbus.sta import stages, time_factor
 
 from conftest import reference
+from spef_tree import elmore, pin_edge_capacitance
 
 SG13G2 = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
 SKY130 = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
@@ -15,50 +16,6 @@ EBUFN_8 = {"kit": "sg13g2", "driver": "sg13g2_ebufn_8", "segments": 4, "segment_
            "eta": 1.0}
 EINVP_2 = {"kit": "sky130hd", "driver": "sky130_fd_sc_hd__einvp_2", "segments": 4, "segment_um": 40.0,
            "layer": "met1", "eta": 1.0}
-
-
-def net_block(text, net):
-    return text.split(f"*D_NET {net} ")[1].split("*END")[0]
-
-
-def pin_edge_capacitance(library, cell, pin, edge):
-    for group in Liberty(library).cell(cell).get_groups("pin"):
-        if str(group.args[0]).strip('"') == pin:
-            return float(group[f"{edge}_capacitance"]) * 1e-12
-    raise AssertionError(f"{cell} has no pin {pin}")
-
-
-def elmore(spef_text, net, source, sink, pin_caps):
-    """Elmore delay from `source` to `sink` of a SPEF tree, coupling grounded once, pins at their nodes."""
-    block = net_block(spef_text, net)
-    caps = block.split("*CAP")[1].split("*RES")[0].split("\n")
-    node_cap = dict(pin_caps)
-    for line in caps:
-        words = line.split()
-        if len(words) in (3, 4):
-            node_cap[words[1]] = node_cap.get(words[1], 0.0) + float(words[-1]) * 1e-15
-    edges = {}
-    for line in block.split("*RES")[1].split("\n"):
-        words = line.split()
-        if len(words) == 4:
-            edges.setdefault(words[1], []).append((words[2], float(words[3])))
-            edges.setdefault(words[2], []).append((words[1], float(words[3])))
-
-    def downstream(node, parent):
-        return node_cap.get(node, 0.0) + sum(downstream(child, node) for child, _ in edges[node] if child != parent)
-
-    def walk(node, parent):
-        if node == sink:
-            return 0.0
-        for child, ohm in edges[node]:
-            if child == parent:
-                continue
-            rest = walk(child, node)
-            if rest is not None:
-                return ohm * downstream(child, node) + rest
-        return None
-
-    return walk(source, None)
 
 
 def wire_delays(folder, library, cells):

@@ -241,7 +241,7 @@ def test_half_the_time_step_agrees_within_half_a_percent(tools, build):
         assert abs(half["delay"] - full["delay"]) <= 0.005 * half["delay"]
 
 
-def test_the_stages_add_up_to_the_path_on_both_sides(tools, build):
+def test_each_stage_of_a_short_bus_against_opensta(tools, build):
     from swbus.bus import CLOCK_TRANSITION
     from swbus.playback import STAGES, STEP_SHARE, plan_run, run_plans
     from swbus.report import timed_stages
@@ -255,18 +255,79 @@ def test_the_stages_add_up_to_the_path_on_both_sides(tools, build):
     edges = ("rise", "fall")
     played = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
                         for edge in edges], target, 2)
+    # the stages of either side are differences of one list of crossings, so they add up to the path
+    # whatever a crossing is; this short bus has a wire of about 1 ps, and the long bus below holds
+    # the driver and wire boundary
     for edge, result in zip(edges, played):
         sta = timed_stages(timed["1"][edge])
-        # the text report gives each arrival to 1 fs
-        assert sum(sta.values()) == pytest.approx(timed["1"][edge]["delay"], abs=2e-15, rel=0)
-        assert sta["driver"] + sta["wire"] == pytest.approx(timed["1"][edge]["bus_delay"], abs=2e-15, rel=0)
         spice = result["stages"]
         assert set(spice) == set(STAGES) and all(value > 0 for value in spice.values())
-        assert sum(spice.values()) == pytest.approx(result["delay"], abs=1e-15, rel=0)
-        # driver plus wire against the bus delay, which ngspice measures with its own trigger and target
-        assert spice["driver"] + spice["wire"] == pytest.approx(result["bus_delay"], abs=0.5e-12, rel=0)
         for name in STAGES:
             assert spice[name] == pytest.approx(sta[name], rel=0.3, abs=5e-12)
+
+
+def played_wire_stages(build):
+    """The ngspice wire stage of each edge of the sg13g2_ebufn_8 bus at N = 4 with 250 um of Metal2,
+    quiet, and the Elmore delay of its SPEF tree from the driver output to the receiver input."""
+    from swbus.bus import CLOCK_TRANSITION
+    from swbus.playback import STEP_SHARE, plan_run, run_plans
+    from swbus.sta import time_case
+
+    from spef_tree import elmore, pin_edge_capacitance
+
+    library = ROOT / "lib" / "sg13g2" / "swbus_sg13g2_typ_1p20V_25C.lib"
+    target = reference("sg13g2")
+    case = check_case({"kit": "sg13g2", "driver": "sg13g2_ebufn_8", "segments": 4, "segment_um": 250.0,
+                       "layer": "Metal2", "eta": 1.0}, "test")
+    written = Liberty(library)
+    folder, cells = write_case(case, target, written)
+    timed = json.loads(json.dumps(time_case(folder, written, cells, (1,), CLOCK_TRANSITION)))
+    edges = ("rise", "fall")
+    played = run_plans([(plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE), cells)
+                        for edge in edges], target, 2)
+    spef = (folder / "bus.spef").read_text()
+    found = {}
+    for edge, result in zip(edges, played):
+        bus_edge = timed["1"][edge]["bus_edge"]
+        z = pin_edge_capacitance(library, cells.driver, cells.driver_out, bus_edge)
+        a = pin_edge_capacitance(library, cells.receiver, cells.receiver_in, bus_edge)
+        hand = elmore(spef, "bus_v", f"drive_v:{cells.driver_out}", f"receive_v:{cells.receiver_in}",
+                      {f"far1_v:{cells.driver_out}": z, f"far2_v:{cells.driver_out}": z,
+                       f"receive_v:{cells.receiver_in}": a})
+        found[edge] = (result["stages"]["wire"], hand)
+    return found
+
+
+def test_the_wire_stage_of_a_long_bus_against_its_elmore_delay(tools, build):
+    """The 50% delay of an RC tree is about 0.7 of its Elmore delay for a step and nears it for a slow
+    input; the 10% above it is room for the driver's own waveform, which is no ramp."""
+    for edge, (wire, hand) in played_wire_stages(build).items():
+        assert hand > 0.5e-9, edge
+        assert 0.5 * hand <= wire <= 1.1 * hand, (edge, wire, hand)
+
+
+@pytest.mark.parametrize("patch", ["stage_end_at_driver_input", "stage_end_at_receiver_input"])
+def test_a_driver_output_crossing_taken_at_another_node_fails_the_elmore_test(tools, tmp_path, patch):
+    import os
+    import shutil
+    import subprocess
+    import sys
+
+    root = ROOT
+    copy = tmp_path / "copy"
+    for part in ("swbus", "tests", "decks", "kits", "lib", "sta"):
+        shutil.copytree(root / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / f"{patch}.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                          "tests/test_playback.py::test_the_wire_stage_of_a_long_bus_against_its_elmore_delay"],
+                         cwd=copy, capture_output=True, text=True, env=environment)
+    assert "1 failed" in run.stdout and "wire" in run.stdout, run.stdout + run.stderr
+    where = subprocess.run([sys.executable, "-c", "import swbus.playback; print(swbus.playback.__file__)"],
+                           cwd=copy, capture_output=True, text=True, env=environment)
+    assert where.stdout.strip() == str(copy / "swbus" / "playback.py")
 
 
 def timed_and_found(sta_delays, spice_delays):
