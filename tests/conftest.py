@@ -29,3 +29,24 @@ def reference(name, kit_dir=None):
     from swbus.target import target_of
 
     return target_of(load_kit(name, kit_dir))
+
+
+def run_patched(tmp_path, patch, test, module, parts=("swbus", "tests")):
+    """Run one test in a copy of the project with a planted patch of tests/faults applied, from the
+    copy's own package; returns pytest's output."""
+    import subprocess
+    import sys
+
+    copy = tmp_path / "copy"
+    for part in parts:
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{patch}.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    where = subprocess.run([sys.executable, "-c", f"import swbus.{module}; print(swbus.{module}.__file__)"],
+                           cwd=copy, capture_output=True, text=True, env=environment)
+    assert where.stdout.strip() == str(copy / "swbus" / f"{module}.py"), where.stdout + where.stderr
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test],
+                         cwd=copy, capture_output=True, text=True, env=environment)
+    return run.stdout + run.stderr

@@ -1,10 +1,7 @@
 import dataclasses
 import json
 import math
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -14,6 +11,8 @@ import pytest
 from swbus import SwbusError
 from swbus import model
 from swbus.target import target_of
+
+from conftest import run_patched
 
 TAU = 10e-12
 
@@ -703,22 +702,9 @@ def test_case_without_both_bus_edges_fails(tmp_path, monkeypatch):
 
 
 def test_planted_fit_on_an_offset_point_fails_the_test_that_forbids_it(tmp_path):
-    # a copy of the package with tests/faults/model_fit_sees_offset.patch applied
-    root = Path(__file__).resolve().parent.parent
-    copy = tmp_path / "copy"
-    shutil.copytree(root / "swbus", copy / "swbus", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(root / "tests", copy / "tests", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / "model_fit_sees_offset.patch")],
-                             cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    environment = dict(os.environ, PYTHONPATH=str(copy))
-    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                          "tests/test_model.py::test_fit_never_sees_an_offset_point"],
-                         cwd=copy, capture_output=True, text=True, env=environment)
-    assert "1 failed" in run.stdout, run.stdout + run.stderr
-    where = subprocess.run([sys.executable, "-c", "import swbus.model; print(swbus.model.__file__)"],
-                           cwd=copy, capture_output=True, text=True, env=environment)
-    assert where.stdout.strip() == str(copy / "swbus" / "model.py")
+    found = run_patched(tmp_path, "model_fit_sees_offset", "tests/test_model.py::test_fit_never_sees_an_offset_point",
+                        "model")
+    assert "1 failed" in found, found
 
 
 # bounds of eq. 19 (DR-26)

@@ -10,7 +10,7 @@ from swbus.paths_bench import error_pct, figure
 from swbus.playback import model_files, read_spef, read_verilog
 from swbus.spice import Run, RunFailed, execute, render
 
-from conftest import reference
+from conftest import reference, run_patched
 
 LIBRARY = ROOT / "lib" / "sky130hd" / "swbus_sky130hd_tt_025C_1v80.lib"
 CASE = {"kit": "sky130hd", "driver": "sky130_fd_sc_hd__ebufn_1", "segments": 3, "segment_um": 20.0,
@@ -308,26 +308,10 @@ def test_the_wire_stage_of_a_long_bus_against_its_elmore_delay(tools, build):
 
 @pytest.mark.parametrize("patch", ["stage_end_at_driver_input", "stage_end_at_receiver_input"])
 def test_a_driver_output_crossing_taken_at_another_node_fails_the_elmore_test(tools, tmp_path, patch):
-    import os
-    import shutil
-    import subprocess
-    import sys
-
-    root = ROOT
-    copy = tmp_path / "copy"
-    for part in ("swbus", "tests", "decks", "kits", "lib", "sta"):
-        shutil.copytree(root / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / f"{patch}.patch")],
-                             cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    environment = dict(os.environ, PYTHONPATH=str(copy))
-    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                          "tests/test_playback.py::test_the_wire_stage_of_a_long_bus_against_its_elmore_delay"],
-                         cwd=copy, capture_output=True, text=True, env=environment)
-    assert "1 failed" in run.stdout and "wire" in run.stdout, run.stdout + run.stderr
-    where = subprocess.run([sys.executable, "-c", "import swbus.playback; print(swbus.playback.__file__)"],
-                           cwd=copy, capture_output=True, text=True, env=environment)
-    assert where.stdout.strip() == str(copy / "swbus" / "playback.py")
+    found = run_patched(tmp_path, patch,
+                        "tests/test_playback.py::test_the_wire_stage_of_a_long_bus_against_its_elmore_delay",
+                        "playback", ("swbus", "tests", "decks", "kits", "lib", "sta"))
+    assert "1 failed" in found and "wire" in found, found
 
 
 def timed_and_found(sta_delays, spice_delays):
