@@ -351,14 +351,24 @@ Findings while timing the bus
        ends on the same grid with the same values and the same miss, so the table that misses is
        left out of the written library alone and listed by name with its error; a table that
        missed when its grid was refined stays left out without ``--refine``. A check point that
-       misses is measured to 0.25 ps, not 1 ps.
+       misses is measured to 0.25 ps, not 1 ps. The refinement's own account of its 2,920
+       transients then showed half of them spent on settling the 7 by 7 tables and the miss in a
+       GATE interval that the table never split, because the errors of the two axes had opposite
+       signs and cancelled at its check points until the D axis was split. The settling seeds
+       from parabolas with 1 ps brackets, and a missed cell splits every axis whose own error
+       passes half the check's tolerance. Refined again so, every constraint table of
+       sg13g2_dlhq_1 passes at 2,870 of its 3,000 transients, and setup_falling fall is back in
+       the library.
      - ``tests/test_constraint_neighbours.py`` (the sg13g2_dlhq_1 setup_falling fall point at
        D 0.358 ns and GATE 0.578 ns settles within 0.05 ps of its value alone when every run of
        its search follows three other points, and the rows of a step at and just past 48 rows a
        process and one process a worker); ``tests/test_constraint.py`` (a confirmed value is kept
        exactly, a measuring search settles only at its precision); ``tests/test_left_out.py`` (a
        table just past the bound stays a miss, a constraint miss leaves out its table and a delay
-       miss the cell); the row in ``signoff/pending``
+       miss the cell; a made-up table with a kink under a limit of 660 transients spends exactly
+       660 and names the cells it could not afford, fails at 640, and passes under 1,000; each
+       axis's own error off the grid and in the last interval, in both orders); the refined grid
+       ``grids/sg13g2/typ_1p20V_25C/sg13g2_dlhq_1.toml``; the constraints bench
 
 Review of the first release's results
 -------------------------------------
@@ -565,3 +575,62 @@ package's imports and a walk of the corner through every stage found the followi
        tested on made-up graphs; every stage at a corner that the kit lists but has not
        characterised names that corner and writes nothing, with the typical corner's library
        present; a Liberty file parsed once however often asked)
+
+Review of the checks
+--------------------
+
+A review run planted faults in the package and looked for tests that stayed green. These findings
+continue the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-46
+     - The import-circle test read ``from .x import y``, ``from swbus.x import y`` and
+       ``import swbus.x``, but not ``from swbus import x``. With ``from swbus import characterise``
+       added inside a function of ``bus.py`` it found no circle, while ``from . import
+       characterise`` gave bus, characterise, axes.
+     - medium
+     - A name of ``from swbus import ...`` that is a module of the package is read as an import of
+       that module, as a name of ``from . import ...`` already was.
+     - ``tests/test_target.py`` (the reader on each absolute form, a package name that only starts
+       with swbus and a name that is not a module; a copy of the package with that line added to
+       ``bus.py`` has a circle through bus and characterise)
+   * - DR-47
+     - The test that the stages add up held identities. The stages of either side are differences
+       of one list of crossings, so they sum to the path whatever a crossing is, and its case had
+       a wire stage of about 1 ps, which the per-stage comparison (30% or 5 ps) cannot see. With the
+       driver-output crossing at 9.9 ns and the receiver-input crossing at 1.3 ns the sum still
+       held.
+     - medium
+     - The identities are gone. The boundary between the driver and the wire is held on the
+       sg13g2_ebufn_8 bus at N = 4 with 250 µm of Metal2, whose quiet wire stage in ngspice is
+       0.639 ns (rise) and 0.727 ns (fall): it must lie between half and 1.1 times the Elmore
+       delay of the SPEF tree from the driver output to the receiver input, worked out in the test
+       (0.749 ns and 0.757 ns).
+     - ``tests/test_playback.py`` (the wire stage against the Elmore delay; the planted patches
+       ``stage_end_at_driver_input`` and ``stage_end_at_receiver_input``, each of which fails it)
+   * - DR-48
+     - ``swbus study FILE --offsets 0`` ran 41 offsets, because a count of 0 was read as no count,
+       so a mistyped count started a full study.
+     - low
+     - The count is checked (odd, 3 or more) before the case is read or anything is run.
+     - ``tests/test_study.py`` (``--offsets`` 0, 2 and -3 fail and make no folder; the check on
+       either side of its limits)
+   * - DR-49
+     - ``tests/cases/bus/sky130hd_einvn_4_n4_met3_147um.toml`` at 160 µm: ``swbus sta`` refuses it,
+       since the quiet far-end slew of the fall edge (1.618 ns) passes the header's
+       ``default_max_transition`` of 1.5 ns, and ``swbus study`` then stopped after 1.5 s on a
+       Python traceback for the missing ``sta.json`` instead of that message.
+     - low
+     - The study times OpenSTA with the checks of ``swbus sta`` before it reads anything that
+       ``swbus sta`` wrote, and fails with its message; a case without bus files or without
+       ``sta.json`` fails by name.
+     - ``tests/test_study.py`` (the 160 µm case file, and a case that ``swbus bus`` has not built,
+       each fail with a ``swbus study:`` message and make no run folder)

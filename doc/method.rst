@@ -159,10 +159,17 @@ point that fails in a shared run is run once more alone with a largest
 step of 1.7 ps, and fails the search if it fails again. A bracket that holds no change doubles
 until it does, and an outcome that does not grow with separation stops the search.
 
-The corners of each table are searched first from a bracket of 100 ps about zero, then its edges,
-then its inside, each from a bracket of 4 ps about a value interpolated in the square roots of the
-slews, because setup and hold move with about the square root of each slew. A value depends on
-the path of its search by up to the 1 ps precision, because the seed places the brackets. The
+The corners of each table are searched first, from a bracket of 100 ps about zero. The middle
+point of each edge follows from a bracket of 4 ps about a straight line through its corners, in
+the square roots of the slews, because setup and hold move with about the square root of each
+slew. The other edge points follow from a bracket of 1 ps about a parabola through the three
+settled points of their edge, and the inside points from 1 ps about a Coons patch of the edges. A
+bracket that holds no change widens, so a narrow bracket costs more only where its seed is far
+off. In a sg13g2_dlhq_1 refinement, edge seeds from a line through the corners lay 9 ps from their
+value at the median and cost 7.0 transients a point from 4 ps; from the parabola they lay 2 ps off
+and cost 4.5 from 1 ps. Inside seeds lay 0.6 ps off at the median and cost 3.9 transients from
+1 ps against 5.4 from 4 ps. A value depends on the path of its search by up to the 1 ps
+precision, because the seed places the brackets. The
 sky130_fd_sc_hd__dlxtp_1 hold_falling fall point at D 0.01 ns and GATE 0.01 ns settles at
 -29.688 ps from the corner bracket and at -29.578 ps from 1 ps about -29.078 ps. Without
 ``--refine`` every point is therefore confirmed from the committed table's value: the value stands
@@ -173,16 +180,62 @@ in the fourth root of the slew: the error of a straight line through a square-ro
 the spacing squared over the slew to the 1.5, so that spacing gives every interval about the same
 error. Refinement checks every table cell a third of the way along both axes (a third and two
 thirds of each interval for the pulse width) with two runs, at three quarters of the arc bound
-either side of the interpolated value. A cell passes when the lower fails and the upper passes. A
-cell that misses votes for an interval of the axis along which the table bends more around it, and
-the intervals with the most votes are split first, as far as the limit allows. An interval shorter
-than a tenth of its first slew is not split again, so that a kink in a table is not followed
-without end. Check points that still miss at the end are searched in full, to 0.25 ps rather than
-1 ps, because their error is measured against a bound whose floor is 2 ps, and a table whose worst
-error there exceeds the bound is a miss. Checks are held to three quarters of the bound and
-not to half, as the delay tables are, because the latch's own limit of 3,000 transients for its
-constraint tables, with the settled delays and the checks, cannot pay for half everywhere. The
-constraints bench holds the tables to the full bound at points that no search saw.
+either side of the interpolated value. A cell passes when the lower fails and the upper passes.
+A cell that misses votes for its interval of every axis whose own error at the check point,
+from a parabola through the three grid points nearest that interval, is more than half the
+check's tolerance, or else for the axis along which the table bends more around it. The
+intervals with the most votes are split first, as far as the limit allows, and a split point is
+searched from 1 ps about a parabola along the axis that it splits (those seeds lay within 1 ps of
+their value at the median and 3 ps at most, and cost 3.6 transients a point against 5.3 from
+4 ps). An interval shorter than a tenth of its first slew is not split again, so that a kink in a
+table is not followed without end. Check points that still miss at the end are searched in full,
+to 0.25 ps rather than 1 ps, because their error is measured against a bound whose floor is
+2 ps, and a table whose worst error there exceeds the bound is a miss. Its grid file names every
+such point with the reason its cell was not split (the limit, a full axis or the shortest
+interval). Checks are held to three quarters of the bound and not to half, as the delay tables
+are, because the latch's own limit of 3,000 transients for its constraint tables, with the
+settled delays and the checks, cannot pay for half everywhere. A step that would take the
+refinement past the limit fails it, so the limit is never overrun. The grid file gives the
+transients of each table, and the cell's record the transients of every table by round and
+stage. The constraints bench holds the tables to the full bound at points that no search saw.
+
+Each axis's own error matters because setup and hold are close to a sum of a function of each
+slew, whose bilinear error is the sum of each axis's own. On the falling-data tables of
+sg13g2_dlhq_1 the two have opposite signs (the table is concave along the D slew and convex
+along the GATE slew), so a check point can pass while each axis alone is far off, and miss once
+the other axis is split. The miss gathers along the line where the value crosses zero, which runs
+diagonally across the table and where the bound is its 2 ps floor. With a vote for the more bent
+axis alone, the sg13g2_dlhq_1 setup_falling fall table missed by 1.125 of the bound at D 0.358 ns
+and GATE 0.578 ns after 2,920 transients. The cheaper seeds above alone left 3,000 transients
+enough for that table (0.81) but not for hold_falling fall (1.125), and with 5,000 the
+setup_falling fall table filled both axes to 16 points and still missed by 1.125, at D 0.787 ns
+and GATE 1.077 ns in a GATE interval that it never split. With the vote for each axis's own
+error every table of the latch passes within 2,870 of its 3,000 transients.
+
+.. list-table:: Constraint transients of a sg13g2_dlhq_1 refinement, by stage
+   :header-rows: 1
+
+   * - stage
+     - before
+     - now
+   * - corners, edges and inside
+     - 1,446
+     - 1,138
+   * - settled setup delays
+     - 32
+     - 35
+   * - checks
+     - 714
+     - 966
+   * - split points
+     - 670
+     - 710
+   * - misses measured to 0.25 ps
+     - 58
+     - 21
+   * - all
+     - 2,920
+     - 2,870
 
 The constraints bench (``swbus.constraint_bench``) runs in ``signoff run`` on the written library
 with the sign-off's models and netlist. It searches the centre of every diagonal cell of each

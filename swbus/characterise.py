@@ -74,10 +74,19 @@ class Characteriser:
             worst = mine[worst_at] if mine else 0.0
             stats[c.name] = {"validation_points": len(mine), "worst_ratio": worst,
                              "worst_at": "" if worst_at is None else
-                             " ".join(f"{v * 1e9:.6g}" for v in worst_at) + " ns"}
+                             " ".join(f"{v * 1e9:.6g}" for v in worst_at) + " ns",
+                             "unsplit": [" ".join(f"{v * 1e9:.6g}" for v in point) + f" ns: {reason}"
+                                         for (other, point), reason in sorted(search.unsplit.items(),
+                                                                              key=lambda item: item[0][1])
+                                         if other == c]}
             if worst > 1.0:
                 misses.append({"arc": c.name, "worst_ratio": worst, "at": stats[c.name]["worst_at"],
                                "constraint": True})
+        for (_, _, name), count in search.tables.ledger.items():
+            if name in stats:
+                stats[name]["transients"] = stats[name].get("transients", 0) + count
+        self.ledger = [{"round": r, "stage": stage, "table": name, "transients": count}
+                       for (r, stage, name), count in sorted(search.tables.ledger.items())]
         return axes, tables, stats, misses, search.tables.transients, search.tables.cpu
 
 
@@ -132,6 +141,8 @@ class Characteriser:
             "refined": refine,
             "misses": misses + constraint_misses,
         }
+        if constraints:
+            data["constraint_ledger"] = self.ledger
         if refine:
             write_grid(self.target, cell, axes, summary)
         record.parent.mkdir(parents=True, exist_ok=True)

@@ -16,6 +16,9 @@ GUARD = 0.2e-12
 CORNER_WIDTH = 100e-12
 SEED_WIDTH = 4e-12
 KNOWN_WIDTH = 1e-12
+# a seed from a parabola through settled neighbours lay within 1 ps of its value at the median and
+# within 3 ps at most (sg13g2_dlhq_1, the grown points of a refinement)
+NEAR_WIDTH = 1e-12
 SECTIONS = 4
 WIDE = 16e-12
 MAX_STEPS = 40
@@ -330,8 +333,9 @@ def check_before(constraint, level, value, vdd):
 class Tables:
     """Settles constraint points: the references, the corners of each table, then the rest from them."""
 
-    def __init__(self, bench, constraints, load, folder, execute, workers=1):
+    def __init__(self, bench, constraints, load, folder, execute, workers=1, limit=None):
         self.bench = bench
+        self.limit = limit
         self.constraints = constraints
         self.load = load
         self.folder = folder
@@ -341,6 +345,20 @@ class Tables:
         self.transients = 0
         self.cpu = 0.0
         self.calls = itertools.count()
+        self.round = 0
+        # transients by (round, stage, table), the refinement's own account of its limit
+        self.ledger = {}
+
+    def afford(self, stage, count):
+        if self.limit is not None and self.transients + count > self.limit:
+            raise SwbusError(f"the {stage} step needs {count} transients after {self.transients}, past the "
+                             f"limit of {self.limit}")
+
+    def count(self, stage, rows):
+        for constraint, *_ in rows:
+            key = (self.round, stage, constraint.name)
+            self.ledger[key] = self.ledger.get(key, 0) + 1
+        self.transients += len(rows)
 
     def simulate(self, asked, stage):
         """Run {(constraint, point): [separations]}; values as {name: [[value per level]]}.
@@ -350,13 +368,14 @@ class Tables:
         """
         rows = [(constraint, level, point, separation) for (constraint, point), separations in asked.items()
                 for separation in separations for level in constraint.levels]
+        self.afford(stage, len(rows))
         count = max(1, min(self.workers, -(-len(rows) // MIN_ROWS)))
         chunks = [rows[k::count] for k in range(count)]
         call = next(self.calls)
         runs = [constraint_run(self.bench, chunk, self.folder / f"{stage}{call}" / f"part{k}", self.load)
                 for k, chunk in enumerate(chunks)]
         results = self.execute(runs, partial=True)
-        self.transients += len(rows)
+        self.count(stage, rows)
         self.cpu += sum(result.cpu for result in results)
 
         # ngspice can give up on a step at a breakpoint that falls on a whole number of largest
@@ -364,9 +383,10 @@ class Tables:
         alone = [(row, runs[k].folder.parent / f"alone{k}-{index}")
                  for k, (chunk, result) in enumerate(zip(chunks, results)) for index in result.failed
                  for row in [chunk[index]]]
+        self.afford(f"{stage} retry", len(alone))
         again = self.execute([constraint_run(self.bench, [row], folder, self.load, RETRY_STEP)
                               for row, folder in alone])
-        self.transients += len(alone)
+        self.count(f"{stage} retry", [row for row, _ in alone])
         self.cpu += sum(result.cpu for result in again)
         retried = {row: result.values[0] for (row, _), result in zip(alone, again)}
 
@@ -443,16 +463,58 @@ class Tables:
         if not fresh:
             return found
         found.update(self.search({(c, p): 0.0 for c in fresh for p in corners(points[c])}, CORNER_WIDTH, "corner"))
-        for stage in ("edge", "inside"):
+
+        # the middle of each edge from a line through its corners, the rest of the edge from a
+        # parabola through those three, which lies within a few picoseconds, so a narrow bracket pays
+        for stage, width in (("middle", SEED_WIDTH), ("edge", NEAR_WIDTH), ("inside", NEAR_WIDTH)):
             seeds = {}
             for c in fresh:
                 settled = {p: found[(c, p)] for p in points[c] if (c, p) in found}
                 for p in points[c]:
-                    if (c, p) not in found and (stage == "inside" or on_edge(points[c], p)):
-                        seeds[(c, p)] = seed_in_roots(settled, p)
+                    if (c, p) in found or settle_stage(points[c], p) != stage:
+                        continue
+                    seeds[(c, p)] = seed_on_edge(settled, p) if stage == "edge" else seed_in_roots(settled, p)
             if seeds:
-                found.update(self.search(seeds, SEED_WIDTH, stage))
+                found.update(self.search(seeds, width, stage))
         return found
+
+
+def settle_stage(points, point):
+    """The stage of a fresh table's settling that searches a point other than a corner."""
+    axes = [sorted({p[k] for p in points}) for k in range(len(point))]
+    ends = [k for k, axis in enumerate(axes) if point[k] in (axis[0], axis[-1])]
+    if len(ends) == len(point):
+        return "corner"
+    if len(point) == 1:
+        return "middle" if point[0] == axes[0][len(axes[0]) // 2] else "edge"
+    if not ends:
+        return "inside"
+    (fixed,) = ends
+    along = axes[1 - fixed]
+    return "middle" if point[1 - fixed] == along[len(along) // 2] else "edge"
+
+
+def seed_on_edge(known, point):
+    """A seed on an edge line from a parabola, in the square roots of the slews, through the three
+    settled points of that line nearest to it."""
+    root = {tuple(np.sqrt(p)): value for p, value in known.items()}
+    at = tuple(np.sqrt(point))
+    if len(at) == 1:
+        line, x = {q[0]: value for q, value in root.items()}, at[0]
+    else:
+        axes = [sorted({q[k] for q in root}) for k in range(2)]
+        fixed = next(k for k in range(2) if at[k] in (axes[k][0], axes[k][-1]))
+        line = {q[1 - fixed]: value for q, value in root.items() if q[fixed] == at[fixed]}
+        x = at[1 - fixed]
+    xs = sorted(sorted(line, key=lambda q: abs(q - x))[:3])
+    if len(xs) < 3:
+        raise SwbusError(f"an edge seed at {point} needs three settled points on its line, not {len(xs)}")
+    return parabola(xs, [line[q] for q in xs], x)
+
+
+def parabola(xs, ys, x):
+    """The parabola through three points, at x."""
+    return float(sum(ys[i] * np.prod([(x - xs[j]) / (xs[i] - xs[j]) for j in range(3) if j != i]) for i in range(3)))
 
 
 def seed_in_roots(known, point):
@@ -463,11 +525,6 @@ def seed_in_roots(known, point):
     """
     root = {tuple(np.sqrt(p)): value for p, value in known.items()}
     return from_edges(root, tuple(np.sqrt(point)))
-
-
-def on_edge(points, point):
-    axes = [sorted({p[k] for p in points}) for k in range(len(point))]
-    return any(value in (axis[0], axis[-1]) for value, axis in zip(point, axes))
 
 
 def from_edges(known, point):
@@ -541,6 +598,38 @@ def cell_of(axes, point):
     return tuple(max(k for k in range(len(axis) - 1) if axis[k] <= value) for axis, value in zip(axes, point))
 
 
+def axis_errors(axes, values, point):
+    """The error that a straight line along each axis alone makes at a point, from a parabola through
+    the three grid points nearest its interval, the larger on the two grid lines beside the point.
+
+    Setup and hold are close to a sum of a function of each slew, whose bilinear error is the sum
+    of each axis's own, and the two can have opposite signs, so a check point can pass while each
+    axis alone is far off and miss once the other axis is split.
+    """
+    cell = cell_of(axes, point)
+    found = []
+    for along, axis in enumerate(axes):
+        if len(axis) < 3:
+            found.append(0.0)
+            continue
+        index = cell[along]
+        first = min(max(index - 1, 0), len(axis) - 3)
+        xs = axis[first:first + 3]
+        x = point[along]
+        across = [None]
+        if len(axes) == 2:
+            across = axes[1 - along][cell[1 - along]:cell[1 - along] + 2]
+        worst = 0.0
+        for fixed in across:
+            def at(value):
+                return (value,) if fixed is None else ((value, fixed) if along == 0 else (fixed, value))
+            low, high = axis[index], axis[index + 1]
+            line = values[at(low)] + (values[at(high)] - values[at(low)]) * (x - low) / (high - low)
+            worst = max(worst, abs(parabola(xs, [values[at(v)] for v in xs], x) - line))
+        found.append(worst)
+    return found
+
+
 def bend(xs, ys, index):
     """How far the table leaves a straight line around interval `index` of one axis, in seconds."""
     if len(xs) < 3:
@@ -549,6 +638,14 @@ def bend(xs, ys, index):
     a, b, c = xs[middle - 1], xs[middle], xs[middle + 1]
     line = ys[middle - 1] + (ys[middle + 1] - ys[middle - 1]) * (b - a) / (c - a)
     return abs(ys[middle] - line)
+
+
+def split_axes(axes, values, cell, point, tolerance):
+    """The axes whose intervals a missed check point splits: each axis whose own error there is
+    more than half the tolerance of the check, or else the one along which the table bends more."""
+    errors = axis_errors(axes, values, point)
+    chosen = [axis for axis, error in enumerate(errors) if error > tolerance / 2.0]
+    return chosen or [bent_axis(axes, values, cell)]
 
 
 def bent_axis(axes, values, cell):
@@ -580,18 +677,19 @@ def quadratic(axes, values, point):
     def at(x):
         return tuple(x if k == along else point[k] for k in range(len(point)))
 
-    ys = [values[at(x)] for x in xs]
-    x = point[along]
-    return sum(ys[i] * np.prod([(x - xs[j]) / (xs[i] - xs[j]) for j in range(3) if j != i]) for i in range(3))
+    return parabola(xs, [values[at(x)] for x in xs], point[along])
 
 
 class LatchConstraints:
     """Constraint tables of one latch, with a transient limit of their own."""
 
-    def __init__(self, bench, constraints, load, folder, execute, bound, workers=1):
+    def __init__(self, bench, constraints, load, folder, execute, bound, workers=1, limit=MAX_TRANSIENTS):
         self.constraints = constraints
         self.bound = bound
-        self.tables = Tables(bench, constraints, load, folder, execute, workers)
+        self.limit = limit
+        self.tables = Tables(bench, constraints, load, folder, execute, workers, limit)
+        # check points that still miss, with the reason their cell was not split
+        self.unsplit = {}
 
     def settle(self, axes, known=None):
         points = {c: table_points(axes[c]) for c in self.constraints}
@@ -602,9 +700,10 @@ class LatchConstraints:
 
         A check runs the two separations CHECK_SHARE of the arc bound either side of the
         interpolated value: if the lower fails and the upper passes, the table is within that share
-        there, which is all that refinement needs to know, at two transients a point. A cell that misses has its
-        more bent axis split. Check points that still miss at the end are searched in full, so
-        their error is measured. Returns the axes, the values at every grid point and, for every
+        there, which is all that refinement needs to know, at two transients a point. A cell that
+        misses splits the axes that split_axes names. Check points that still miss at the end are
+        searched in full, so their error is measured, and those past the bound are kept in
+        `unsplit` with the reason their cell was not split. Returns the axes, the values at every grid point and, for every
         check point, the ratio of error to the bound (CHECK_SHARE where the check passed, which
         is an upper bound).
         """
@@ -618,21 +717,27 @@ class LatchConstraints:
             missing = [name for name in where if not inside[name]]
             if not missing:
                 break
-            votes = {}
+            votes, wanted = {}, {}
             for name in missing:
-                constraint, _ = name
+                constraint, point = name
                 values = {p: found[(constraint, p)] for p in table_points(axes[constraint])}
-                axis = bent_axis(axes[constraint], values, where[name])
-                split = (constraint, axis, where[name][axis])
-                votes[split] = votes.get(split, 0) + 1
+                for axis in split_axes(axes[constraint], values, where[name], point,
+                                       CHECK_SHARE * self.bound.of(self.interpolate(axes, found, name))):
+                    split = (constraint, axis, where[name][axis])
+                    votes[split] = votes.get(split, 0) + 1
+                    wanted.setdefault(name, split)
 
             # the intervals that most missing cells point at are split first, as far as the limit allows
             reserve = RESERVE_COST * sum(len(name[0].levels) for name in missing)
-            grown, new = dict(axes), []
+            grown, new, refused = dict(axes), [], {}
             for constraint, axis, index in sorted(votes, key=lambda s: (-votes[s], s[0].name, s[1], s[2])):
                 table_axes = list(grown[constraint])
                 low, high = table_axes[axis][index], table_axes[axis][index + 1]
-                if len(table_axes[axis]) >= MAX_POINTS or high - low < SHORTEST_SPLIT * low:
+                if len(table_axes[axis]) >= MAX_POINTS:
+                    refused[(constraint, axis, index)] = f"its axis holds {MAX_POINTS} points"
+                    continue
+                if high - low < SHORTEST_SPLIT * low:
+                    refused[(constraint, axis, index)] = "its interval is the shortest split"
                     continue
                 table_axes[axis] = split_axis(table_axes[axis], {index: 1.0})
                 trial = {**grown, constraint: tuple(table_axes)}
@@ -640,15 +745,19 @@ class LatchConstraints:
                 trial_checked = [(c, p) for c in self.constraints for p in validation(trial[c]) if (c, p) not in inside]
                 cost = (POINT_COST * sum(len(c.levels) for c, _ in trial_new)
                         + 2 * sum(len(c.levels) for c, _ in trial_checked))
-                if self.tables.transients + cost + reserve > MAX_TRANSIENTS:
+                if self.tables.transients + cost + reserve > self.limit:
+                    refused[(constraint, axis, index)] = (f"the limit of {self.limit} transients cannot pay for "
+                                                          f"its split ({cost} more after {self.tables.transients})")
                     continue
                 grown, new = trial, trial_new
             if not new:
+                self.unsplit = {name: refused[wanted[name]] for name in missing}
                 break
             seeds = {(c, p): quadratic(axes[c], {q: found[(c, q)] for q in table_points(axes[c])}, p)
                      for c, p in new}
             axes = grown
-            found.update(self.tables.search(seeds, SEED_WIDTH, "grown"))
+            self.tables.round += 1
+            found.update(self.tables.search(seeds, NEAR_WIDTH, "grown"))
 
         checks = {name: CHECK_SHARE for name in where if inside[name]}
         missing = [name for name in where if not inside[name]]
@@ -657,6 +766,7 @@ class LatchConstraints:
             for name, value in self.tables.search(seeds, SEED_WIDTH, "missed", MEASURE_PRECISION).items():
                 # rounded, so that an error equal to the bound is not a miss by the last bit
                 checks[name] = round(abs(seeds[name] - value) / self.bound.of(value), 9)
+        self.unsplit = {name: reason for name, reason in self.unsplit.items() if checks[name] > 1.0}
         return axes, found, checks
 
     def check(self, seeds):

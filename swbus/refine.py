@@ -359,8 +359,13 @@ def write_grid(target, cell, axes, summary):
         if constraint.two_index:
             lines.append("data_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in table_axes[0]) + "]")
         lines += ["gate_ns = [" + ", ".join(f"{v * 1e9:.6g}" for v in table_axes[-1]) + "]",
+                  f"transients = {stats.get('transients', 0)}",
                   f"validation_points = {stats['validation_points']}",
                   f"worst_ratio = {stats['worst_ratio']:.3f}",
-                  f'worst_at = "{stats["worst_at"]}"', ""]
+                  f'worst_at = "{stats["worst_at"]}"']
+        if stats.get("unsplit"):
+            lines += ["# check points that still miss, and why their cell was not split",
+                      "unsplit = [" + ", ".join(f'"{entry}"' for entry in stats["unsplit"]) + "]"]
+        lines.append("")
     path.write_text("\n".join(lines))
     return path

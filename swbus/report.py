@@ -87,12 +87,15 @@ def characterisation_report(kits=KITS):
             data = tomllib.loads(grid_file.read_text())
             for table in data.get("constraint", []):
                 size = " by ".join(str(len(table[k])) for k in ("data_ns", "gate_ns") if k in table)
-                constraint_lines.append(f"| {kit.latch} | {table['name']} | {size} | {table['worst_ratio']:.2f} |")
+                spent = table.get("transients", "not recorded")
+                constraint_lines.append(f"| {kit.latch} | {table['name']} | {size} | {spent} "
+                                        f"| {table['worst_ratio']:.2f} |")
             if "constraint_transients" in data:
-                constraint_lines.append(f"| {kit.latch} | all constraint tables | {data['constraint_transients']} "
-                                        f"transients of {data['constraint_transient_limit']} | |")
+                constraint_lines.append(f"| {kit.latch} | all constraint tables | | {data['constraint_transients']} "
+                                        f"of {data['constraint_transient_limit']} | |")
         if constraint_lines:
-            lines += ["", "| latch | constraint table | points | worst check error / bound |", "|---|---|---|---|"]
+            lines += ["", "| latch | constraint table | points | transients | worst check error / bound |",
+                      "|---|---|---|---|---|"]
             lines += constraint_lines
         constraints = bench_figures(name, "constraints")
         lines += ["", "| constraints bench figure | value |", "|---|---|"]

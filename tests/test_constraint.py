@@ -324,3 +324,161 @@ def test_a_confirmed_value_is_kept_exactly_and_a_stale_one_searched_again():
     # the separation below the seed passes too: searched down, not kept
     value, _ = confirmed(30.3e-12, 27.5e-12)
     assert 27.5e-12 <= value <= 28.5e-12
+
+
+def kinked_hold(data, gate):
+    """A made-up hold time in seconds: square roots of both slews and a kink at a gate slew of 0.6 ns."""
+    ns = 1e-9
+    return (-20e-12 + 15e-12 * math.sqrt(data / ns) + 30e-12 * math.sqrt(gate / ns)
+            + 40e-12 * max(0.0, gate / ns - 0.6))
+
+
+def made_up_latch(monkeypatch, tmp_path, limit):
+    """The refinement of both hold tables of a made-up latch, whose runs are worked out from
+    kinked_hold and never simulated: Q moves by a tenth of the swing at the hold time and by a
+    tenth more for every picosecond that the data edge comes earlier."""
+    from types import SimpleNamespace
+
+    import swbus.constraint as module
+    from swbus.grid import Bound
+
+    monkeypatch.setattr(module, "constraint_run",
+                        lambda bench, rows, folder, load, max_step=None: SimpleNamespace(rows=rows, folder=folder))
+
+    def value(row):
+        constraint, level, point, separation = row
+        excursion = max(0.0, 0.1 * VDD * (1.0 + (kinked_hold(*point) - separation) / 1e-12))
+        if level == 1:
+            return {"before": 0.0, "final": 0.0, "low": 0.0, "high": excursion, "delay": None}
+        return {"before": VDD, "final": VDD, "low": VDD - excursion, "high": VDD, "delay": None}
+
+    def execute(runs, partial=False):
+        return [SimpleNamespace(values=[value(row) for row in run.rows], cpu=0.0, failed={}) for run in runs]
+
+    bench = SimpleNamespace(vdd=VDD)
+    latch = module.LatchConstraints(bench, [HOLD_RISE, HOLD_FALL], 1e-15, tmp_path, execute, Bound(5.0, 2e-12),
+                                    limit=limit)
+    axis = module.constraint_axis(0.0186e-9, 2.5074e-9)
+    return latch, latch.refine({HOLD_RISE: (axis, axis), HOLD_FALL: (axis, axis)})
+
+
+def test_a_refinement_under_its_limit_spends_no_more_and_names_the_cells_it_could_not_afford(monkeypatch, tmp_path):
+    from swbus.constraint import table_points
+
+    # the 7 by 7 tables cost 574 transients to settle and check, and the split of one more gate
+    # interval with the reserve for measuring the misses would take them past 660; measuring the
+    # misses takes them to exactly 660
+    latch, (axes, found, checks) = made_up_latch(monkeypatch, tmp_path, 660)
+    assert latch.tables.transients == 660
+    assert sum(latch.tables.ledger.values()) == latch.tables.transients
+    missing = [name for name, ratio in checks.items() if ratio > 1.0]
+    assert missing and set(missing) == set(latch.unsplit)
+    assert all("the limit of 660 transients cannot pay" in reason for reason in latch.unsplit.values())
+    # the misses lie in the gate interval of the kink, 0.4387 to 0.8565 ns
+    assert all(point[1] == pytest.approx(5.77938e-10, rel=1e-6) for _, point in missing)
+    assert all(axes[c] == axes[HOLD_RISE] for c in (HOLD_RISE, HOLD_FALL))
+    for (constraint, point), value in found.items():
+        assert constraint in (HOLD_RISE, HOLD_FALL) and point in table_points(axes[constraint])
+        assert kinked_hold(*point) <= value <= kinked_hold(*point) + 1e-12
+
+
+def test_a_refinement_that_cannot_measure_its_misses_within_its_limit_fails(monkeypatch, tmp_path):
+    with pytest.raises(SwbusError, match="past the limit of 640"):
+        made_up_latch(monkeypatch, tmp_path, 640)
+
+
+def test_the_same_made_up_table_passes_under_a_larger_limit(monkeypatch, tmp_path):
+    latch, (axes, found, checks) = made_up_latch(monkeypatch, tmp_path, 1000)
+    assert latch.tables.transients <= 1000
+    assert max(checks.values()) <= 0.75 and latch.unsplit == {}
+    # refinement put a gate point near the kink
+    assert any(0.45e-9 < gate < 0.75e-9 for gate in axes[HOLD_FALL][1])
+
+
+def test_settling_stages_of_a_table_and_of_a_pulse_width():
+    from swbus.constraint import settle_stage, table_points
+
+    xs = (1.0, 2.0, 3.0, 4.0, 5.0)
+    points = table_points((xs, xs))
+    stages = {p: settle_stage(points, p) for p in points}
+    assert [p for p, stage in stages.items() if stage == "corner"] == [(1.0, 1.0), (1.0, 5.0), (5.0, 1.0), (5.0, 5.0)]
+    assert sorted(p for p, stage in stages.items() if stage == "middle") == [(1.0, 3.0), (3.0, 1.0), (3.0, 5.0),
+                                                                              (5.0, 3.0)]
+    assert sum(stage == "edge" for stage in stages.values()) == 8
+    assert sum(stage == "inside" for stage in stages.values()) == 9 and stages[(2.0, 4.0)] == "inside"
+    line = table_points((xs,))
+    assert [settle_stage(line, p) for p in line] == ["corner", "edge", "middle", "edge", "corner"]
+
+
+@pytest.mark.parametrize("fixed", [0, 1])
+def test_edge_seed_is_a_parabola_in_roots_off_the_grid_and_in_the_last_interval(fixed):
+    from swbus.constraint import seed_on_edge
+
+    def value(x, y):
+        # a parabola in the square root of the slew along the edge, with unequal corners
+        along = math.sqrt(y if fixed == 0 else x)
+        return 3.0 - 2.0 * along + 0.5 * along ** 2 + (0.1 if fixed == 0 else 0.2) * (x + 2 * y)
+
+    def at(end, along):
+        return (end, along) if fixed == 0 else (along, end)
+
+    known = {at(end, along): value(*at(end, along)) for end in (1.0, 16.0) for along in (1.0, 16.0)}
+    known[at(1.0, 4.0)] = value(*at(1.0, 4.0))
+    # roots 1, 2 and 4 settled; 1.5 lies between the first two and 3 in the last interval
+    for along in (2.25, 9.0):
+        assert seed_on_edge(known, at(1.0, along)) == pytest.approx(value(*at(1.0, along)), rel=1e-12)
+    assert seed_on_edge({(1.0,): 1.0, (4.0,): 0.0, (16.0,): 4.0}, (9.0,)) == pytest.approx(1.0)
+
+
+def test_edge_seed_with_two_points_on_its_line_fails():
+    from swbus.constraint import seed_on_edge
+
+    known = {(1.0, 1.0): 1.0, (16.0, 1.0): 2.0, (1.0, 16.0): 3.0, (16.0, 16.0): 5.0}
+    with pytest.raises(SwbusError, match="three settled points"):
+        seed_on_edge(known, (4.0, 1.0))
+
+
+@pytest.mark.parametrize("transpose", [False, True])
+def test_each_axis_error_alone_off_the_grid_and_in_the_last_interval(transpose):
+    from swbus.constraint import axis_errors, split_axes
+
+    xs, ys = (1.0, 2.0, 3.0, 4.0), (10.0, 20.0, 40.0)
+
+    def f(x, y):
+        # a sum of a function of each axis with curvature of opposite signs, so their errors cancel
+        return x * x - 2.0 * y * y + 3.0
+
+    axes, point = ((xs, ys), (3.5, 30.0))
+    values = {(x, y): f(x, y) for x in xs for y in ys}
+    if transpose:
+        axes, point = ((ys, xs), (30.0, 3.5))
+        values = {(y, x): f(x, y) for x in xs for y in ys}
+    # hand calculation: a line through x squared misses (x - 3) (4 - x) = 0.25 at 3.5, and through
+    # 2 y squared misses 2 (y - 20) (40 - y) = 200 at 30
+    expected = [0.25, 200.0]
+    if transpose:
+        expected.reverse()
+    assert axis_errors(axes, values, point) == pytest.approx(expected)
+    assert split_axes(axes, values, (2, 1) if not transpose else (1, 2), point, 1.0) == [1 if not transpose else 0]
+    assert sorted(split_axes(axes, values, (2, 1) if not transpose else (1, 2), point, 0.4)) == [0, 1]
+
+
+def test_an_axis_error_just_past_half_the_tolerance_splits_that_axis():
+    from swbus.constraint import split_axes
+
+    xs, ys = (1.0, 2.0, 3.0), (10.0, 20.0, 30.0)
+    # a line through x squared misses 0.25 at 1.5, and through 0.04 y squared 1.0 at 15
+    values = {(x, y): x * x + 0.04 * y * y for x in xs for y in ys}
+    assert split_axes((xs, ys), values, (0, 0), (1.5, 15.0), 0.5 - 1e-9) == [0, 1]
+    assert split_axes((xs, ys), values, (0, 0), (1.5, 15.0), 0.5) == [1]
+    # where neither axis alone passes half the tolerance, the axis that bends more is split
+    assert split_axes((xs, ys), values, (0, 0), (1.5, 15.0), 1e6) == [1]
+    steep = {(x, y): 10.0 * x * x + 0.04 * y * y for x in xs for y in ys}
+    assert split_axes((xs, ys), steep, (0, 0), (1.5, 15.0), 1e6) == [0]
+
+
+def test_axis_error_of_a_pulse_width_table():
+    from swbus.constraint import axis_errors
+
+    xs = (1.0, 2.0, 4.0)
+    assert axis_errors((xs,), {(x,): x * x for x in xs}, (3.0,)) == pytest.approx([1.0])

@@ -8,9 +8,9 @@ The last sign-off run ended in PASS.
 
 | sign-off figure | value |
 |---|---|
-| `kit_median_error_tt_025C_1v80_constraints_pct` | 27 |
+| `kit_median_error_tt_025C_1v80_constraints_pct` | 25.4 |
 | `kit_median_error_tt_025C_1v80_plain_pct` | 10.2 |
-| `spec.constraints` | 0.625 |
+| `spec.constraints` | 0.75 |
 | `spec.disable` | 0.469 |
 | `spec.paths` | 6.24 |
 | `spec.paths_ebufn_1_n3_met1_18um_eta1_opposite` | 2.07 |
@@ -66,24 +66,24 @@ The last sign-off run ended in PASS.
 | sky130_fd_sc_hd__inv_1 | A-Y.combinational.rise | 12 | 12 | 584 | 0.49 |
 | sky130_fd_sc_hd__inv_1 | A-Y.combinational.fall | 20 | 20 | 1705 | 0.59 |
 
-| latch | constraint table | points | worst check error / bound |
-|---|---|---|---|
-| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.rise | 7 by 7 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.fall | 7 by 8 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.rise | 8 by 7 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.fall | 8 by 8 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | GATE-GATE.min_pulse_width.rise | 7 | 0.75 |
-| sky130_fd_sc_hd__dlxtp_1 | all constraint tables | 2118 transients of 3000 | |
+| latch | constraint table | points | transients | worst check error / bound |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.rise | 7 by 7 | 314 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.setup_falling.fall | 7 by 8 | 404 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.rise | 8 by 7 | 351 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | D-GATE.hold_falling.fall | 10 by 10 | 682 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE-GATE.min_pulse_width.rise | 7 | 190 | 0.75 |
+| sky130_fd_sc_hd__dlxtp_1 | all constraint tables | | 1941 of 3000 | |
 
 | constraints bench figure | value |
 |---|---|
-| `transients` | 344 |
-| `worst_ratio` | 0.625 |
-| `D_GATE_setup_falling_rise` | 0.1587 |
-| `D_GATE_setup_falling_fall` | 0.5404 |
-| `D_GATE_hold_falling_rise` | 0.625 |
+| `transients` | 361 |
+| `worst_ratio` | 0.75 |
+| `D_GATE_setup_falling_rise` | 0.1462 |
+| `D_GATE_setup_falling_fall` | 0.5341 |
+| `D_GATE_hold_falling_rise` | 0.75 |
 | `D_GATE_hold_falling_fall` | 0.5 |
-| `GATE_GATE_min_pulse_width_rise` | 0.4137 |
+| `GATE_GATE_min_pulse_width_rise` | 0.3761 |
 
 | cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The last sign-off run ended in PASS.
 | sky130_fd_sc_hd__ebufn_8 | 954 | 372 |
 | sky130_fd_sc_hd__einvp_2 | 1860 | 346 |
 | sky130_fd_sc_hd__einvn_4 | 1552 | 518 |
-| sky130_fd_sc_hd__dlxtp_1 | 2818 | 1404 |
+| sky130_fd_sc_hd__dlxtp_1 | 2641 | 1293 |
 | sky130_fd_sc_hd__inv_1 | 2299 | 151 |
 
 ## sg13g2
@@ -104,9 +104,9 @@ The last sign-off run ended in OPEN.
 
 | sign-off figure | value |
 |---|---|
-| `kit_median_error_typ_1p20V_25C_constraints_pct` | 6.58 |
+| `kit_median_error_typ_1p20V_25C_constraints_pct` | 8.47 |
 | `kit_median_error_typ_1p20V_25C_plain_pct` | 5.99 |
-| `spec.constraints` | 0.736 |
+| `spec.constraints` | 0.534 |
 | `spec.disable` | 0.705 |
 | `spec.paths` | 2.7 |
 | `spec.paths_ebufn_2_n3_Metal2_155um_eta1_opposite` | 1.42 |
@@ -180,23 +180,24 @@ The last sign-off run ended in OPEN.
 | sg13g2_inv_1 | A-Y.combinational.rise | 17 | 12 | 841 | 0.46 |
 | sg13g2_inv_1 | A-Y.combinational.fall | 15 | 12 | 740 | 0.49 |
 
-| latch | constraint table | points | worst check error / bound |
-|---|---|---|---|
-| sg13g2_dlhq_1 | D-GATE.setup_falling.rise | 7 by 7 | 0.75 |
-| sg13g2_dlhq_1 | D-GATE.setup_falling.fall | 9 by 9 | 1.12 |
-| sg13g2_dlhq_1 | D-GATE.hold_falling.rise | 7 by 7 | 0.75 |
-| sg13g2_dlhq_1 | D-GATE.hold_falling.fall | 11 by 13 | 1.00 |
-| sg13g2_dlhq_1 | GATE-GATE.min_pulse_width.rise | 7 | 0.75 |
-| sg13g2_dlhq_1 | all constraint tables | 2920 transients of 3000 | |
+| latch | constraint table | points | transients | worst check error / bound |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | D-GATE.setup_falling.rise | 7 by 7 | 389 | 0.75 |
+| sg13g2_dlhq_1 | D-GATE.setup_falling.fall | 10 by 12 | 818 | 0.75 |
+| sg13g2_dlhq_1 | D-GATE.hold_falling.rise | 7 by 7 | 313 | 0.75 |
+| sg13g2_dlhq_1 | D-GATE.hold_falling.fall | 13 by 13 | 1096 | 0.75 |
+| sg13g2_dlhq_1 | GATE-GATE.min_pulse_width.rise | 11 | 254 | 0.75 |
+| sg13g2_dlhq_1 | all constraint tables | | 2870 of 3000 | |
 
 | constraints bench figure | value |
 |---|---|
-| `transients` | 301 |
-| `worst_ratio` | 0.7363 |
-| `D_GATE_setup_falling_rise` | 0.3102 |
-| `D_GATE_hold_falling_rise` | 0.2699 |
-| `D_GATE_hold_falling_fall` | 0.625 |
-| `GATE_GATE_min_pulse_width_rise` | 0.7363 |
+| `transients` | 461 |
+| `worst_ratio` | 0.5337 |
+| `D_GATE_setup_falling_rise` | 0.301 |
+| `D_GATE_setup_falling_fall` | 0.5337 |
+| `D_GATE_hold_falling_rise` | 0.2701 |
+| `D_GATE_hold_falling_fall` | 0.375 |
+| `GATE_GATE_min_pulse_width_rise` | 0.4353 |
 
 | cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |
 |---|---|---|---|---|
@@ -212,5 +213,5 @@ The last sign-off run ended in OPEN.
 | sg13g2_einvn_2 | 2138 | 292 |
 | sg13g2_einvn_4 | 2192 | 324 |
 | sg13g2_einvn_8 | 2074 | 268 |
-| sg13g2_dlhq_1 | 3620 | 3211 |
+| sg13g2_dlhq_1 | 3570 | 2939 |
 | sg13g2_inv_1 | 1591 | 126 |
