@@ -42,7 +42,8 @@ class Characteriser:
         return run_all(runs, self.jobs, **options)
 
     def latch_tables(self, bench, kit_cell, cell, constraints, axes, refine):
-        """Setup, hold and pulse width of a latch: the axes, tables, check figures and misses."""
+        """Setup, hold and pulse width of a latch: the axes, tables, check figures, misses and the
+        settled tables with their transients, CPU time and account by table, round and stage."""
         load = kit_cell.load_range[0] * self.header.scale["capacitive_load_unit"]
         missed = []
         if not refine:
@@ -85,9 +86,7 @@ class Characteriser:
         for (_, _, name), count in search.tables.ledger.items():
             if name in stats:
                 stats[name]["transients"] = stats[name].get("transients", 0) + count
-        self.ledger = [{"round": r, "stage": stage, "table": name, "transients": count}
-                       for (r, stage, name), count in sorted(search.tables.ledger.items())]
-        return axes, tables, stats, misses, search.tables.transients, search.tables.cpu
+        return axes, tables, stats, misses, search.tables
 
 
     def characterise(self, cell, refine=False):
@@ -116,10 +115,11 @@ class Characteriser:
 
         constraint_tables, constraint_stats, constraint_misses = [], {}, []
         if constraints:
-            constraint_axes, constraint_tables, constraint_stats, constraint_misses, used, seconds = \
+            constraint_axes, constraint_tables, constraint_stats, constraint_misses, spent = \
                 self.latch_tables(bench, kit_cell, cell, constraints, constraint_axes, refine)
+            used = spent.transients
             transients += used
-            cpu += seconds
+            cpu += spent.cpu
 
         tables, stats, misses = search.tables(refine, [] if refine else grid_misses(self.target, cell))
         summary = {"transients": transients, "cpu_seconds": cpu, "tables": stats}
@@ -142,7 +142,8 @@ class Characteriser:
             "misses": misses + constraint_misses,
         }
         if constraints:
-            data["constraint_ledger"] = self.ledger
+            data["constraint_ledger"] = [{"round": r, "stage": stage, "table": name, "transients": count}
+                                         for (r, stage, name), count in sorted(spent.ledger.items())]
         if refine:
             write_grid(self.target, cell, axes, summary)
         record.parent.mkdir(parents=True, exist_ok=True)

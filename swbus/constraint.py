@@ -333,9 +333,9 @@ def check_before(constraint, level, value, vdd):
 class Tables:
     """Settles constraint points: the references, the corners of each table, then the rest from them."""
 
-    def __init__(self, bench, constraints, load, folder, execute, workers=1, limit=None):
+    def __init__(self, bench, constraints, load, folder, execute, workers=1):
         self.bench = bench
-        self.limit = limit
+        self.limit = None
         self.constraints = constraints
         self.load = load
         self.folder = folder
@@ -687,7 +687,7 @@ class LatchConstraints:
         self.constraints = constraints
         self.bound = bound
         self.limit = limit
-        self.tables = Tables(bench, constraints, load, folder, execute, workers, limit)
+        self.tables = Tables(bench, constraints, load, folder, execute, workers)
         # check points that still miss, with the reason their cell was not split
         self.unsplit = {}
 
@@ -707,6 +707,8 @@ class LatchConstraints:
         check point, the ratio of error to the bound (CHECK_SHARE where the check passed, which
         is an upper bound).
         """
+        # the limit is the grid search's own; settling a committed grid is not held to it
+        self.tables.limit = self.limit
         found = self.settle(axes)
         inside = {}
         while True:
