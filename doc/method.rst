@@ -159,21 +159,23 @@ point that fails in a shared run is run once more alone with a largest
 step of 1.7 ps, and fails the search if it fails again. A bracket that holds no change doubles
 until it does, and an outcome that does not grow with separation stops the search.
 
-The corners of each table are searched first, from a bracket of 100 ps about zero. The middle
-point of each edge follows from a bracket of 4 ps about a straight line through its corners, in
-the square roots of the slews, because setup and hold move with about the square root of each
-slew. The other edge points follow from a bracket of 1 ps about a parabola through the three
-settled points of their edge, and the inside points from 1 ps about a Coons patch of the edges. A
-bracket that holds no change widens, so a narrow bracket costs more only where its seed is far
-off. In a sg13g2_dlhq_1 refinement, edge seeds from a line through the corners lay 9 ps from their
-value at the median and cost 7.0 transients a point from 4 ps; from the parabola they lay 2 ps off
-and cost 4.5 from 1 ps. Inside seeds lay 0.6 ps off at the median and cost 3.9 transients from
-1 ps against 5.4 from 4 ps. A value depends on the path of its search by up to the 1 ps
-precision, because the seed places the brackets. The
-sky130_fd_sc_hd__dlxtp_1 hold_falling fall point at D 0.01 ns and GATE 0.01 ns settles at
--29.688 ps from the corner bracket and at -29.578 ps from 1 ps about -29.078 ps. Without
-``--refine`` every point is therefore confirmed from the committed table's value: the value stands
-when it passes and the separation 1 ps shorter fails, and is searched afresh from there otherwise.
+The corners of each table are searched first, from a bracket of 100 ps about zero. The middle point
+of each edge follows from a bracket of 4 ps about a straight line through its corners, in the
+square roots of the slews, because setup and hold move with about the square root of each slew. The
+other edge points follow from a bracket of 1 ps about a parabola through the three settled points
+of their edge, and the inside points from 1 ps about a Coons patch of the edges. A bracket that
+holds no change widens, so a narrow bracket costs more only where its seed is far off. The seed
+figures of this section come from two sg13g2_dlhq_1 refinements run again with every search's seed
+and value logged (the search as it was, which wrote the first release's grid again to the digit,
+and the search as it is, which wrote the committed grid). Edge seeds from a line through the
+corners lay 9 ps from their value at the median and cost 7.0 transients a point from 4 ps; from the
+parabola they lay 2 ps off and cost 4.5 from 1 ps. Inside seeds lay 0.6 ps off at the median and
+cost 3.9 transients from 1 ps against 5.4 from 4 ps. A value depends on the path of its search by
+up to the 1 ps precision, because the seed places the brackets. The sky130_fd_sc_hd__dlxtp_1
+hold_falling fall point at D 0.01 ns and GATE 0.01 ns settles at -29.688 ps from the corner bracket
+and at -29.578 ps from 1 ps about -29.078 ps. Without ``--refine`` every point is therefore
+confirmed from the committed table's value: the value stands when it passes and the separation 1 ps
+shorter fails, and is searched afresh from there otherwise.
 
 A constraint table starts on 7 points an axis over the kit's constraint index range, spaced evenly
 in the fourth root of the slew: the error of a straight line through a square-root curve grows as
