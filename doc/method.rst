@@ -208,13 +208,17 @@ along the GATE slew), so a check point can pass while each axis alone is far off
 the other axis is split. The miss gathers along the line where the value crosses zero, which runs
 diagonally across the table and where the bound is its 2 ps floor. With a vote for the more bent
 axis alone, the sg13g2_dlhq_1 setup_falling fall table missed by 1.125 of the bound at D 0.358 ns
-and GATE 0.578 ns after 2,920 transients. The cheaper seeds above alone left 3,000 transients
-enough for that table (0.81) but not for hold_falling fall (1.125), and with 5,000 the
-setup_falling fall table filled both axes to 16 points and still missed by 1.125, at D 0.787 ns
-and GATE 1.077 ns in a GATE interval that it never split. With the vote for each axis's own
-error every table of the latch passes within 2,870 of its 3,000 transients.
+and GATE 0.578 ns after 2,920 transients. Two refinements of the latch in a copy of the package
+with the cheaper seeds above and the old vote, not committed, showed why the seeds alone do not
+serve: at 3,000 transients they left enough for that table (0.81) but not for hold_falling fall
+(1.125), and at a limit of 5,000 the setup_falling fall table filled both axes to 16 points and
+still missed by 1.125, at D 0.787 ns and GATE 1.077 ns in a GATE interval that it never split.
+With the vote for each axis's own error every table of the latch passes within 2,870 of its
+3,000 transients (the refinement that wrote the committed grid).
 
-.. list-table:: Constraint transients of a sg13g2_dlhq_1 refinement, by stage
+.. list-table:: Constraint transients of a sg13g2_dlhq_1 refinement by stage, with the old search
+   (run again, it wrote the first release's grid to the digit) and with the search that wrote the
+   committed grid
    :header-rows: 1
 
    * - stage

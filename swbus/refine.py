@@ -3,6 +3,7 @@ rounds that simulate the points (one round on the committed axes, or rounds of r
 every centre passes or a limit is met), the location of disable-table jumps, and the committed grid
 files under grids/ that a refinement writes."""
 import itertools
+import json
 import tomllib
 
 from . import SwbusError, grid
@@ -365,7 +366,7 @@ def write_grid(target, cell, axes, summary):
                   f'worst_at = "{stats["worst_at"]}"']
         if stats.get("unsplit"):
             lines += ["# check points that still miss, and why their cell was not split",
-                      "unsplit = [" + ", ".join(f'"{entry}"' for entry in stats["unsplit"]) + "]"]
+                      "unsplit = [" + ", ".join(json.dumps(entry) for entry in stats["unsplit"]) + "]"]
         lines.append("")
     path.write_text("\n".join(lines))
     return path

@@ -82,3 +82,26 @@ def test_the_bench_takes_a_missing_table_only_where_the_grid_lists_its_miss(tmp_
     left_out([], target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1")
     with pytest.raises(SwbusError, match="D-GATE.hold_falling.fall, which its grid lists as no miss"):
         left_out(["D-GATE.setup_falling.fall", "D-GATE.hold_falling.fall"], target_of(kit, "typ_1p20V_25C"), "sg13g2_dlhq_1")
+
+
+def test_a_written_grid_keeps_each_table_account_and_its_unsplit_points(tmp_path, monkeypatch):
+    import tomllib
+
+    from swbus.constraint import Constraint
+    from swbus.refine import grid_path, write_grid as write
+
+    monkeypatch.setenv("SWBUS_GRIDS", str(tmp_path))
+    target = target_of(load_kit("sg13g2"), "typ_1p20V_25C")
+    setup = Constraint("setup_falling", "D", "GATE", "Q", "fall")
+    axis = (1e-11, 1e-10, 1e-9)
+    reason = 'the limit of 3000 transients cannot pay for its split (a "quoted" word)'
+    summary = {"transients": 900, "cpu_seconds": 1.0, "tables": {}, "constraint_transients": 900,
+               "constraint_axes": {setup: (axis, axis)},
+               "constraints": {setup.name: {"transients": 900, "validation_points": 4, "worst_ratio": 1.125,
+                                            "worst_at": "0.055 0.55 ns", "unsplit": [f"0.055 0.55 ns: {reason}"]}}}
+    write(target, "sg13g2_dlhq_1", {}, summary)
+    data = tomllib.loads(grid_path(target, "sg13g2_dlhq_1").read_text())
+    (table,) = data["constraint"]
+    assert table["transients"] == 900 and table["unsplit"] == [f"0.055 0.55 ns: {reason}"]
+    assert grid_misses(target, "sg13g2_dlhq_1") == [
+        {"arc": setup.name, "worst_ratio": 1.125, "at": "0.055 0.55 ns", "constraint": True}]
