@@ -7,13 +7,19 @@ from .bus import CLOCK_TRANSITION, bus_cells, kit_cases, net_load, write_case
 from .kit import place
 from .liberty import COMMITTED
 from .sta import check_axes, driver_stage, read_paths, run_sta, session_values, spef_for, stages
+from .target import PLAIN, Target
 
 AXIS_FACTOR = 4.0
 AXIS_MARGIN = 1.2
 
 
 def committed_library(target):
+    """The committed library whose pin capacitances size the bus axes: the target's own, or for a view
+    that has none yet, the plain view's at the same corner. The sta step holds every case's load to
+    the written tables, so a load that the plain view's capacitances put short fails there."""
     path = target.merged(COMMITTED)
+    if not path.is_file() and target.view != PLAIN:
+        path = Target(target.kit, target.corner, PLAIN).merged(COMMITTED)
     if not path.is_file():
         raise SwbusError(f"committed library {path} does not exist; its pin capacitances size the bus axes")
     return target.liberty(path)

@@ -44,7 +44,7 @@ class Bench:
         self.kit = kit
         self.corner = target.settings
         self.models = models if models is not None else "\n".join(self.corner.models)
-        self.netlist = netlist if netlist is not None else target.netlist
+        self.netlist = netlist if netlist is not None else target.netlist(cell)
         self.header = header
         self.cell = cell
         self.kit_cell = kit_cell

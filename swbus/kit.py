@@ -31,6 +31,9 @@ class Kit:
     liberty_pattern: str
     spice: Path
     lef: Path
+    # the kit's layout and Magic's start-up file, for the extracted view
+    gds: str
+    magicrc: str
     osdi: list
     supplies: dict
     corners: dict
@@ -109,6 +112,8 @@ def load_kit(name, kit_dir=None):
             liberty_pattern=data["liberty"],
             spice=existing(data["spice"], f"kit {name} SPICE netlist"),
             lef=existing(data["lef"], f"kit {name} LEF"),
+            gds=str(data["gds"]),
+            magicrc=str(data["magicrc"]),
             osdi=[str(existing(path, f"kit {name} OSDI model")) for path in data["osdi"]],
             supplies=dict(data["supplies"]),
             corners=corners,

@@ -5,11 +5,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import SwbusError
+from .kit import place, subckt_ports
 from .kitlib import Liberty
 
-# a view names the transistor netlist that every stage simulates; `extracted` comes with Magic's netlists
-VIEWS = ("plain",)
+# a view names the transistor netlists that every stage simulates: the kit's schematic, or each
+# cell's layout extracted by Magic into netlists/KIT/CELL.spice
+VIEWS = ("plain", "extracted")
 PLAIN = "plain"
+EXTRACTED = "extracted"
 
 
 @dataclass(frozen=True, eq=False)
@@ -61,10 +64,26 @@ class Target:
     def models(self):
         return self.settings.models
 
-    @property
-    def netlist(self):
-        """The transistor netlist of the view."""
-        return Path(self.kit.spice)
+    def netlist(self, cell):
+        """The transistor netlist of a cell in the view."""
+        if self.view == PLAIN:
+            return Path(self.kit.spice)
+        path = place("netlists") / self.kit.name / f"{cell}.spice"
+        if not path.is_file():
+            raise SwbusError(f"cell {cell} has no extracted netlist {path}; run swbus extract {self.kit.name}")
+        ports = subckt_ports(path).get(cell)
+        if ports != self.kit.ports(cell):
+            raise SwbusError(f"{path}: the ports of {cell} are {ports}, not the schematic's {self.kit.ports(cell)}")
+        return path
+
+    def netlists(self, cells):
+        """The netlist files of some cells in the view, each once, in the order of the cells."""
+        found = []
+        for cell in cells:
+            path = self.netlist(cell)
+            if path not in found:
+                found.append(path)
+        return found
 
     @property
     def supplies(self):

@@ -1,0 +1,58 @@
+* sky130_fd_sc_hd__einvp_2 from the kit's layout (sky130_fd_sc_hd.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
+.subckt sky130_fd_sc_hd__einvp_2 A TE VGND VNB VPB VPWR Z
+X0 Z A a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 Z A a_204_47# VNB sky130_fd_pr__nfet_01v8 as=0.169 ps=1.82 ad=0.08775 pd=0.92 w=0.65 l=0.15
+X2 VGND TE a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15
+X3 VGND TE a_204_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.097 pd=0.975 w=0.65 l=0.15
+X4 VGND TE a_27_47# VNB sky130_fd_pr__nfet_01v8 ad=0.097 pd=0.975 as=0.1092 ps=1.36 w=0.42 l=0.15
+X5 Z A a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.16025 ps=1.325 w=1 l=0.15
+X6 Z A a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.26 ps=2.52 ad=0.135 pd=1.27 w=1 l=0.15
+X7 VPWR TE a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1664 pd=1.8 as=0.1664 ps=1.8 w=0.64 l=0.15
+X8 VPWR a_27_47# a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.2444 ps=2.4 w=0.94 l=0.15
+X9 VPWR a_27_47# a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.16025 ps=1.325 ad=0.1269 pd=1.21 w=0.94 l=0.15
+C0 A TE 0.00493f
+C1 A VGND 0.02276f
+C2 A VNB 0.19895f
+C3 A VPB 0.07437f
+C4 A VPWR 0.01962f
+C5 A Z 0.12269f
+C6 A a_204_47# 0.05299f
+C7 A a_215_309# 0.05783f
+C8 A a_27_47# 0.03667f
+C9 TE VGND 0.04868f
+C10 TE VNB 0.27695f
+C11 TE VPB 0.10743f
+C12 TE VPWR 0.02152f
+C13 TE Z 0.00101f
+C14 TE a_204_47# 0.0212f
+C15 TE a_215_309# 0.00459f
+C16 TE a_27_47# 0.21106f
+C17 VGND VNB 0.38599f
+C18 VGND VPB 0.0069f
+C19 VGND VPWR 0.0621f
+C20 VGND Z 0.01008f
+C21 VGND a_204_47# 0.27332f
+C22 VGND a_215_309# 0.00631f
+C23 VGND a_27_47# 0.12245f
+C24 VNB VPB 0.69336f
+C25 VNB VPWR 0.31664f
+C26 VNB Z 0.01387f
+C27 VNB a_204_47# 0.02739f
+C28 VNB a_215_309# 0.02442f
+C29 VNB a_27_47# 0.14867f
+C30 VPB VPWR 0.07838f
+C31 VPB Z 0.00515f
+C32 VPB a_204_47# 0
+C33 VPB a_215_309# 0.02208f
+C34 VPB a_27_47# 0.09488f
+C35 VPWR Z 0.00985f
+C36 VPWR a_204_47# 0.00358f
+C37 VPWR a_215_309# 0.3359f
+C38 VPWR a_27_47# 0.15671f
+C39 Z a_204_47# 0.05513f
+C40 Z a_215_309# 0.10894f
+C41 Z a_27_47# 0.03619f
+C42 a_204_47# a_215_309# 0.00537f
+C43 a_204_47# a_27_47# 0.11639f
+C44 a_215_309# a_27_47# 0.15018f
+.ends
