@@ -1,6 +1,6 @@
 * swbus path <<case>> <<kind>> <<edge>>
 <<models>>
-.include "<<netlist>>"
+<<netlists>>
 .temp <<temp>>
 <<supplies>>
 <<instances>>

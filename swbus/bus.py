@@ -7,6 +7,7 @@ from . import SwbusError
 from .arcs import latch_pins, literal
 from .kit import ROOT, expand, load_kit, place
 from .kitlib import opened
+from .target import PLAIN, VIEWS
 
 LINES = ("v", "a1", "a2")
 DRIVERS = ("drive", "far1", "far2")
@@ -325,12 +326,16 @@ def net_load(case, cells, library, factor, target):
     return wire + pins
 
 
-def ci_cases(kit):
-    """The cases that CI plays back: every written driver at N = 4 and eta = 1, and the sample driver at N = 3 and 5."""
+def ci_cases(kit, view=PLAIN):
+    """The cases that the paths bench compares in a view: every written driver at N = 4 and eta = 1, and
+    in the plain view the sample driver at N = 3 and 5 as well."""
+    if view not in VIEWS:
+        raise SwbusError(f"kit {kit.name} has no view {view!r} (views: {', '.join(VIEWS)})")
     chosen = []
     for case in kit_cases(kit):
         if case.eta != 1.0 or case.driver in kit.path_misses:
             continue
-        if case.segments == 4 or (case.driver in kit.ci_sample and case.segments in (3, 5)):
+        sample = view == PLAIN and case.driver in kit.ci_sample and case.segments in (3, 5)
+        if case.segments == 4 or sample:
             chosen.append(case)
     return chosen

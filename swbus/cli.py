@@ -4,7 +4,7 @@ import sys
 
 from . import SwbusError
 from .kit import load_kit, place
-from .target import VIEWS, target_of
+from .target import EXTRACTED, VIEWS, target_of
 
 
 def cells_of(kit, args):
@@ -15,7 +15,13 @@ def cells_of(kit, args):
         if unknown:
             raise SwbusError(f"kit {kit.name} describes no cell {', '.join(unknown)}")
         return chosen
-    return list(kit.ci_sample) if args.sample else kit.cells
+    if not args.sample:
+        return kit.cells
+    if getattr(args, "view", None) == EXTRACTED:
+        # CI characterises the extracted view's sample driver alone and takes the latch and the
+        # receiver from their committed cell files, to keep within its time (design review DR-43)
+        return [cell for cell in kit.ci_sample if cell in kit.tristate]
+    return list(kit.ci_sample)
 
 
 def target_from(kit, args):
@@ -29,6 +35,12 @@ def command_characterise(args):
     _, failed = characterise(target_from(kit, args), cells_of(kit, args), refine=args.refine, jobs=args.jobs)
     if failed:
         raise SwbusError(f"{len(failed)} cell(s) have no record: " + "; ".join(failed))
+
+
+def command_extract(args):
+    from .extract import extract
+    kit = load_kit(args.kit)
+    extract(kit, cells_of(kit, args), jobs=args.jobs)
 
 
 def command_liberty(args):
@@ -64,10 +76,11 @@ def cases_of(args):
             cases.append(case)
     if getattr(args, "sample", False):
         cases = [case for case in cases if case.driver in kit.ci_sample]
+    target = target_from(kit, args)
     if getattr(args, "ci", False):
-        chosen = {case.name for case in ci_cases(kit)}
+        chosen = {case.name for case in ci_cases(kit, target.view)}
         cases = [case for case in cases if case.driver in kit.ci_sample or case.name in chosen]
-    return target_from(kit, args), cases
+    return target, cases
 
 
 def command_bus(args):
@@ -116,29 +129,23 @@ def command_sta(args):
 
 
 def command_playback(args):
-    from .bus import bus_cells, case_folder, ci_cases
-    from .playback import KINDS, STEP_SHARE, plan_run, run_plans
+    from .bus import ci_cases
+    from .playback import (play_cases, played_record, read_record, record_differences, record_path,
+                           write_record)
 
     target, cases = cases_of(args)
     kit = target.kit
-    if args.ci:
-        cases = ci_cases(kit)
+    if args.check and args.target.endswith(".toml"):
+        raise SwbusError(f"--check picks the kit's own sample cases, so it takes a kit, not the case file "
+                         f"{args.target}")
+    if args.ci or args.check:
+        cases = ci_cases(kit, target.view)
+    if args.check:
+        cases = [case for case in cases if case.driver in kit.ci_sample]
+        stored = {case.name: read_record(case, target) for case in cases}
     library = library_of(target)
-    timed, cells = {}, {}
-    for case in cases:
-        timing = case_folder(case, target) / "sta.json"
-        if not timing.is_file():
-            raise SwbusError(f"case {case.name} has not been timed at {target.name}; run swbus sta first")
-        timed[case.name] = json.loads(timing.read_text())["factors"]
-        cells[case.name] = bus_cells(target, case, library)
-    # the quiet runs first: their bus delay sets the time step of the other kinds (design review DR-21)
-    edges = [(case, edge) for case in cases for edge in ("rise", "fall")]
-    quiet = run_plans([(plan_run(case, "quiet", edge, timed[case.name],
-                                 timed[case.name]["1"][edge]["bus_delay"] / STEP_SHARE), cells[case.name])
-                       for case, edge in edges], target, args.jobs)
-    others = [(plan_run(case, kind, edge, timed[case.name], done["bus_delay"] / STEP_SHARE), cells[case.name])
-              for (case, edge), done in zip(edges, quiet) for kind in KINDS if kind != "quiet"]
-    rows = quiet + run_plans(others, target, args.jobs)
+    played = play_cases(cases, target, library, args.jobs, fresh=args.check)
+    rows = [result for _, _, result in played]
     summary = target.case_folder(place("build") / "playback") / "playback.csv"
     summary.parent.mkdir(parents=True, exist_ok=True)
     lines = ["case,kind,edge,delay_ns,bus_delay_ns,crossings,step_ps"]
@@ -148,6 +155,19 @@ def command_playback(args):
     for r in rows:
         print(f"{r['case']} {r['kind']} {r['edge']}: {r['delay'] * 1e9:.4f} ns"
               + (" (more than one crossing)" if r["crossings"] > 1 else ""))
+
+    if not args.check:
+        for case in cases:
+            print(f"{case.name}: {write_record(played_record(case, target, played), record_path(case, target))}")
+        return
+    differences = []
+    for case in cases:
+        found = record_differences(played_record(case, target, played), stored[case.name])
+        print(f"{case.name}: " + (f"{len(found)} difference(s) from its record" if found else "as its record"))
+        differences += found
+    if differences:
+        raise SwbusError(f"{len(differences)} difference(s) between the fresh playback and its records: "
+                         + "; ".join(differences))
 
 
 def studied_cases(args):
@@ -160,7 +180,7 @@ def studied_cases(args):
         raise SwbusError(f"--ci picks the kit's own sample case, so it takes a kit, not the case file {args.target}")
     if args.ci:
         # one case a kit fits CI's hour: 9 offsets of a sky130 case take about 10 CPU minutes
-        cases = [case for case in ci_cases(kit) if case.driver in kit.ci_sample and case.segments == 4]
+        cases = [case for case in ci_cases(kit, target.view) if case.driver in kit.ci_sample and case.segments == 4]
     return target, cases
 
 
@@ -203,6 +223,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="swbus")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    step = commands.add_parser("extract", help="extract each cell's layout with Magic into netlists/")
+    step.add_argument("kit")
+    step.add_argument("--cells")
+    step.add_argument("--jobs", type=int)
+    step.set_defaults(run=command_extract, sample=False)
+
     step = commands.add_parser("characterise", help="simulate the cells of a kit and write their records")
     step.add_argument("kit")
     corner_and_view(step)
@@ -239,7 +265,9 @@ def main(argv=None):
     step.add_argument("target", help="a kit, or a case file (.toml)")
     corner_and_view(step)
     step.add_argument("--sample", action="store_true", help="only the cases of the kit's ci_sample driver")
-    step.add_argument("--ci", action="store_true", help="only the cases that CI plays back")
+    step.add_argument("--ci", action="store_true", help="only the cases that the paths bench compares")
+    step.add_argument("--check", action="store_true",
+                      help="play the ci_sample driver's compared cases back afresh and hold them to their records")
     step.add_argument("--jobs", type=int)
     step.set_defaults(run=command_playback)
 

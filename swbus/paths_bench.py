@@ -1,5 +1,4 @@
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
@@ -7,12 +6,11 @@ from pathlib import Path
 from . import SwbusError
 from .bus import CLOCK_TRANSITION, bus_cells, case_folder, ci_cases
 from .disable_bench import environment
-from .kit import load_kit, place
+from .kit import load_kit
 from .kitlib import Liberty
-from .playback import KINDS, included_files, sha256
+from .playback import KINDS, check_record, included_files, local, read_record, sha256
 from .sta import time_case
 from .target import PLAIN, VIEWS, Target
-
 
 
 def header_files(header):
@@ -30,51 +28,39 @@ def subcircuit(text, cell):
     return " ".join(match.group(0).split())
 
 
-def check_provenance(result, header, netlist, cells):
-    """The playback used models that the sign-off's header names, unchanged, and the sign-off's cells."""
+def check_provenance(record, header, netlist, cells):
+    """The record's playback used models that the sign-off's header names, unchanged, its temperature,
+    and the sign-off's subcircuit of every cell."""
+    name = record["case"]
     named = header_files(header)
-    for model in result["provenance"]["models"]:
-        path = str(Path(model["path"]).resolve())
+    for model in record["models"]:
+        path = str(local(model["path"]).resolve())
         if path not in named and model["wrapper"]:
             # a .lib section wrapper that the sign-off's header resolved into the files it includes,
             # each of which is checked here in its own right
             continue
         if path not in named:
-            raise SwbusError(f"{result['case']} {result['kind']} {result['edge']}: the playback used model file "
-                             f"{model['path']}, which the sign-off's header does not name")
+            raise SwbusError(f"{name}: the playback used model file {model['path']}, which the sign-off's header "
+                             f"does not name")
         if sha256(named[path]) != model["sha256"]:
-            raise SwbusError(f"{result['case']} {result['kind']} {result['edge']}: model file {model['path']} "
-                             f"has changed since the playback")
+            raise SwbusError(f"{name}: model file {model['path']} has changed since the playback")
     header_text = Path(header).read_text()
     temperature = re.search(r"^\.temp\s+(\S+)", header_text, re.M | re.I)
-    if temperature is None or float(temperature.group(1)) != float(result["provenance"]["temp"]):
-        raise SwbusError(f"{result['case']} {result['kind']} {result['edge']}: the playback ran at "
-                         f"{result['provenance']['temp']} C and the sign-off's header at "
+    if temperature is None or float(temperature.group(1)) != float(record["temp"]):
+        raise SwbusError(f"{name}: the playback ran at {record['temp']} C and the sign-off's header at "
                          f"{temperature.group(1) if temperature else 'no temperature'}")
-    played = Path(result["provenance"]["netlist"]["path"])
-    if sha256(played) != result["provenance"]["netlist"]["sha256"]:
-        raise SwbusError(f"{result['case']}: netlist {played} has changed since the playback")
+    played = [local(entry["path"]).read_text() for entry in record["netlists"]]
     signed = Path(netlist).read_text()
     for cell in cells:
-        mine, theirs = subcircuit(played.read_text(), cell), subcircuit(signed, cell)
+        mine = next((found for found in (subcircuit(text, cell) for text in played) if found), None)
+        theirs = subcircuit(signed, cell)
         if mine is None or theirs is None or mine != theirs:
-            raise SwbusError(f"{result['case']}: cell {cell} of the playback differs from the sign-off's netlist")
+            raise SwbusError(f"{name}: cell {cell} of the playback differs from the sign-off's netlist")
 
 
-def playback_results(case, target):
-    """The cached playback of each kind and edge of a case of a target; one of each must exist."""
-    folder = target.case_folder(place("build") / "playback") / case.name
-    found = {}
-    for path in sorted(folder.glob("*/result.json")):
-        result = json.loads(path.read_text())
-        key = (result["kind"], result["edge"])
-        if key in found:
-            raise SwbusError(f"{folder} holds two playbacks of {key[0]} {key[1]}; run swbus playback afresh")
-        found[key] = result
-    missing = [f"{kind} {edge}" for kind in KINDS for edge in ("rise", "fall") if (kind, edge) not in found]
-    if missing:
-        raise SwbusError(f"case {case.name} has no playback of {', '.join(missing)}")
-    return found
+def record_runs(record):
+    """The delay and crossing count of each kind and edge of a record, by (kind, edge)."""
+    return {(kind, edge): record["runs"][kind][edge] for kind in KINDS for edge in ("rise", "fall")}
 
 
 def error_pct(sta, spice):
@@ -113,14 +99,14 @@ def compare(kit_name, liberty, report=print, view=PLAIN):
     target = Target(kit, settings["SIGNOFF_CORNER"], view)
     liberty = Liberty(liberty)
     rows = {}
-    for case in ci_cases(kit):
+    for case in ci_cases(kit, view):
         cells = bus_cells(target, case, liberty)
-        found = playback_results(case, target)
-        used = {cells.latch, cells.driver, cells.receiver}
-        for result in found.values():
-            check_provenance(result, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], used)
+        record = read_record(case, target)
+        check_record(record, case, cells, target)
+        check_provenance(record, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
+                         {cells.latch, cells.driver, cells.receiver})
         timed = time_case(case_folder(case, target), liberty, cells, sorted(set(KINDS.values())), CLOCK_TRANSITION)
-        for kind, errors in case_errors(case.name, timed, found, report).items():
+        for kind, errors in case_errors(case.name, timed, record_runs(record), report).items():
             rows[figure(case.name, kind)] = max(abs(value) for value in errors.values())
     if not rows:
         raise SwbusError(f"kit {kit_name} has no case to compare")

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import math
+import os
 import re
 import shutil
 from dataclasses import dataclass, field
@@ -9,7 +10,7 @@ from pathlib import Path
 from . import SwbusError
 from .arcs import PREPARE_EDGE, STORE_FROM, STORE_TO, literal
 from .bus import CLOCK_TRANSITION, LINES, PORT_LOAD, case_folder, ports
-from .kit import expand, place
+from .kit import ROOT, expand, place
 from .jobs import run_all
 from .spice import Run, pwl, render, spice_number
 
@@ -224,6 +225,15 @@ def victim_levels(edge, cells, target):
     return (1 if q_edge == "rise" else 0), bus_edge, q_edge
 
 
+def deck_cells(plan, netlist):
+    """The cells of the instances on the lines that a plan plays back, each once, in netlist order."""
+    found = []
+    for cell, name, _ in netlist.instances:
+        if line_of(name) in plan.lines and cell not in found:
+            found.append(cell)
+    return found
+
+
 def instance_lines(plan, netlist, nets, target, where):
     """The subcircuit instances of the lines that a plan plays back, each port on its SPEF pin node."""
     pin_nodes = {pin for net in nets.values() for pin in net.pins}
@@ -298,13 +308,14 @@ def source_lines(plan, cells, target, new):
 
 
 def deck(plan, cells, target):
-    """The playback deck of a plan from the case's path.v and bus.spef, with the target's netlist,
-    models, supplies and header."""
+    """The playback deck of a plan from the case's path.v and bus.spef, with the target's models,
+    supplies and header; returns the deck, the victim's new Q and the netlist files that it includes."""
     header = target.header
     folder = case_folder(plan.case, target)
     netlist = read_verilog(folder / "path.v")
     nets = read_spef(folder / "bus.spef")
     vdd = target.vdd
+    netlists = target.netlists(deck_cells(plan, netlist))
 
     new, bus_edge, q_edge = victim_levels(plan.edge, cells, target)
     lines = instance_lines(plan, netlist, nets, target, folder / "path.v")
@@ -317,7 +328,8 @@ def deck(plan, cells, target):
     threshold = header.threshold
     values = {
         "case": plan.case.name, "kind": plan.kind, "edge": plan.edge,
-        "models": "\n".join(target.models), "netlist": target.netlist, "temp": spice_number(target.temp),
+        "models": "\n".join(target.models), "temp": spice_number(target.temp),
+        "netlists": "\n".join(f'.include "{path}"' for path in netlists),
         "supplies": "", "instances": "\n".join(lines), "parasitics": "\n".join(parasitics),
         "sources": "\n".join(sources), "loads": "\n".join(loads),
         "q": "q_v", "out": node(victim["out"]), "gate": node(victim["gate"]),
@@ -340,7 +352,7 @@ def deck(plan, cells, target):
     if plan.slope:
         values["extra"] += "\n" + slope_measure(values["receiver_in"], values["half"], bus_edge)
     row = {"max_step": spice_number(plan.step), "stop": spice_number(plan.stop)}
-    return render("path.sp", values, [row]), new
+    return render("path.sp", values, [row]), new, netlists
 
 
 DATA_MOVE = 1000e-12
@@ -365,14 +377,15 @@ STOP_MARGIN = 1e-9
 CROSSING_GAP = 1e-12
 
 
-def provenance(target):
-    """The files that a playback deck includes, with their hashes, and its temperature and supply."""
+def provenance(target, netlists):
+    """The files that a playback deck includes (models, the cell netlists and the OSDI files), with their
+    hashes, and its temperature and supply."""
     kit, models = target.kit, target.models
-    files = model_files(models) + [target.netlist] + [Path(p) for p in kit.osdi]
+    files = model_files(models) + list(netlists) + [Path(p) for p in kit.osdi]
     wrapped = set(wrappers(models))
     return {"models": [{"path": str(path), "sha256": sha256(path), "wrapper": path in wrapped}
                        for path in model_files(models)],
-            "netlist": {"path": str(target.netlist), "sha256": sha256(target.netlist)},
+            "netlists": [{"path": str(path), "sha256": sha256(path)} for path in netlists],
             "osdi": [{"path": str(p), "sha256": sha256(p)} for p in kit.osdi],
             "temp": target.temp, "vdd": target.vdd, "digest": hashlib.sha256(
                 "".join(sha256(path) for path in files).encode()).hexdigest()}
@@ -390,17 +403,18 @@ def plan_run(case, kind, edge, timed, step):
 
 def cached_run(plan, cells, target):
     """The deck of a plan and its cache folder, named by the hash of the deck and of every file it includes."""
-    text, new = deck(plan, cells, target)
-    origin = provenance(target)
+    text, new, netlists = deck(plan, cells, target)
+    origin = provenance(target, netlists)
     digest = hashlib.sha256((text + origin["digest"]).encode()).hexdigest()[:16]
     case_dir = target.case_folder(place("build") / "playback") / plan.case.name
     folder = (case_dir / plan.group if plan.group else case_dir) / f"{plan.kind}-{plan.edge}-{digest}"
     return folder, text, new, origin
 
 
-def run_plans(items, target, jobs=None):
+def run_plans(items, target, jobs=None, fresh=False):
     """Simulate plans, one ngspice process a worker, each taken from the cache when its deck and every
-    file it includes are unchanged. `items` holds (plan, cells) pairs; results come in their order."""
+    file it includes are unchanged, unless `fresh` asks for every plan to be simulated again. `items`
+    holds (plan, cells) pairs; results come in their order."""
     prepared = []
     for plan, cells in items:
         folder, text, new, origin = cached_run(plan, cells, target)
@@ -410,7 +424,11 @@ def run_plans(items, target, jobs=None):
         if plan.slope:
             measures += ("slope",)
         prepared.append((plan, folder, new, origin, Run(folder, text, 1, measures, tuple(target.kit.osdi))))
-    asked = [entry for entry in prepared if not (entry[1] / "result.json").is_file()]
+    asked = [entry for entry in prepared if fresh or not (entry[1] / "result.json").is_file()]
+    for entry in asked:
+        # ngspice would otherwise take the finished log of the same deck
+        if fresh and entry[1].exists():
+            shutil.rmtree(entry[1])
     values = dict(zip((id(entry) for entry in asked), run_all([entry[4] for entry in asked], jobs)))
     results = []
     for entry in prepared:
@@ -469,3 +487,264 @@ def finish(plan, folder, value, new, origin, target):
         result["bus_slope"] = slope
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+EDGES = ("rise", "fall")
+
+
+def timing(case, target):
+    """OpenSTA's delays of a case as swbus sta wrote them to the case folder."""
+    path = case_folder(case, target) / "sta.json"
+    if not path.is_file():
+        raise SwbusError(f"case {case.name} has not been timed at {target.name}; run swbus sta first")
+    try:
+        return json.loads(path.read_text())["factors"]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise SwbusError(f"{path} is garbled ({error})") from None
+
+
+def quiet_plan(case, edge, timed):
+    return plan_run(case, "quiet", edge, timed, timed["1"][edge]["bus_delay"] / STEP_SHARE)
+
+
+def coupled_plan(case, kind, edge, timed, quiet_bus_delay):
+    """A timed run of another kind, its step taken from the quiet playback's bus delay (design review DR-21)."""
+    return plan_run(case, kind, edge, timed, quiet_bus_delay / STEP_SHARE)
+
+
+def play_cases(cases, target, library, jobs=None, fresh=False):
+    """Every kind and edge of some cases, the quiet runs first; (plan, cells, result) of each run."""
+    from .bus import bus_cells
+
+    timed, cells = {}, {}
+    for case in cases:
+        timed[case.name] = timing(case, target)
+        cells[case.name] = bus_cells(target, case, library)
+    edges = [(case, edge) for case in cases for edge in EDGES]
+    quiet = [(quiet_plan(case, edge, timed[case.name]), cells[case.name]) for case, edge in edges]
+    quiet_results = run_plans(quiet, target, jobs, fresh)
+    others = [(coupled_plan(case, kind, edge, timed[case.name], done["bus_delay"]), cells[case.name])
+              for (case, edge), done in zip(edges, quiet_results) for kind in KINDS if kind != "quiet"]
+    results = quiet_results + run_plans(others, target, jobs, fresh)
+    return [(plan, case_cells, result) for (plan, case_cells), result in zip(quiet + others, results)]
+
+
+# records: playback/KIT/VIEW/CORNER/CASE.json, committed like a Liberty
+
+RECORD_DIGITS = 7
+HEX = re.compile(r"^[0-9a-f]{64}$")
+
+
+def record_number(value):
+    """A time or level as a record writes it: the 7 significant digits that ngspice prints its measures with."""
+    return float(f"{value:.{RECORD_DIGITS}g}")
+
+
+def portable(path):
+    """A file's path as a record names it: $PDK_ROOT/... for a kit file, relative for a file of the project."""
+    path = Path(path)
+    pdk = os.environ.get("PDK_ROOT")
+    bases = [(Path(pdk), "$PDK_ROOT"), (Path(pdk).resolve(), "$PDK_ROOT")] if pdk else []
+    for base, name in bases + [(ROOT, None)]:
+        if path.is_relative_to(base):
+            relative = path.relative_to(base).as_posix()
+            return f"{name}/{relative}" if name else relative
+    return str(path)
+
+
+def local(text):
+    """The file that a record's path names on this machine."""
+    if text.startswith("$"):
+        return Path(expand(text))
+    path = Path(text)
+    return path if path.is_absolute() else ROOT / path
+
+
+def portable_text(text):
+    """Deck text with the project root and PDK_ROOT as placeholders, so its hash holds in any clone."""
+    swaps = [(str(ROOT), "$SWBUS_ROOT")]
+    pdk = os.environ.get("PDK_ROOT", "").rstrip("/")
+    if pdk:
+        swaps.append((pdk, "$PDK_ROOT"))
+    for old, new in sorted(swaps, key=lambda swap: -len(swap[0])):
+        text = text.replace(old, new)
+    return text
+
+
+def deck_digest(plan, cells, target):
+    """The hash of a plan's deck as a record holds it, with its netlist files."""
+    text, _, netlists = deck(plan, cells, target)
+    return hashlib.sha256(portable_text(text).encode()).hexdigest(), netlists
+
+
+def record_path(case, target):
+    return place("playback") / target.kit.name / target.view / target.corner / f"{case.name}.json"
+
+
+def record_files(origin):
+    """The model, netlist and OSDI files of a provenance, each with its portable path and hash."""
+    return {"models": [{"path": portable(entry["path"]), "sha256": entry["sha256"], "wrapper": entry["wrapper"]}
+                       for entry in origin["models"]],
+            "netlists": [{"path": portable(entry["path"]), "sha256": entry["sha256"]} for entry in origin["netlists"]],
+            "osdi": [{"path": portable(entry["path"]), "sha256": entry["sha256"]} for entry in origin["osdi"]]}
+
+
+def build_record(case, target, files, runs):
+    """A case's record from its files (record_files) and, by (kind, edge), each run's deck hash and result."""
+    record = {"case": case.name, "kit": target.kit.name, "view": target.view, "corner": target.corner,
+              "temp": record_number(target.temp), "vdd": record_number(target.vdd), **files, "runs": {}}
+    for (kind, edge), (digest, result) in sorted(runs.items()):
+        record["runs"].setdefault(kind, {})[edge] = {
+            "deck_sha256": digest, "delay": record_number(result["delay"]), "first": record_number(result["first"]),
+            "crossings": int(result["crossings"]), "bus_delay": record_number(result["bus_delay"]),
+            "stages": {name: record_number(result["stages"][name]) for name in STAGES}}
+    return record
+
+
+def played_record(case, target, played):
+    """The record of a case from the (plan, cells, result) of each of its runs."""
+    runs, netlists = {}, []
+    for plan, cells, result in played:
+        if plan.case.name != case.name:
+            continue
+        digest, files = deck_digest(plan, cells, target)
+        runs[(plan.kind, plan.edge)] = (digest, result)
+        netlists += [path for path in files if path not in netlists]
+    missing = [f"{kind} {edge}" for kind in KINDS for edge in EDGES if (kind, edge) not in runs]
+    if missing:
+        raise SwbusError(f"case {case.name} has no playback of {', '.join(missing)}")
+    return build_record(case, target, record_files(provenance(target, netlists)), runs)
+
+
+def record_text(record):
+    return json.dumps(record, indent=1, sort_keys=True) + "\n"
+
+
+def write_record(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(record_text(record))
+    return path
+
+
+def checked_field(data, key, kind, where):
+    """One field of a record, present and of its kind; a missing or garbled field fails with its place."""
+    if not isinstance(data, dict) or key not in data:
+        raise SwbusError(f"{where} lacks {key}")
+    value = data[key]
+    if kind == "number":
+        good = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    elif kind == "hash":
+        good = isinstance(value, str) and HEX.match(value) is not None
+    elif kind == "files":
+        # sky130 needs no OSDI file
+        good = isinstance(value, list) and (bool(value) or key == "osdi")
+    elif kind == "flag":
+        good = isinstance(value, bool)
+    else:
+        good = isinstance(value, kind) and not isinstance(value, bool)
+    if not good:
+        raise SwbusError(f"{where}: {key} is {value!r}")
+    return value
+
+
+def check_record_fields(record, where):
+    for key in ("case", "kit", "view", "corner"):
+        checked_field(record, key, str, where)
+    for key in ("temp", "vdd"):
+        checked_field(record, key, "number", where)
+    for group in ("models", "netlists", "osdi"):
+        for number, entry in enumerate(checked_field(record, group, "files", where)):
+            place_in = f"{where} {group}[{number}]"
+            checked_field(entry, "path", str, place_in)
+            checked_field(entry, "sha256", "hash", place_in)
+            if group == "models":
+                checked_field(entry, "wrapper", "flag", place_in)
+    runs = checked_field(record, "runs", dict, where)
+    for kind in KINDS:
+        for edge in EDGES:
+            run = checked_field(checked_field(runs, kind, dict, f"{where} runs"), edge, dict, f"{where} runs.{kind}")
+            at = f"{where} runs.{kind}.{edge}"
+            checked_field(run, "deck_sha256", "hash", at)
+            for key in ("delay", "first", "bus_delay"):
+                if checked_field(run, key, "number", at) <= 0:
+                    raise SwbusError(f"{at}: {key} is {run[key]!r}, not a positive time")
+            if checked_field(run, "crossings", int, at) not in (1, 2):
+                raise SwbusError(f"{at}: crossings is {run['crossings']!r}")
+            stages = checked_field(run, "stages", dict, at)
+            for name in STAGES:
+                checked_field(stages, name, "number", f"{at}.stages")
+
+
+def read_record(case, target):
+    """The committed record of a case of a target, every field present and of its kind."""
+    path = record_path(case, target)
+    if not path.is_file():
+        raise SwbusError(f"case {case.name} has no playback record {path}; run swbus playback {target.command}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SwbusError(f"case {case.name}: record {path} is garbled ({error})") from None
+    where = f"case {case.name}: record {path}"
+    if not isinstance(record, dict):
+        raise SwbusError(f"{where} is no table")
+    check_record_fields(record, where)
+    asked = {"case": case.name, "kit": target.kit.name, "view": target.view, "corner": target.corner}
+    for key, value in asked.items():
+        if record[key] != value:
+            raise SwbusError(f"{where} is of {key} {record[key]}, not {value}")
+    return record
+
+
+def check_record(record, case, cells, target):
+    """A record holds for what swbus playback would run now: the hash of each run's deck, rebuilt from the
+    case folder and OpenSTA's delays with the opposite step from the record's quiet bus delay, and the path
+    and hash of every model, netlist and OSDI file. The first difference fails with the case named."""
+    timed = timing(case, target)
+    digests, netlists = {}, []
+    for edge in EDGES:
+        quiet_delay = record["runs"]["quiet"][edge]["bus_delay"]
+        plans = [quiet_plan(case, edge, timed)] + [coupled_plan(case, kind, edge, timed, quiet_delay)
+                                                   for kind in KINDS if kind != "quiet"]
+        for plan in plans:
+            digests[(plan.kind, edge)], found = deck_digest(plan, cells, target)
+            netlists += [path for path in found if path not in netlists]
+    files = record_files(provenance(target, netlists))
+    for group in ("models", "netlists", "osdi"):
+        mine = [entry["path"] for entry in record[group]]
+        now = [entry["path"] for entry in files[group]]
+        if mine != now:
+            raise SwbusError(f"case {case.name}: its record's {group} files ({', '.join(mine) or 'none'}) are not "
+                             f"those that the deck reads now ({', '.join(now) or 'none'})")
+        for entry, current in zip(record[group], files[group]):
+            if entry["sha256"] != current["sha256"]:
+                raise SwbusError(f"case {case.name}: {group} file {entry['path']} has changed since the playback "
+                                 f"of its record")
+    for (kind, edge), digest in digests.items():
+        if digest != record["runs"][kind][edge]["deck_sha256"]:
+            raise SwbusError(f"case {case.name} {kind} {edge}: the deck that swbus playback would run now differs "
+                             f"from the one that its record played back; run swbus playback {target.command} afresh")
+
+
+def record_differences(fresh, stored):
+    """Where a record of a fresh playback differs from the committed one, each named by case, kind and edge."""
+    name = stored["case"]
+    found = []
+    for key in ("temp", "vdd"):
+        if fresh[key] != stored[key]:
+            found.append(f"{name}: {key} {fresh[key]!r} afresh, {stored[key]!r} in its record")
+    for group in ("models", "netlists", "osdi"):
+        mine = {entry["path"]: entry["sha256"] for entry in fresh[group]}
+        theirs = {entry["path"]: entry["sha256"] for entry in stored[group]}
+        for path in sorted(set(mine) | set(theirs)):
+            if mine.get(path) != theirs.get(path):
+                found.append(f"{name}: {group} file {path} differs from its record")
+    for kind in KINDS:
+        for edge in EDGES:
+            mine, theirs = fresh["runs"][kind][edge], stored["runs"][kind][edge]
+            pairs = [(key, mine[key], theirs[key]) for key in ("deck_sha256", "delay", "first", "crossings",
+                                                                "bus_delay")]
+            pairs += [(f"{stage} stage", mine["stages"][stage], theirs["stages"][stage]) for stage in STAGES]
+            found += [f"{name} {kind} {edge}: {key} {now!r} afresh, {then!r} in its record"
+                      for key, now, then in pairs if now != then]
+    return found

@@ -26,8 +26,9 @@ def crossing_deck(tmp_path, out_points, drive="pwl(0 1.8 1.3n 1.8 1.5n 0)"):
                f"vdrive drive_v_z 0 {drive}",
                "vrecv receive_v_a 0 pwl(0 1.8 1.4n 1.8 1.6n 0)",
                "vout out_v 0 pwl(" + " ".join(f"{t}n {v}" for t, v in out_points) + ")"]
-    values = {"case": "made-up", "kind": "quiet", "edge": "rise", "models": "", "netlist": empty, "temp": "25",
-              "supplies": "", "instances": "", "parasitics": "", "sources": "\n".join(sources),
+    values = {"case": "made-up", "kind": "quiet", "edge": "rise", "models": "",
+              "netlists": f'.include "{empty}"', "temp": "25", "supplies": "", "instances": "", "parasitics": "",
+              "sources": "\n".join(sources),
               "loads": "rload out_v 0 1meg", "q": "q_v", "out": "out_v", "gate": "gate_v", "launch": "0.9n",
               "gate_level": "0.9", "out_level": "0.9", "out_direction": "rise", "driver_in": "q_v",
               "driver_out": "drive_v_z", "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall", "bus_direction": "fall",
@@ -181,42 +182,48 @@ def test_the_cache_serves_the_same_deck_and_runs_a_changed_one_again(build, tmp_
     assert playback.cached_run(plan, cells, target)[0] not in (folder, changed_model)
 
 
+def files_record(plan, cells, target):
+    """A record of a plan's case with the files of its deck and no run."""
+    from swbus.playback import build_record, provenance, record_files
+
+    netlists = target.netlists([cells.latch, cells.driver, cells.receiver])
+    return build_record(plan.case, target, record_files(provenance(target, netlists)), {})
+
+
 def test_the_bench_fails_on_a_changed_model_file_and_on_another_temperature(build, tmp_path, monkeypatch):
     from swbus.paths_bench import check_provenance
-    from swbus.playback import provenance
 
     plan, cells, target, copies, _ = sg13g2_plan(tmp_path, monkeypatch)
     kit = target.kit
-    result = {"case": plan.case.name, "kind": "quiet", "edge": "rise", "provenance": provenance(target)}
+    record = files_record(plan, cells, target)
     signoff_header = tmp_path / "header.spice"
     signoff_header.write_text(f"* typ\n.lib {copies / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n")
     used = {cells.latch, cells.driver, cells.receiver}
-    check_provenance(result, signoff_header, kit.spice, used)
+    check_provenance(record, signoff_header, kit.spice, used)
 
     nested = copies / "sg13g2_moslv_mod.lib"
     original = nested.read_text()
     nested.write_text(original + "\n* changed\n")
     with pytest.raises(SwbusError, match="sg13g2_moslv_mod.lib has changed since the playback"):
-        check_provenance(result, signoff_header, kit.spice, used)
+        check_provenance(record, signoff_header, kit.spice, used)
     nested.write_text(original)
-    check_provenance(result, signoff_header, kit.spice, used)
+    check_provenance(record, signoff_header, kit.spice, used)
 
     signoff_header.write_text(signoff_header.read_text().replace(".temp 25", ".temp 27"))
     with pytest.raises(SwbusError, match="ran at 25"):
-        check_provenance(result, signoff_header, kit.spice, used)
+        check_provenance(record, signoff_header, kit.spice, used)
 
 
 def test_the_bench_fails_on_a_model_file_that_the_header_does_not_name(build, tmp_path, monkeypatch):
     from swbus.paths_bench import check_provenance
-    from swbus.playback import provenance
 
     plan, cells, target, copies, _ = sg13g2_plan(tmp_path, monkeypatch)
     kit = target.kit
-    result = {"case": plan.case.name, "kind": "quiet", "edge": "rise", "provenance": provenance(target)}
+    record = files_record(plan, cells, target)
     signoff_header = tmp_path / "header.spice"
     signoff_header.write_text(f"* typ\n.include {copies / 'sg13g2_moslv_parm.lib'}\n.temp 25\n")
     with pytest.raises(SwbusError, match="sg13g2_moslv_mod.lib, which the sign-off's header does not name"):
-        check_provenance(result, signoff_header, kit.spice, {cells.driver})
+        check_provenance(record, signoff_header, kit.spice, {cells.driver})
 
 
 def test_half_the_time_step_agrees_within_half_a_percent(tools, build):

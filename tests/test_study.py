@@ -21,8 +21,9 @@ def offset_deck(tmp_path, aggressor_points):
                "vout out_v 0 pwl(0 0 2.6n 0 2.8n 1.8)"]
     extra = ("meas tran victim_at when v(q_v)=0.9 fall=1 td=0.9n\n"
              "meas tran aggressor_at when v(q_a1)=0.9 rise=1 td=0.5n")
-    values = {"case": "made-up", "kind": "opposite00of09", "edge": "rise", "models": "", "netlist": empty,
-              "temp": "25", "supplies": "", "instances": "", "parasitics": "", "sources": "\n".join(sources),
+    values = {"case": "made-up", "kind": "opposite00of09", "edge": "rise", "models": "",
+              "netlists": f'.include "{empty}"', "temp": "25", "supplies": "", "instances": "", "parasitics": "",
+              "sources": "\n".join(sources),
               "loads": "rload out_v 0 1meg", "q": "q_v", "out": "out_v", "gate": "gate_v", "launch": "0.9n",
               "gate_level": "0.9", "out_level": "0.9", "out_direction": "rise", "driver_in": "q_v",
               "driver_out": "drive_v_z", "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall",
@@ -333,8 +334,9 @@ def test_slope_at_the_last_half_swing_crossing(tools, tmp_path, ramps, expected)
     sources = ["vgate gate_v 0 pwl(0 0 1n 0 1.1n 1.8)", "vq q_v 0 pwl(0 1.8 1.9n 1.8 2.1n 0)",
                "vdrive drive_v_z 0 pwl(0 1.8 2.2n 1.8 2.4n 0)", f"vrecv receive_v_a 0 pwl({ramps})",
                "vout out_v 0 pwl(0 0 2.6n 0 2.8n 1.8)"]
-    values = {"case": "made-up", "kind": "held0", "edge": "rise", "models": "", "netlist": empty,
-              "temp": "25", "supplies": "", "instances": "", "parasitics": "", "sources": "\n".join(sources),
+    values = {"case": "made-up", "kind": "held0", "edge": "rise", "models": "",
+              "netlists": f'.include "{empty}"', "temp": "25", "supplies": "", "instances": "", "parasitics": "",
+              "sources": "\n".join(sources),
               "loads": "rload out_v 0 1meg", "q": "q_v", "out": "out_v", "gate": "gate_v", "launch": "0.9n",
               "gate_level": "0.9", "out_level": "0.9", "out_direction": "rise", "driver_in": "q_v",
               "driver_out": "drive_v_z", "receiver_in": "receive_v_a", "half": "0.9", "q_direction": "fall",
