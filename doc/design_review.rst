@@ -634,3 +634,71 @@ continue the table above.
        ``sta.json`` fails by name.
      - ``tests/test_study.py`` (the 160 µm case file, and a case that ``swbus bus`` has not built,
        each fail with a ``swbus study:`` message and make no run folder)
+
+Review of the second release's plan
+-----------------------------------
+
+The plan of the second release (extracted netlists, the hdll twins and the slow and fast corners)
+was worked through with failing cases before it was built. These are the findings that the
+extracted view answers. DR-33 to DR-35, DR-41, DR-42 and DR-45 belong to the hdll kit and the
+corners and are entered with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-31
+     - Magic numbers and orders the coupling capacitors differently on every run: four
+       extractions of sg13g2_ebufn_2 gave four files, equal once sorted. A committed netlist would
+       never pass ``[[rebuilt]]``, and every extraction would change the netlist's hash and stale
+       every playback record.
+     - high
+     - ``swbus extract`` writes a canonical netlist: the schematic's ports in order, the
+       transistors sorted with their diffusions in name order, each capacitor's node pair sorted,
+       the capacitors sorted and renumbered.
+     - ``tests/test_extract.py`` (two extractions of sg13g2_ebufn_2 are byte-equal; a shuffled
+       netlist gives the same text); ``[[rebuilt]]`` on ``netlists/`` in CI
+   * - DR-32
+     - Six configurations at three corners: 18 configuration-corners of a sign-off at 4.5 CPU
+       minutes, the sample characterisation of three kits in two views, playback and the study
+       came to 151 CPU minutes, 76 wall minutes on 2 cores, against the 60-minute limit.
+     - high
+     - The plain view stays at the typical corner and the extracted view carries the corners. CI
+       characterises each kit's sample driver and receiver afresh (the latch from its committed
+       cell file), plays back the sample driver's cases against committed records and reads every
+       other compared case from its record, and plants the faults in the plain configurations.
+     - @@CI@@
+   * - DR-40
+     - sg13g2 extracted at 10.13% against the 10% bound (plain 5.99%), every cell slower than the
+       kit; sky130hd extracted at 9.06%, ebufn_1 at 17.1%. The kit's sg13g2 tables appear to lack
+       layout parasitics.
+     - high
+     - The bound stays. An extracted corner that misses, once its cause is found and the
+       project's own part fixed, is left out whole and listed with its median and cause; its
+       configuration is not run. A median is never brought under its bound by leaving cells out.
+     - the reference check of each extracted configuration (sky130hd 9.11%, sg13g2 8.84%, so
+       neither is left out); the cause by cell and load in the method's kit medians of the
+       extracted view
+   * - DR-43
+     - The CI plan priced every configuration-corner at sky130hd's 4.5 CPU minutes, but sg13g2
+       took 373 s on 2 cores, 360 s of it benches. The plan came to 63 to 71 minutes.
+     - high
+     - The CI table is restated from a measured run on 2 cores in the method, with the tests on
+       both cores (pytest-xdist) as the first lever and committed playback records as the second.
+     - @@CI@@
+   * - DR-44
+     - Leaving out one cell above the median for an arc miss (sg13g2_dlhq_1 at +20%) lowers the
+       written library's median under 10% and hides DR-40; leaving out one below it (sky130hd
+       dlxtp_1 at 6.7%) can trigger DR-40 for an unrelated miss.
+     - medium
+     - Whether a kit misses is decided on the reference check over every characterised cell, cells
+       left out for their own misses included, and ``reports/characterisation.md`` gives that
+       median beside the written library's.
+     - ``reports/characterisation.md`` (both medians of each extracted run; with no cell left out
+       they are equal); ``tests/test_report.py`` (a library that lacks a cell of the run gives
+       its own median beside the sign-off's)

@@ -26,6 +26,96 @@ library stops on that corner's missing file, never falling back to another corne
 (``tests/test_target.py``). A Liberty file is read once by each command, its header and each cell
 group parsed the first time they are asked for, and handed down.
 
+Extracted netlists
+------------------
+
+The ``extracted`` view simulates each cell's layout as Magic extracts it from the kit's GDS, with
+its capacitances and without resistance. ``swbus extract KIT [--cells ...]`` runs Magic in batch
+(``magic -dnull -noconsole -rcfile`` with the kit's own magicrc, both named in the kit
+description) on ``magic/extract.tcl``, two processes a cell in a run folder of its own under
+``build/extract/KIT/CELL``. The first reads the GDS with ``gds readonly true``, loads the cell and
+writes its ``.ext`` file; the second runs ``ext2spice`` on that file alone, with ``cthresh 0``,
+no hierarchy and the top cell as a subcircuit. The second step loads no layout, because the
+magicrc's search path would find the kit's own ``.mag`` view of the cell. One cell takes 4 to 6 s
+on sky130hd, most of it reading the GDS, and 1.3 to 2.4 s on sg13g2.
+
+Magic writes the ports in its own order (sky130_fd_sc_hd__ebufn_1: ``VNB VPB VPWR VGND Z TE_B A``
+against the schematic's ``A TE_B VGND VNB VPB VPWR Z``) and numbers and orders its capacitors
+differently from run to run (design review DR-31). The written netlist
+``netlists/KIT/CELL.spice`` is therefore canonical: the schematic's port order, the transistors
+sorted by model, gate and diffusions with the diffusions of each in name order (their areas and
+perimeters exchanged with them), each capacitor's node pair sorted, the capacitors sorted and
+renumbered, and a title line that names the generator. Two extractions of a cell give the same
+bytes (``tests/test_extract.py``), and CI extracts every cell again into ``build/netlists`` and
+holds it to the committed file by ``[[rebuilt]]``.
+
+Before a netlist is written its transistors are compared with the schematic's. Transistors of one
+model and length on the same gate, bulk and pair of diffusions are merged, with their fingers
+(``ng`` times ``m`` in the schematic, one a device in the extraction, since Magic writes each
+sg13g2 finger as a device) and their total width. Inner nets, whose names differ, are matched by
+refining a label of each net from the merged devices that touch it until no class splits; ports
+keep their names. Every merged device must then have its like, with equal fingers and widths
+within one part in a million. A cell that the GDS lacks, a port that the layout lacks or adds, an
+inner net that its devices cannot tell apart, a ``.ext`` file that ``ext2spice`` cannot read, or
+any difference in the transistors fails the command with the cell named, and nothing is written
+for that cell. Every cell of both kits matched. The sky130 schematics carry no diffusion areas,
+which the extraction adds. Every stage that reads an extracted netlist checks that its ports are
+the schematic's, in order.
+
+The extracted view has its own grids (``grids/KIT/extracted/CORNER``) and libraries
+(``lib/KIT/extracted/swbus_KIT_CORNER_extracted.lib``), refined by the same search on the same
+decks. Its drivers' load axes are sized from the committed library of the view, or from the plain
+view's while the view has none; the sta step holds every case's load to the written tables, so an
+axis that falls short fails there.
+
+Kit medians of the extracted view
+---------------------------------
+
+The extracted view is held to a median of 10% against the kits' own tables, the plain view to 25%.
+Whole sign-off runs of ``signoff/KIT-extracted.toml`` and ``signoff/KIT.toml`` on the libraries
+committed with the extracted view gave the medians below. The cell and load figures are the
+medians of the signed error, own table against the kit's, over the delay and slew entries of the
+sign-off's ``models/reference.CORNER.csv`` of the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - plain
+     - extracted
+     - extracted, by cell (plain)
+   * - sky130hd
+     - 10.20%
+     - 9.11%
+     - ebufn_1 +17.1% (+7.3%), ebufn_8 -8.7% (-18.9%), einvp_2 +5.9% (+2.9%), einvn_4 +4.7%
+       (-0.4%), dlxtp_1 +6.7% (-19.0%), inv_1 +0.9% (-4.7%)
+   * - sg13g2
+     - 5.99%
+     - 8.84%
+     - ebufn_2 +11.4% (+4.8%), ebufn_4 +9.1% (+2.4%), ebufn_8 +7.1% (+1.2%), einvn_2 +4.3%
+       (+4.4%), einvn_4 +5.4% (+4.8%), einvn_8 +4.2% (+3.1%), dlhq_1 +12.2% (-2.1%), inv_1
+       -0.9% (-1.7%)
+
+The error lies at light load. At the kit's first load index the extracted tables are 24.7%
+(sky130hd) and 38.6% (sg13g2) slower than the kit's at the median, at the second 14.5% and 35.1%,
+and from the fifth index on -2.2% and -0.2%. A cell's own wiring and diffusion capacitance adds to
+its intrinsic delay, which dominates at light load, so every cell but sg13g2_einvn_2 is slower
+against the kit in the extracted view than in the plain one. In sky130hd this brings the latch and ebufn_8, which the plain view has faster than
+the kit, toward it and takes ebufn_1 away. In sg13g2, whose plain tables lie close to the kit's,
+every cell moves away, and dlhq_1 most. The extraction is not suspect: Magic's sg13g2 Metal1
+area capacitance is 35.0 aF/µm², against about 34 aF/µm² from the kit's dielectric stack, so the
+kit's sg13g2 tables appear to have been made without layout parasitics.
+
+The sign-off compares the kit's tables with the library at the library's own grid points that lie
+inside the kit's index range, so a median weighs each region of a table by the density of the
+refined grid there. A review probe that characterised the extracted netlists on the plain view's
+grids, without refinement, found 10.13% for sg13g2 and 9.06% for sky130hd. The extracted view is
+refined on its own netlists, which is the one change of method that it makes, and gave 8.84% and
+9.11%. The probe's figures were not reproduced here, and no median at the kits' own index points
+was computed. No cell is left out of either extracted library, so the medians over every
+characterised cell and over the written library are the same (design review DR-44). Only the
+hold_falling fall table of sg13g2_dlhq_1 is left out, which the median does not count.
+
 Thresholds, units and input edge
 --------------------------------
 
@@ -269,6 +359,19 @@ direction is written as ``rise_capacitance`` and ``fall_capacitance``. The Z pin
 source with the driver disabled, for both states of the data input, and the larger is written.
 ``capacitance`` is the larger of the two directions.
 
+The Z pin capacitance of sky130_fd_sc_hd__ebufn_1 in the extracted view is compared with a sum
+of the netlist's own capacitors (``tests/test_extracted_capacitance.py``). The netlist's capacitors on Z add up to 0.753 fF, of
+which 0.702 fF go to nodes that stay at one level while Z is ramped with the driver off (the
+supplies, the wells, A, TE_B and the gates of the output pair). The capacitance bench on the
+extracted netlist gives 3.468 fF rising and 3.242 fF falling, and on the same netlist with its
+capacitors removed 2.761 fF and 2.537 fF. The capacitors therefore add 0.708 fF and 0.705 fF,
+between the 0.702 fF to held nodes and the whole 0.753 fF, since the capacitor to the node between
+the two pull-up transistors sees part of Z's swing through the output transistor. The plain view
+gives 1.594 fF and 1.506 fF. The remaining 1.17 fF and 1.03 fF are the junction capacitance of the
+two drains on Z, whose areas and perimeters the extraction gives (0.315 µm² and 2.63 µm on the
+p side, 0.286 µm² and 2.18 µm on the n side) and the kit's schematic lacks. The written extracted
+library holds 3.46828 fF, the larger edge.
+
 Table grid
 ----------
 
@@ -483,11 +586,11 @@ Transistor-level playback
 -------------------------
 
 ``swbus playback`` writes one deck a case, kind and victim edge from the case's ``path.v`` and
-``bus.spef`` and nothing else: every instance as the kit's transistor subcircuit, every resistor
-and capacitor of the SPEF, the supplies of the kit corner and the SDC's port load. A timed run
-plays back exactly the circuit that OpenSTA times (design review DR-1): the victim line alone,
-its neighbours removed and every coupling capacitor grounded, once for the quiet kind (against
-OpenSTA at factor 1) and at twice its value for opposite switching (against factor 2).
+``bus.spef`` and nothing else: every instance as its cell's transistor subcircuit in the target's
+view, every resistor and capacitor of the SPEF, the supplies of the kit corner and the SDC's port
+load. A timed run plays back exactly the circuit that OpenSTA times (design review DR-1): the
+victim line alone, its neighbours removed and every coupling capacitor grounded, once for the quiet
+kind (against OpenSTA at factor 1) and at twice its value for opposite switching (against factor 2).
 
 The latch is launched as in characterisation (design review DR-17): a gate pulse from 100 ps to
 600 ps stores the other value, D moves at 1 ns while the gate is low, and the gate rises with the
@@ -515,26 +618,57 @@ within 0.5% (design review DR-3).
 
 Each run is kept under ``build/playback/KIT/CASE/KIND-EDGE-HASH``, where the hash covers the deck
 and every file that it reads: the model files with everything that they include (a ``.lib``
-line follows its named section only), the cell netlist and the OSDI files. A rerun takes a result
-from there, and a changed model file, netlist or SPEF gives a new folder, which is simulated.
+line follows its named section only), the netlist file of each cell that the deck instantiates
+(one ``.include`` a file) and the OSDI files. A rerun takes a result from there, and a changed
+model file, netlist or SPEF gives a new folder, which is simulated.
+
+Playback records
+----------------
+
+``swbus playback`` writes one record a case, ``playback/KIT/VIEW/CORNER/CASE.json``, which is
+committed like a Liberty. For each kind and edge the record holds the path delay, its first
+crossing, the number of crossings, the four stage delays, the quiet bus delay and the SHA-256 of
+the deck. It also holds the path and hash of every model file, cell netlist and OSDI file that the
+decks read. Times are written to the 7 significant digits that ngspice prints its measures with,
+and keys are sorted, so the same playback always writes the same bytes. Kit files are named as
+``$PDK_ROOT/...`` and files of the project relative to its root. The deck is hashed with the
+project root and ``PDK_ROOT`` replaced by placeholders, so a record written in one clone holds in
+another. ``make`` writes the record of every case, and ``swbus playback KIT --ci`` those of the
+cases that the paths bench compares.
+
+``swbus playback KIT --check`` plays the ``ci_sample`` driver's compared cases back afresh, past
+the cache, and holds each run to its record. The deck hash and the file hashes must be equal, and
+so must every delay, crossing and crossing count at the record's precision. A difference fails
+the command with the case, kind and edge named, and no record is written. CI runs it in ``make
+sample``, as ``[[rebuilt]]`` holds the sample cells to the committed Liberty.
 
 Paths bench
 -----------
 
 The sign-off does not time paths, so each configuration runs the paths bench
-(``swbus.paths_bench``, a ``[[bench]]`` named ``paths``). It times the cases that CI plays back
-with OpenSTA (``sta/path.tcl``) on the Liberty named on its command line, and compares each kind
-and edge with the cached playback of the same kind and edge. It fails when a case has no
-playback of a kind or edge, when a playback used a model file that ``$SIGNOFF_HEADER`` does not
-name or whose hash has changed, another temperature, or a cell subcircuit other than the one in
-``$SIGNOFF_NETLIST`` (design review DR-20). A ``.lib`` section wrapper that the sign-off's header
-has already resolved into its included files need not be named itself; every file that it
-includes must. The bench prints each case, kind and edge, ``worst_error_pct`` over all of them,
-and one figure a case and kind, the worse of its two edges, which a ``[[spec]]`` row holds to 10%.
+(``swbus.paths_bench``, a ``[[bench]]`` named ``paths``). It times the compared cases with OpenSTA
+(``sta/path.tcl``) on the Liberty named on its command line, and compares each kind and edge with
+the committed record of the case. It reads nothing from ``build/playback``.
 
-CI plays back the cases at N = 4 and η = 1 of every written driver, quiet and opposite, both
-edges, and the ``ci_sample`` driver at N = 3 and 5 as well (design review DR-11); ``make`` plays
-back every case.
+Before a case is timed its record is checked, and the bench fails with the case named when the
+record is missing, lacks a field or holds a field of the wrong kind, when a model, netlist or OSDI
+file differs in path or hash from the record's, or when the deck that ``swbus playback`` would run
+now has another hash than the record's. That deck is built exactly as the playback builds it, from
+the case's ``path.v``, ``bus.spef`` and ``sta.json``, with the step of the opposite kind taken from
+the record's quiet bus delay. A changed SPEF, netlist or model is therefore never compared with an
+old result. The bench also fails when a record's model file is one that ``$SIGNOFF_HEADER`` does
+not name or whose hash has changed, when the record ran at another temperature, or when a cell's
+subcircuit differs from the one in ``$SIGNOFF_NETLIST`` (design review DR-20). A ``.lib`` section
+wrapper that the sign-off's header has already resolved into its included files need not be named
+itself, but every file that it includes must. The bench prints each case, kind and edge,
+``worst_error_pct`` over all of them, and one figure a case and kind, the worse of its two edges,
+which a ``[[spec]]`` row holds to 10%.
+
+In the plain view the bench compares the cases at N = 4 and η = 1 of every written driver, quiet
+and opposite, both edges, and the ``ci_sample`` driver at N = 3 and 5 as well (design review
+DR-11). In the extracted view it compares the case at N = 4 and η = 1 of every written driver
+only. CI plays back the ``ci_sample`` driver's compared cases afresh with ``--check`` and takes
+every other compared case from its record alone.
 
 A driver whose paths miss 10% is left out of the written library, named with its measured error
 under ``path_misses`` in its kit description and in ``signoff/pending``, and its cases are left

@@ -4,7 +4,7 @@ import sys
 
 from . import SwbusError
 from .kit import load_kit, place
-from .target import EXTRACTED, VIEWS, target_of
+from .target import EXTRACTED, PLAIN, VIEWS, target_of
 
 
 def cells_of(kit, args):
@@ -78,8 +78,11 @@ def cases_of(args):
         cases = [case for case in cases if case.driver in kit.ci_sample]
     target = target_from(kit, args)
     if getattr(args, "ci", False):
+        # the plain view also builds every case of the sample driver, which the study and the
+        # tests take; the extracted view only those that its paths bench compares
         chosen = {case.name for case in ci_cases(kit, target.view)}
-        cases = [case for case in cases if case.driver in kit.ci_sample or case.name in chosen]
+        sample = kit.ci_sample if target.view == PLAIN else ()
+        cases = [case for case in cases if case.driver in sample or case.name in chosen]
     return target, cases
 
 

@@ -1,9 +1,12 @@
+import csv
 import json
 import tomllib
+from pathlib import Path
 
 from . import SwbusError
 from .kit import ROOT, load_kit, place
-from .target import target_of
+from .table import bilinear
+from .target import EXTRACTED, PLAIN, target_of
 
 KITS = ("sky130hd", "sg13g2")
 
@@ -13,11 +16,17 @@ def reference(name):
     return target_of(load_kit(name))
 
 
-def signoff_figures(kit):
-    path = place("build") / "signoff" / kit / "report.json"
+def signoff_figures(name):
+    """report.json of the last run of the sign-off configuration signoff/NAME.toml."""
+    path = place("build") / "signoff" / name / "report.json"
     if not path.is_file():
-        raise SwbusError(f"{path} does not exist; run signoff run signoff/{kit}.toml first")
-    report = json.loads(path.read_text())
+        raise SwbusError(f"{path} does not exist; run signoff run signoff/{name}.toml first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SwbusError(f"{path} is garbled: {error}") from None
+    if not isinstance(report, dict):
+        raise SwbusError(f"{path} is garbled: it holds no object")
     return report, path
 
 
@@ -38,6 +47,216 @@ def bench_figures(kit, bench):
     return figures
 
 
+DELAY_TABLES = {"cell_rise": "rise", "cell_fall": "fall"}
+SLEW_TABLES = ("rise_transition", "fall_transition")
+
+
+def shown(path):
+    """A path as the report names it, from the project's root where it lies inside."""
+    try:
+        return str(Path(path).resolve().relative_to(Path(ROOT).resolve()))
+    except ValueError:
+        return str(path)
+
+
+def configuration(target):
+    """The name of the sign-off configuration of a target's view: KIT, or KIT-VIEW for a view other than plain."""
+    return target.kit.name if target.view == PLAIN else f"{target.kit.name}-{target.view}"
+
+
+def checks_run(report, path):
+    """How much of its configuration a run checked: whole, or the --only that it took."""
+    try:
+        ran, left = list(report["checks"]), list(report["not_run"])
+    except (KeyError, TypeError):
+        raise SwbusError(f"{path} is garbled: it lacks checks or not_run") from None
+    return "whole" if not left else "--only " + (",".join(ran) or "nothing")
+
+
+def reference_entries(path):
+    """The delay and slew entries of a reference check, as (own, kit) pairs in ps by cell."""
+    if not path.is_file():
+        raise SwbusError(f"{path} does not exist; the reference check of that run wrote no entries")
+    entries = {}
+    with path.open(newline="") as handle:
+        rows = csv.DictReader(handle)
+        if not {"cell", "table", "own_ps", "kit_ps"} <= set(rows.fieldnames or ()):
+            raise SwbusError(f"{path} is garbled: its header is {rows.fieldnames}")
+        for number, row in enumerate(rows, 2):
+            if None in row or None in row.values():
+                raise SwbusError(f"{path}: line {number} is garbled")
+            if row["table"] not in DELAY_TABLES and row["table"] not in SLEW_TABLES:
+                continue
+            try:
+                entries.setdefault(row["cell"], []).append((float(row["own_ps"]), float(row["kit_ps"])))
+            except ValueError:
+                raise SwbusError(f"{path}: line {number} is garbled") from None
+    if not entries:
+        raise SwbusError(f"{path} holds no delay or slew entry")
+    return entries
+
+
+def signoff_median(target):
+    """The kit median of a target's view from the last sign-off run of its configuration, with the run's
+    verdict and checks, the reference check's own items and its entries."""
+    name = configuration(target)
+    report, path = signoff_figures(name)
+    run = checks_run(report, path)
+    check = report["checks"].get("reference") if isinstance(report["checks"], dict) else None
+    if not isinstance(check, dict):
+        raise SwbusError(f"{path}: the reference check did not run ({run}); run signoff run signoff/{name}.toml "
+                         "whole or with --only reference")
+    figure = f"kit_median_error_{target.corner}_{target.view}_pct"
+    try:
+        median = float(report["figures"][figure])
+        items = [(str(item["name"]), str(item["text"])) for item in check["items"]
+                 if str(item["name"]).startswith(f"{target.corner}/")]
+        verdict, status = str(report["verdict"]), str(check["status"])
+    except KeyError as error:
+        raise SwbusError(f"{path} has no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise SwbusError(f"{path} is garbled: {error}") from None
+    if not items:
+        raise SwbusError(f"{path}: the reference check has no item of corner {target.corner}")
+    return {"configuration": name, "path": path, "run": run, "verdict": verdict, "status": status,
+            "median": median, "items": items,
+            "entries": reference_entries(path.parent / "models" / f"reference.{target.corner}.csv")}
+
+
+def written_library(target):
+    """The merged library of a target, the committed one under lib/ where there is one, else build/lib's."""
+    committed, built = target.merged(place("lib")), target.merged(place("build") / "lib")
+    for path in (committed, built):
+        if path.is_file():
+            return target.liberty(path)
+    raise SwbusError(f"{target.name} has no library: neither {committed} nor {built} exists")
+
+
+def written_median(figures, library, kit):
+    """The kit median of the cells that a written library holds, in percent, over the sign-off run's own
+    entries of those cells, with the cells; the run's figure itself where its entries hold the same cells."""
+    from .model import summary
+
+    written = [cell for cell in kit.cells if library.has_cell(cell)]
+    entries = figures["entries"]
+    unseen = [cell for cell in written if cell not in entries]
+    if unseen:
+        raise SwbusError(f"the reference check of {figures['path']} has no entry of {', '.join(unseen)}, which "
+                         f"{library.path} holds, so that run read another library")
+    if not written:
+        raise SwbusError(f"{library.path} holds no cell of kit {kit.name}")
+    if set(written) == set(entries):
+        return figures["median"], written
+    errors = []
+    for cell in written:
+        for own, table in entries[cell]:
+            if table == 0:
+                raise SwbusError(f"the reference check of {figures['path']} has a kit entry of 0 ps for {cell}")
+            errors.append(100.0 * (own - table) / table)
+    return summary(errors)[0], written
+
+
+def first_delay_table(library, cell):
+    """Pin, related pin, timing type and name of the first delay table of a cell with two indices."""
+    from .kitlib import unquoted
+
+    for pin in library.cell(cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                if table.group_name in DELAY_TABLES and "index_2" in {a.name for a in table.attributes}:
+                    return (unquoted(pin.args[0]), unquoted(timing["related_pin"]), unquoted(timing["timing_type"]),
+                            table.group_name)
+    raise SwbusError(f"{library.path}: cell {cell} has no delay table with two indices")
+
+
+def delay_at(library, cell, arc, slew, load):
+    """One delay table of a cell looked up as a timer would at a slew and load in s and F; in s."""
+    time, capacitance = library.header.scale["time_unit"], library.header.scale["capacitive_load_unit"]
+    slews, loads, values = library.table(cell, *arc)
+    if loads is None:
+        raise SwbusError(f"{library.path}: the {arc[3]} table of {cell} from {arc[1]} to {arc[0]} has one index")
+    try:
+        found = bilinear([s * time for s in slews], [c * capacitance for c in loads], values, slew, load)
+    except SwbusError as error:
+        raise SwbusError(f"{library.path}: {cell} {arc[1]}-{arc[0]} {arc[3]}: {error}") from None
+    return found * time
+
+
+def delay_comparison(plain, extracted, cell):
+    """The first delay table of a cell in the plain library at the middle index of each axis, against the
+    same arc and edge in the extracted library at that slew and load."""
+    arc = first_delay_table(plain, cell)
+    slews, loads, _ = plain.table(cell, *arc)
+    scale = plain.header.scale
+    slew = slews[len(slews) // 2] * scale["time_unit"]
+    load = loads[len(loads) // 2] * scale["capacitive_load_unit"]
+    found = {view: delay_at(library, cell, arc, slew, load) for view, library in
+             ((PLAIN, plain), (EXTRACTED, extracted))}
+    if found[PLAIN] <= 0:
+        raise SwbusError(f"{plain.path}: {cell} has a delay of {found[PLAIN]:g} s at the middle of its first table")
+    pin, related, timing_type, table = arc
+    return {"arc": f"{related}-{pin}.{timing_type}", "edge": DELAY_TABLES[table], "slew": slew, "load": load,
+            PLAIN: found[PLAIN], EXTRACTED: found[EXTRACTED],
+            "difference_pct": 100.0 * (found[EXTRACTED] - found[PLAIN]) / found[PLAIN]}
+
+
+def grid_effort(path):
+    """Transients and CPU seconds of a cell's grid search."""
+    try:
+        data = tomllib.loads(path.read_text())
+        return int(data["transients"]), float(data["cpu_seconds"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SwbusError(f"{path} is garbled: {error!r}") from None
+
+
+def extracted_lines(kit):
+    """A kit's extracted-view part: the kit median of both views, one delay of each cell in both and the
+    effort of the extracted grid search."""
+    views = {view: target_of(kit, view=view) for view in (PLAIN, EXTRACTED)}
+    libraries = {view: written_library(target) for view, target in views.items()}
+    lines = ["### Extracted view", "",
+             "| view | sign-off configuration | checks run | verdict | reference check | kit median, sign-off "
+             "(%) | cells of its entries | written library | kit median, written library (%) | "
+             "characterised cells not in it |", "|---|---|---|---|---|---|---|---|---|---|"]
+    items = []
+    for view, target in views.items():
+        figures = signoff_median(target)
+        median, written = written_median(figures, libraries[view], kit)
+        unseen = [cell for cell in kit.cells if cell not in figures["entries"]]
+        covered = "every characterised cell" if not unseen else f"all but {', '.join(unseen)}"
+        left = [cell for cell in kit.cells if cell not in written]
+        lines.append(f"| {view} | `signoff/{figures['configuration']}.toml` | {figures['run']} | "
+                     f"{figures['verdict']} | {figures['status']} | {figures['median']:.2f} | {covered} | "
+                     f"`{shown(libraries[view].path)}` | {median:.2f} | {', '.join(left) or 'none'} |")
+        items += [f"- {view}, `{shown(figures['path'])}`, {name}: {text}" for name, text in figures["items"]]
+    lines += ["", "The reference check's own words:", ""] + items
+
+    lines += ["", "| cell | arc | edge | slew (ns) | load (fF) | plain delay (ps) | extracted delay (ps) | "
+              "extracted - plain | plain library | extracted library |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in kit.cells:
+        files = f"`{shown(libraries[PLAIN].path)}` | `{shown(libraries[EXTRACTED].path)}`"
+        absent = [view for view, library in libraries.items() if not library.has_cell(cell)]
+        if absent:
+            lines.append(f"| {cell} | not compared, not in the {' or '.join(absent)} library | | | | | | | {files} |")
+            continue
+        row = delay_comparison(libraries[PLAIN], libraries[EXTRACTED], cell)
+        lines.append(f"| {cell} | {row['arc']} | {row['edge']} | {row['slew'] * 1e9:.4g} | {row['load'] * 1e15:.4g} "
+                     f"| {row[PLAIN] * 1e12:.2f} | {row[EXTRACTED] * 1e12:.2f} | {row['difference_pct']:+.1f}% "
+                     f"| {files} |")
+
+    grids = views[EXTRACTED].cell_folder(place("grids"))
+    lines += ["", "| cell | extracted grid search, transients (with probes and capacitance) | CPU seconds |",
+              "|---|---|---|"]
+    for cell in kit.cells:
+        path = grids / f"{cell}.toml"
+        if not path.is_file():
+            lines.append(f"| {cell} | no grid, `{shown(path)}` does not exist | |")
+            continue
+        count, cpu = grid_effort(path)
+        lines.append(f"| {cell} | {count} | {cpu:.0f} |")
+    return lines + [""]
+
+
 def characterisation_report(kits=KITS):
     """reports/characterisation.md from the committed grids and the last sign-off run of each kit."""
     lines = [
@@ -51,6 +270,21 @@ def characterisation_report(kits=KITS):
         "gives each cell's worst error of its disable tables over the arc bound, at the quarters of every "
         "slew interval, which the grid search never simulated. A jump held is a discontinuity of a "
         "disable table that the grid search located and placed mid-interval, with its size.",
+        "",
+        "The extracted-view part of each kit reads the last sign-off run of both of its configurations, "
+        "`build/signoff/KIT/report.json` and `build/signoff/KIT-extracted/report.json`, with the entries "
+        "of their reference checks in `models/reference.CORNER.csv` beside each. A run is whole when it left "
+        "no check out. A kit whose extracted median misses is run with `--only reference`, and its extracted "
+        "library stays under `build/lib`. The sign-off's median covers every cell that its run read. The "
+        "written library's median is the median size of (own - kit) / kit over the delay and slew entries of "
+        "the same run whose cells that library holds, and it is the sign-off's figure where the two hold the "
+        "same cells. Each library is taken from the committed `lib/`, or from `build/lib` where `lib/` lacks it, "
+        "and every row names its file. The delay comparison takes the first two-index delay table of each "
+        "cell in the plain library at the middle index of each axis, and the same arc and edge of the "
+        "extracted library at that slew and load by bilinear lookup, since the grids of the views differ. A "
+        "cell missing from either library is not compared. Transients and CPU seconds of the extracted view "
+        "are those of its own grid search, from `grids/KIT/extracted/CORNER/CELL.toml`. A cell without such a "
+        "grid file is named, and nothing of it is read.",
         "",
     ]
     for name in kits:
@@ -106,6 +340,7 @@ def characterisation_report(kits=KITS):
         lines += ["", "| cell | transients (with probes and capacitance) | CPU seconds |", "|---|---|---|"]
         lines += [f"| {cell} | {count} | {cpu:.0f} |" for cell, count, cpu in totals]
         lines.append("")
+        lines += extracted_lines(kit)
     target = ROOT / "reports" / "characterisation.md"
     target.parent.mkdir(exist_ok=True)
     target.write_text("\n".join(lines))

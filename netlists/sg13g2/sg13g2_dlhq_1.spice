@@ -1,21 +1,21 @@
 * sg13g2_dlhq_1 from the kit's layout (sg13g2_stdcell.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
 .subckt sg13g2_dlhq_1 Q D GATE VDD VSS
-X0 VSS D a_145_468# VSS sg13_lv_nmos as=0.187p ps=1.78u ad=0.187p pd=1.78u w=0.55u l=0.13u
+X0 VSS D a_145_468# VSS sg13_lv_nmos ad=0.187p pd=1.78u as=0.187p ps=1.78u w=0.55u l=0.13u
 X1 VSS GATE a_600_157# VSS sg13_lv_nmos ad=0.84042p pd=5.545u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X2 VSS a_145_468# a_279_129# VSS sg13_lv_nmos ad=0.20065p pd=1.505u as=0.23375p ps=2.16u w=0.74u l=0.13u
 X3 Q a_423_370# VSS VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.84042p ps=5.545u w=0.74u l=0.13u
-X4 VSS a_423_370# a_552_193# VSS sg13_lv_nmos as=50.4f ps=0.66u ad=0.20065p pd=1.505u w=0.42u l=0.13u
-X5 VSS a_600_157# a_713_93# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.84042p pd=5.545u w=0.74u l=0.13u
-X6 a_552_193# a_600_157# a_626_193# VSS sg13_lv_nmos as=0.12815p ps=1.175u ad=50.4f pd=0.66u w=0.42u l=0.13u
+X4 VSS a_423_370# a_552_193# VSS sg13_lv_nmos ad=0.20065p pd=1.505u as=50.4f ps=0.66u w=0.42u l=0.13u
+X5 VSS a_600_157# a_713_93# VSS sg13_lv_nmos ad=0.84042p pd=5.545u as=0.2516p ps=2.16u w=0.74u l=0.13u
+X6 a_552_193# a_600_157# a_626_193# VSS sg13_lv_nmos ad=50.4f pd=0.66u as=0.12815p ps=1.175u w=0.42u l=0.13u
 X7 VSS a_626_193# a_423_370# VSS sg13_lv_nmos ad=0.84042p pd=5.545u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X8 a_279_129# a_713_93# a_626_193# VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.12815p ps=1.175u w=0.74u l=0.13u
-X9 VDD D a_145_468# VDD sg13_lv_pmos as=0.2856p ps=2.36u ad=0.2856p pd=2.36u w=0.84u l=0.13u
+X9 VDD D a_145_468# VDD sg13_lv_pmos ad=0.2856p pd=2.36u as=0.2856p ps=2.36u w=0.84u l=0.13u
 X10 VDD GATE a_600_157# VDD sg13_lv_pmos ad=0.203p pd=1.5u as=0.2856p ps=2.36u w=0.84u l=0.13u
 X11 VDD a_145_468# a_257_436# VDD sg13_lv_pmos ad=0.89207p pd=5.955u as=0.34p ps=2.68u w=1u l=0.13u
 X12 Q a_423_370# VDD VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.203p ps=1.5u w=1.12u l=0.13u
-X13 VDD a_423_370# a_449_436# VDD sg13_lv_pmos as=0.1428p ps=1.52u ad=0.89207p pd=5.955u w=0.42u l=0.13u
-X14 VDD a_600_157# a_713_93# VDD sg13_lv_pmos as=0.2856p ps=2.36u ad=0.89207p pd=5.955u w=0.84u l=0.13u
-X15 a_257_436# a_600_157# a_626_193# VDD sg13_lv_pmos as=0.1847p ps=1.41u ad=0.41365p pd=3.11u w=1u l=0.13u
+X13 VDD a_423_370# a_449_436# VDD sg13_lv_pmos ad=0.89207p pd=5.955u as=0.1428p ps=1.52u w=0.42u l=0.13u
+X14 VDD a_600_157# a_713_93# VDD sg13_lv_pmos ad=0.89207p pd=5.955u as=0.2856p ps=2.36u w=0.84u l=0.13u
+X15 a_257_436# a_600_157# a_626_193# VDD sg13_lv_pmos ad=0.41365p pd=3.11u as=0.1847p ps=1.41u w=1u l=0.13u
 X16 VDD a_626_193# a_423_370# VDD sg13_lv_pmos ad=0.89207p pd=5.955u as=0.3808p ps=2.92u w=1.12u l=0.13u
 X17 a_449_436# a_713_93# a_626_193# VDD sg13_lv_pmos ad=0.1899p pd=1.81u as=0.1847p ps=1.41u w=0.42u l=0.13u
 C0 D VDD 0.12264f

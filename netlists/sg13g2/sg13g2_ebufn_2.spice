@@ -1,17 +1,17 @@
 * sg13g2_ebufn_2 from the kit's layout (sg13g2_stdcell.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
 .subckt sg13g2_ebufn_2 Z A TE_B VDD VSS
-X0 VSS A a_114_72# VSS sg13_lv_nmos as=0.2176p ps=1.96u ad=0.1216p pd=1.02u w=0.64u l=0.13u
+X0 VSS A a_114_72# VSS sg13_lv_nmos ad=0.1216p pd=1.02u as=0.2176p ps=1.96u w=0.64u l=0.13u
 X1 VSS TE_B a_318_72# VSS sg13_lv_nmos ad=0.1216p pd=1.02u as=0.2176p ps=1.96u w=0.64u l=0.13u
-X2 Z a_114_72# a_46_108# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
-X3 Z a_114_72# a_46_108# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
+X2 Z a_114_72# a_46_108# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X3 Z a_114_72# a_46_108# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X4 VSS a_318_72# a_46_108# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
-X5 VSS a_318_72# a_46_108# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X6 VDD A a_114_72# VDD sg13_lv_pmos as=0.36p ps=2.72u ad=0.28565p pd=1.655u w=1u l=0.13u
+X5 VSS a_318_72# a_46_108# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
+X6 VDD A a_114_72# VDD sg13_lv_pmos ad=0.28565p pd=1.655u as=0.36p ps=2.72u w=1u l=0.13u
 X7 VDD TE_B a_318_72# VDD sg13_lv_pmos ad=0.28565p pd=1.655u as=0.34p ps=2.68u w=1u l=0.13u
 X8 VDD TE_B a_62_412# VDD sg13_lv_pmos ad=1.0339p pd=6.81u as=0.2128p ps=1.5u w=1.12u l=0.13u
-X9 VDD TE_B a_62_412# VDD sg13_lv_pmos as=0.3808p ps=2.92u ad=1.0339p pd=6.81u w=1.12u l=0.13u
-X10 Z a_114_72# a_62_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
-X11 Z a_114_72# a_62_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
+X9 VDD TE_B a_62_412# VDD sg13_lv_pmos ad=1.0339p pd=6.81u as=0.3808p ps=2.92u w=1.12u l=0.13u
+X10 Z a_114_72# a_62_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X11 Z a_114_72# a_62_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
 C0 A TE_B 0.13621f
 C1 A VDD 0.06388f
 C2 A VSS 0.13109f

@@ -1,25 +1,25 @@
 * sg13g2_ebufn_4 from the kit's layout (sg13g2_stdcell.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
 .subckt sg13g2_ebufn_4 Z A TE_B VDD VSS
 X0 VSS A a_52_114# VSS sg13_lv_nmos ad=0.14615p pd=1.135u as=0.2516p ps=2.16u w=0.74u l=0.13u
-X1 VSS TE_B a_251_114# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.14615p pd=1.135u w=0.74u l=0.13u
+X1 VSS TE_B a_251_114# VSS sg13_lv_nmos ad=0.14615p pd=1.135u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X2 VSS a_251_114# a_508_114# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
-X3 VSS a_251_114# a_508_114# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
-X4 VSS a_251_114# a_508_114# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X5 VSS a_251_114# a_508_114# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
+X3 VSS a_251_114# a_508_114# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X4 VSS a_251_114# a_508_114# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X5 VSS a_251_114# a_508_114# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X6 Z a_52_114# a_508_114# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1443p ps=1.13u w=0.74u l=0.13u
-X7 Z a_52_114# a_508_114# VSS sg13_lv_nmos ad=0.1443p pd=1.13u as=0.1406p ps=1.12u w=0.74u l=0.13u
-X8 Z a_52_114# a_508_114# VSS sg13_lv_nmos as=0.1443p ps=1.13u ad=0.1443p pd=1.13u w=0.74u l=0.13u
-X9 Z a_52_114# a_508_114# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.1406p pd=1.12u w=0.74u l=0.13u
+X7 Z a_52_114# a_508_114# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
+X8 Z a_52_114# a_508_114# VSS sg13_lv_nmos ad=0.1443p pd=1.13u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X9 Z a_52_114# a_508_114# VSS sg13_lv_nmos ad=0.1443p pd=1.13u as=0.1443p ps=1.13u w=0.74u l=0.13u
 X10 VDD A a_52_114# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
-X11 VDD TE_B a_251_114# VDD sg13_lv_pmos as=0.3808p ps=2.92u ad=0.2128p pd=1.5u w=1.12u l=0.13u
+X11 VDD TE_B a_251_114# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
 X12 VDD TE_B a_500_414# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
-X13 VDD TE_B a_500_414# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.4256p ps=3u w=1.12u l=0.13u
-X14 VDD TE_B a_500_414# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X15 VDD TE_B a_500_414# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
+X13 VDD TE_B a_500_414# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X14 VDD TE_B a_500_414# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X15 VDD TE_B a_500_414# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.4256p ps=3u w=1.12u l=0.13u
 X16 Z a_52_114# a_500_414# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2184p ps=1.51u w=1.12u l=0.13u
-X17 Z a_52_114# a_500_414# VDD sg13_lv_pmos ad=0.2184p pd=1.51u as=0.2128p ps=1.5u w=1.12u l=0.13u
-X18 Z a_52_114# a_500_414# VDD sg13_lv_pmos as=0.2184p ps=1.51u ad=0.2184p pd=1.51u w=1.12u l=0.13u
-X19 Z a_52_114# a_500_414# VDD sg13_lv_pmos as=0.3808p ps=2.92u ad=0.2128p pd=1.5u w=1.12u l=0.13u
+X17 Z a_52_114# a_500_414# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
+X18 Z a_52_114# a_500_414# VDD sg13_lv_pmos ad=0.2184p pd=1.51u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X19 Z a_52_114# a_500_414# VDD sg13_lv_pmos ad=0.2184p pd=1.51u as=0.2184p ps=1.51u w=1.12u l=0.13u
 C0 A TE_B 0.07032f
 C1 A VDD 0.07403f
 C2 A VSS 0.12438f

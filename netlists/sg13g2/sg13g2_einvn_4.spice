@@ -2,22 +2,22 @@
 .subckt sg13g2_einvn_4 Z A TE_B VDD VSS
 X0 Z A a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
 X1 Z A a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
-X2 Z A a_342_118# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X3 Z A a_342_118# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X4 VSS TE_B a_163_118# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.259p pd=2.18u w=0.74u l=0.13u
+X2 Z A a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X3 Z A a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
+X4 VSS TE_B a_163_118# VSS sg13_lv_nmos ad=0.259p pd=2.18u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X5 VSS a_163_118# a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
-X6 VSS a_163_118# a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
-X7 VSS a_163_118# a_342_118# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X8 VSS a_163_118# a_342_118# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
+X6 VSS a_163_118# a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X7 VSS a_163_118# a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X8 VSS a_163_118# a_342_118# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X9 Z A a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
 X10 Z A a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
-X11 Z A a_302_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X12 Z A a_302_412# VDD sg13_lv_pmos as=0.3808p ps=2.92u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X13 VDD TE_B a_163_118# VDD sg13_lv_pmos as=0.3808p ps=2.92u ad=0.392p pd=2.94u w=1.12u l=0.13u
+X11 Z A a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X12 Z A a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
+X13 VDD TE_B a_163_118# VDD sg13_lv_pmos ad=0.392p pd=2.94u as=0.3808p ps=2.92u w=1.12u l=0.13u
 X14 VDD TE_B a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
-X15 VDD TE_B a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
-X16 VDD TE_B a_302_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X17 VDD TE_B a_302_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
+X15 VDD TE_B a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X16 VDD TE_B a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X17 VDD TE_B a_302_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
 C0 A TE_B 0.01535f
 C1 A VDD 0.22135f
 C2 A VSS 0.29855f

@@ -4,36 +4,36 @@ X0 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.7
 X1 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
 X2 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
 X3 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
-X4 Z A a_332_123# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X5 Z A a_332_123# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X6 Z A a_332_123# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X7 Z A a_332_123# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X8 VSS TE_B a_160_412# VSS sg13_lv_nmos as=0.2516p ps=2.16u ad=0.2516p pd=2.16u w=0.74u l=0.13u
+X4 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X5 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X6 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X7 Z A a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
+X8 VSS TE_B a_160_412# VSS sg13_lv_nmos ad=0.2516p pd=2.16u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X9 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
 X10 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
 X11 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
-X12 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
-X13 VSS a_160_412# a_332_123# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X14 VSS a_160_412# a_332_123# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X15 VSS a_160_412# a_332_123# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
-X16 VSS a_160_412# a_332_123# VSS sg13_lv_nmos as=0.1406p ps=1.12u ad=0.1406p pd=1.12u w=0.74u l=0.13u
+X12 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X13 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X14 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X15 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.1406p ps=1.12u w=0.74u l=0.13u
+X16 VSS a_160_412# a_332_123# VSS sg13_lv_nmos ad=0.1406p pd=1.12u as=0.2516p ps=2.16u w=0.74u l=0.13u
 X17 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
 X18 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
 X19 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
-X20 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3612p ps=1.765u w=1.12u l=0.13u
-X21 Z A a_278_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X22 Z A a_278_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X23 Z A a_278_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X24 Z A a_278_412# VDD sg13_lv_pmos as=0.3808p ps=2.92u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X25 VDD TE_B a_160_412# VDD sg13_lv_pmos as=0.3808p ps=2.92u ad=0.3808p pd=2.92u w=1.12u l=0.13u
+X20 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X21 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X22 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X23 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3612p ps=1.765u w=1.12u l=0.13u
+X24 Z A a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3808p ps=2.92u w=1.12u l=0.13u
+X25 VDD TE_B a_160_412# VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.3808p ps=2.92u w=1.12u l=0.13u
 X26 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
 X27 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
 X28 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
-X29 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2156p pd=1.505u as=0.3808p ps=2.92u w=1.12u l=0.13u
-X30 VDD TE_B a_278_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X31 VDD TE_B a_278_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2128p pd=1.5u w=1.12u l=0.13u
-X32 VDD TE_B a_278_412# VDD sg13_lv_pmos as=0.2128p ps=1.5u ad=0.2156p pd=1.505u w=1.12u l=0.13u
-X33 VDD TE_B a_278_412# VDD sg13_lv_pmos as=0.3612p ps=1.765u ad=0.2128p pd=1.5u w=1.12u l=0.13u
+X29 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X30 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X31 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2128p pd=1.5u as=0.3612p ps=1.765u w=1.12u l=0.13u
+X32 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2156p pd=1.505u as=0.2128p ps=1.5u w=1.12u l=0.13u
+X33 VDD TE_B a_278_412# VDD sg13_lv_pmos ad=0.2156p pd=1.505u as=0.3808p ps=2.92u w=1.12u l=0.13u
 C0 A TE_B 0.00931f
 C1 A VDD 0.44885f
 C2 A VSS 0.55429f

@@ -2,21 +2,21 @@
 .subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q
 X0 VGND D a_299_47# VNB sky130_fd_pr__nfet_01v8 ad=0.0567 pd=0.69 as=0.1092 ps=1.36 w=0.42 l=0.15
 X1 VGND GATE a_27_47# VNB sky130_fd_pr__nfet_01v8 ad=0.0567 pd=0.69 as=0.1092 ps=1.36 w=0.42 l=0.15
-X2 VGND a_27_47# a_193_47# VNB sky130_fd_pr__nfet_01v8 as=0.1092 ps=1.36 ad=0.0567 pd=0.69 w=0.42 l=0.15
-X3 VGND a_299_47# a_465_47# VNB sky130_fd_pr__nfet_01v8 as=0.066 ps=0.745 ad=0.0567 pd=0.69 w=0.42 l=0.15
+X2 VGND a_27_47# a_193_47# VNB sky130_fd_pr__nfet_01v8 ad=0.0567 pd=0.69 as=0.1092 ps=1.36 w=0.42 l=0.15
+X3 VGND a_299_47# a_465_47# VNB sky130_fd_pr__nfet_01v8 ad=0.0567 pd=0.69 as=0.066 ps=0.745 w=0.42 l=0.15
 X4 VGND a_560_47# a_713_21# VNB sky130_fd_pr__nfet_01v8 ad=0.09262 pd=0.935 as=0.169 ps=1.82 w=0.65 l=0.15
 X5 Q a_713_21# VGND VNB sky130_fd_pr__nfet_01v8 ad=0.18525 pd=1.87 as=0.09262 ps=0.935 w=0.65 l=0.15
 X6 VPWR D a_299_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0864 pd=0.91 as=0.1664 ps=1.8 w=0.64 l=0.15
 X7 VPWR GATE a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0864 pd=0.91 as=0.1664 ps=1.8 w=0.64 l=0.15
-X8 a_560_47# a_193_47# a_644_413# VPB sky130_fd_pr__pfet_01v8_hvt as=0.07245 ps=0.765 ad=0.0567 pd=0.69 w=0.42 l=0.15
-X9 VPWR a_27_47# a_193_47# VPB sky130_fd_pr__pfet_01v8_hvt as=0.1664 ps=1.8 ad=0.0864 pd=0.91 w=0.64 l=0.15
-X10 a_465_369# a_27_47# a_560_47# VPB sky130_fd_pr__pfet_01v8_hvt as=0.0567 ps=0.69 ad=0.09575 pd=0.965 w=0.42 l=0.15
-X11 VPWR a_299_47# a_465_369# VPB sky130_fd_pr__pfet_01v8_hvt as=0.09575 ps=0.965 ad=0.0864 pd=0.91 w=0.64 l=0.15
+X8 a_560_47# a_193_47# a_644_413# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0567 pd=0.69 as=0.07245 ps=0.765 w=0.42 l=0.15
+X9 VPWR a_27_47# a_193_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0864 pd=0.91 as=0.1664 ps=1.8 w=0.64 l=0.15
+X10 a_465_369# a_27_47# a_560_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.09575 pd=0.965 as=0.0567 ps=0.69 w=0.42 l=0.15
+X11 VPWR a_299_47# a_465_369# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.0864 pd=0.91 as=0.09575 ps=0.965 w=0.64 l=0.15
 X12 VPWR a_560_47# a_713_21# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1425 pd=1.285 as=0.26 ps=2.52 w=1 l=0.15
 X13 Q a_713_21# VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.285 pd=2.57 as=0.1425 ps=1.285 w=1 l=0.15
 X14 VPWR a_713_21# a_644_413# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1134 pd=1.38 as=0.07245 ps=0.765 w=0.42 l=0.15
-X15 a_465_47# a_193_47# a_560_47# VNB sky130_fd_pr__special_nfet_01v8 as=0.0621 ps=0.705 ad=0.066 pd=0.745 w=0.36 l=0.15
-X16 a_560_47# a_27_47# a_659_47# VNB sky130_fd_pr__special_nfet_01v8 as=0.0486 ps=0.63 ad=0.0621 pd=0.705 w=0.36 l=0.15
+X15 a_465_47# a_193_47# a_560_47# VNB sky130_fd_pr__special_nfet_01v8 ad=0.066 pd=0.745 as=0.0621 ps=0.705 w=0.36 l=0.15
+X16 a_560_47# a_27_47# a_659_47# VNB sky130_fd_pr__special_nfet_01v8 ad=0.0621 pd=0.705 as=0.0486 ps=0.63 w=0.36 l=0.15
 X17 VGND a_713_21# a_659_47# VNB sky130_fd_pr__special_nfet_01v8 ad=0.0936 pd=1.24 as=0.0486 ps=0.63 w=0.36 l=0.15
 C0 D VGND 0.01886f
 C1 D VNB 0.09901f

@@ -1,43 +1,43 @@
 * sky130_fd_sc_hd__ebufn_8 from the kit's layout (sky130_fd_sc_hd.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
 .subckt sky130_fd_sc_hd__ebufn_8 A TE_B VGND VNB VPB VPWR Z
 X0 VGND A a_116_47# VNB sky130_fd_pr__nfet_01v8 ad=0.11537 pd=1.005 as=0.08775 ps=0.92 w=0.65 l=0.15
-X1 VGND A a_116_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.19175 pd=1.89 w=0.65 l=0.15
-X2 VGND TE_B a_301_47# VNB sky130_fd_pr__nfet_01v8 as=0.169 ps=1.82 ad=0.11537 pd=1.005 w=0.65 l=0.15
+X1 VGND A a_116_47# VNB sky130_fd_pr__nfet_01v8 ad=0.19175 pd=1.89 as=0.08775 ps=0.92 w=0.65 l=0.15
+X2 VGND TE_B a_301_47# VNB sky130_fd_pr__nfet_01v8 ad=0.11537 pd=1.005 as=0.169 ps=1.82 w=0.65 l=0.15
 X3 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
 X4 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
 X5 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
-X6 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.17225 ps=1.18 w=0.65 l=0.15
-X7 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X8 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X9 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X10 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.182 ps=1.86 ad=0.08775 pd=0.92 w=0.65 l=0.15
+X6 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X7 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X8 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X9 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.17225 ps=1.18 w=0.65 l=0.15
+X10 Z a_116_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.182 ps=1.86 w=0.65 l=0.15
 X11 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
 X12 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
 X13 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
-X14 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
-X15 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X16 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X17 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X18 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 as=0.17225 ps=1.18 ad=0.08775 pd=0.92 w=0.65 l=0.15
+X14 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X15 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X16 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X17 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+X18 VGND a_301_47# a_455_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.17225 ps=1.18 w=0.65 l=0.15
 X19 VPWR A a_116_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1775 pd=1.355 as=0.135 ps=1.27 w=1 l=0.15
-X20 VPWR A a_116_47# VPB sky130_fd_pr__pfet_01v8_hvt as=0.135 ps=1.27 ad=0.295 pd=2.59 w=1 l=0.15
-X21 VPWR TE_B a_301_47# VPB sky130_fd_pr__pfet_01v8_hvt as=0.26 ps=2.52 ad=0.1775 pd=1.355 w=1 l=0.15
+X20 VPWR A a_116_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.295 pd=2.59 as=0.135 ps=1.27 w=1 l=0.15
+X21 VPWR TE_B a_301_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1775 pd=1.355 as=0.26 ps=2.52 w=1 l=0.15
 X22 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
 X23 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
 X24 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
-X25 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.2444 ps=2.4 w=0.94 l=0.15
-X26 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.1269 ps=1.21 ad=0.1269 pd=1.21 w=0.94 l=0.15
-X27 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.1269 ps=1.21 ad=0.1269 pd=1.21 w=0.94 l=0.15
-X28 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.1269 ps=1.21 ad=0.1269 pd=1.21 w=0.94 l=0.15
-X29 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.38275 ps=1.77 ad=0.1269 pd=1.21 w=0.94 l=0.15
+X25 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
+X26 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
+X27 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
+X28 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.2444 ps=2.4 w=0.94 l=0.15
+X29 VPWR TE_B a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.38275 ps=1.77 w=0.94 l=0.15
 X30 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
 X31 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
 X32 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
-X33 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.38275 ps=1.77 w=1 l=0.15
-X34 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.135 ps=1.27 ad=0.135 pd=1.27 w=1 l=0.15
-X35 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.135 ps=1.27 ad=0.135 pd=1.27 w=1 l=0.15
-X36 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.135 ps=1.27 ad=0.135 pd=1.27 w=1 l=0.15
-X37 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.28 ps=2.56 ad=0.135 pd=1.27 w=1 l=0.15
+X33 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
+X34 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
+X35 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
+X36 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.28 ps=2.56 w=1 l=0.15
+X37 Z a_116_47# a_407_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.38275 ps=1.77 w=1 l=0.15
 C0 A TE_B 0.06564f
 C1 A VGND 0.07372f
 C2 A VNB 0.18012f

@@ -1,22 +1,22 @@
 * sky130_fd_sc_hd__einvn_4 from the kit's layout (sky130_fd_sc_hd.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
 .subckt sky130_fd_sc_hd__einvn_4 A TE_B VGND VNB VPB VPWR Z
 X0 Z A a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
-X1 Z A a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.10563 ps=0.975 w=0.65 l=0.15
-X2 Z A a_215_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X3 Z A a_215_47# VNB sky130_fd_pr__nfet_01v8 as=0.182 ps=1.86 ad=0.08775 pd=0.92 w=0.65 l=0.15
+X1 Z A a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X2 Z A a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.10563 ps=0.975 w=0.65 l=0.15
+X3 Z A a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.182 ps=1.86 w=0.65 l=0.15
 X4 VGND TE_B a_27_47# VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
 X5 VGND a_27_47# a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
-X6 VGND a_27_47# a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
-X7 VGND a_27_47# a_215_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X8 VGND a_27_47# a_215_47# VNB sky130_fd_pr__nfet_01v8 as=0.10563 ps=0.975 ad=0.08775 pd=0.92 w=0.65 l=0.15
+X6 VGND a_27_47# a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15
+X7 VGND a_27_47# a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.10563 ps=0.975 w=0.65 l=0.15
+X8 VGND a_27_47# a_215_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 X9 Z A a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
-X10 Z A a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
-X11 Z A a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.135 ps=1.27 ad=0.135 pd=1.27 w=1 l=0.15
-X12 Z A a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.26 ps=2.52 ad=0.135 pd=1.27 w=1 l=0.15
+X10 Z A a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.135 ps=1.27 w=1 l=0.15
+X11 Z A a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
+X12 Z A a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 X13 VPWR TE_B a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
-X14 VPWR TE_B a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2444 pd=2.4 as=0.1269 ps=1.21 w=0.94 l=0.15
-X15 VPWR TE_B a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.1269 ps=1.21 ad=0.1269 pd=1.21 w=0.94 l=0.15
-X16 VPWR TE_B a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.1269 ps=1.21 ad=0.16025 pd=1.325 w=0.94 l=0.15
+X14 VPWR TE_B a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.1269 ps=1.21 w=0.94 l=0.15
+X15 VPWR TE_B a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.16025 pd=1.325 as=0.1269 ps=1.21 w=0.94 l=0.15
+X16 VPWR TE_B a_204_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2444 pd=2.4 as=0.1269 ps=1.21 w=0.94 l=0.15
 X17 VPWR TE_B a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.16025 pd=1.325 as=0.26 ps=2.52 w=1 l=0.15
 C0 A TE_B 0.00587f
 C1 A VGND 0.03911f

@@ -1,15 +1,15 @@
 * sky130_fd_sc_hd__einvp_2 from the kit's layout (sky130_fd_sc_hd.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
 .subckt sky130_fd_sc_hd__einvp_2 A TE VGND VNB VPB VPWR Z
 X0 Z A a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
-X1 Z A a_204_47# VNB sky130_fd_pr__nfet_01v8 as=0.169 ps=1.82 ad=0.08775 pd=0.92 w=0.65 l=0.15
-X2 VGND TE a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15
-X3 VGND TE a_204_47# VNB sky130_fd_pr__nfet_01v8 as=0.08775 ps=0.92 ad=0.097 pd=0.975 w=0.65 l=0.15
+X1 Z A a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+X2 VGND TE a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.097 pd=0.975 as=0.08775 ps=0.92 w=0.65 l=0.15
+X3 VGND TE a_204_47# VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15
 X4 VGND TE a_27_47# VNB sky130_fd_pr__nfet_01v8 ad=0.097 pd=0.975 as=0.1092 ps=1.36 w=0.42 l=0.15
 X5 Z A a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.16025 ps=1.325 w=1 l=0.15
-X6 Z A a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.26 ps=2.52 ad=0.135 pd=1.27 w=1 l=0.15
+X6 Z A a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 X7 VPWR TE a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1664 pd=1.8 as=0.1664 ps=1.8 w=0.64 l=0.15
-X8 VPWR a_27_47# a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.2444 ps=2.4 w=0.94 l=0.15
-X9 VPWR a_27_47# a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt as=0.16025 ps=1.325 ad=0.1269 pd=1.21 w=0.94 l=0.15
+X8 VPWR a_27_47# a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.16025 ps=1.325 w=0.94 l=0.15
+X9 VPWR a_27_47# a_215_309# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1269 pd=1.21 as=0.2444 ps=2.4 w=0.94 l=0.15
 C0 A TE 0.00493f
 C1 A VGND 0.02276f
 C2 A VNB 0.19895f

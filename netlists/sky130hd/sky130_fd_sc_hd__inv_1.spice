@@ -1,7 +1,7 @@
 * sky130_fd_sc_hd__inv_1 from the kit's layout (sky130_fd_sc_hd.gds), extracted by Magic with capacitance and no resistance; written by swbus extract with magic/extract.tcl, do not edit
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 as=0.169 ps=1.82 ad=0.169 pd=1.82 w=0.65 l=0.15
-X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt as=0.26 ps=2.52 ad=0.26 pd=2.52 w=1 l=0.15
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15
 C0 A VGND 0.04768f
 C1 A VNB 0.13301f
 C2 A VPB 0.04506f
