@@ -107,3 +107,29 @@ def test_the_canonical_text_does_not_depend_on_magic_s_order():
     assert first == canonical("cell", ["A", "Y", "VDD", "VSS"], other, "kit.gds")
     assert ".subckt cell A Y VDD VSS\n" in first
     assert "C0 A VDD 0.3f\nC1 A VSS 0.1f\nC2 A Y 0.2f\n" in first
+
+
+def test_widths_just_past_their_share_fail():
+    near = LAYOUT.replace("X2 VSS A Y VSS nmos ad=1p as=2p w=1.0u", "X2 VSS A Y VSS nmos ad=1p as=2p w=1.0000005u")
+    compare_devices("cell", *circuits(layout=near))
+    past = LAYOUT.replace("X2 VSS A Y VSS nmos ad=1p as=2p w=1.0u", "X2 VSS A Y VSS nmos ad=1p as=2p w=1.000002u")
+    with pytest.raises(SwbusError, match="wide"):
+        compare_devices("cell", *circuits(layout=past))
+
+
+def test_inner_nets_that_their_devices_cannot_tell_apart_fail():
+    schematic = """.subckt pair A Y VSS
+XN0 Y A n1 VSS nmos w=1u l=0.13u
+XN1 n1 A VSS VSS nmos w=1u l=0.13u
+XN2 Y A n2 VSS nmos w=1u l=0.13u
+XN3 n2 A VSS VSS nmos w=1u l=0.13u
+.ends
+"""
+    first, second = read_subcircuit(schematic, "pair", "schematic"), read_subcircuit(schematic, "pair", "layout")
+    with pytest.raises(SwbusError, match="cannot be told apart"):
+        compare_devices("pair", first, second)
+
+
+def test_a_line_that_is_neither_a_transistor_nor_a_capacitor_fails():
+    with pytest.raises(SwbusError, match="neither a transistor nor a capacitor"):
+        read_subcircuit(LAYOUT.replace("C2 A VDD 0.3f", "R2 A VDD 10"), "cell", "layout")
