@@ -19,9 +19,12 @@ def pin_capacitance(target, netlist, folder):
     header = target.header
     bench = Bench(target, header, CELL, kit_cell, netlist=netlist)
     slew = math.sqrt(kit_cell.slew_range[0] * kit_cell.slew_range[1]) * header.scale["time_unit"]
+    # the Z pin's run alone, from the characterisation's own capacitance runs
     runs, plans = bench.capacitance_runs(slew, folder)
-    results = run_all(runs, 2)
-    return Characteriser.capacitances(plans, results, bench.vdd)["Z"]
+    chosen = [index for index, (pin, _) in enumerate(plans) if pin == "Z"]
+    assert len(chosen) == 1
+    runs, plans = [runs[chosen[0]]], [plans[chosen[0]]]
+    return Characteriser.capacitances(plans, run_all(runs, 1), bench.vdd)["Z"]
 
 
 def test_z_capacitance_of_the_extraction_by_hand(tools, tmp_path):
