@@ -4,6 +4,8 @@ SWBUS := $(VENV)/bin/python -m swbus.cli
 KITS := sky130hd sg13g2
 # kits whose extracted view is written and signed off
 EXTRACTED_KITS := sky130hd sg13g2
+# kits whose sample case CI studies
+STUDY_KITS := sky130hd
 
 .PHONY: all configs sample-extract sample-characterise sample-playback sample-study extract characterise liberty bus sta playback study model report lib grids sample test signoff clean
 
@@ -88,9 +90,11 @@ sample-playback: $(VENV)/installed
 	for kit in $(EXTRACTED_KITS); do $(SWBUS) sta $$kit --view extracted --ci || exit 1; done
 	for kit in $(EXTRACTED_KITS); do $(SWBUS) playback $$kit --view extracted --check || exit 1; done
 
+# the study sample takes sky130hd alone: both kits' studies and models took 736 s of the 3,426 s
+# that CI took on 2 cores at 28c8a80 (doc/method.rst, CI)
 sample-study: $(VENV)/installed
-	for kit in $(KITS); do $(SWBUS) study $$kit --ci || exit 1; done
-	for kit in $(KITS); do $(SWBUS) model $$kit --ci || exit 1; done
+	for kit in $(STUDY_KITS); do $(SWBUS) study $$kit --ci || exit 1; done
+	for kit in $(STUDY_KITS); do $(SWBUS) model $$kit --ci || exit 1; done
 
 # two workers, the cores of CI's machine; a fixed count, since auto would take every core here
 test: $(VENV)/installed

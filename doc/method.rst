@@ -470,6 +470,24 @@ error to the arc bound under the cell's name and the largest of all as ``worst_r
 locked ``disable`` row holds to at most 1. A failed run, a missing table or a missing sign-off
 variable makes the bench exit non-zero.
 
+Bench records
+-------------
+
+The disable and constraints benches simulate the ``ci_sample`` cells afresh and read every other
+cell from a committed bench record, ``benches/KIT/VIEW/CORNER/BENCH/CELL.json``, which holds the
+measured values of each run and a hash of everything that the runs follow from: the sign-off's model
+header (with the project root and ``PDK_ROOT`` replaced), the cell's subcircuit in
+``$SIGNOFF_NETLIST``, the deck template, and the bench's own inputs (for the disable bench the
+written tables, which set the points, stop times and steps, and for the constraints bench the
+points and their seeds from the written tables). The comparison with the written tables is made
+afresh on every run. A record that is missing, garbled, of another cell or written for other inputs
+fails the bench with the cell named, so a changed model, netlist, deck or table is never judged on
+an old simulation. With ``SWBUS_BENCH_RECORDS=write`` the bench simulates every cell and writes its
+records (``SWBUS_BENCH_RECORDS=write signoff sim signoff/CONFIG.toml BENCH``); every simulated cell's
+record is also written under the bench's run folder (``tests/test_bench_records.py``). The
+records make the sign-off of sg13g2 cheaper by most of its 424 s on CI's 2 cores, nearly all of
+which was the constraints bench of sg13g2_dlhq_1.
+
 Liberty
 -------
 

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import SwbusError, grid
+from . import SwbusError, benchrecord, grid
 from .arcs import latch_pins
 from .bench import Bench
 from .constraint import MEASURE_PRECISION, SEED_WIDTH, Tables, latch_constraints, lookup
@@ -72,9 +72,26 @@ def compare(kit_name, cell, liberty, report=print, jobs=None, view=PLAIN):
 
     left_out([c.name for c in absent], target, cell)
     constraints = [c for c in constraints if c not in absent]
-    search = Tables(bench, constraints, load, Path(settings["SIGNOFF_DIR"]) / "runs",
-                    lambda runs, **options: run_all(runs, jobs, **options), workers(jobs))
-    truth = search.search(seeds, SEED_WIDTH, "bench", MEASURE_PRECISION)
+    ordered = sorted(seeds, key=lambda key: (key[0].name, key[1]))
+    digest = benchrecord.inputs(settings, cell, "constraint.sp", load=load, width=SEED_WIDTH,
+                                precision=MEASURE_PRECISION,
+                                seeds=[[c.name, list(point), seeds[(c, point)]] for c, point in ordered])
+    if cell in kit.ci_sample or benchrecord.mode() == "write":
+        search = Tables(bench, constraints, load, Path(settings["SIGNOFF_DIR"]) / "runs",
+                        lambda runs, **options: run_all(runs, jobs, **options), workers(jobs))
+        truth = search.search(seeds, SEED_WIDTH, "bench", MEASURE_PRECISION)
+        benchrecord.write(target, "constraints", cell, digest,
+                          [[c.name, list(point), truth[(c, point)]] for c, point in ordered], settings["SIGNOFF_DIR"])
+        transients = search.transients
+    else:
+        # a cell outside the sample is read from its committed record, whose inputs must be today's
+        by_name = {c.name: c for c in constraints}
+        recorded = benchrecord.read(target, "constraints", cell, digest)
+        truth = {(by_name[name], tuple(point)): value for name, point, value in recorded}
+        if set(truth) != set(seeds):
+            raise SwbusError(f"the constraints bench record of {cell} holds other points than the bench's")
+        transients = 0
+        report(f"{cell}: every point from its committed record")
     rows = {constraint: [] for constraint in constraints}
     for (constraint, point), value in truth.items():
         table = seeds[(constraint, point)]
@@ -87,7 +104,7 @@ def compare(kit_name, cell, liberty, report=print, jobs=None, view=PLAIN):
         for _, text in rows[constraint]:
             report(text)
         worst_of[constraint.name] = worst(rows[constraint])
-    report(f"transients = {search.transients}")
+    report(f"transients = {transients}")
     return worst_of
 
 

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import SwbusError, grid
+from . import SwbusError, benchrecord, grid
 from .arcs import tristate_arcs
 from .bench import Bench, point_values
 from .header import disable_current_pct
@@ -103,22 +103,41 @@ def compare(kit_name, cells, liberty, report=print, view=PLAIN):
     bound = grid.arc_bound(kit.name)
     time_scale = header.scale["time_unit"]
 
-    plans, runs = [], []
+    plans, simulated, digests, measured = {}, [], {}, {}
     for cell in cells:
-        cell_plans, cell_list = cell_runs(target, settings, header, share, cell, liberty)
-        plans += cell_plans
-        runs += cell_list
+        plans[cell], cell_list = cell_runs(target, settings, header, share, cell, liberty)
+        digests[cell] = benchrecord.inputs(
+            settings, cell, "disable.sp", share=share, points=BENCH_POINTS, tail=[TAIL, TAIL_SHARE],
+            step=[STEP_SHARE, *STEP_RANGE],
+            tables=[[arc.name, slews, tables["delay"], tables["transition"]] for _, arc, slews, tables in plans[cell]])
+        if cell in kit.ci_sample or benchrecord.mode() == "write":
+            simulated.append((cell, cell_list))
+            continue
+        # a cell outside the sample is read from its committed record, whose inputs must be today's
+        measured[cell] = benchrecord.read(target, "disable", cell, digests[cell])
+        if len(measured[cell]) != len(plans[cell]):
+            raise SwbusError(f"the disable bench record of {cell} holds {len(measured[cell])} arcs, not "
+                             f"{len(plans[cell])}")
+        report(f"{cell}: every point from its committed record")
+
+    results = iter(run_all([run for _, cell_list in simulated for run in cell_list]))
+    for cell, cell_list in simulated:
+        measured[cell] = [next(results).values for _ in cell_list]
+        benchrecord.write(target, "disable", cell, digests[cell], measured[cell], settings["SIGNOFF_DIR"])
 
     rows = {cell: [] for cell in cells}
-    for (cell, arc, slews, tables), result in zip(plans, run_all(runs)):
-        for slew, value in zip(unseen_slews(slews), result.values):
-            truth = point_values(arc, value, header.slew_derate)
-            for quantity, values in tables.items():
-                table = linear(slews, values, slew) * time_scale
-                share_of_bound = ratio(table, truth[quantity], bound)
-                rows[cell].append((share_of_bound, f"{cell} {arc.name} {quantity} at slew {slew:.6g}: "
-                                                    f"table {table * 1e12:.2f} ps, ngspice {truth[quantity] * 1e12:.2f} ps, "
-                                                    f"{share_of_bound:.2f} of the bound"))
+    for cell in cells:
+        for (_, arc, slews, tables), run_values in zip(plans[cell], measured[cell]):
+            if len(run_values) != len(unseen_slews(slews)):
+                raise SwbusError(f"{cell} {arc.name}: {len(run_values)} results for {len(unseen_slews(slews))} points")
+            for slew, value in zip(unseen_slews(slews), run_values):
+                truth = point_values(arc, value, header.slew_derate)
+                for quantity, values in tables.items():
+                    table = linear(slews, values, slew) * time_scale
+                    share_of_bound = ratio(table, truth[quantity], bound)
+                    rows[cell].append((share_of_bound, f"{cell} {arc.name} {quantity} at slew {slew:.6g}: "
+                                                        f"table {table * 1e12:.2f} ps, ngspice "
+                                                        f"{truth[quantity] * 1e12:.2f} ps, {share_of_bound:.2f} of the bound"))
     worst_of = {}
     for cell in cells:
         for _, text in rows[cell]:

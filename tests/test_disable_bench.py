@@ -103,9 +103,13 @@ def test_failed_run_fails_the_bench(tools, tmp_path, monkeypatch, capsys):
     broken = tmp_path / "broken.spice"
     broken.write_text(load_kit("sg13g2").spice.read_text().replace("XP1 net2 TE_B VDD VDD", "XP1 net2 TE_B VDD VDD nomodel"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(broken))
+    # every cell simulated, so that the run itself fails and not the reading of a record
+    monkeypatch.setenv("SWBUS_BENCH_RECORDS", "write")
+    monkeypatch.setenv("SWBUS_BENCHES", str(tmp_path / "benches"))
     assert main(["sg13g2", str(LIBRARY), "sg13g2_einvn_2"]) == 1
     captured = capsys.readouterr()
     assert "worst_ratio" not in captured.out and "disable bench:" in captured.err
+    assert "nomodel" in captured.err or "failed" in captured.err
 
 
 def one_cell_library(tmp_path, change):
