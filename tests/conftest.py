@@ -7,6 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
+# one thread a ngspice run, for the tests' own decks too: an OpenMP ngspice started without it takes
+# a thread a core, and on two xdist workers those threads spin against each other
+os.environ["OMP_NUM_THREADS"] = "1"
+
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):

@@ -87,7 +87,7 @@ def sg13g2_bench():
 def ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{p}'\n" for p in load_kit("sg13g2").osdi))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{p}'\n" for p in load_kit("sg13g2").osdi))
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-2000:]
     return run.stdout
