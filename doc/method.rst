@@ -485,8 +485,9 @@ fails the bench with the cell named, so a changed model, netlist, deck or table 
 an old simulation. With ``SWBUS_BENCH_RECORDS=write`` the bench simulates every cell and writes its
 records (``SWBUS_BENCH_RECORDS=write signoff sim signoff/CONFIG.toml BENCH``); every simulated cell's
 record is also written under the bench's run folder (``tests/test_bench_records.py``). The
-records make the sign-off of sg13g2 cheaper by most of its 424 s on CI's 2 cores, nearly all of
-which was the constraints bench of sg13g2_dlhq_1.
+records were written from ``signoff sim`` runs of both benches in every configuration, and
+``signoff run --only spec`` then gave the figures of those runs from them (sky130hd disable 0.4695
+and constraints 0.75, sg13g2-extracted 0.4718 and 0.625), with the sample driver simulated afresh.
 
 Liberty
 -------
@@ -760,3 +761,66 @@ before it simulates.
 
 ``swbus report`` writes ``reports/study.md``, a table a kit, and one plot a case and edge under
 ``build/report/KIT/``.
+
+CI
+--
+
+``.ci/run`` installs what it uses (Magic and the other Debian packages where they are missing) and
+runs ``make test``, then the steps of ``make sample`` and the sign-off of every configuration that
+``make configs`` lists, and prints the wall time of each step. The tests run on two pytest-xdist
+workers, and every ngspice of the tests runs on one thread. ``make sample`` extracts every cell
+with Magic into ``build/netlists``, which ``[[rebuilt]]`` holds to ``netlists/``; characterises each
+kit's ``ci_sample`` (the driver and the receiver) on the committed grids and the sample driver in
+the extracted view, with the latches from their committed cell files; builds and times the
+compared bus cases, plays the sample driver's cases back afresh in both views and holds them to
+their records; and studies sky130hd's sample case with 9 offsets and sets the crosstalk model
+against it. The sign-off's disable and constraints benches simulate the sample cells and read the
+other cells from their bench records, and its paths bench reads every case from its playback record.
+
+The steps of two runs of ``.ci/run`` on a clean clone, with an empty HOME, pinned to 2 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - second release
+     - wall seconds at 28c8a80
+     - wall seconds at 8a31336
+   * - install and tests
+     - 490 tests on two workers
+     - 799
+     - 721
+   * - extraction
+     - Magic on the 14 cells of both kits
+     - 27
+     - 23
+   * - sample characterisation
+     - driver and receiver of each kit (plain, 1,586 transients), the sample driver (extracted,
+       634 transients)
+     - 366
+     - 256
+   * - playback
+     - the sample driver's compared cases of each view afresh, quiet and opposite, both edges
+       (32 runs), held to their records; the other cases built and timed only
+     - 145
+     - 145
+   * - sample study
+     - 9 offsets of the sample case, both kits at 28c8a80, sky130hd alone at 8a31336
+     - 736
+     - 482
+   * - sign-off
+     - four configurations at the typical corner (plain and extracted of both kits)
+     - 1,353
+     - 135
+   * - total
+     -
+     - 3,426
+     - 1,762
+
+At 28c8a80 the sign-off of sg13g2 took 424 s and of sg13g2-extracted 593 s, nearly all of it the
+constraints bench of sg13g2_dlhq_1 and the disable bench of the six drivers, which the bench
+records took away (34 s and 42 s at 8a31336). In both runs the two test workers gained nothing on
+one process (pytest's own figures 751 s and 676 s), because the waveform decks of
+``tests/test_characterise.py`` started ngspice without ``num_threads``, one OpenMP thread a core,
+which spun against the other worker. With one thread a run the whole suite took 455 s on 2 cores
+outside CI. The first release's CI took 2,570 s at dd96b55, with no extracted view.
