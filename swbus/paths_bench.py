@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import SwbusError
+from .benchrecord import subcircuit
 from .bus import CLOCK_TRANSITION, bus_cells, case_folder, ci_cases
 from .disable_bench import environment
 from .kit import load_kit
@@ -19,13 +20,6 @@ def header_files(header):
     if not files:
         raise SwbusError(f"{header} names no model file")
     return files
-
-
-def subcircuit(text, cell):
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
-    if not match:
-        return None
-    return " ".join(match.group(0).split())
 
 
 def check_provenance(record, header, netlist, cells):

@@ -33,7 +33,7 @@ def test_z_capacitance_of_the_extraction_by_hand(tools, tmp_path):
     netlist = extracted.netlist(CELL)
     circuit = read_subcircuit(netlist.read_text(), CELL, netlist)
 
-    # the netlist's capacitors on Z, summed by hand
+    # the netlist's capacitors on Z, summed here
     on_z = {(a if b == "Z" else b): spice_value(value) for a, b, value in circuit.capacitors if "Z" in (a, b)}
     wiring = sum(on_z.values())
     held = sum(value for node, value in on_z.items() if node in HELD)
