@@ -673,7 +673,7 @@ corners and are entered with them.
        cell file), plays back the sample driver's cases against committed records and reads every
        other compared case from its record, and plants the faults in the plain configurations.
      - the CI runs on 2 cores in the method's CI table (3,426 s at 28c8a80, 1,762 s at
-       8a31336)
+       8a31336, 1,723 s at a2591a9)
    * - DR-40
      - sg13g2 extracted at 10.13% against the 10% bound (plain 5.99%), every cell slower than the
        kit; sky130hd extracted at 9.06%, ebufn_1 at 17.1%. The kit's sg13g2 tables appear to lack
@@ -692,7 +692,7 @@ corners and are entered with them.
      - The CI table is restated from a measured run on 2 cores in the method, with the tests on
        both cores (pytest-xdist) as the first lever and committed playback records as the second.
      - the CI runs on 2 cores in the method's CI table (3,426 s at 28c8a80, 1,762 s at
-       8a31336)
+       8a31336, 1,723 s at a2591a9)
    * - DR-44
      - Leaving out one cell above the median for an arc miss (sg13g2_dlhq_1 at +20%) lowers the
        written library's median under 10% and hides DR-40; leaving out one below it (sky130hd

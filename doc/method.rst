@@ -777,7 +777,7 @@ their records; and studies sky130hd's sample case with 9 offsets and sets the cr
 against it. The sign-off's disable and constraints benches simulate the sample cells and read the
 other cells from their bench records, and its paths bench reads every case from its playback record.
 
-The steps of two runs of ``.ci/run`` on a clean clone, with an empty HOME, pinned to 2 cores:
+The steps of three runs of ``.ci/run`` on a clean clone, with an empty HOME, pinned to 2 cores:
 
 .. list-table::
    :header-rows: 1
@@ -786,41 +786,53 @@ The steps of two runs of ``.ci/run`` on a clean clone, with an empty HOME, pinne
      - second release
      - wall seconds at 28c8a80
      - wall seconds at 8a31336
+     - wall seconds at a2591a9
    * - install and tests
      - 490 tests on two workers
      - 799
      - 721
+     - 546
    * - extraction
      - Magic on the 14 cells of both kits
      - 27
      - 23
+     - 25
    * - sample characterisation
      - driver and receiver of each kit (plain, 1,586 transients), the sample driver (extracted,
        634 transients)
      - 366
      - 256
+     - 350
    * - playback
      - the sample driver's compared cases of each view afresh, quiet and opposite, both edges
        (32 runs), held to their records; the other cases built and timed only
      - 145
      - 145
+     - 158
    * - sample study
-     - 9 offsets of the sample case, both kits at 28c8a80, sky130hd alone at 8a31336
+     - 9 offsets of the sample case, both kits at 28c8a80, sky130hd alone later
      - 736
      - 482
+     - 473
    * - sign-off
      - four configurations at the typical corner (plain and extracted of both kits)
      - 1,353
      - 135
+     - 171
    * - total
      -
      - 3,426
      - 1,762
+     - 1,723
 
 At 28c8a80 the sign-off of sg13g2 took 424 s and of sg13g2-extracted 593 s, nearly all of it the
 constraints bench of sg13g2_dlhq_1 and the disable bench of the six drivers, which the bench
-records took away (34 s and 42 s at 8a31336). In both runs the two test workers gained nothing on
-one process (pytest's own figures 751 s and 676 s), because the waveform decks of
+records took away (34 s and 42 s at 8a31336). In the first two runs the two test workers gained
+nothing on one process (pytest's own figures 751 s and 676 s, against 746 s in one process on 2
+cores outside CI), because the waveform decks of
 ``tests/test_characterise.py`` started ngspice without ``num_threads``, one OpenMP thread a core,
-which spun against the other worker. With one thread a run the whole suite took 455 s on 2 cores
-outside CI. The first release's CI took 2,570 s at dd96b55, with no extracted view.
+which spun against the other worker. With one thread a run pytest took 498 s of the 546 s step at
+a2591a9. The first release's CI took 2,570 s at dd96b55, with no extracted view. The step times
+vary by a tenth or so between runs on this machine (the sample characterisation took 256 s and
+350 s for the same 2,220 transients). CI is kept under 45 minutes to leave room for that and
+for a loaded machine.
