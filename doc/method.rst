@@ -477,9 +477,10 @@ The disable and constraints benches simulate the ``ci_sample`` cells afresh and 
 cell from a committed bench record, ``benches/KIT/VIEW/CORNER/BENCH/CELL.json``, which holds the
 measured values of each run and a hash of everything that the runs follow from: the sign-off's model
 header (with the project root and ``PDK_ROOT`` replaced), the cell's subcircuit in
-``$SIGNOFF_NETLIST``, the deck template, and the bench's own inputs (for the disable bench the
-written tables, which set the points, stop times and steps, and for the constraints bench the
-points and their seeds from the written tables). The comparison with the written tables is made
+``$SIGNOFF_NETLIST``, the deck template, and the bench's own inputs: for the disable bench its
+rendered decks, with the sign-off's header and netlist paths taken out, and for the constraints
+bench, whose search renders its decks as it goes, the points and their seeds from the written
+tables and the written library's thresholds and input edge. The comparison with the written tables is made
 afresh on every run. A record that is missing, garbled, of another cell or written for other inputs
 fails the bench with the cell named, so a changed model, netlist, deck or table is never judged on
 an old simulation. With ``SWBUS_BENCH_RECORDS=write`` the bench simulates every cell and writes its

@@ -39,9 +39,23 @@ def sha(text):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def deck_text(settings, deck):
+    """A rendered deck with the sign-off's header and netlist paths, which differ from run to run,
+    replaced; their contents enter the inputs on their own."""
+    text = deck.replace(settings["SIGNOFF_HEADER"], "<SIGNOFF_HEADER>")
+    return normalised(text.replace(settings["SIGNOFF_NETLIST"], "<SIGNOFF_NETLIST>"))
+
+
+def edge_settings(header):
+    """The written library's thresholds and input edge, which shape a bench's input ramps."""
+    waveform = None if header.waveform is None else [[float(v) for v in part.ravel()] for part in header.waveform]
+    return {"thresholds": header.thresholds, "slew_derate": header.slew_derate, "waveform": waveform}
+
+
 def inputs(settings, cell, deck, **values):
     """What a bench's runs of one cell follow from: the sign-off's model header, the cell's subcircuit in
-    the sign-off's netlist, the deck template and the bench's own values (points, seeds, tables)."""
+    the sign-off's netlist, the deck template and the bench's own values (rendered decks, or points,
+    seeds and edge settings where a search renders its decks as it goes)."""
     netlist = Path(settings["SIGNOFF_NETLIST"]).read_text()
     found = subcircuit(netlist, cell)
     if found is None:

@@ -74,7 +74,7 @@ def compare(kit_name, cell, liberty, report=print, jobs=None, view=PLAIN):
     constraints = [c for c in constraints if c not in absent]
     ordered = sorted(seeds, key=lambda key: (key[0].name, key[1]))
     digest = benchrecord.inputs(settings, cell, "constraint.sp", load=load, width=SEED_WIDTH,
-                                precision=MEASURE_PRECISION,
+                                precision=MEASURE_PRECISION, edge=benchrecord.edge_settings(header),
                                 seeds=[[c.name, list(point), seeds[(c, point)]] for c, point in ordered])
     if cell in kit.ci_sample or benchrecord.mode() == "write":
         search = Tables(bench, constraints, load, Path(settings["SIGNOFF_DIR"]) / "runs",

@@ -106,10 +106,8 @@ def compare(kit_name, cells, liberty, report=print, view=PLAIN):
     plans, simulated, digests, measured = {}, [], {}, {}
     for cell in cells:
         plans[cell], cell_list = cell_runs(target, settings, header, share, cell, liberty)
-        digests[cell] = benchrecord.inputs(
-            settings, cell, "disable.sp", share=share, points=BENCH_POINTS, tail=[TAIL, TAIL_SHARE],
-            step=[STEP_SHARE, *STEP_RANGE],
-            tables=[[arc.name, slews, tables["delay"], tables["transition"]] for _, arc, slews, tables in plans[cell]])
+        digests[cell] = benchrecord.inputs(settings, cell, "disable.sp",
+                                           decks=[benchrecord.deck_text(settings, run.deck) for run in cell_list])
         if cell in kit.ci_sample or benchrecord.mode() == "write":
             simulated.append((cell, cell_list))
             continue

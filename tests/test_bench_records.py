@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -90,3 +91,28 @@ def test_the_latch_outside_the_sample_needs_its_own_record(records, tmp_path, mo
     monkeypatch.setenv("SWBUS_BENCH_RECORDS", "check")
     with pytest.raises(SwbusError, match="other inputs than the bench's now"):
         constraint_bench.compare("sg13g2", "sg13g2_dlhq_1", LIBRARY, report=lambda text: None)
+
+
+def test_the_input_edge_of_the_written_header_enters_the_inputs(tmp_path, monkeypatch):
+    import dataclasses
+
+    signoff_like(tmp_path, monkeypatch)
+    settings = {name: os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    header = Liberty(LIBRARY).header
+    moved = dataclasses.replace(header, thresholds={**header.thresholds, "slew_lower_threshold_pct_rise": 10.0})
+    first = benchrecord.inputs(settings, "sg13g2_dlhq_1", "constraint.sp", edge=benchrecord.edge_settings(header))
+    assert first == benchrecord.inputs(settings, "sg13g2_dlhq_1", "constraint.sp",
+                                       edge=benchrecord.edge_settings(header))
+    assert first != benchrecord.inputs(settings, "sg13g2_dlhq_1", "constraint.sp",
+                                       edge=benchrecord.edge_settings(moved))
+
+
+def test_a_deck_is_hashed_without_the_sign_off_s_own_paths(tmp_path):
+    settings = {"SIGNOFF_HEADER": str(tmp_path / "a" / "header.spice"),
+                "SIGNOFF_NETLIST": str(tmp_path / "a" / "cells.spice")}
+    other = {"SIGNOFF_HEADER": str(tmp_path / "b" / "header.spice"),
+             "SIGNOFF_NETLIST": str(tmp_path / "b" / "cells.spice")}
+    deck = '.include "{SIGNOFF_HEADER}"\n.include "{SIGNOFF_NETLIST}"\ntran 1p 1n\n'
+    assert benchrecord.deck_text(settings, deck.format(**settings)) == benchrecord.deck_text(other, deck.format(**other))
+    assert benchrecord.deck_text(settings, deck.format(**settings)) != \
+        benchrecord.deck_text(settings, deck.format(**settings).replace("1n", "2n"))
