@@ -54,8 +54,18 @@ class Arc:
         return self.timing_type == "rising_edge"
 
     @property
+    def clear(self):
+        """A latch's clear arc, run from a stored high Q with the gate low (swbus/arcs.py, latch_arcs)."""
+        return self.timing_type == "clear"
+
+    @property
+    def stored(self):
+        """An arc whose latch first stores a level with a gate pulse: a launch or a clear."""
+        return self.launch or self.clear
+
+    @property
     def start(self):
-        return LAUNCH_START if self.launch else EDGE_START
+        return LAUNCH_START if self.stored else EDGE_START
 
 
 def tristate_arcs(kit_cell):
@@ -104,16 +114,30 @@ def combinational_arcs(kit_cell):
             for edge in ("rise", "fall")]
 
 
+def latch_clear(kit_cell):
+    """The clear pin of a latch and the level that clears it (0 for sky130_fd_sc_hdll__dlrtp_1's
+    RESET_B), or None for a latch without one."""
+    clear = (kit_cell.latch or {}).get("clear")
+    if not clear:
+        return None
+    pin, inverted = literal(clear, f"{kit_cell.name} latch clear")
+    return pin, 0 if inverted else 1
+
+
 def latch_pins(kit_cell):
-    """Enable, data and output pin of a latch that is transparent while its enable is high."""
+    """Enable, data and output pin of a latch that is transparent while its enable is high; a clear
+    pin, if the latch has one, is its only other input."""
     latch = kit_cell.latch
     enable, inverted = literal(latch["enable"], f"{kit_cell.name} latch enable")
     if inverted:
         raise SwbusError(f"{kit_cell.name}: a latch transparent while {enable} is low is not handled")
     data, data_inverted = literal(latch["data_in"], f"{kit_cell.name} latch data_in")
-    if data_inverted or {enable, data} != set(kit_cell.inputs):
-        raise SwbusError(f"{kit_cell.name}: latch data_in {latch['data_in']!r} and enable {latch['enable']!r} "
-                         f"are not its inputs {kit_cell.inputs}")
+    clear = latch_clear(kit_cell)
+    expected = {enable, data} | ({clear[0]} if clear else set())
+    if data_inverted or expected != set(kit_cell.inputs) or len(expected) != 2 + bool(clear):
+        raise SwbusError(f"{kit_cell.name}: latch data_in {latch['data_in']!r}, enable {latch['enable']!r}"
+                         f"{' and clear ' + repr(latch['clear']) if clear else ''} are not its inputs "
+                         f"{kit_cell.inputs}")
     outputs = [pin for pin, logic in kit_cell.outputs.items()
                if (logic["function"] or "").replace(" ", "") == latch["state"]]
     if len(outputs) != 1:
@@ -122,13 +146,30 @@ def latch_pins(kit_cell):
 
 
 def latch_arcs(kit_cell):
-    """GATE to Q on the opening edge, and D to Q while the latch is transparent."""
+    """GATE to Q on the opening edge, and D to Q while the latch is transparent, with a clear pin
+    held off; and a latch with a clear pin gains its clear arc.
+
+    The clear arc (timing_type clear, positive_unate for an active-low pin, cell_fall only) has no
+    `when`, so its table must be that of the slowest side state. Q falls from 1 with the gate high
+    and D high, or with the gate low after it stored 1 and D at either level. On
+    sky130_fd_sc_hdll__dlrtp_1 the stored states were the slower at 100 ps: 98.30 ps against 98.16 ps
+    at 2 fF and 274.9 ps against 271.1 ps at 50 fF, with D low and D high within 0.01 ps of each
+    other (hand-written ngspice decks on the converted CDL). The arc is therefore run from a stored 1 with the gate low and D moved low, as a launch stores its level;
+    tests/test_latch_clear.py compares that state with the gate-high one at a point off the grid.
+    """
     enable, data, output = latch_pins(kit_cell)
+    clear = latch_clear(kit_cell)
+    off = ((clear[0], 1 - clear[1]),) if clear else ()
     arcs = []
     for edge in ("rise", "fall"):
         high = edge == "rise"
-        arcs.append(Arc(enable, output, "rising_edge", "non_unate", edge, True, ((data, int(high)),), None))
-        arcs.append(Arc(data, output, "combinational", "positive_unate", edge, high, ((enable, 1),), None))
+        arcs.append(Arc(enable, output, "rising_edge", "non_unate", edge, True, ((data, int(high)),) + off, None))
+        arcs.append(Arc(data, output, "combinational", "positive_unate", edge, high, ((enable, 1),) + off, None))
+    if clear:
+        pin, active = clear
+        sense = "negative_unate" if active == 1 else "positive_unate"
+        # D and the gate before the stored sequence; the bench stores 1 and moves D to 0
+        arcs.append(Arc(pin, output, "clear", sense, "fall", active == 1, ((data, 1), (enable, 0)), None))
     return arcs
 
 

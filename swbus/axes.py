@@ -2,7 +2,11 @@
 times the largest load that a case puts on it at coupling factor 4, and the receiver's slews 1.2
 times the largest slew that OpenSTA gives its input there (design review DR-2, DR-19). This module
 sits above the bus flow and OpenSTA, which it runs, and below characterisation, which asks it."""
+import math
+
 from . import SwbusError
+from .bench import Bench, pin_capacitances
+from .jobs import run_all
 from .bus import CLOCK_TRANSITION, bus_cells, kit_cases, net_load, write_case
 from .kit import place
 from .liberty import COMMITTED
@@ -13,15 +17,43 @@ AXIS_FACTOR = 4.0
 AXIS_MARGIN = 1.2
 
 
+class MeasuredPins:
+    """The pin capacitances of a kit that has no committed library yet (a new kit), from the project's
+    own capacitance runs of each cell asked for, at the geometric middle of the kit's slew range as
+    characterisation measures them; the larger of rise and fall, as the written `capacitance` is."""
+    measured = True
+
+    def __init__(self, target):
+        self.target = target
+        self.values = {}
+
+    def has_cell(self, cell):
+        return cell in self.target.kit.cells
+
+    def pin_capacitance(self, cell, pin):
+        if cell not in self.values:
+            header = self.target.header
+            kit_cell = self.target.library.kit_cell(cell)
+            bench = Bench(self.target, header, cell, kit_cell)
+            slew = math.sqrt(kit_cell.slew_range[0] * kit_cell.slew_range[1]) * header.scale["time_unit"]
+            folder = self.target.cell_folder(place("build") / "runs") / cell / "pins"
+            runs, plans = bench.capacitance_runs(slew, folder)
+            self.values[cell] = pin_capacitances(plans, run_all(runs), bench.vdd)
+        if pin not in self.values[cell]:
+            raise SwbusError(f"{cell} has no measured capacitance of pin {pin}")
+        return max(self.values[cell][pin].values())
+
+
 def committed_library(target):
     """The committed library whose pin capacitances size the bus axes: the target's own, or for a view
     that has none yet, the plain view's at the same corner. The sta step holds every case's load to
-    the written tables, so a load that the plain view's capacitances put short fails there."""
+    the written tables, so a load that the plain view's capacitances put short fails there. A kit
+    with no committed library in any view takes them from its own capacitance runs (MeasuredPins)."""
     path = target.merged(COMMITTED)
     if not path.is_file() and target.view != PLAIN:
         path = Target(target.kit, target.corner, PLAIN).merged(COMMITTED)
     if not path.is_file():
-        raise SwbusError(f"committed library {path} does not exist; its pin capacitances size the bus axes")
+        return MeasuredPins(target)
     return target.liberty(path)
 
 
@@ -71,5 +103,14 @@ def axis_ends(target, cell, kit_cell):
         if not path.is_file():
             raise SwbusError(f"{path} does not exist; the receiver's slew axis is sized by timing the "
                              f"bus cases with the drivers written first")
-        slew_end = max(slew_end, AXIS_MARGIN * largest_receiver_slew(target, target.liberty(path)))
+        library = target.liberty(path)
+        lacking = [name for name in (kit.latch, kit.receiver) if not library.has_cell(name)]
+        if lacking:
+            # a new kit: the bus cases cannot be timed before the library holds the latch and the
+            # receiver, so the first pass keeps the kit's range and a second one sizes the axis
+            print(f"{cell}: the written library {path} lacks {', '.join(lacking)}; the slew axis ends at the "
+                  f"kit's {slew_end * 1e9:g} ns in this pass, and the receiver is characterised again once "
+                  f"the library holds both")
+            return slew_end, load_end
+        slew_end = max(slew_end, AXIS_MARGIN * largest_receiver_slew(target, library))
     return slew_end, load_end

@@ -4,7 +4,7 @@ import itertools
 from pathlib import Path
 
 from . import SwbusError
-from .arcs import DATA_MOVE, EDGE_START, LAUNCH_START, PREPARE_EDGE, STORE_FROM, STORE_TO, latch_pins, literal
+from .arcs import DATA_MOVE, EDGE_START, LAUNCH_START, PREPARE_EDGE, STORE_FROM, STORE_TO, latch_clear, latch_pins, literal
 from .spice import Run, pwl, render, spice_number
 
 LAUNCH_RELEASE = (300e-12, 250e-12)
@@ -15,7 +15,7 @@ CAP_SETTLE = 1e-9
 
 
 def check_stored(arc, level, vdd):
-    """Q holds the other value, within 10% of its rail, just before a launching edge."""
+    """Q holds the other value, within 10% of its rail, just before a launching or clearing edge."""
     other = 0.0 if arc.edge == "rise" else vdd
     if abs(level - other) > STORED_SHARE * vdd:
         raise SwbusError(f"{arc.name}: Q is at {level:.3f} V just before the launching edge, "
@@ -62,6 +62,11 @@ class Bench:
     @property
     def latch(self):
         return latch_pins(self.kit_cell)
+
+    @property
+    def clear(self):
+        """The latch's clear pin and the level that clears, or None."""
+        return latch_clear(self.kit_cell)
 
     def supply(self, port):
         level = self.kit.supplies[port]
@@ -128,11 +133,26 @@ class Bench:
             row = {"edge_pwl": pwl(shape), "load": spice_number(load),
                    "stop": spice_number(stop), "max_step": spice_number(step)}
             if arc.launch:
-                (data, level), = arc.static
+                data, level = arc.static[0]
                 gate, data_shape = self.stored(1 - level)
                 row["edge_pwl"] = pwl(gate + shape[1:])
                 row["data_pwl"] = pwl(data_shape)
+            if arc.clear:
+                # the gate stores 1 and closes, D moves to 0, then the clear pin moves
+                (data, _), (gate_pin, _) = arc.static[:2]
+                gate, data_shape = self.stored(1)
+                row["gate_pwl"] = pwl(gate)
+                row["data_pwl"] = pwl(data_shape)
             rows.append(row)
+        if arc.clear:
+            values.update({"data": data.lower(), "gate": gate_pin.lower(), "launch": spice_number(arc.start),
+                           "release_start": spice_number(arc.start - LAUNCH_RELEASE[0]),
+                           "release_end": spice_number(arc.start - LAUNCH_RELEASE[1]),
+                           "hold_siemens": spice_number(HOLD_SIEMENS),
+                           "hold_level": spice_number(self.vdd)})
+            deck = render("clear.sp", values, rows)
+            return Run(folder, deck, len(rows), ("before", "delay", "transition"), tuple(self.kit.osdi),
+                       may_fail=("delay", "transition"))
         if arc.launch:
             values.update({"data": data.lower(), "launch": spice_number(arc.start),
                            "release_start": spice_number(arc.start - LAUNCH_RELEASE[0]),
@@ -213,13 +233,24 @@ class Bench:
         return self.arc_run(arc, points, folder)
 
 
+def pin_capacitances(plans, results, vdd):
+    """Each pin's rise and fall capacitance from its capacitance runs: the largest charge over the swing."""
+    values = {}
+    for (pin, plan), result in zip(plans, results):
+        found = {"rise": 0.0, "fall": 0.0}
+        for edge, value in zip(plan, result.values):
+            found[edge] = max(found[edge], abs(value["charge"]) / vdd)
+        values[pin] = found
+    return values
+
+
 def point_values(arc, value, derate, vdd=None):
     """Delay and transition of one measured point, with the checks of its start: the held output
     current of a disable arc, the stored level of a launch."""
     if arc.disable:
         check_initial(arc, value["initial"])
-    if arc.launch:
+    if arc.stored:
         check_stored(arc, value["before"], vdd)
         if value["delay"] is None or value["transition"] is None:
-            raise SwbusError(f"{arc.name}: Q makes no full edge after the launch")
+            raise SwbusError(f"{arc.name}: Q makes no full edge after the {'clear' if arc.clear else 'launch'}")
     return {"delay": value["delay"], "transition": value["transition"] / derate}

@@ -1,10 +1,10 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import SwbusError
-from .arcs import latch_pins, literal
+from .arcs import latch_clear, latch_pins, literal
 from .kit import ROOT, expand, load_kit, place
 from .kitlib import opened
 from .target import PLAIN, VIEWS
@@ -83,10 +83,15 @@ def kit_cases(kit):
     return [check_case({"kit": kit.name, **entry}, f"{kit.source} case {k + 1}") for k, entry in enumerate(entries)]
 
 
+def rc_file(kit):
+    """The flow platform's setRC.tcl of a kit's layer RC."""
+    return Path(expand(f"$FLOW_HOME/platforms/{kit.rc_platform}/setRC.tcl"))
+
+
 def layer_line(kit, layer):
     """Resistance and ground capacitance per micron of a layer, in the units of the kit's Liberty,
-    from the flow platform's setRC.tcl."""
-    path = Path(expand(f"$FLOW_HOME/platforms/{kit.signoff_kit}/setRC.tcl"))
+    from the setRC.tcl of the flow platform that the kit description names (design review DR-33)."""
+    path = rc_file(kit)
     if not path.is_file():
         raise SwbusError(f"layer RC file {path} does not exist")
     for line in path.read_text().splitlines():
@@ -210,6 +215,8 @@ class Cells:
     receiver_in: str
     receiver_out: str
     receiver_inverted: bool
+    # latch inputs that the bus ties to a constant: sky130_fd_sc_hdll__dlrtp_1's RESET_B, held high
+    latch_ties: dict = field(default_factory=dict)
 
 
 def listed_miss(cell, pending=None):
@@ -224,7 +231,8 @@ def bus_cells(target, case, library):
     """The cells of a case from a written library (a Liberty object); a cell that the library lacks
     leaves the case out. Their pins come from the kit's Liberty of the target."""
     kit = target.kit
-    library = opened(library)
+    # the pin capacitances that size a new kit's axes come from its own runs (swbus.axes.MeasuredPins)
+    library = library if getattr(library, "measured", False) else opened(library)
     check_kit(case, target)
     missing = [cell for cell in (kit.latch, case.driver, kit.receiver) if not library.has_cell(cell)]
     if missing:
@@ -232,6 +240,9 @@ def bus_cells(target, case, library):
                          f" ({'; '.join(listed_miss(cell) for cell in missing)})")
     latch = target.library.kit_cell(kit.latch)
     gate, data, q = latch_pins(latch)
+    clear = latch_clear(latch)
+    # a clear pin is held at the level that does not clear
+    ties = {clear[0]: 1 - clear[1]} if clear else {}
     driver = target.library.kit_cell(case.driver)
     output, logic = next(iter(driver.outputs.items()))
     driver_in, _ = literal(logic["function"], case.driver)
@@ -240,7 +251,7 @@ def bus_cells(target, case, library):
     receiver_out, receiver_logic = next(iter(receiver.outputs.items()))
     receiver_in, receiver_inverted = literal(receiver_logic["function"], kit.receiver)
     return Cells(kit.latch, data, gate, q, case.driver, driver_in, enable, output, 1 if enable_inverted else 0,
-                 kit.receiver, receiver_in, receiver_out, receiver_inverted)
+                 kit.receiver, receiver_in, receiver_out, receiver_inverted, ties)
 
 
 def ports(line):
@@ -257,7 +268,9 @@ def verilog(cells):
         p = ports(line)
         lines += [f"  wire q_{line};", f"  wire {bus_net(line)};",
                   f"  {cells.latch} {instance(line, 'latch')} (.{cells.latch_data}({p['data']}), "
-                  f".{cells.latch_gate}({p['gate']}), .{cells.latch_out}(q_{line}));",
+                  f".{cells.latch_gate}({p['gate']}), "
+                  + "".join(f".{pin}(1'b{level}), " for pin, level in cells.latch_ties.items())
+                  + f".{cells.latch_out}(q_{line}));",
                   f"  {cells.driver} {instance(line, 'drive')} (.{cells.driver_in}(q_{line}), "
                   f".{cells.driver_enable}({p['enable']}), .{cells.driver_out}({bus_net(line)}));"]
         for role in DRIVERS[1:]:

@@ -7,10 +7,10 @@ import math
 from pathlib import Path
 
 from . import SwbusError, grid
-from .arcs import cell_arcs, latch_pins
+from .arcs import cell_arcs, latch_clear, latch_pins
 from .axes import axis_ends
-from .bench import Bench
-from .constraint import LatchConstraints, latch_constraints, table_points
+from .bench import Bench, pin_capacitances
+from .constraint import LatchConstraints, latch_constraints, limit_groups, table_points
 from .header import check_corner, disable_current_pct
 from .jobs import run_all, workers
 from .kit import place
@@ -42,8 +42,10 @@ class Characteriser:
         return run_all(runs, self.jobs, **options)
 
     def latch_tables(self, bench, kit_cell, cell, constraints, axes, refine):
-        """Setup, hold and pulse width of a latch: the axes, tables, check figures, misses and the
-        settled tables with their transients, CPU time and account by table, round and stage."""
+        """Setup, hold and pulse width of a latch, and recovery and removal of one with a clear pin:
+        the axes, tables, check figures, misses and the settled tables' transients, CPU time and
+        account by table, round and stage. Each group of limit_groups is searched within its own
+        transient limit."""
         load = kit_cell.load_range[0] * self.header.scale["capacitive_load_unit"]
         missed = []
         if not refine:
@@ -51,14 +53,21 @@ class Characteriser:
             missed = [m for m in grid_misses(self.target, cell) if m.get("constraint")]
             constraints = [c for c in constraints if c.name not in {m["arc"] for m in missed}]
             axes = {c: axes[c] for c in constraints}
-        search = LatchConstraints(bench, constraints, load, self.folder(cell, "constraints"),
-                                  self.run_all, self.bound,
-                                  workers(self.jobs))
-        checks = {}
-        if refine:
-            axes, found, checks = search.refine(axes)
-        else:
-            found = search.settle(axes, committed_constraints(self.target, cell, constraints, axes))
+        all_axes, found, checks, unsplit, spent = {}, {}, {}, {}, []
+        for group, limit in limit_groups(constraints):
+            search = LatchConstraints(bench, group, load, self.folder(cell, "constraints", group[0].kind),
+                                      self.run_all, self.bound, workers(self.jobs), limit)
+            mine = {c: axes[c] for c in group}
+            if refine:
+                mine, values, group_checks = search.refine(mine)
+                checks.update(group_checks)
+            else:
+                values = search.settle(mine, committed_constraints(self.target, cell, group, mine))
+            all_axes.update(mine)
+            found.update(values)
+            unsplit.update(search.unsplit)
+            spent.append((group, limit, search.tables))
+        axes = all_axes
         tables, stats, misses = [], {}, list(missed)
         for c in constraints:
             points = table_points(axes[c])
@@ -77,17 +86,17 @@ class Characteriser:
                              "worst_at": "" if worst_at is None else
                              " ".join(f"{v * 1e9:.6g}" for v in worst_at) + " ns",
                              "unsplit": [" ".join(f"{v * 1e9:.6g}" for v in point) + f" ns: {reason}"
-                                         for (other, point), reason in sorted(search.unsplit.items(),
+                                         for (other, point), reason in sorted(unsplit.items(),
                                                                               key=lambda item: item[0][1])
                                          if other == c]}
             if worst > 1.0:
                 misses.append({"arc": c.name, "worst_ratio": worst, "at": stats[c.name]["worst_at"],
                                "constraint": True})
-        for (_, _, name), count in search.tables.ledger.items():
-            if name in stats:
-                stats[name]["transients"] = stats[name].get("transients", 0) + count
-        return axes, tables, stats, misses, search.tables
-
+        for _, _, tables_spent in spent:
+            for (_, _, name), count in tables_spent.ledger.items():
+                if name in stats:
+                    stats[name]["transients"] = stats[name].get("transients", 0) + count
+        return axes, tables, stats, misses, spent
 
     def characterise(self, cell, refine=False):
         """Simulate one cell's tables, pin capacitances and latch constraints and write its record."""
@@ -97,7 +106,8 @@ class Characteriser:
         kit_cell = self.target.library.kit_cell(cell)
         bench = Bench(self.target, self.header, cell, kit_cell)
         arcs = cell_arcs(kit_cell)
-        constraints = latch_constraints(*latch_pins(kit_cell)) if kit_cell.latch is not None else []
+        constraints = (latch_constraints(*latch_pins(kit_cell), latch_clear(kit_cell))
+                       if kit_cell.latch is not None else [])
         limits = None
         if refine:
             axes, constraint_axes, limits = starting_axes(kit_cell, self.header, arcs, constraints,
@@ -110,22 +120,27 @@ class Characteriser:
         search.probe()
         cap_slew = math.sqrt(kit_cell.slew_range[0] * kit_cell.slew_range[1]) * self.header.scale["time_unit"]
         cap_runs, cap_plans = bench.capacitance_runs(cap_slew, self.folder(cell))
-        capacitances = self.capacitances(cap_plans, search.run(refine, limits, cap_runs), bench.vdd)
+        capacitances = pin_capacitances(cap_plans, search.run(refine, limits, cap_runs), bench.vdd)
         transients, cpu = search.transients, search.cpu
 
         constraint_tables, constraint_stats, constraint_misses = [], {}, []
         if constraints:
             constraint_axes, constraint_tables, constraint_stats, constraint_misses, spent = \
                 self.latch_tables(bench, kit_cell, cell, constraints, constraint_axes, refine)
-            used = spent.transients
+            used = sum(tables.transients for _, _, tables in spent)
             transients += used
-            cpu += spent.cpu
+            cpu += sum(tables.cpu for _, _, tables in spent)
 
         tables, stats, misses = search.tables(refine, [] if refine else grid_misses(self.target, cell))
         summary = {"transients": transients, "cpu_seconds": cpu, "tables": stats}
         if constraints:
             summary.update({"constraint_transients": used, "constraint_axes": constraint_axes,
                             "constraints": constraint_stats})
+            if len(spent) > 1:
+                # each limit's own account (design review DR-34)
+                summary["constraint_limits"] = [
+                    {"tables": [c.name for c in group], "limit": limit, "transients": tables.transients}
+                    for group, limit, tables in spent]
         data = {
             "kit": self.kit.name,
             "corner": self.corner,
@@ -143,22 +158,14 @@ class Characteriser:
         }
         if constraints:
             data["constraint_ledger"] = [{"round": r, "stage": stage, "table": name, "transients": count}
-                                         for (r, stage, name), count in sorted(spent.ledger.items())]
+                                         for _, _, tables in spent
+                                         for (r, stage, name), count in sorted(tables.ledger.items())]
         if refine:
             write_grid(self.target, cell, axes, summary)
         record.parent.mkdir(parents=True, exist_ok=True)
         record.write_text(json.dumps(data, indent=1) + "\n")
         return data
 
-    @staticmethod
-    def capacitances(plans, results, vdd):
-        values = {}
-        for (pin, plan), result in zip(plans, results):
-            found = {"rise": 0.0, "fall": 0.0}
-            for edge, value in zip(plan, result.values):
-                found[edge] = max(found[edge], abs(value["charge"]) / vdd)
-            values[pin] = found
-        return values
 
     def pins(self, kit_cell, capacitances, tables):
         pins = {}

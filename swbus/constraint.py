@@ -53,13 +53,18 @@ class Constraint:
     """One constraint table of a latch.
 
     For setup and hold `edge` is the data edge (rise_constraint or fall_constraint). A pulse width
-    is a high pulse of the gate, and it must store either level.
+    of the gate is a high pulse, and it must store either level. A latch with an active-low clear
+    pin (`clear`, sky130_fd_sc_hdll__dlrtp_1's RESET_B) has three more, each run with D held high:
+    recovery and removal of the clear pin's rising edge against the gate's falling edge, found by
+    the criteria of setup and hold with Q moving to (or kept from) 1, and a low pulse of the clear
+    pin after the latch stored 1 with the gate pulse, which must leave Q at 0.
     """
     kind: str
     pin: str
     related: str
     output: str
     edge: str
+    clear: str | None = None
 
     @property
     def name(self):
@@ -70,18 +75,55 @@ class Constraint:
         return self.kind != "min_pulse_width"
 
     @property
+    def moves_clear(self):
+        """A constraint whose runs move the clear pin rather than D."""
+        return self.clear is not None and self.pin == self.clear
+
+    @property
+    def like_setup(self):
+        return self.kind in ("setup_falling", "recovery_falling")
+
+    @property
+    def like_hold(self):
+        return self.kind in ("hold_falling", "removal_falling")
+
+    @property
     def levels(self):
         """Levels that a run of this constraint stores; every one must pass."""
         if self.kind == "min_pulse_width":
-            return (1, 0)
+            return (0,) if self.moves_clear else (1, 0)
+        if self.moves_clear:
+            return (1,)
         return (1 if self.edge == "rise" else 0,)
 
 
-def latch_constraints(enable, data, output):
+# recovery and removal have a transient limit of their own beside that of setup, hold and the pulse
+# widths (design review DR-34)
+RECOVERY_KINDS = ("recovery_falling", "removal_falling")
+MAX_RECOVERY_TRANSIENTS = 1500
+
+
+def latch_constraints(enable, data, output, clear=None):
+    """Setup, hold and gate pulse width of a latch; with a clear pin (pin, active level), its recovery,
+    removal and pulse width as well. Only an active-low clear is handled."""
     found = [Constraint(kind, data, enable, output, edge)
              for kind in ("setup_falling", "hold_falling") for edge in ("rise", "fall")]
     found.append(Constraint("min_pulse_width", enable, enable, output, "rise"))
+    if clear is not None:
+        pin, active = clear
+        if active != 0:
+            raise SwbusError(f"an active-high clear pin {pin} is not handled")
+        found += [Constraint(kind, pin, enable, output, "rise", pin) for kind in RECOVERY_KINDS]
+        found.append(Constraint("min_pulse_width", pin, pin, output, "fall", pin))
     return found
+
+
+def limit_groups(constraints):
+    """The constraints of a latch by transient limit: setup, hold and pulse widths within
+    MAX_TRANSIENTS, recovery and removal within MAX_RECOVERY_TRANSIENTS."""
+    groups = [([c for c in constraints if c.kind not in RECOVERY_KINDS], MAX_TRANSIENTS),
+              ([c for c in constraints if c.kind in RECOVERY_KINDS], MAX_RECOVERY_TRANSIENTS)]
+    return [(group, limit) for group, limit in groups if group]
 
 
 def crossing(points, share):
@@ -233,14 +275,15 @@ def margin(constraint, level, value, reference, vdd):
     Setup: Q ends at that level, no later than 10% past its settled delay; the margin is the delay
     over 1.1 times the settled one, less one. Hold: Q keeps the other level within 10% of its rail
     all through the run; the margin is the deepest excursion over a tenth of the swing, less one.
-    Both change smoothly with the separation near the limit. Pulse width: Q ends at that level,
-    which either happens or not, so its margin is -1 or infinite.
+    Both change smoothly with the separation near the limit. Recovery and removal are measured as
+    setup and hold with the clear pin's edge in place of D's (design review DR-14). Pulse width: Q
+    ends at that level, which either happens or not, so its margin is -1 or infinite.
     """
-    if constraint.kind == "setup_falling":
+    if constraint.like_setup:
         if abs(value["final"] - level * vdd) > SETTLE_SHARE * vdd or value["delay"] is None:
             return math.inf
         return value["delay"] / ((1.0 + DEGRADE) * reference) - 1.0
-    if constraint.kind == "hold_falling":
+    if constraint.like_hold:
         excursion = vdd - value["low"] if level == 0 else value["high"]
         return excursion / (SETTLE_SHARE * vdd) - 1.0
     return -1.0 if abs(value["final"] - level * vdd) <= SETTLE_SHARE * vdd else math.inf
@@ -269,6 +312,22 @@ class Timeline:
     def shapes(self, constraint, level, point, separation):
         """(data, gate, before, stop) of one run; times in seconds, levels in volts."""
         vdd = self.bench.vdd
+        if constraint.kind == "min_pulse_width" and constraint.moves_clear:
+            # the gate stores 1 with D held high and closes; then the clear pin makes a low pulse of
+            # `separation` between its crossings, the higher of its falling and rising edge
+            (pin_slew,) = point
+            fall, fall_middle = self.edge(pin_slew, False)
+            rise, rise_middle = self.edge(pin_slew, True)
+            start = self.bench.launch_start
+            fall_at = start + fall_middle
+
+            def flipped(points):
+                return [(t, vdd - v) for t, v in points]
+
+            low = flipped(pulse(flipped(self.placed(fall, fall_middle, fall_at)),
+                                flipped(self.placed(rise, rise_middle, fall_at + separation))))
+            store_gate, _ = self.bench.stored(1)
+            return [(0.0, vdd)] + low, store_gate, start, low[-1][0] + SETTLE_TIME
         if constraint.kind == "min_pulse_width":
             (gate_slew,) = point
             rise, rise_middle = self.edge(gate_slew, True)
@@ -284,7 +343,7 @@ class Timeline:
         rising = level == 1
         data_shares, data_middle = self.edge(data_slew, rising)
         gate_shares, gate_middle = self.edge(gate_slew, False)
-        if constraint.kind == "setup_falling":
+        if constraint.like_setup:
             data_at = EARLIEST + max(data_middle, gate_middle - separation)
             gate_at = data_at + separation
         else:
@@ -296,10 +355,24 @@ class Timeline:
 
 
 def constraint_run(bench, rows, folder, load, max_step=MAX_STEP):
-    """One ngspice run of constraint points of a latch: rows of (constraint, level, point, separation)."""
+    """One ngspice run of constraint points of a latch: rows of (constraint, level, point, separation).
+
+    The deck moves two inputs, the data slot and the gate. Rows of a latch's clear pin move that pin
+    in the data slot with D held high; the others move D with the clear pin held off. A run holds
+    rows of one kind only.
+    """
     enable, data_pin, output = bench.latch
+    clear = bench.clear
+    moving = {constraint.moves_clear for constraint, *_ in rows}
+    if len(moving) != 1:
+        raise SwbusError("a constraint run mixes rows that move the clear pin with rows that move D")
+    levels = {enable: 0, data_pin: 0}
+    if clear is not None:
+        levels[clear[0]] = 1 - clear[1]
+    if moving == {True}:
+        data_pin, levels = clear[0], {enable: 0, clear[0]: clear[1], bench.latch[1]: 1}
     values = {
-        **bench.common({enable: 0, data_pin: 0}),
+        **bench.common(levels),
         "output": output.lower(),
         "data": data_pin.lower(),
         "enable": enable.lower(),
@@ -369,8 +442,11 @@ class Tables:
         rows = [(constraint, level, point, separation) for (constraint, point), separations in asked.items()
                 for separation in separations for level in constraint.levels]
         self.afford(stage, len(rows))
-        count = max(1, min(self.workers, -(-len(rows) // MIN_ROWS)))
-        chunks = [rows[k::count] for k in range(count)]
+        chunks = []
+        for moving in (False, True):
+            kind = [row for row in rows if row[0].moves_clear == moving]
+            count = max(1, min(self.workers, -(-len(kind) // MIN_ROWS)))
+            chunks += [kind[k::count] for k in range(count) if kind[k::count]]
         call = next(self.calls)
         runs = [constraint_run(self.bench, chunk, self.folder / f"{stage}{call}" / f"part{k}", self.load)
                 for k, chunk in enumerate(chunks)]
@@ -409,7 +485,7 @@ class Tables:
         """
         asked = {}
         for c, p in names:
-            if c.kind == "setup_falling" and (c, p[0]) not in self.references:
+            if c.like_setup and (c, p[0]) not in self.references:
                 asked.setdefault((c, p[0]), ((c, p), [REFERENCE_SEPARATION + 2.0 * p[0]]))
         if not asked:
             return
@@ -425,7 +501,7 @@ class Tables:
     def settled(self, name):
         """The settled delay that a setup point's push-out is measured against; None for other kinds."""
         constraint, point = name
-        return self.references.get((constraint, point[0])) if constraint.kind == "setup_falling" else None
+        return self.references.get((constraint, point[0])) if constraint.like_setup else None
 
     def search(self, seeds, width, stage, precision=PRECISION, confirm=False):
         """Settle every (constraint, point) of `seeds` from its seed and half-width, to `precision`.

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import SwbusError, benchrecord, grid
-from .arcs import latch_pins
+from .arcs import latch_clear, latch_pins
 from .bench import Bench
 from .constraint import MEASURE_PRECISION, SEED_WIDTH, Tables, latch_constraints, lookup
 from .disable_bench import environment, ratio, worst
@@ -52,7 +52,7 @@ def compare(kit_name, cell, liberty, report=print, jobs=None, view=PLAIN):
         raise SwbusError(f"{cell} is not a latch")
     bench = Bench(target, header, cell, kit_cell,
                   models=f'.include "{settings["SIGNOFF_HEADER"]}"', netlist=settings["SIGNOFF_NETLIST"])
-    constraints = latch_constraints(*latch_pins(kit_cell))
+    constraints = latch_constraints(*latch_pins(kit_cell), latch_clear(kit_cell))
     load = kit_cell.load_range[0] * header.scale["capacitive_load_unit"]
 
     seeds, tables, absent = {}, {}, []

@@ -189,9 +189,10 @@ def compare_devices(cell, schematic, extracted):
     return rename
 
 
-def canonical(cell, ports, extracted, gds):
+def canonical(cell, ports, extracted, gds, labelled=()):
     """The extraction as a fixed text: the schematic's ports, transistors sorted with their diffusions in
-    name order, capacitors with their nodes sorted, then sorted and renumbered."""
+    name order, capacitors with their nodes sorted, then sorted and renumbered. `labelled` are ports
+    that the layout names by a text label and not a pin, which the title line says."""
     devices = []
     for device in extracted.devices:
         drain, gate, source, bulk = device.nodes
@@ -205,8 +206,10 @@ def canonical(cell, ports, extracted, gds):
 
     capacitors = sorted((min(a, b), max(a, b), spice_value(value), value) for a, b, value in extracted.capacitors)
     lines = [f"* {cell} from the kit's layout ({Path(gds).name}), extracted by Magic with capacitance and no "
-             f"resistance; written by swbus extract with magic/extract.tcl, do not edit",
-             f".subckt {cell} {' '.join(ports)}"]
+             f"resistance; written by swbus extract with magic/extract.tcl, do not edit"]
+    if labelled:
+        lines.append(f"* ports labelled in the layout as text, not as pins: {' '.join(labelled)}")
+    lines += [f".subckt {cell} {' '.join(ports)}"]
     lines += [f"X{number} {' '.join(words)}" for number, words in enumerate(devices)]
     lines += [f"C{number} {a} {b} {text}" for number, (a, b, _, text) in enumerate(capacitors)]
     lines += [".ends", ""]
@@ -269,9 +272,20 @@ def spice_from_ext(kit, cell, folder):
     extracted = read_subcircuit(raw.read_text(), cell, raw)
     if not extracted.devices:
         raise SwbusError(f"{cell}: the extraction holds no transistor")
-    schematic = read_subcircuit(Path(kit.spice).read_text(), cell, kit.spice)
+    schematic = read_subcircuit(kit.schematic().read_text(), cell, kit.spice)
+    labelled = text_ports(extracted, schematic)
+    extracted.ports += labelled
     compare_devices(cell, schematic, extracted)
-    return canonical(cell, schematic.ports, extracted, kit_gds(kit))
+    return canonical(cell, schematic.ports, extracted, kit_gds(kit), labelled)
+
+
+def text_ports(extracted, schematic):
+    """Ports of the schematic that the layout names by a text label rather than a pin: Magic keeps the
+    label as the net's name but makes no port of it (sky130_fd_sc_hdll__ebufn_8's TE_B). A port whose
+    name no net of the layout carries stays missing."""
+    nets = {node for device in extracted.devices for node in device.nodes}
+    nets |= {node for a, b, _ in extracted.capacitors for node in (a, b)}
+    return [port for port in schematic.ports if port not in extracted.ports and port in nets]
 
 
 def check_netlist(kit, cell, path):
@@ -280,7 +294,7 @@ def check_netlist(kit, cell, path):
     if not path.is_file():
         raise SwbusError(f"cell {cell} has no extracted netlist {path}")
     circuit = read_subcircuit(path.read_text(), cell, path)
-    schematic = read_subcircuit(Path(kit.spice).read_text(), cell, kit.spice)
+    schematic = read_subcircuit(kit.schematic().read_text(), cell, kit.spice)
     if circuit.ports != schematic.ports:
         raise SwbusError(f"{path}: the ports of {cell} are {' '.join(circuit.ports)}, not the schematic's "
                          f"{' '.join(schematic.ports)}")

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import SwbusError
+from .cdl import converted
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,6 +28,8 @@ class Corner:
 class Kit:
     name: str
     signoff_kit: str
+    # the OpenROAD flow platform whose setRC.tcl gives the layer RC (design review DR-33)
+    rc_platform: str
     library: str
     liberty_pattern: str
     spice: Path
@@ -45,6 +48,12 @@ class Kit:
     ci_sample: list
     disable_current_pct: float
     source: Path
+    # a schematic in CDL (sky130_fd_sc_hdll) is converted in the deck set-up (swbus/cdl.py), its
+    # device models named by this prefix; None for a kit whose schematic is SPICE
+    cdl_prefix: str | None = None
+    # CDL models that sky130A's device subcircuits do not bin as narrow as some devices: model to
+    # (least width in um, the model of the narrower devices)
+    cdl_narrow: dict = field(default_factory=dict)
     # drivers left out of the written library because their bus paths miss the paths bench's 10%,
     # each with its measured error
     path_misses: dict = field(default_factory=dict)
@@ -62,6 +71,13 @@ class Kit:
 
     def liberty(self, corner):
         return existing(self.liberty_pattern.format(corner=corner), f"kit {self.name} Liberty")
+
+    def schematic(self):
+        """The kit's schematic as ngspice reads it: the SPICE netlist, or the CDL converted in the deck
+        set-up under build/cdl (swbus/cdl.py)."""
+        if self.cdl_prefix is None:
+            return Path(self.spice)
+        return converted(self.spice, self.cdl_prefix, place("build") / "cdl" / self.name, self.cdl_narrow)
 
     def ports(self, cell):
         if not self._ports:
@@ -105,12 +121,19 @@ def load_kit(name, kit_dir=None):
             for key, value in data["corners"].items()
         }
         cells = data["cells"]
+        if ("spice" in data) == ("cdl" in data):
+            raise SwbusError(f"{source} gives {'both spice and cdl' if 'spice' in data else 'neither spice nor cdl'}; "
+                             f"a kit's schematic is one of them")
+        schematic = data.get("spice") or data.get("cdl")
+        if "cdl" in data and "cdl_prefix" not in data:
+            raise SwbusError(f"{source} gives a cdl schematic without the cdl_prefix of its device models")
         kit = Kit(
             name=data["name"],
             signoff_kit=data["signoff_kit"],
             library=data["library"],
             liberty_pattern=data["liberty"],
-            spice=existing(data["spice"], f"kit {name} SPICE netlist"),
+            rc_platform=str(data["rc_platform"]),
+            spice=existing(schematic, f"kit {name} {'CDL' if 'cdl' in data else 'SPICE'} netlist"),
             lef=existing(data["lef"], f"kit {name} LEF"),
             gds=str(data["gds"]),
             magicrc=str(data["magicrc"]),
@@ -124,6 +147,8 @@ def load_kit(name, kit_dir=None):
             ci_sample=list(cells["ci_sample"]),
             disable_current_pct=float(data["disable_current_pct"]),
             source=source,
+            cdl_prefix=str(data["cdl_prefix"]) if "cdl" in data else None,
+            cdl_narrow=narrow_models(data.get("cdl_narrow", {}), source),
             path_misses={str(cell): str(reason) for cell, reason in data.get("path_misses", {}).items()},
         )
     except KeyError as error:
@@ -136,6 +161,14 @@ def load_kit(name, kit_dir=None):
     if stray:
         raise SwbusError(f"{source}: path_misses names {', '.join(stray)}, which is no three-state driver of the kit")
     return kit
+
+
+def narrow_models(table, source):
+    """cdl_narrow as {model: (least width in um, model of the narrower devices)}."""
+    try:
+        return {str(model): (float(entry["least_w"]), str(entry["model"])) for model, entry in table.items()}
+    except (KeyError, TypeError, ValueError):
+        raise SwbusError(f"{source}: cdl_narrow entries are {{ least_w = NUMBER, model = NAME }}") from None
 
 
 def subckt_ports(path):

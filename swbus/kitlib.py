@@ -1,4 +1,5 @@
 """Reading Liberty files, the kits' and the written ones: one object a file, each part parsed once."""
+import gzip
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -57,7 +58,15 @@ class Liberty:
         self.path = Path(path)
         if not self.path.is_file():
             raise SwbusError(f"Liberty file {self.path} does not exist")
-        self.text = self.path.read_text()
+        # sky130_fd_sc_hdll ships its tables gzip-compressed
+        if self.path.suffix == ".gz":
+            try:
+                with gzip.open(self.path, "rt") as stream:
+                    self.text = stream.read()
+            except (OSError, EOFError) as error:
+                raise SwbusError(f"Liberty file {self.path} is not readable gzip ({error})") from None
+        else:
+            self.text = self.path.read_text()
         self._header = None
         self._groups = {}
         self._kit_cells = {}
@@ -203,6 +212,8 @@ def read_kit_cell(group, path, cell):
         try:
             latch = {"state": state[0], "enable": str(latches[0]["enable"]).strip('"'),
                      "data_in": str(latches[0]["data_in"]).strip('"')}
+            if latches[0]["clear"] is not None:
+                latch["clear"] = str(latches[0]["clear"]).strip('"')
         except (IndexError, TypeError):
             raise SwbusError(f"{path}: the latch group of {cell} is garbled") from None
         if not constraints:

@@ -150,8 +150,10 @@ def cell_lines(kit, record, header):
     if latch:
         lines += [f'    latch ("{latch["state"]}", "{latch["state"]}N") {{',
                   f'      enable : "{latch["enable"]}";',
-                  f'      data_in : "{latch["data_in"]}";',
-                  "    }"]
+                  f'      data_in : "{latch["data_in"]}";']
+        if latch.get("clear"):
+            lines.append(f'      clear : "{latch["clear"]}";')
+        lines.append("    }")
 
     for pin, data in record["pins"].items():
         lines += [f"    pin ({pin}) {{", f"      direction : {data['direction']};"]

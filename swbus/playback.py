@@ -18,7 +18,7 @@ KINDS = {"quiet": 1.0, "opposite": 2.0}
 STEP_SHARE = 50
 SETTLE_SHARE = 0.1
 INSTANCE = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*)\);\s*$")
-CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
+CONNECTION = re.compile(r"\.(\w+)\((\w+|1'b[01])\)")
 
 
 @dataclass
@@ -248,6 +248,13 @@ def instance_lines(plan, netlist, nets, target, where):
                 connected.append(node(port))
             elif port not in pins:
                 raise SwbusError(f"{where}: instance {name} leaves port {port} open")
+            elif pins[port] in ("1'b0", "1'b1"):
+                # a tied input goes to the first supply at that level (the latch's clear held off)
+                level = target.vdd if pins[port] == "1'b1" else 0.0
+                tied = [p for p, value in supplies.items() if value == level]
+                if not tied:
+                    raise SwbusError(f"{where}: instance {name} ties {port} to {pins[port]}, and no supply is at {level:g} V")
+                connected.append(node(tied[0]))
             elif f"{name}:{port}" in pin_nodes:
                 connected.append(node(f"{name}:{port}"))
             else:

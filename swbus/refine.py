@@ -335,7 +335,15 @@ def write_grid(target, cell, axes, summary):
         f"transients = {summary['transients']}",
         f"cpu_seconds = {summary['cpu_seconds']:.1f}",
     ]
-    if "constraint_transients" in summary:
+    if "constraint_limits" in summary:
+        # a latch with a clear pin: setup, hold and the pulse widths, then recovery and removal, each
+        # within its own limit (design review DR-34)
+        (first, second) = summary["constraint_limits"]
+        lines += [f"constraint_transients = {first['transients']}",
+                  f"constraint_transient_limit = {first['limit']}",
+                  f"recovery_transients = {second['transients']}",
+                  f"recovery_transient_limit = {second['limit']}"]
+    elif "constraint_transients" in summary:
         lines += [f"constraint_transients = {summary['constraint_transients']}",
                   f"constraint_transient_limit = {CONSTRAINT_TRANSIENTS}"]
     lines.append("")

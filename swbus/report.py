@@ -8,7 +8,9 @@ from .kit import ROOT, load_kit, place
 from .table import bilinear
 from .target import EXTRACTED, PLAIN, target_of
 
-KITS = ("sky130hd", "sg13g2")
+KITS = ("sky130hd", "sg13g2", "sky130hdll")
+# the hdll twins of the sky130hd cells, whose delays the report sets side by side
+TWINS = ("sky130hdll", "sky130hd")
 
 
 def reference(name):
@@ -257,6 +259,48 @@ def extracted_lines(kit):
     return lines + [""]
 
 
+def twin_of(cell, kit, other):
+    """The cell of `other` in the same role as `cell` of `kit`: the same place in the driver list, the
+    latch or the receiver."""
+    if cell in kit.tristate:
+        return other.tristate[kit.tristate.index(cell)]
+    return other.latch if cell == kit.latch else other.receiver
+
+
+def twin_lines(kit, other):
+    """Each cell of `kit` against its twin of `other`, both plain: the first two-index delay table of the
+    twin at the middle index of each axis, and the same arc and edge of the cell at that slew and load."""
+    libraries = {name: written_library(target_of(found)) for name, found in ((kit.name, kit), (other.name, other))}
+    lines = [f"## {kit.name} against {other.name}", "",
+             f"Each {kit.name} cell against its {other.name} twin in the plain view: the twin's first delay "
+             f"table with two indices at the middle index of each axis, and the same arc and edge of the "
+             f"{kit.name} cell at that slew and load by bilinear lookup. The latches differ in their clear "
+             f"pin, which the {kit.name} bus ties off.", "",
+             f"| {kit.name} cell | {other.name} twin | arc | edge | slew (ns) | load (fF) | {other.name} delay (ps) "
+             f"| {kit.name} delay (ps) | difference |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell in kit.cells:
+        twin = twin_of(cell, kit, other)
+        absent = [name for name, library, wanted in ((kit.name, libraries[kit.name], cell),
+                                                     (other.name, libraries[other.name], twin))
+                  if not library.has_cell(wanted)]
+        if absent:
+            lines.append(f"| {cell} | {twin} | not compared, not in the {' or '.join(absent)} library | | | | | | |")
+            continue
+        arc = first_delay_table(libraries[other.name], twin)
+        slews, loads, _ = libraries[other.name].table(twin, *arc)
+        scale = libraries[other.name].header.scale
+        slew = slews[len(slews) // 2] * scale["time_unit"]
+        load = loads[len(loads) // 2] * scale["capacitive_load_unit"]
+        theirs = delay_at(libraries[other.name], twin, arc, slew, load)
+        ours = delay_at(libraries[kit.name], cell, arc, slew, load)
+        pin, related, timing_type, table = arc
+        lines.append(f"| {cell} | {twin} | {related}-{pin}.{timing_type} | {DELAY_TABLES[table]} | "
+                     f"{slew * 1e9:.4g} | {load * 1e15:.4g} | {theirs * 1e12:.2f} | {ours * 1e12:.2f} | "
+                     f"{100.0 * (ours - theirs) / theirs:+.1f}% |")
+    files = ", ".join(f"`{shown(library.path)}`" for library in libraries.values())
+    return lines + ["", f"Libraries: {files}.", ""]
+
+
 def characterisation_report(kits=KITS):
     """reports/characterisation.md from the committed grids and the last sign-off run of each kit."""
     lines = [
@@ -324,7 +368,12 @@ def characterisation_report(kits=KITS):
                 spent = table.get("transients", "not recorded")
                 constraint_lines.append(f"| {kit.latch} | {table['name']} | {size} | {spent} "
                                         f"| {table['worst_ratio']:.2f} |")
-            if "constraint_transients" in data:
+            if "recovery_transients" in data:
+                constraint_lines.append(f"| {kit.latch} | setup, hold and pulse width tables | | "
+                                        f"{data['constraint_transients']} of {data['constraint_transient_limit']} | |")
+                constraint_lines.append(f"| {kit.latch} | recovery and removal tables | | "
+                                        f"{data['recovery_transients']} of {data['recovery_transient_limit']} | |")
+            elif "constraint_transients" in data:
                 constraint_lines.append(f"| {kit.latch} | all constraint tables | | {data['constraint_transients']} "
                                         f"of {data['constraint_transient_limit']} | |")
         if constraint_lines:
@@ -341,6 +390,8 @@ def characterisation_report(kits=KITS):
         lines += [f"| {cell} | {count} | {cpu:.0f} |" for cell, count, cpu in totals]
         lines.append("")
         lines += extracted_lines(kit)
+    if all(name in kits for name in TWINS):
+        lines += twin_lines(*(load_kit(name) for name in TWINS))
     target = ROOT / "reports" / "characterisation.md"
     target.parent.mkdir(exist_ok=True)
     target.write_text("\n".join(lines))

@@ -67,7 +67,7 @@ class Target:
     def netlist(self, cell):
         """The transistor netlist of a cell in the view."""
         if self.view == PLAIN:
-            return Path(self.kit.spice)
+            return self.kit.schematic()
         path = place("netlists") / self.kit.name / f"{cell}.spice"
         if not path.is_file():
             raise SwbusError(f"cell {cell} has no extracted netlist {path}; run swbus extract {self.kit.name}")

@@ -6,8 +6,8 @@ import pytest
 
 from swbus import SwbusError
 from swbus.arcs import literal, tristate_arcs
-from swbus.bench import Bench
-from swbus.characterise import Characteriser, record_path
+from swbus.bench import Bench, pin_capacitances
+from swbus.characterise import record_path
 from swbus.cli import main
 from swbus.kit import load_kit
 from swbus.kitlib import KitCell
@@ -98,7 +98,7 @@ def test_z_capacitance_against_ac_admittance(tools, tmp_path, build):
     kit, corner, bench = sg13g2_bench()
     runs, plans = bench.capacitance_runs(0.1e-9, tmp_path / "product")
     z_run, z_plan = next((run, plan) for run, plan in zip(runs, plans) if plan[0] == "Z")
-    measured = Characteriser.capacitances([z_plan], [execute(z_run)], bench.vdd)["Z"]
+    measured = pin_capacitances([z_plan], [execute(z_run)], bench.vdd)["Z"]
 
     biases = np.linspace(0.0, bench.vdd, 5)
     lines = ["* second view of the Z capacitance", *bench.corner.models,

@@ -1,7 +1,6 @@
 import math
 
-from swbus.bench import Bench
-from swbus.characterise import Characteriser
+from swbus.bench import Bench, pin_capacitances
 from swbus.extract import read_subcircuit, spice_value
 from swbus.jobs import run_all
 from swbus.kit import load_kit
@@ -24,7 +23,7 @@ def pin_capacitance(target, netlist, folder):
     chosen = [index for index, (pin, _) in enumerate(plans) if pin == "Z"]
     assert len(chosen) == 1
     runs, plans = [runs[chosen[0]]], [plans[chosen[0]]]
-    return Characteriser.capacitances(plans, run_all(runs, 1), bench.vdd)["Z"]
+    return pin_capacitances(plans, run_all(runs, 1), bench.vdd)["Z"]
 
 
 def test_z_capacitance_of_the_extraction_by_hand(tools, tmp_path):
