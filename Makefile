@@ -1,11 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 SWBUS := $(VENV)/bin/python -m swbus.cli
-KITS := sky130hd sg13g2
+KITS := sky130hd sg13g2 sky130hdll
 # kits whose extracted view is written and signed off
-EXTRACTED_KITS := sky130hd sg13g2
+EXTRACTED_KITS := sky130hd sg13g2 sky130hdll
 # kits whose sample case CI studies
 STUDY_KITS := sky130hd
+# kits whose every case make studies; the others study their sample case alone
+FULL_STUDY_KITS := sky130hd sg13g2
 
 .PHONY: all configs sample-extract sample-characterise sample-playback sample-study extract characterise liberty bus sta playback study model report lib grids sample test signoff clean
 
@@ -44,10 +46,12 @@ playback: sta
 	for kit in $(EXTRACTED_KITS); do $(SWBUS) playback $$kit --view extracted --ci || exit 1; done
 
 study: playback
-	for kit in $(KITS); do $(SWBUS) study $$kit || exit 1; done
+	for kit in $(FULL_STUDY_KITS); do $(SWBUS) study $$kit || exit 1; done
+	for kit in $(filter-out $(FULL_STUDY_KITS),$(KITS)); do $(SWBUS) study $$kit --ci --offsets 41 || exit 1; done
 
 model: study
-	for kit in $(KITS); do $(SWBUS) model $$kit || exit 1; done
+	for kit in $(FULL_STUDY_KITS); do $(SWBUS) model $$kit || exit 1; done
+	for kit in $(filter-out $(FULL_STUDY_KITS),$(KITS)); do $(SWBUS) model $$kit --ci || exit 1; done
 	$(SWBUS) report model
 
 report:

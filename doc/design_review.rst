@@ -640,8 +640,8 @@ Review of the second release's plan
 
 The plan of the second release (extracted netlists, the hdll twins and the slow and fast corners)
 was worked through with failing cases before it was built. These are the findings that the
-extracted view answers. DR-33 to DR-35, DR-41, DR-42 and DR-45 belong to the hdll kit and the
-corners and are entered with them.
+extracted view and the hdll kit answer. DR-35, DR-41, DR-42 and DR-45 belong to the corners and
+are entered with them.
 
 .. list-table::
    :header-rows: 1
@@ -674,6 +674,26 @@ corners and are entered with them.
        other compared case from its record, and plants the faults in the plain configurations.
      - the CI runs on 2 cores in the method's CI table (3,426 s at 28c8a80, 1,762 s at
        8a31336, 1,723 s at a2591a9)
+   * - DR-33
+     - The OpenROAD flow has no sky130hdll platform (``platforms/`` holds asap7, common,
+       ihp-sg13g2, sky130hd, sky130hs, sky130io, sky130ram), and the layer RC was read from
+       ``platforms/KIT/setRC.tcl``, so ``swbus bus sky130hdll`` would exit non-zero and every hdll
+       case, its playback and its paths rows would fail.
+     - high
+     - A kit description names the platform of its layer RC (``rc_platform``); sky130hdll takes
+       sky130hd's, which has the same metal stack.
+     - ``tests/test_kit_keys.py`` (every kit's RC file exists; a kit file without
+       ``rc_platform`` fails)
+   * - DR-34
+     - sky130_fd_sc_hd__dlxtp_1 used 2,118 transients for its 232 constraint points (about 9.1 a
+       point). sky130_fd_sc_hdll__dlrtp_1 adds recovery, removal and a reset pulse width, 105
+       points, about 3,070 transients against the latch's 3,000 limit, and sg13g2_dlhq_1 already
+       missed at 2,920. A missed latch removes every hdll bus case.
+     - medium
+     - Recovery and removal get a transient limit of their own (1,500 a latch), searched apart
+       from setup, hold and the two pulse widths, which keep 3,000.
+     - the latch's transient counts in its grid file (``constraint_transients`` and
+       ``recovery_transients`` with their limits) and in ``reports/characterisation.md``
    * - DR-40
      - sg13g2 extracted at 10.13% against the 10% bound (plain 5.99%), every cell slower than the
        kit; sky130hd extracted at 9.06%, ebufn_1 at 17.1%. The kit's sg13g2 tables appear to lack

@@ -68,6 +68,59 @@ decks. Its drivers' load axes are sized from the committed library of the view, 
 view's while the view has none; the sta step holds every case's load to the written tables, so an
 axis that falls short fails there.
 
+The hdll kit
+------------
+
+sky130hdll characterises the sky130_fd_sc_hdll twins of the sky130hd cells (ebufn_1, ebufn_8,
+einvp_2 and einvn_4, with inv_1 as the receiver). The kit has no dlxtp cell, so its launch latch is
+dlrtp_1, the same positive-level latch with an active-low RESET_B, which the bus ties high. The
+library ships only CDL, LEF, GDS, Verilog and gzip-compressed Liberty beside sky130A; its
+Liberty is read compressed, and its header gives the same thresholds and units as sky130hd's with a
+``slew_derate_from_library`` of 0.75.
+
+ngspice cannot read the CDL as it is. Each transistor is an ``M`` line whose model is the device's
+short name (``nfet_01v8``), while sky130A's combined models define every device only as a
+subcircuit (``sky130_fd_pr__nfet_01v8``), so ngspice finds no model, and it stops on
+``topography=normal`` as an undefined parameter. The deck set-up (``swbus/cdl.py``) therefore
+converts the library once into ``build/cdl/sky130hdll/`` and every plain-view deck includes the
+converted file. Each transistor becomes an instance ``X<name>`` of the device subcircuit with the
+CDL's own ``m``, ``w``, ``l``, ``mult``, ``sa``, ``sb`` and ``sd`` in their order, and
+``topography``, ``area`` and ``perim`` are dropped, which is what the sign-off's own schematic of a
+kit cell holds (``build/signoff/sky130hdll/netlists/CELL.schematic.spice``). The stress distances
+are kept because they matter: inv_1 at 100 ps and 10 fF fell in 64.3 ps with them and 61.0 ps
+without, and rose in 108.0 ps against 121.8 ps. The models refuse one more device. sky130A's
+``nfet_01v8`` has no bin narrower than 0.42 µm, and the CDL gives 92 nfets of 0.36 µm, one of them
+dlrtp_1's ``MI19``, for which ngspice finds no valid model. The layout draws those devices as
+``special_nfet_01v8``, the latch device whose bins reach 0.36 µm and which sky130_fd_sc_hd's own
+SPICE uses there, so the kit description's ``cdl_narrow`` names that substitution and the
+conversion makes it below 0.42 µm. The sign-off's conversion keeps ``nfet_01v8`` and stops on
+dlrtp_1 with "could not find a valid modelname", so ``signoff/sky130hdll.toml`` gives that cell the
+converted file as its ``schematic``. The sign-off converts the other five cells itself.
+
+Magic extracts every hdll cell with sky130A's magicrc. The GDS labels ebufn_8's TE_B as text
+rather than as a pin, so Magic names the net but makes no port of it; a schematic port that the
+extraction carries only as a net name is taken as a port, and the netlist's second comment line
+names it. The extracted dlrtp_1 holds ``special_nfet_01v8`` at MI19, as the converted schematic
+does, and its devices match.
+
+The OpenROAD flow has no sky130hdll platform, so each kit description names the platform whose
+``setRC.tcl`` gives its layer RC (``rc_platform``), and sky130hdll takes sky130hd's, which has the
+same metal stack (design review DR-33). The bus cases are sized by sky130hd's rule, on met1 with
+N = 3, 4 and 5 and the sample driver also at η = 0.5 and 2, each driver's segment length keeping the
+quiet far-end slew of every case within the header's ``default_max_transition`` of 1.5 ns. The hdll
+drivers are weaker than their hd twins, and at sky130hd's lengths (18, 150, 40 and 75 µm) ``swbus
+sta`` refused four plain cases (ebufn_1 at N = 4 and η = 2 at 1.904 ns, ebufn_8, einvp_2 and
+einvn_4 at N = 5 at 1.602, 1.653 and 1.545 ns) and every extracted N = 4 case (1.548 to 1.664 ns).
+The hdll segments are therefore 13, 130, 34 and 68 µm, with which every case of both views is
+timed.
+
+A new kit has no committed library whose pin capacitances size its drivers' load axes, so those
+come from the kit's own capacitance runs of the driver and the receiver at the geometric middle of
+the slew range, the larger of rise and fall as in the written ``capacitance``. The receiver's slew
+axis is sized by timing the bus cases, which needs the latch and the receiver in the written
+library, so a new kit's receiver is characterised twice: once on the kit's slew range, and again
+once the library holds both.
+
 Kit medians of the extracted view
 ---------------------------------
 
@@ -188,20 +241,35 @@ written tables do not understate these delays.
 Latches and receivers
 ---------------------
 
-The launch latch (sky130_fd_sc_hd__dlxtp_1, sg13g2_dlhq_1) and the receiver (sky130_fd_sc_hd__inv_1,
-sg13g2_inv_1) are characterised like the drivers, with the same axes, refinement and limits for
-their delay and slew tables. The receiver has A to Y, both edges. The latch is written with the
-kit's ``latch`` group (``enable``, ``data_in``) and these arcs.
+The launch latch (sky130_fd_sc_hd__dlxtp_1, sg13g2_dlhq_1, sky130_fd_sc_hdll__dlrtp_1) and the
+receiver (the kits' inv_1) are characterised like the drivers, with the same axes, refinement and
+limits for their delay and slew tables. The receiver has A to Y, both edges. The latch is written
+with the kit's ``latch`` group (``enable``, ``data_in`` and, for dlrtp_1, ``clear``) and these arcs.
+dlrtp_1's RESET_B is held high in every deck that does not move it.
 
 =====================  ====================  ==============  ================================================
 arc                    timing_type           timing_sense    deck
 =====================  ====================  ==============  ================================================
 GATE to Q              rising_edge           non_unate       the other value stored first, D moved, GATE rises
 D to Q                 combinational         positive_unate  GATE held high, so the latch is transparent
+RESET_B to Q           clear                 positive_unate  1 stored first, D moved low, RESET_B falls
 D against GATE         setup_falling         (constraint)    rise_constraint and fall_constraint by D edge
 D against GATE         hold_falling          (constraint)    rise_constraint and fall_constraint by D edge
 GATE high              min_pulse_width       (constraint)    rise_constraint
+RESET_B against GATE   recovery_falling      (constraint)    rise_constraint, D held high
+RESET_B against GATE   removal_falling       (constraint)    rise_constraint, D held high
+RESET_B low            min_pulse_width       (constraint)    fall_constraint, 1 stored first
 =====================  ====================  ==============  ================================================
+
+The clear arc has no ``when``, so its table must be that of the slowest side state in which
+RESET_B falling clears Q: the gate high with D high, or the gate low after the latch stored 1, with
+D at either level. Hand-written decks on the converted CDL at 100 ps put the stored states slower,
+98.30 ps against 98.16 ps at 2 fF and 274.9 ps against 271.1 ps at 50 fF, with D low and D high
+within 0.01 ps of each other, so the arc is run from a stored 1 with the gate low and D moved low,
+and ``tests/test_latch_clear.py`` holds the written table to the slowest of the three states at a
+third point of the grid. The release of RESET_B while the gate is high also moves Q (RESET_B rise to
+Q rise), which neither the kit's Liberty nor the written one holds; the sign-off's liberty check
+notes it.
 
 A latch with its gate low has no defined state at the operating point: sky130_fd_sc_hd__dlxtp_1
 solves to Q = 1.8 V with D at either level, and sg13g2_dlhq_1 to either rail or a metastable level.
@@ -332,6 +400,21 @@ With the vote for each axis's own error every table of the latch passes within 2
    * - all
      - 2,920
      - 2,870
+
+A latch with an active-low clear pin (dlrtp_1's RESET_B) has three more tables, each run with D
+held high so that the clear pin alone decides Q. Recovery is the smallest separation between
+RESET_B rising and GATE falling at which Q still takes D, by the setup criterion with RESET_B's edge
+in place of D's and a settled delay taken with RESET_B 2 ns plus twice its slew ahead. Removal is
+the smallest separation between GATE falling and RESET_B rising after it at which Q stays at 0, by
+the hold criterion. The reset's pulse width is the shortest low pulse of RESET_B, between its
+threshold crossings and along the higher of its two ramps, that leaves Q at 0 after the latch
+stored 1 with a gate pulse. Recovery and removal are indexed like setup and hold by the RESET_B
+slew and the GATE slew, the pulse width by the RESET_B slew. A run holds rows that move D or rows
+that move RESET_B, never both, because the deck moves two inputs. Recovery and removal are
+refined within a transient limit of their own, 1,500 a latch, and setup, hold and both pulse
+widths within the 3,000 (design review DR-34). The sky130hdll refinement of the plain view spent
+2,240 and 921 of them, that of the extracted view 2,043 and 986; together they would have passed
+the single limit of 3,000 in both views.
 
 The constraints bench (``swbus.constraint_bench``) runs in ``signoff run`` on the written library
 with the sign-off's models and netlist. It searches the centre of every diagonal cell of each

@@ -4,7 +4,6 @@ import sys
 from pathlib import Path
 
 from . import SwbusError
-from .benchrecord import subcircuit
 from .bus import CLOCK_TRANSITION, bus_cells, case_folder, ci_cases
 from .disable_bench import environment
 from .kit import load_kit
@@ -46,10 +45,32 @@ def check_provenance(record, header, netlist, cells):
     played = [local(entry["path"]).read_text() for entry in record["netlists"]]
     signed = Path(netlist).read_text()
     for cell in cells:
-        mine = next((found for found in (subcircuit(text, cell) for text in played) if found), None)
-        theirs = subcircuit(signed, cell)
+        mine = next((found for found in (circuit_lines(text, cell) for text in played) if found), None)
+        theirs = circuit_lines(signed, cell)
         if mine is None or theirs is None or mine != theirs:
             raise SwbusError(f"{name}: cell {cell} of the playback differs from the sign-off's netlist")
+
+
+def circuit_lines(text, cell):
+    """A cell's .subckt as its statements: comments dropped, continuation lines joined, whitespace
+    folded and the dot keywords in lower case, or None. The sign-off writes the CDL kit's schematic
+    in lower case and without its *.PININFO lines, which the project's conversion keeps."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if match is None:
+        return None
+    lines = []
+    for raw in match.group(0).splitlines():
+        line = " ".join(raw.split())
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split(" ", 1)
+        if words[0].startswith("."):
+            words[0] = words[0].lower()
+        lines.append(" ".join(words))
+    return lines
 
 
 def record_runs(record):

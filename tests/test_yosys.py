@@ -8,7 +8,14 @@ from swbus.techmap import chip_area, library_cells, map_design, read_library, tb
 from conftest import CASES
 
 BUS = CASES / "yosys" / "bus.v"
-LIBRARIES = {"sky130hd": "swbus_sky130hd_tt_025C_1v80.lib", "sg13g2": "swbus_sg13g2_typ_1p20V_25C.lib"}
+LIBRARIES = {"sky130hd": "swbus_sky130hd_tt_025C_1v80.lib", "sg13g2": "swbus_sg13g2_typ_1p20V_25C.lib",
+             "sky130hdll": "swbus_sky130hdll_tt_025C_1v80.lib"}
+# every committed library of both views
+WRITTEN = [f"{kit}/{name}" for kit, name in LIBRARIES.items()] + [
+    "sky130hd/extracted/swbus_sky130hd_tt_025C_1v80_extracted.lib",
+    "sg13g2/extracted/swbus_sg13g2_typ_1p20V_25C_extracted.lib",
+    "sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib",
+]
 COMMITTED = ROOT / "lib"
 
 
@@ -109,9 +116,15 @@ def check_bus(liberty, folder):
     return mapping, path
 
 
-@pytest.mark.parametrize("kit", ["sky130hd", "sg13g2"])
-def test_bus_maps_and_times(tmp_path, kit):
-    check_bus(place("lib") / kit / LIBRARIES[kit], tmp_path)
+@pytest.mark.parametrize("library", WRITTEN)
+def test_bus_maps_and_times(tmp_path, library):
+    check_bus(place("lib") / library, tmp_path)
+
+
+def test_latch_with_a_clear_maps_with_it_held_off(tmp_path):
+    mapping, _ = check_bus(place("lib") / "sky130hdll" / LIBRARIES["sky130hdll"], tmp_path)
+    assert mapping.cells["sky130_fd_sc_hdll__dlrtp_1"] == 2
+    assert mapping.netlist.read_text().count(".RESET_B(1'h1)") == 2
 
 
 def test_bus_on_made_up_library(tmp_path):
@@ -148,6 +161,9 @@ def test_data_sense(tmp_path, function, inverted):
     ("sky130hd", "sky130_fd_sc_hd__einvn_4", True, True),
     ("sg13g2", "sg13g2_ebufn_2", False, True),
     ("sg13g2", "sg13g2_einvn_2", True, True),
+    ("sky130hdll", "sky130_fd_sc_hdll__ebufn_1", False, True),
+    ("sky130hdll", "sky130_fd_sc_hdll__einvp_2", True, False),
+    ("sky130hdll", "sky130_fd_sc_hdll__einvn_4", True, True),
 ])
 def test_committed_drivers(kit, cell, data, enable):
     text = tbuf_map(COMMITTED / kit / LIBRARIES[kit], cell)
