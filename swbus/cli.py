@@ -160,8 +160,11 @@ def command_playback(args):
               + (" (more than one crossing)" if r["crossings"] > 1 else ""))
 
     if not args.check:
+        # records only of the cases that the paths bench compares
+        compared = {case.name for case in ci_cases(kit, target.view)}
         for case in cases:
-            print(f"{case.name}: {write_record(played_record(case, target, played), record_path(case, target))}")
+            if case.name in compared:
+                print(f"{case.name}: {write_record(played_record(case, target, played), record_path(case, target))}")
         return
     differences = []
     for case in cases:
