@@ -107,9 +107,8 @@ The OpenROAD flow has no sky130hdll platform, so each kit description names the 
 ``setRC.tcl`` gives its layer RC (``rc_platform``), and sky130hdll takes sky130hd's, which has the
 same metal stack (design review DR-33). The bus cases are sized by sky130hd's rule, on met1 with
 N = 3, 4 and 5 and the sample driver also at η = 0.5 and 2, each driver's segment length keeping the
-quiet far-end slew of every case within the header's ``default_max_transition`` of 1.5 ns. The hdll
-drivers are weaker than their hd twins, and at sky130hd's lengths (18, 150, 40 and 75 µm) ``swbus
-sta`` refused four plain cases (ebufn_1 at N = 4 and η = 2 at 1.904 ns, ebufn_8, einvp_2 and
+quiet far-end slew of every case within the header's ``default_max_transition`` of 1.5 ns. At sky130hd's
+lengths (18, 150, 40 and 75 µm) ``swbus sta`` refused four plain cases (ebufn_1 at N = 4 and η = 2 at 1.904 ns, ebufn_8, einvp_2 and
 einvn_4 at N = 5 at 1.602, 1.653 and 1.545 ns) and every extracted N = 4 case (1.548 to 1.664 ns).
 The hdll segments are therefore 13, 130, 34 and 68 µm, with which every case of both views is
 timed.

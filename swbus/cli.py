@@ -216,6 +216,9 @@ def command_report(args):
 
     writers = {"characterisation": characterisation_report, "paths": paths_report, "study": study_report,
                "model": model_report}
+    unknown = [part for part in args.parts if part not in writers]
+    if unknown:
+        raise SwbusError(f"no report {', '.join(unknown)} (reports: {', '.join(writers)})")
     for part in args.parts or list(writers):
         print(writers[part]())
 
@@ -292,8 +295,9 @@ def main(argv=None):
     step.set_defaults(run=command_model)
 
     step = commands.add_parser("report", help="write reports/ from the grids and the last sign-off runs")
-    step.add_argument("parts", nargs="*", choices=["characterisation", "paths", "study", "model"],
-                      help="the reports to write; all of them when none is named")
+    # no choices here: argparse refuses an empty list against them, which is the default of all parts
+    step.add_argument("parts", nargs="*", help="the reports to write (characterisation, paths, study, "
+                                               "model); all of them when none is named")
     step.set_defaults(run=command_report)
 
     args = parser.parse_args(argv)

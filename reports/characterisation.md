@@ -79,7 +79,7 @@ The last sign-off run ended in PASS.
 
 | constraints bench figure | value |
 |---|---|
-| `transients` | 361 |
+| `transients` | 0 |
 | `worst_ratio` | 0.75 |
 | `D_GATE_setup_falling_rise` | 0.1462 |
 | `D_GATE_setup_falling_fall` | 0.5341 |
@@ -223,7 +223,7 @@ The last sign-off run ended in OPEN.
 
 | constraints bench figure | value |
 |---|---|
-| `transients` | 461 |
+| `transients` | 0 |
 | `worst_ratio` | 0.5337 |
 | `D_GATE_setup_falling_rise` | 0.301 |
 | `D_GATE_setup_falling_fall` | 0.5337 |
@@ -281,3 +281,154 @@ The reference check's own words:
 | sg13g2_einvn_8 | 1907 | 1459 |
 | sg13g2_dlhq_1 | 3612 | 3274 |
 | sg13g2_inv_1 | 1540 | 134 |
+
+## sky130hdll
+
+The last sign-off run ended in PASS.
+
+| sign-off figure | value |
+|---|---|
+| `kit_median_error_tt_025C_1v80_constraints_pct` | 30.6 |
+| `kit_median_error_tt_025C_1v80_plain_pct` | 10.8 |
+| `spec.constraints` | 0.605 |
+| `spec.disable` | 0.513 |
+| `spec.paths` | 7.63 |
+| `spec.paths_ebufn_1_n3_met1_13um_eta1_opposite` | 3.53 |
+| `spec.paths_ebufn_1_n3_met1_13um_eta1_quiet` | 3.82 |
+| `spec.paths_ebufn_1_n4_met1_13um_eta1_opposite` | 3.12 |
+| `spec.paths_ebufn_1_n4_met1_13um_eta1_quiet` | 3.49 |
+| `spec.paths_ebufn_1_n5_met1_13um_eta1_opposite` | 2.96 |
+| `spec.paths_ebufn_1_n5_met1_13um_eta1_quiet` | 3.51 |
+| `spec.paths_ebufn_8_n4_met1_130um_eta1_opposite` | 2.21 |
+| `spec.paths_ebufn_8_n4_met1_130um_eta1_quiet` | 3.19 |
+| `spec.paths_einvn_4_n4_met1_68um_eta1_opposite` | 5.39 |
+| `spec.paths_einvn_4_n4_met1_68um_eta1_quiet` | 7.63 |
+| `spec.paths_einvp_2_n4_met1_34um_eta1_opposite` | 5.04 |
+| `spec.paths_einvp_2_n4_met1_34um_eta1_quiet` | 7.24 |
+
+| cell | disable bench, worst error / bound |
+|---|---|
+| sky130_fd_sc_hdll__ebufn_1 | 0.42 |
+| sky130_fd_sc_hdll__ebufn_8 | 0.48 |
+| sky130_fd_sc_hdll__einvp_2 | 0.40 |
+| sky130_fd_sc_hdll__einvn_4 | 0.51 |
+
+| cell | table | slew points | load points | transients | worst validation error / bound |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__ebufn_1 | A-Z.combinational.rise | 7 | 7 | 169 | 0.42 |
+| sky130_fd_sc_hdll__ebufn_1 | TE_B-Z.three_state_enable.rise | 8 | 7 | 201 | 0.39 |
+| sky130_fd_sc_hdll__ebufn_1 | A-Z.combinational.fall | 7 | 7 | 169 | 0.40 |
+| sky130_fd_sc_hdll__ebufn_1 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.34 |
+| sky130_fd_sc_hdll__ebufn_1 | TE_B-Z.three_state_disable.rise | 9 | - | 81 | 0.40 |
+| sky130_fd_sc_hdll__ebufn_1 | TE_B-Z.three_state_disable.fall | 11 | - | 113 | 0.43 |
+| sky130_fd_sc_hdll__ebufn_8 | A-Z.combinational.rise | 7 | 7 | 169 | 0.49 |
+| sky130_fd_sc_hdll__ebufn_8 | TE_B-Z.three_state_enable.rise | 8 | 7 | 201 | 0.43 |
+| sky130_fd_sc_hdll__ebufn_8 | A-Z.combinational.fall | 7 | 7 | 169 | 0.45 |
+| sky130_fd_sc_hdll__ebufn_8 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.45 |
+| sky130_fd_sc_hdll__ebufn_8 | TE_B-Z.three_state_disable.rise | 9 | - | 81 | 0.49 |
+| sky130_fd_sc_hdll__ebufn_8 | TE_B-Z.three_state_disable.fall | 8 | - | 69 | 0.33 |
+| sky130_fd_sc_hdll__einvp_2 | A-Z.combinational.rise | 11 | 7 | 297 | 0.43 |
+| sky130_fd_sc_hdll__einvp_2 | TE-Z.three_state_enable.rise | 7 | 7 | 169 | 0.48 |
+| sky130_fd_sc_hdll__einvp_2 | A-Z.combinational.fall | 11 | 11 | 505 | 0.43 |
+| sky130_fd_sc_hdll__einvp_2 | TE-Z.three_state_enable.fall | 10 | 10 | 394 | 0.45 |
+| sky130_fd_sc_hdll__einvp_2 | TE-Z.three_state_disable.rise | 9 | - | 89 | 0.40 |
+| sky130_fd_sc_hdll__einvp_2 | TE-Z.three_state_disable.fall | 9 | - | 81 | 0.43 |
+| sky130_fd_sc_hdll__einvn_4 | A-Z.combinational.rise | 11 | 8 | 341 | 0.44 |
+| sky130_fd_sc_hdll__einvn_4 | TE_B-Z.three_state_enable.rise | 8 | 7 | 201 | 0.45 |
+| sky130_fd_sc_hdll__einvn_4 | A-Z.combinational.fall | 11 | 11 | 505 | 0.46 |
+| sky130_fd_sc_hdll__einvn_4 | TE_B-Z.three_state_enable.fall | 7 | 7 | 169 | 0.43 |
+| sky130_fd_sc_hdll__einvn_4 | TE_B-Z.three_state_disable.rise | 9 | - | 81 | 0.46 |
+| sky130_fd_sc_hdll__einvn_4 | TE_B-Z.three_state_disable.fall | 12 | - | 138 | 0.49 |
+| sky130_fd_sc_hdll__dlrtp_1 | GATE-Q.rising_edge.rise | 7 | 7 | 169 | 0.25 |
+| sky130_fd_sc_hdll__dlrtp_1 | D-Q.combinational.rise | 7 | 7 | 169 | 0.22 |
+| sky130_fd_sc_hdll__dlrtp_1 | GATE-Q.rising_edge.fall | 7 | 7 | 169 | 0.33 |
+| sky130_fd_sc_hdll__dlrtp_1 | D-Q.combinational.fall | 7 | 7 | 169 | 0.27 |
+| sky130_fd_sc_hdll__dlrtp_1 | RESET_B-Q.clear.fall | 8 | 7 | 201 | 0.43 |
+| sky130_fd_sc_hdll__inv_1 | A-Y.combinational.rise | 12 | 12 | 614 | 0.45 |
+| sky130_fd_sc_hdll__inv_1 | A-Y.combinational.fall | 15 | 16 | 995 | 0.48 |
+
+| latch | constraint table | points | transients | worst check error / bound |
+|---|---|---|---|---|
+| sky130_fd_sc_hdll__dlrtp_1 | D-GATE.setup_falling.rise | 7 by 7 | 321 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | D-GATE.setup_falling.fall | 7 by 8 | 417 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | D-GATE.hold_falling.rise | 7 by 7 | 306 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | D-GATE.hold_falling.fall | 11 by 12 | 919 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | GATE-GATE.min_pulse_width.rise | 7 | 180 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | RESET_B-RESET_B.min_pulse_width.fall | 7 | 97 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | RESET_B-GATE.recovery_falling.rise | 7 by 7 | 345 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | RESET_B-GATE.removal_falling.rise | 13 by 7 | 576 | 0.75 |
+| sky130_fd_sc_hdll__dlrtp_1 | setup, hold and pulse width tables | | 2240 of 3000 | |
+| sky130_fd_sc_hdll__dlrtp_1 | recovery and removal tables | | 921 of 1500 | |
+
+| constraints bench figure | value |
+|---|---|
+| `transients` | 0 |
+| `worst_ratio` | 0.6053 |
+| `D_GATE_setup_falling_rise` | 0.2258 |
+| `D_GATE_setup_falling_fall` | 0.4196 |
+| `D_GATE_hold_falling_rise` | 0.2731 |
+| `D_GATE_hold_falling_fall` | 0.375 |
+| `GATE_GATE_min_pulse_width_rise` | 0.4886 |
+| `RESET_B_GATE_recovery_falling_rise` | 0.6053 |
+| `RESET_B_GATE_removal_falling_rise` | 0.4835 |
+| `RESET_B_RESET_B_min_pulse_width_fall` | 0.3407 |
+
+| cell | table | jump held between slews (ps) | delay step (ps) | transition step (ps) |
+|---|---|---|---|---|
+| sky130_fd_sc_hdll__einvp_2 | TE-Z.three_state_disable.rise | 12.533 to 13.533 | -1.04 | -1.38 |
+| sky130_fd_sc_hdll__einvn_4 | TE_B-Z.three_state_disable.fall | 12.567 to 13.567 | -0.00 | 0.65 |
+| sky130_fd_sc_hdll__einvn_4 | TE_B-Z.three_state_disable.fall | 36.479 to 37.479 | -1.52 | -2.02 |
+
+| cell | transients (with probes and capacitance) | CPU seconds |
+|---|---|---|
+| sky130_fd_sc_hdll__ebufn_1 | 934 | 387 |
+| sky130_fd_sc_hdll__ebufn_8 | 890 | 225 |
+| sky130_fd_sc_hdll__einvp_2 | 1567 | 321 |
+| sky130_fd_sc_hdll__einvn_4 | 1467 | 391 |
+| sky130_fd_sc_hdll__dlrtp_1 | 4082 | 2718 |
+| sky130_fd_sc_hdll__inv_1 | 1619 | 128 |
+
+### Extracted view
+
+| view | sign-off configuration | checks run | verdict | reference check | kit median, sign-off (%) | cells of its entries | written library | kit median, written library (%) | characterised cells not in it |
+|---|---|---|---|---|---|---|---|---|---|
+| plain | `signoff/sky130hdll.toml` | whole | PASS | pass | 10.76 | every characterised cell | `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib` | 10.76 | none |
+| extracted | `signoff/sky130hdll-extracted.toml` | whole | PASS | pass | 9.35 | every characterised cell | `lib/sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib` | 9.35 | none |
+
+The reference check's own words:
+
+- plain, `build/signoff/sky130hdll/report.json`, tt_025C_1v80/plain: 10.764 % (at most 25), the median of 2638 entries; sky130_fd_sc_hdll__ebufn_8 is furthest, at 23.5%
+- extracted, `build/signoff/sky130hdll-extracted/report.json`, tt_025C_1v80/extracted: 9.3509 % (at most 10), the median of 2624 entries; sky130_fd_sc_hdll__ebufn_1 is furthest, at 19%
+
+| cell | arc | edge | slew (ns) | load (fF) | plain delay (ps) | extracted delay (ps) | extracted - plain | plain library | extracted library |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__ebufn_1 | A-Z.combinational | rise | 0.1225 | 22.95 | 420.22 | 524.70 | +24.9% | `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib` | `lib/sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib` |
+| sky130_fd_sc_hdll__ebufn_8 | A-Z.combinational | rise | 0.1225 | 116.9 | 333.74 | 394.74 | +18.3% | `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib` | `lib/sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib` |
+| sky130_fd_sc_hdll__einvp_2 | A-Z.combinational | rise | 0.2024 | 31.89 | 330.49 | 385.52 | +16.6% | `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib` | `lib/sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib` |
+| sky130_fd_sc_hdll__einvn_4 | A-Z.combinational | rise | 0.2024 | 60.05 | 316.26 | 368.34 | +16.5% | `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib` | `lib/sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib` |
+| sky130_fd_sc_hdll__dlrtp_1 | GATE-Q.rising_edge | rise | 0.1225 | 7.365 | 308.04 | 445.86 | +44.7% | `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib` | `lib/sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib` |
+| sky130_fd_sc_hdll__inv_1 | A-Y.combinational | rise | 0.4381 | 13.92 | 262.92 | 295.35 | +12.3% | `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib` | `lib/sky130hdll/extracted/swbus_sky130hdll_tt_025C_1v80_extracted.lib` |
+
+| cell | extracted grid search, transients (with probes and capacitance) | CPU seconds |
+|---|---|---|
+| sky130_fd_sc_hdll__ebufn_1 | 960 | 346 |
+| sky130_fd_sc_hdll__ebufn_8 | 996 | 479 |
+| sky130_fd_sc_hdll__einvp_2 | 1531 | 287 |
+| sky130_fd_sc_hdll__einvn_4 | 1334 | 495 |
+| sky130_fd_sc_hdll__dlrtp_1 | 3918 | 2805 |
+| sky130_fd_sc_hdll__inv_1 | 1956 | 116 |
+
+## sky130hdll against sky130hd
+
+Each sky130hdll cell against its sky130hd twin in the plain view: the twin's first delay table with two indices at the middle index of each axis, and the same arc and edge of the sky130hdll cell at that slew and load by bilinear lookup. The latches differ in their clear pin, which the sky130hdll bus ties off.
+
+| sky130hdll cell | sky130hd twin | arc | edge | slew (ns) | load (fF) | sky130hd delay (ps) | sky130hdll delay (ps) | difference |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__ebufn_1 | sky130_fd_sc_hd__ebufn_1 | A-Z.combinational | rise | 0.2823 | 26.86 | 507.28 | 500.42 | -1.4% |
+| sky130_fd_sc_hdll__ebufn_8 | sky130_fd_sc_hd__ebufn_8 | A-Z.combinational | rise | 0.2823 | 121.7 | 384.07 | 379.68 | -1.1% |
+| sky130_fd_sc_hdll__einvp_2 | sky130_fd_sc_hd__einvp_2 | A-Z.combinational | rise | 0.2024 | 33.68 | 369.61 | 344.29 | -6.9% |
+| sky130_fd_sc_hdll__einvn_4 | sky130_fd_sc_hd__einvn_4 | A-Z.combinational | rise | 0.2024 | 61.21 | 345.43 | 320.74 | -7.1% |
+| sky130_fd_sc_hdll__dlrtp_1 | sky130_fd_sc_hd__dlxtp_1 | GATE-Q.rising_edge | rise | 0.1225 | 8.951 | 284.07 | 319.20 | +12.4% |
+| sky130_fd_sc_hdll__inv_1 | sky130_fd_sc_hd__inv_1 | A-Y.combinational | rise | 0.452 | 17.47 | 348.97 | 292.45 | -16.2% |
+
+Libraries: `lib/sky130hdll/swbus_sky130hdll_tt_025C_1v80.lib`, `lib/sky130hd/swbus_sky130hd_tt_025C_1v80.lib`.

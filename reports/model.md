@@ -524,3 +524,150 @@ Eq. 17 against the early scan of the same model (eq. 17 minus scan): median size
 | offset, late side | 80 | 80 | 80 | 0 | 0 | 0 |
 
 Bounds that fail: none.
+
+## sky130hdll
+
+Cases: ebufn_1-n4-met1-13um-eta1 (41 offsets).
+
+| switching | model | points | delay error, median size | worst | offset error, median size | worst | points never met |
+|---|---|---|---|---|---|---|---|
+| opposite | single-pole | 82 | 10.4% | +140.9% | 122.1% | +443.9% | 0 |
+| opposite | linear | 82 | 7.9% | +141.5% | 64.1% | +458.9% | 0 |
+| same | single-pole | 82 | 18.1% | -47.8% | 84.8% | +392.9% | 16 |
+| same | linear | 82 | 9.2% | -35.4% | 39.3% | +362.4% | 37 |
+
+### opposite switching, error histograms
+
+![sky130hdll opposite](model-sky130hdll-opposite.png)
+
+| delay error from (%) | to (%) | single-pole | linear |
+|---|---|---|---|
+| -10 | -5 | 0 | 17 |
+| -5 | +0 | 28 | 23 |
+| +0 | +5 | 3 | 7 |
+| +5 | +10 | 9 | 6 |
+| +10 | +15 | 12 | 7 |
+| +15 | +20 | 7 | 7 |
+| +20 | +25 | 8 | 3 |
+| +25 | +30 | 3 | 2 |
+| +30 | +35 | 3 | 3 |
+| +35 | +40 | 3 | 4 |
+| +40 | +45 | 3 | 0 |
+| +45 | +50 | 1 | 0 |
+| +50 | +135 | 0 | 0 |
+| +135 | +140 | 1 | 1 |
+| +140 | +145 | 1 | 2 |
+
+| offset error from (%) | to (%) | single-pole | linear |
+|---|---|---|---|
+| -240 | -220 | 0 | 1 |
+| -220 | -200 | 1 | 1 |
+| -200 | -180 | 3 | 1 |
+| -180 | -160 | 1 | 3 |
+| -160 | -140 | 4 | 2 |
+| -140 | -120 | 3 | 3 |
+| -120 | -100 | 3 | 4 |
+| -100 | -80 | 3 | 4 |
+| -80 | -60 | 4 | 3 |
+| -60 | -40 | 4 | 5 |
+| -40 | -20 | 5 | 6 |
+| -20 | +0 | 5 | 5 |
+| +0 | +20 | 4 | 8 |
+| +20 | +40 | 3 | 8 |
+| +40 | +60 | 3 | 8 |
+| +60 | +80 | 2 | 3 |
+| +80 | +100 | 2 | 2 |
+| +100 | +120 | 2 | 1 |
+| +120 | +140 | 2 | 0 |
+| +140 | +160 | 2 | 0 |
+| +160 | +180 | 1 | 0 |
+| +180 | +200 | 1 | 0 |
+| +200 | +220 | 2 | 0 |
+| +220 | +240 | 1 | 0 |
+| +240 | +260 | 2 | 0 |
+| +260 | +280 | 3 | 2 |
+| +280 | +300 | 2 | 1 |
+| +300 | +320 | 3 | 1 |
+| +320 | +340 | 3 | 2 |
+| +340 | +360 | 2 | 1 |
+| +360 | +380 | 1 | 1 |
+| +380 | +400 | 2 | 2 |
+| +400 | +420 | 1 | 1 |
+| +420 | +440 | 1 | 1 |
+| +440 | +460 | 1 | 2 |
+
+### same switching, error histograms
+
+![sky130hdll same](model-sky130hdll-same.png)
+
+| delay error from (%) | to (%) | single-pole | linear |
+|---|---|---|---|
+| -50 | -45 | 6 | 0 |
+| -45 | -40 | 5 | 0 |
+| -40 | -35 | 4 | 3 |
+| -35 | -30 | 1 | 7 |
+| -30 | -25 | 4 | 3 |
+| -25 | -20 | 15 | 2 |
+| -20 | -15 | 8 | 9 |
+| -15 | -10 | 8 | 15 |
+| -10 | -5 | 16 | 21 |
+| -5 | +0 | 0 | 18 |
+| +0 | +5 | 15 | 4 |
+
+| offset error from (%) | to (%) | single-pole | linear |
+|---|---|---|---|
+| -220 | -200 | 1 | 0 |
+| -200 | -180 | 1 | 0 |
+| -180 | -160 | 2 | 0 |
+| -160 | -140 | 1 | 0 |
+| -140 | -120 | 1 | 0 |
+| -120 | -100 | 2 | 0 |
+| -100 | -80 | 4 | 0 |
+| -80 | -60 | 4 | 0 |
+| -60 | -40 | 2 | 2 |
+| -40 | -20 | 1 | 2 |
+| -20 | +0 | 2 | 2 |
+| +0 | +20 | 3 | 3 |
+| +20 | +40 | 10 | 16 |
+| +40 | +60 | 6 | 2 |
+| +60 | +80 | 3 | 1 |
+| +80 | +100 | 1 | 1 |
+| +100 | +120 | 1 | 0 |
+| +120 | +140 | 1 | 1 |
+| +140 | +160 | 1 | 1 |
+| +160 | +180 | 1 | 1 |
+| +180 | +200 | 1 | 1 |
+| +200 | +220 | 0 | 0 |
+| +220 | +240 | 2 | 1 |
+| +240 | +260 | 2 | 1 |
+| +260 | +280 | 2 | 2 |
+| +280 | +300 | 2 | 2 |
+| +300 | +320 | 1 | 1 |
+| +320 | +340 | 2 | 2 |
+| +340 | +360 | 3 | 2 |
+| +360 | +380 | 2 | 1 |
+| +380 | +400 | 1 | 0 |
+
+### Cases
+
+| case | edge | switching | driver (ohm), victim / aggressor | delay error median / worst, single-pole | linear | early threshold model / simulated / difference (ns) | eq. 17 (ns) | late threshold model / simulated / difference (ns) | simultaneous bound | offset bound, early | offset bound, late |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ebufn_1-n4-met1-13um-eta1 | rise | opposite | 10881 / 24058 | 9.6% / +26.7% | 7.9% / +19.9% | -1.509 / undecided /  | -2.041 | +0.174 / +0.075 / +0.099 | held (0.3064 / 0.3459, 41 points) | not tested (0.2703) | held (0.2348 / 0.2703, 16 points) |
+| ebufn_1-n4-met1-13um-eta1 | rise | same | 10881 / 10881 | 18.9% / -25.4% | 2.6% / -19.0% | -1.111 / undecided /  | -1.232 | +0.148 / +0.148 / -0.001 | not applied (0.4389) | not tested (0.2703) | held (0.2277 / 0.2703, 17 points) |
+| ebufn_1-n4-met1-13um-eta1 | fall | opposite | 24058 / 10881 | 12.8% / +140.9% | 11.9% / +141.5% | -1.811 / -0.656 / -1.155 | -2.313 | +0.780 / +0.655 / +0.125 | held (1.0691 / 1.2351, 41 points) | not tested (0.5968) | held (0.5127 / 0.5968, 11 points) |
+| ebufn_1-n4-met1-13um-eta1 | fall | same | 24058 / 24058 | 13.5% / -47.8% | 11.5% / -35.4% | -2.453 / -1.229 / -1.224 | -2.720 | +0.327 / +0.410 / -0.083 | not applied (0.9691) | not tested (0.5968) | held (0.5356 / 0.5968, 17 points) |
+
+| side | simulated thresholds decided | model minus simulated, median size (ns) | largest size, with its sign (ns) |
+|---|---|---|---|
+| early | 2 of 4 | 1.190 | -1.224 |
+| late | 4 of 4 | 0.091 | +0.125 |
+
+Eq. 17 against the early scan of the same model (eq. 17 minus scan): median size 0.385 ns, largest -0.533 ns over 4 sweeps.
+
+| bound | sweeps | tested | held | failed | not tested | not applied |
+|---|---|---|---|---|---|---|
+| simultaneous | 4 | 2 | 2 | 0 | 0 | 2 |
+| offset, early side | 4 | 0 | 0 | 0 | 4 | 0 |
+| offset, late side | 4 | 4 | 4 | 0 | 0 | 0 |
+
+Bounds that fail: none.
