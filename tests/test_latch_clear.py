@@ -146,3 +146,29 @@ def test_removal_keeps_q_low_one_ps_after_the_written_value_and_not_one_ps_befor
                               bench.kit_cell.load_range[0] * 1e-12, measures)
     assert later["high"] <= 0.1 * vdd
     assert earlier["high"] > 0.1 * vdd
+
+
+def test_reset_pulse_clears_one_ps_wider_than_the_written_value_and_not_one_ps_narrower(tools, tmp_path, bench):
+    """The reset's pulse width: a low pulse of RESET_B between its 50% crossings after the latch stored 1
+    with D held high; Q must end within 10% of 0 V."""
+    library = Liberty(LIBRARY)
+    constraint = Constraint("min_pulse_width", "RESET_B", "RESET_B", "Q", "fall", "RESET_B")
+    axes, values = library.constraint(CELL, constraint, CONSTRAINT_TABLES["fall"])
+    slew = axes[0][0]
+    width = values[(slew,)]
+    header, vdd, start = library.header, bench.vdd, 2e-9
+    full = slew * header.slew_derate / 0.6
+    # the written width is far wider than its edges here, so the pulse needs no clipping
+    assert width > 2 * full
+    store = f"0 0 1e-10 0 1.5e-10 {vdd} 6e-10 {vdd} 6.5e-10 0"
+
+    def row(pulse):
+        reset = f"0 {vdd} {ramp(start, slew, False, header, vdd)} {ramp(start + pulse, slew, True, header, vdd)}"
+        return f"0 {vdd}", store, reset, start + 3e-9
+
+    measures = ["meas tran before find v(q) at=1.9e-9", "meas tran final find v(q) at={stop}-10e-12"]
+    wider, narrower = simulate(tmp_path, bench, [row(width + 1e-12), row(width - 1e-12)],
+                               bench.kit_cell.load_range[0] * 1e-12, measures)
+    assert wider["before"] > 0.9 * vdd and narrower["before"] > 0.9 * vdd
+    assert wider["final"] < 0.1 * vdd
+    assert narrower["final"] > 0.1 * vdd
