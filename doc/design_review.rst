@@ -673,7 +673,7 @@ are entered with them.
        cell file), plays back the sample driver's cases against committed records and reads every
        other compared case from its record, and plants the faults in the plain configurations.
      - the CI runs on 2 cores in the method's CI table (3,426 s at 28c8a80, 1,762 s at
-       8a31336, 1,723 s at a2591a9)
+       8a31336, 1,723 s at a2591a9, 1,600 s at 51ca049 with the hdll kit)
    * - DR-33
      - The OpenROAD flow has no sky130hdll platform (``platforms/`` holds asap7, common,
        ihp-sg13g2, sky130hd, sky130hs, sky130io, sky130ram), and the layer RC was read from
@@ -712,7 +712,7 @@ are entered with them.
      - The CI table is restated from a measured run on 2 cores in the method, with the tests on
        both cores (pytest-xdist) as the first lever and committed playback records as the second.
      - the CI runs on 2 cores in the method's CI table (3,426 s at 28c8a80, 1,762 s at
-       8a31336, 1,723 s at a2591a9)
+       8a31336, 1,723 s at a2591a9, 1,600 s at 51ca049 with the hdll kit)
    * - DR-44
      - Leaving out one cell above the median for an arc miss (sg13g2_dlhq_1 at +20%) lowers the
        written library's median under 10% and hides DR-40; leaving out one below it (sky130hd

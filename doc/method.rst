@@ -860,53 +860,67 @@ their records; and studies sky130hd's sample case with 9 offsets and sets the cr
 against it. The sign-off's disable and constraints benches simulate the sample cells and read the
 other cells from their bench records, and its paths bench reads every case from its playback record.
 
-The steps of three runs of ``.ci/run`` on a clean clone, with an empty HOME, pinned to 2 cores:
+The steps of four runs of ``.ci/run`` on a clean clone, with an empty HOME, pinned to 2 cores. The
+first three ran before the hdll kit, the last with it (three kits, six configurations):
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - second release
+     - second release, at 51ca049
      - wall seconds at 28c8a80
      - wall seconds at 8a31336
      - wall seconds at a2591a9
+     - wall seconds at 51ca049
    * - install and tests
-     - 490 tests on two workers
+     - 557 tests on two workers (490 at a2591a9)
      - 799
      - 721
      - 546
+     - 459
    * - extraction
-     - Magic on the 14 cells of both kits
+     - Magic on the 20 cells of three kits (14 of two kits before)
      - 27
      - 23
      - 25
+     - 38
    * - sample characterisation
-     - driver and receiver of each kit (plain, 1,586 transients), the sample driver (extracted,
-       634 transients)
+     - driver and receiver of each kit (plain), the sample driver (extracted); two kits before
      - 366
      - 256
      - 350
+     - 347
    * - playback
-     - the sample driver's compared cases of each view afresh, quiet and opposite, both edges
-       (32 runs), held to their records; the other cases built and timed only
+     - the sample driver's compared cases of each kit and view afresh, quiet and opposite, both
+       edges, held to their records; the other cases built and timed only
      - 145
      - 145
      - 158
+     - 211
    * - sample study
      - 9 offsets of the sample case, both kits at 28c8a80, sky130hd alone later
      - 736
      - 482
      - 473
+     - 356
    * - sign-off
-     - four configurations at the typical corner (plain and extracted of both kits)
+     - six configurations at the typical corner (plain and extracted of every kit); four before
      - 1,353
      - 135
      - 171
+     - 189
    * - total
      -
      - 3,426
      - 1,762
      - 1,723
+     - 1,600
+
+Against the run at a2591a9 the hdll kit added 13 s of extraction, 53 s of playback and 18 s of
+sign-off (sky130hdll 45 s with its two faults, sky130hdll-extracted 21 s), and the run stayed under
+45 minutes without a further lever. Its tests and study took less than at a2591a9, within the
+spread of this machine noted below. At 51ca049 sky130hd, sky130hdll and both of their extracted
+configurations ended in PASS, and sg13g2 and sg13g2-extracted in OPEN on their ``tool:`` rows.
 
 At 28c8a80 the sign-off of sg13g2 took 424 s and of sg13g2-extracted 593 s, nearly all of it the
 constraints bench of sg13g2_dlhq_1 and the disable bench of the six drivers, which the bench

@@ -4,7 +4,9 @@ import pytest
 
 from swbus.arcs import latch_arcs
 from swbus.bench import Bench
-from swbus.constraint import Constraint
+from swbus import SwbusError
+from swbus.constraint import (MAX_RECOVERY_TRANSIENTS, MAX_TRANSIENTS, Constraint, constraint_run, latch_constraints,
+                              limit_groups)
 from swbus.kit import ROOT
 from swbus.kitlib import Liberty, unquoted
 from swbus.liberty import CONSTRAINT_TABLES
@@ -65,6 +67,13 @@ def simulate(tmp_path, bench, rows, load, measures):
     return found
 
 
+def reset_against_gate(point, reset_middle, gate_middle, header, vdd):
+    """D held high, GATE falling and RESET_B rising, each edge placed by its 50% crossing."""
+    gate = f"0 {vdd} {ramp(gate_middle, point[1], False, header, vdd)}"
+    reset = f"0 0 {ramp(reset_middle, point[0], True, header, vdd)}"
+    return f"0 {vdd}", gate, reset, gate_middle + 3e-9
+
+
 def written(bench, kind, edge):
     constraint = Constraint(kind, "RESET_B", "GATE", "Q", edge, "RESET_B")
     axes, values = Liberty(LIBRARY).constraint(CELL, constraint, CONSTRAINT_TABLES[edge])
@@ -118,9 +127,7 @@ def test_recovery_stores_one_ps_ahead_of_the_written_value_and_not_one_ps_after(
     header, vdd, gate_middle = Liberty(LIBRARY).header, bench.vdd, 3e-9
 
     def row(separation):
-        gate = f"0 {vdd} {ramp(gate_middle, point[1], False, header, vdd)}"
-        reset = f"0 0 {ramp(gate_middle - separation, point[0], True, header, vdd)}"
-        return f"0 {vdd}", gate, reset, gate_middle + 3e-9
+        return reset_against_gate(point, gate_middle - separation, gate_middle, header, vdd)
 
     measures = ["meas tran final find v(q) at={stop}-10e-12",
                 "meas tran delay trig v(reset_b) val={half} rise=1 targ v(q) val={half} rise=1"]
@@ -137,9 +144,7 @@ def test_removal_keeps_q_low_one_ps_after_the_written_value_and_not_one_ps_befor
     header, vdd, gate_middle = Liberty(LIBRARY).header, bench.vdd, 2e-9
 
     def row(separation):
-        gate = f"0 {vdd} {ramp(gate_middle, point[1], False, header, vdd)}"
-        reset = f"0 0 {ramp(gate_middle + separation, point[0], True, header, vdd)}"
-        return f"0 {vdd}", gate, reset, gate_middle + 3e-9
+        return reset_against_gate(point, gate_middle + separation, gate_middle, header, vdd)
 
     measures = ["meas tran high max v(q) from=100e-12 to={stop}-10e-12"]
     later, earlier = simulate(tmp_path, bench, [row(removal + 1e-12), row(removal - 1e-12)],
@@ -172,3 +177,39 @@ def test_reset_pulse_clears_one_ps_wider_than_the_written_value_and_not_one_ps_n
     assert wider["before"] > 0.9 * vdd and narrower["before"] > 0.9 * vdd
     assert wider["final"] < 0.1 * vdd
     assert narrower["final"] > 0.1 * vdd
+
+
+def test_recovery_and_removal_have_a_limit_of_their_own():
+    constraints = latch_constraints("GATE", "D", "Q", ("RESET_B", 0))
+    (data, first), (recovery, second) = limit_groups(constraints)
+    assert (first, second) == (MAX_TRANSIENTS, MAX_RECOVERY_TRANSIENTS) == (3000, 1500)
+    assert {c.kind for c in recovery} == {"recovery_falling", "removal_falling"}
+    assert {c.name for c in data} >= {"GATE-GATE.min_pulse_width.rise", "RESET_B-RESET_B.min_pulse_width.fall"}
+    # a latch without a clear pin keeps one group
+    assert [limit for _, limit in limit_groups(latch_constraints("GATE", "D", "Q"))] == [3000]
+
+
+def test_an_active_high_clear_is_refused():
+    with pytest.raises(SwbusError, match="active-high"):
+        latch_constraints("GATE", "D", "Q", ("CLEAR", 1))
+
+
+def test_levels_of_the_clear_constraints():
+    by_name = {c.name: c for c in latch_constraints("GATE", "D", "Q", ("RESET_B", 0))}
+    assert by_name["RESET_B-GATE.recovery_falling.rise"].levels == (1,)
+    assert by_name["RESET_B-GATE.removal_falling.rise"].levels == (1,)
+    assert by_name["RESET_B-RESET_B.min_pulse_width.fall"].levels == (0,)
+    assert by_name["GATE-GATE.min_pulse_width.rise"].levels == (1, 0)
+
+
+def test_a_run_that_mixes_d_and_reset_rows_fails(tmp_path, bench):
+    by_name = {c.name: c for c in latch_constraints("GATE", "D", "Q", ("RESET_B", 0))}
+    point = (0.1e-9, 0.1e-9)
+    rows = [(by_name["D-GATE.setup_falling.rise"], 1, point, 0.1e-9),
+            (by_name["RESET_B-GATE.recovery_falling.rise"], 1, point, 0.1e-9)]
+    with pytest.raises(SwbusError, match="mixes"):
+        constraint_run(bench, rows, tmp_path, 1e-15)
+    setup, recovery = (constraint_run(bench, [row], tmp_path / row[0].kind, 1e-15).deck for row in rows)
+    # D moves with RESET_B held high; RESET_B moves with D held high
+    assert "alter @vd[pwl]" in setup and "vreset_b reset_b 0 pwl(0 1.8 1 1.8)" in setup
+    assert "alter @vreset_b[pwl]" in recovery and "vd d 0 pwl(0 1.8 1 1.8)" in recovery
