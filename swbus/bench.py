@@ -18,7 +18,8 @@ def check_stored(arc, level, vdd):
     """Q holds the other value, within 10% of its rail, just before a launching or clearing edge."""
     other = 0.0 if arc.edge == "rise" else vdd
     if abs(level - other) > STORED_SHARE * vdd:
-        raise SwbusError(f"{arc.name}: Q is at {level:.3f} V just before the launching edge, "
+        raise SwbusError(f"{arc.name}: Q is at {level:.3f} V just before the "
+                         f"{'clearing' if arc.clear else 'launching'} edge, "
                          f"not within {STORED_SHARE:.0%} of {other:g} V")
 
 
