@@ -154,8 +154,9 @@ def latch_arcs(kit_cell):
     and D high, or with the gate low after it stored 1 and D at either level. On
     sky130_fd_sc_hdll__dlrtp_1 the stored states were the slower at 100 ps: 98.30 ps against 98.16 ps
     at 2 fF and 274.9 ps against 271.1 ps at 50 fF, with D low and D high within 0.01 ps of each
-    other (hand-written ngspice decks on the converted CDL). The arc is therefore run from a stored 1 with the gate low and D moved low, as a launch stores its level;
-    tests/test_latch_clear.py compares that state with the gate-high one at a point off the grid.
+    other (hand-written ngspice decks on the converted CDL). The arc is therefore run from a stored
+    1 with the gate low and D moved low, as a launch stores its level; tests/test_latch_clear.py
+    holds the written table to the slowest of the three states at a grid point.
     """
     enable, data, output = latch_pins(kit_cell)
     clear = latch_clear(kit_cell)

@@ -20,12 +20,16 @@ def mode():
     return chosen
 
 
+def subcircuit_text(text, cell):
+    """A cell's .subckt of a netlist as it stands, from its .subckt line to its .ends, or None."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    return match.group(0) if match else None
+
+
 def subcircuit(text, cell):
     """A cell's .subckt of a netlist with its whitespace folded, or None."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
-    if not match:
-        return None
-    return " ".join(match.group(0).split())
+    found = subcircuit_text(text, cell)
+    return None if found is None else " ".join(found.split())
 
 
 def normalised(text):

@@ -127,6 +127,9 @@ def load_kit(name, kit_dir=None):
         schematic = data.get("spice") or data.get("cdl")
         if "cdl" in data and "cdl_prefix" not in data:
             raise SwbusError(f"{source} gives a cdl schematic without the cdl_prefix of its device models")
+        stray = [key for key in ("cdl_prefix", "cdl_narrow") if key in data and "cdl" not in data]
+        if stray:
+            raise SwbusError(f"{source} gives {' and '.join(stray)} for a schematic that is not CDL")
         kit = Kit(
             name=data["name"],
             signoff_kit=data["signoff_kit"],

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import SwbusError
+from .benchrecord import subcircuit_text
 from .bus import CLOCK_TRANSITION, bus_cells, case_folder, ci_cases
 from .disable_bench import environment
 from .kit import load_kit
@@ -55,11 +56,11 @@ def circuit_lines(text, cell):
     """A cell's .subckt as its statements: comments dropped, continuation lines joined, whitespace
     folded and the dot keywords in lower case, or None. The sign-off writes the CDL kit's schematic
     in lower case and without its *.PININFO lines, which the project's conversion keeps."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
-    if match is None:
+    found = subcircuit_text(text, cell)
+    if found is None:
         return None
     lines = []
-    for raw in match.group(0).splitlines():
+    for raw in found.splitlines():
         line = " ".join(raw.split())
         if not line or line.startswith("*"):
             continue

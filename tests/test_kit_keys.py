@@ -42,6 +42,9 @@ def as_cdl(text):
     (lambda text: SPICE_LINE.sub("", text, count=1), "neither spice nor cdl"),
     (lambda text: SPICE_LINE.sub(f'cdl = "{PAIR}"\n', text, count=1), "cdl schematic without the cdl_prefix"),
     (lambda text: re.sub(r"^rc_platform = .*\n", "", text, count=1, flags=re.M), "lacks 'rc_platform'"),
+    (lambda text: SPICE_LINE.sub(lambda match: match.group(0) + 'cdl_prefix = "sky130_fd_pr__"\n', text, count=1),
+     "gives cdl_prefix for a schematic that is not CDL"),
+    (lambda text: text + NARROW.format(least=0.42), "gives cdl_narrow for a schematic that is not CDL"),
 ])
 def test_kit_file_without_exactly_one_schematic_or_its_keys_fails(tmp_path, monkeypatch, tools, edit, message):
     nokit(tmp_path, monkeypatch, edit)
