@@ -766,10 +766,11 @@ itself, but every file that it includes must. The bench prints each case, kind a
 ``worst_error_pct`` over all of them, and one figure a case and kind, the worse of its two edges,
 which a ``[[spec]]`` row holds to 10%.
 
-In the plain view the bench compares the cases at N = 4 and η = 1 of every written driver, quiet
-and opposite, both edges, and the ``ci_sample`` driver at N = 3 and 5 as well (design review
-DR-11). In the extracted view it compares the case at N = 4 and η = 1 of every written driver
-only. CI plays back the ``ci_sample`` driver's compared cases afresh with ``--check`` and takes
+In both views the bench compares the cases at N = 3 and 4 and η = 1 of every written driver,
+quiet and opposite, both edges, and in the plain view the ``ci_sample`` driver at N = 5 as well
+(design review DR-11). The short bus is kept in the comparison because its driver stage is most of
+the path, so an error of the driver's tables or of its Z pin capacitance is least diluted by the
+wire there. CI plays back the ``ci_sample`` driver's compared cases afresh with ``--check`` and takes
 every other compared case from its record alone.
 
 A driver whose paths miss 10% is left out of the written library, named with its measured error

@@ -340,15 +340,16 @@ def net_load(case, cells, library, factor, target):
 
 
 def ci_cases(kit, view=PLAIN):
-    """The cases that the paths bench compares in a view: every written driver at N = 4 and eta = 1, and
-    in the plain view the sample driver at N = 3 and 5 as well."""
+    """The cases that the paths bench compares in a view: every written driver at N = 3 and 4 with
+    eta = 1, and in the plain view the sample driver at N = 5 as well. The short bus is where the
+    driver stage is most of the path."""
     if view not in VIEWS:
         raise SwbusError(f"kit {kit.name} has no view {view!r} (views: {', '.join(VIEWS)})")
     chosen = []
     for case in kit_cases(kit):
         if case.eta != 1.0 or case.driver in kit.path_misses:
             continue
-        sample = view == PLAIN and case.driver in kit.ci_sample and case.segments in (3, 5)
-        if case.segments == 4 or sample:
+        sample = view == PLAIN and case.driver in kit.ci_sample and case.segments == 5
+        if case.segments in (3, 4) or sample:
             chosen.append(case)
     return chosen

@@ -331,14 +331,14 @@ def test_a_deck_hash_holds_in_another_clone_of_the_project(build, tmp_path, monk
     assert found["main"] == found["ci"]
 
 
-def test_the_extracted_view_compares_each_driver_at_n4_only():
+def test_each_view_compares_every_driver_at_n3_and_n4():
     kit = load_kit("sky130hd")
     plain = ci_cases(kit, "plain")
     extracted = ci_cases(kit, "extracted")
-    assert {(case.driver, case.segments) for case in extracted} == {(driver, 4) for driver in kit.tristate}
+    assert {(case.driver, case.segments) for case in extracted} == {(driver, n) for driver in kit.tristate
+                                                                     for n in (3, 4)}
     assert all(case.eta == 1.0 for case in extracted)
-    assert {case.name for case in plain} - {case.name for case in extracted} == {
-        "ebufn_1-n3-met1-18um-eta1", "ebufn_1-n5-met1-18um-eta1"}
+    assert {case.name for case in plain} - {case.name for case in extracted} == {"ebufn_1-n5-met1-18um-eta1"}
     assert ci_cases(kit) == plain
     with pytest.raises(SwbusError, match="has no view 'layout'"):
         ci_cases(kit, "layout")
@@ -351,7 +351,7 @@ def test_the_extracted_view_leaves_out_a_driver_whose_paths_miss(tmp_path):
     kit = load_kit("sg13g2", tmp_path)
     chosen = ci_cases(kit, "extracted")
     assert {case.driver for case in chosen} == set(kit.tristate) - {"sg13g2_einvn_8"}
-    assert {case.segments for case in chosen} == {4}
+    assert {case.segments for case in chosen} == {3, 4}
 
 
 def test_the_paths_bench_reads_the_records_of_its_view(records, build, monkeypatch):

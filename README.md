@@ -39,7 +39,7 @@ Every stage runs for one target: a kit, a corner and a netlist view. `--corner` 
 
 What is not met or not built yet is listed in `signoff/pending`, and a run that ends in `SIGNOFF OPEN` still has those rows to close. The sg13g2 configuration stays open on a `tool:` row: the sign-off starts its enable decks from an operating point in which the output floats, which the sg13g2 pull-up stack remembers through the edge, and `tests/test_enable_history.py` stands in for those items.
 
-`.ci/run` is the CI job. It runs the tests on two workers (pytest-xdist), extracts every cell with Magic and holds the netlists to the committed ones, and characterises each kit's `ci_sample` afresh on the committed grids (the driver and the receiver, with the latch from its committed cell file) and the sample driver in the extracted view. It merges them with the committed cell files of the other cells, builds and times the bus cases of each `ci_sample` driver and the N = 4 case of every written driver, replays the sample driver's compared cases against their records with `swbus playback KIT --check`, runs the study of sky130hd's sample driver's case at N = 4 with 9 offsets and the crosstalk model against it, runs the sign-off of each configuration that is signed off and prints `signoff/pending`.
+`.ci/run` is the CI job. It runs the tests on two workers (pytest-xdist), extracts every cell with Magic and holds the netlists to the committed ones, and characterises each kit's `ci_sample` afresh on the committed grids (the driver and the receiver, with the latch from its committed cell file) and the sample driver in the extracted view. It merges them with the committed cell files of the other cells, builds and times the bus cases of each `ci_sample` driver and the N = 3 and 4 cases of every written driver, replays the sample driver's compared cases against their records with `swbus playback KIT --check`, runs the study of sky130hd's sample driver's case at N = 4 with 9 offsets and the crosstalk model against it, runs the sign-off of each configuration that is signed off and prints `signoff/pending`.
 
 ## Layout
 
