@@ -16,6 +16,7 @@ tran <<max_step>> <<stop>> 0 <<max_step>>
 let reached = time[length(time)-1]
 echo swbus_end $&reached <<stop>>
 meas tran charge integ i(v<<pin>>) from=<<from>> to=<<stop>>
+<<threshold_measure>>
 echo swbus_point <<index>>
 destroy all
 *< point

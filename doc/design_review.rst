@@ -527,7 +527,7 @@ review with the project's own commands from case files. These findings continue 
        offsets, that case's falling maximum of 4.3595 ns lies beyond OpenSTA's factor 2.5
        (table end), and the grounded runs meet it at 2.74.
      - ``tests/test_study.py`` (the case file of that bus, whose scan ends at factor 3 with the
-       load of 2.227, factors 1 and 2 beyond a table, OpenSTA timed before any simulation, a
+       load of 2.224, factors 1 and 2 beyond a table, OpenSTA timed before any simulation, a
        maximum beyond the table end)
    * - DR-38
      - A case file could not be studied at 9 offsets, because ``--ci`` replaced it with the kit's
@@ -724,3 +724,21 @@ are entered with them.
      - ``reports/characterisation.md`` (both medians of each extracted run; with no cell left out
        they are equal); ``tests/test_report.py`` (a library that lacks a cell of the run gives
        its own median beside the sign-off's)
+
+Short buses
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-55
+     - sky130hdll einvp_2, N = 3, extracted, quiet: +10.28%, Z written as whole-swing charge
+     - high
+     - Z is the charge to the delay threshold per volt, mean of both data levels; N = 3 compared
+     - ``tests/test_z_capacitance.py``; the N = 3 paths rows

@@ -429,30 +429,124 @@ table entry with exactly that capacitor. The kits' own three-state tables includ
 capacitance in the index (sky130_fd_sc_hd__ebufn_1 starts at 2.7599 fF, which is 0.5 fF plus the
 pin's 2.26 fF), so at light loads the kit's value lies below ours by about the driver's slope
 times that capacitance. OpenSTA adds the driving pin's Liberty capacitance to the net load, so a
-three-state driver is looked up at a load larger by its Z capacitance.
+three-state driver is looked up at a load larger by its own Z capacitance, which the table's deck
+already holds. That share is OpenSTA's and is reported for each driver stage in
+``reports/paths.md``.
 
 Pin capacitance
 ---------------
 
-Pin capacitance is the charge delivered by the pin's ramp source over the swing, integrated from
-the start of the ramp to 1 ns after its end, at the geometric middle of the kit's slew range. Each
-input is ramped up and down with every state of the other input, and the largest charge of each
-direction is written as ``rise_capacitance`` and ``fall_capacitance``. The Z pin is ramped by a
-source with the driver disabled, for both states of the data input, and the larger is written.
+Pin capacitance is the charge delivered by the pin's ramp source, integrated from the start of the
+ramp, at the geometric middle of the kit's slew range. Each input is ramped up and down with every
+state of the other input, and the largest charge over the whole swing (to 1 ns after the ramp's
+end) of each direction is written as ``rise_capacitance`` and ``fall_capacitance``.
 ``capacitance`` is the larger of the two directions.
+
+The Z pin is ramped by a source with the driver disabled, once with the data input low and once
+with it high. Its capacitance for each edge is the charge up to the time the ramp crosses the
+header's output delay threshold of that edge (``output_threshold_pct_rise`` or ``_fall``), over
+the voltage swung to it, and the written value is the mean of the two data levels. A disabled
+driver on a shared bus loads the net only with the charge that it takes before the bus crosses the
+receiver's threshold, and that charge depends strongly on the data level. In einvn and einvp the
+transistors next to Z are gated by A, so with A low a rising Z reaches its threshold before the
+node behind the output transistor takes its charge, and with A high it is the other way round.
+ebufn behaves alike with the levels exchanged. The values of the sky130hdll extracted view, in fF,
+from the rows of each cell's Z capacitance run, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Z edge
+     - A low
+     - A high
+     - written (mean)
+     - whole swing, larger level
+   * - sky130_fd_sc_hdll__ebufn_1
+     - rise / fall
+     - 3.21 / 1.95
+     - 1.94 / 3.99
+     - 2.58 / 2.97
+     - 3.53 / 3.29
+   * - sky130_fd_sc_hdll__ebufn_8
+     - rise / fall
+     - 20.40 / 8.64
+     - 8.73 / 23.80
+     - 14.56 / 16.22
+     - 20.13 / 18.47
+   * - sky130_fd_sc_hdll__einvp_2
+     - rise / fall
+     - 1.95 / 6.05
+     - 5.36 / 2.01
+     - 3.66 / 4.03
+     - 5.18 / 4.66
+   * - sky130_fd_sc_hdll__einvn_4
+     - rise / fall
+     - 3.79 / 11.63
+     - 10.25 / 3.92
+     - 7.02 / 7.77
+     - 9.74 / 8.84
+
+The whole-swing charge of the larger level, which the libraries held before, put OpenSTA +10.28%
+above the playback on the sky130hdll einvp_2 bus at N = 3 (34 µm, extracted, quiet, bus rising),
+past the 10% bound. Over the compared cases of every kit at N = 3 and 4, OpenSTA on library copies
+with each candidate gave these worst path errors (extracted view, quiet, against the playback of
+the bus as the cases build it, with the far drivers' data inputs low, and against a probe playback
+with them high, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Z capacitance
+     - far drivers' A low
+     - far drivers' A high
+   * - whole swing, larger level
+     - +10.28%
+     - +10.67%
+   * - to the threshold, larger level
+     - +10.75%
+     - +9.10%
+   * - to the threshold, A low alone
+     - +4.49%
+     - +9.10%
+   * - to the 80% point, A low alone
+     - +5.62%
+     - +7.49%
+   * - to the threshold, mean of both levels (written)
+     - +6.42%
+     - +5.97%
+
+The mean is chosen because it is a property of the cell and not of the level at which a bus
+happens to hold its idle drivers, and it keeps both levels furthest from the bound. OpenSTA also
+adds the enabled driver's own Z capacitance to its net (see the load index), which the tables
+already hold in their deck, so a value taken at the level that loads most would count that error
+in full. The Z capacitance is not compared by the sign-off, whose arcs check compares the input
+pins alone, so the definition is the project's and is proved by ``tests/test_z_capacitance.py``,
+which integrates the source current of both levels and both edges of sg13g2_ebufn_2 from a
+waveform written by ngspice. A quasi-static figure cannot stand in: the small-signal capacitance
+of sg13g2_ebufn_2 integrated to the threshold gives 4.20 fF with A high where the ramp gives 2.62
+fF, because the node behind the output transistor floats during the edge.
+
+One number cannot carry both the charge to the threshold and the charge between the slew
+thresholds, which is larger for such a load, so OpenSTA's slew at the far end of a bus is faster
+than the playback's and its receiver stage slightly fast. Over every compared case of both views
+the largest excess of OpenSTA's driver stage over the playback fell from +103.1 ps to +62.3 ps
+(sky130hdll extracted) with the mean, while the receiver stage's largest shortfall went from
+-20.4 ps to -23.0 ps there and from -15.5 ps to -17.3 ps on sky130hd extracted.
+``reports/paths.md`` gives each stage against the playback.
 
 The Z pin capacitance of sky130_fd_sc_hd__ebufn_1 in the extracted view is compared with a sum
 of the netlist's own capacitors (``tests/test_extracted_capacitance.py``). The netlist's capacitors on Z add up to 0.753 fF, of
 which 0.702 fF go to nodes that stay at one level while Z is ramped with the driver off (the
 supplies, the wells, A, TE_B and the gates of the output pair). The capacitance bench on the
-extracted netlist gives 3.468 fF rising and 3.242 fF falling, and on the same netlist with its
-capacitors removed 2.761 fF and 2.537 fF. The capacitors therefore add 0.708 fF and 0.705 fF,
+extracted netlist gives 2.592 fF rising and 2.956 fF falling, and on the same netlist with its
+capacitors removed 1.847 fF and 2.233 fF. The capacitors therefore add 0.745 fF and 0.724 fF,
 between the 0.702 fF to held nodes and the whole 0.753 fF, since the capacitor to the node between
 the two pull-up transistors sees part of Z's swing through the output transistor. The plain view
-gives 1.594 fF and 1.506 fF. The remaining 1.17 fF and 1.03 fF are the junction capacitance of the
+gives 1.125 fF and 1.349 fF. The rest of the difference is the junction capacitance of the
 two drains on Z, whose areas and perimeters the extraction gives (0.315 µm² and 2.63 µm on the
 p side, 0.286 µm² and 2.18 µm on the n side) and the kit's schematic lacks. The written extracted
-library holds 3.46828 fF, the larger edge.
+library holds 2.95614 fF as ``capacitance``, the larger edge.
 
 Table grid
 ----------
@@ -673,7 +767,7 @@ any arc on each driver-to-load edge, so the Elmore delay of the net replaced the
 the path +10.5% to +15.9% above the playback, and the first release left both drivers out. The
 SDC therefore disables the enable-to-output arcs of every driver, which restates what the case
 analysis already says. ``tests/test_constant_arcs.py`` works out the Elmore sum of the sg13g2_ebufn_8
-case at N = 4 from its SPEF (0.749051 ns to the receiver input for a falling bus), finds OpenSTA's
+case at N = 4 from its SPEF (0.736332 ns to the receiver input for a falling bus, with the written pin capacitances), finds OpenSTA's
 wire stage equal to it to six digits without the line and more than 10% below it with the line, and
 times an einvp_2 case, whose enable is active high.
 
@@ -777,11 +871,12 @@ A driver whose paths miss 10% is left out of the written library, named with its
 under ``path_misses`` in its kit description and in ``signoff/pending``, and its cases are left
 out by name. No driver is left out in this release. The first release left out sg13g2_ebufn_8 and
 sg13g2_einvn_8, +13.3% to +15.9% above the playback, until the held enable arcs were disabled in
-the SDC (design review DR-25). With that line every case of ``make`` lies between +0.3% and +7.4%
-of its playback on sky130hd and between -2.5% and +3.8% on sg13g2. The stages still differ more
-than the paths do: on the sg13g2 buses OpenSTA's driver stage is 10 to 89 ps above ngspice and its
-wire stage up to 172 ps below it, errors of opposite sign that largely cancel over the path
-(``reports/paths.md``). The kit flow's own set-up keeps that calculator for NLDM libraries, and
+the SDC (design review DR-25). With that line and the Z pin capacitance taken to the delay
+threshold (design review DR-55), every plain case of ``make`` lies between -0.7% and +4.9% of its
+playback on sky130hd, between -3.5% and +2.6% on sg13g2 and between -0.5% and +5.1% on
+sky130hdll (``reports/paths.md``, regenerated on the libraries of that repair). The stages still differ
+more than the paths do: on the sg13g2 buses OpenSTA's driver stage is 7 to 81 ps above ngspice and
+its wire stage 6 to 188 ps below it, errors of opposite sign that largely cancel over the path. The kit flow's own set-up keeps that calculator for NLDM libraries, and
 so does ``sta/path.tcl``. A probe of every case with ``dmp_ceff_two_pole`` and ``arnoldi``, before
 the line was added and not committed, gave -10.3% and +20.1% at worst. The planted fault ``tests/faults/miller_factor_one.patch`` makes the
 opposite-switching OpenSTA session read the SPEF at factor 1 and must fail the opposite row of

@@ -196,33 +196,42 @@ class Bench:
         return Run(folder, deck, len(rows), ("initial", "delay", "transition"), tuple(self.kit.osdi))
 
     def capacitance_runs(self, slew, folder):
-        """Charge over swing of every input, and of a three-state output with the driver off."""
+        """Charge over swing of every input, and of a three-state output with the driver off, where the
+        charge up to the output's delay threshold is measured as well."""
         runs, plans = [], []
-        pins = [(pin, [p for p in self.kit_cell.inputs if p != pin], {}) for pin in self.kit_cell.inputs]
+        pins = [(pin, [p for p in self.kit_cell.inputs if p != pin], {}, False) for pin in self.kit_cell.inputs]
         for output, logic in self.kit_cell.outputs.items():
             if logic["three_state"]:
                 enable, enable_inverted = literal(logic["three_state"], self.cell)
                 data, _ = literal(logic["function"], self.cell)
-                pins.append((output, [data], {enable: 0 if enable_inverted else 1}))
-        for pin, sides, fixed in pins:
+                pins.append((output, [data], {enable: 0 if enable_inverted else 1}, True))
+        for pin, sides, fixed, three_state in pins:
             levels = {p: 0 for p in self.kit_cell.inputs}
             levels.update(fixed)
             levels[pin] = 0
             rows, plan = [], []
             for states in itertools.product((0, 1), repeat=len(sides)):
                 for rising in (True, False):
+                    edge = "rise" if rising else "fall"
                     shape, end = self.edge(slew, rising)
                     side_lines = [f"alter @v{p.lower()}[pwl] = [ 0 {spice_number(level * self.vdd)} 1 "
                                   f"{spice_number(level * self.vdd)} ]"
                                   for p, level in list(zip(sides, states)) + list(fixed.items())]
+                    measure, swing = "", None
+                    if three_state:
+                        share = self.header.threshold("output_threshold_pct", edge)
+                        level = share * self.vdd
+                        swing = abs(level - shape[0][1])
+                        measure = (f"meas tran threshold_charge integ i(v{pin.lower()}) from={spice_number(EDGE_START)} "
+                                   f"to={spice_number(crossing(shape, level))}")
                     rows.append({"side_states": "\n".join(side_lines), "edge_pwl": pwl(shape),
                                  "from": spice_number(EDGE_START), "stop": spice_number(end + CAP_SETTLE),
-                                 "max_step": spice_number((end - EDGE_START) / 40)})
-                    plan.append("rise" if rising else "fall")
+                                 "max_step": spice_number((end - EDGE_START) / 40), "threshold_measure": measure})
+                    plan.append((edge, swing))
             values = {**self.common(levels), "pin": pin.lower()}
             deck = render("capacitance.sp", values, rows)
-            runs.append(Run(Path(folder) / f"capacitance-{pin}", deck, len(rows), ("charge",),
-                            tuple(self.kit.osdi)))
+            measures = ("charge", "threshold_charge") if three_state else ("charge",)
+            runs.append(Run(Path(folder) / f"capacitance-{pin}", deck, len(rows), measures, tuple(self.kit.osdi)))
             plans.append((pin, plan))
         return runs, plans
 
@@ -234,13 +243,39 @@ class Bench:
         return self.arc_run(arc, points, folder)
 
 
+def crossing(shape, level):
+    """The first time at which a piecewise-linear edge of (time, volts) pairs reaches `level`."""
+    for (t0, v0), (t1, v1) in zip(shape, shape[1:]):
+        if v0 != v1 and min(v0, v1) <= level <= max(v0, v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise SwbusError(f"the edge never reaches {level:g} V")
+
+
 def pin_capacitances(plans, results, vdd):
-    """Each pin's rise and fall capacitance from its capacitance runs: the largest charge over the swing."""
+    """Each pin's rise and fall capacitance from its capacitance runs.
+
+    An input takes the largest charge over the swing of every state of the other inputs. A
+    three-state output, ramped with the driver off, takes the charge up to its delay threshold over
+    the voltage swung to it, the mean of the data input's two levels: a disabled inverting driver
+    takes most of its charge after the threshold at one level and before it at the other, and on a
+    shared bus only the charge before the threshold sets the delay.
+    """
     values = {}
     for (pin, plan), result in zip(plans, results):
-        found = {"rise": 0.0, "fall": 0.0}
-        for edge, value in zip(plan, result.values):
+        if result is None or len(result.values) != len(plan):
+            raise SwbusError(f"pin {pin}: the capacitance run has no value for every edge")
+        found, shares = {"rise": 0.0, "fall": 0.0}, {"rise": [], "fall": []}
+        for (edge, swing), value in zip(plan, result.values):
+            if value is None or value.get("charge") is None:
+                raise SwbusError(f"pin {pin} {edge}: no charge was measured")
             found[edge] = max(found[edge], abs(value["charge"]) / vdd)
+            if swing is not None:
+                if value.get("threshold_charge") is None or not swing > 0:
+                    raise SwbusError(f"pin {pin} {edge}: no charge to the delay threshold was measured")
+                shares[edge].append(abs(value["threshold_charge"]) / swing)
+        for edge, taken in shares.items():
+            if taken:
+                found[edge] = sum(taken) / len(taken)
         values[pin] = found
     return values
 

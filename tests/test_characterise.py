@@ -94,11 +94,15 @@ def ngspice(folder, deck):
 
 
 def test_z_capacitance_against_ac_admittance(tools, tmp_path, build):
-    """Charge over swing of the disabled output against the small-signal capacitance averaged over the swing."""
+    """The Z run's charge over the whole swing against the small-signal capacitance averaged over the
+    swing. The written value is the charge to the delay threshold, which a quasi-static view cannot
+    give (tests/test_z_capacitance.py), but the deck's integral over the whole swing it can."""
     kit, corner, bench = sg13g2_bench()
     runs, plans = bench.capacitance_runs(0.1e-9, tmp_path / "product")
     z_run, z_plan = next((run, plan) for run, plan in zip(runs, plans) if plan[0] == "Z")
-    measured = pin_capacitances([z_plan], [execute(z_run)], bench.vdd)["Z"]
+    measured = {"rise": 0.0, "fall": 0.0}
+    for (edge, _), value in zip(z_plan[1], execute(z_run).values):
+        measured[edge] = max(measured[edge], abs(value["charge"]) / bench.vdd)
 
     biases = np.linspace(0.0, bench.vdd, 5)
     lines = ["* second view of the Z capacitance", *bench.corner.models,

@@ -40,7 +40,7 @@ def test_held_enable_arcs_no_longer_set_the_wire_delay(tools, build):
         a = pin_edge_capacitance(SG13G2, cells.receiver, cells.receiver_in, bus_edge)
         expected[edge] = elmore(spef, "bus_v", "drive_v:Z", "receive_v:A",
                                 {"far1_v:Z": z, "far2_v:Z": z, "receive_v:A": a})
-    assert expected["rise"] == pytest.approx(0.749051e-9, abs=1e-15)
+    assert expected["rise"] == pytest.approx(0.7363315e-9, abs=1e-15)
 
     timed = wire_delays(folder, SG13G2, cells)
     for edge in ("rise", "fall"):

@@ -238,7 +238,7 @@ def test_a_case_past_the_tables_at_factor_3_ends_the_scan_there(build):
     _, cells = write_case(case, target, library)
     levels, end = sta_levels(case, cells, target, library)
     assert sorted(levels["rise"]) == sorted(levels["fall"]) == [0.0, 0.5, 1.0, 1.5, 2.0, 2.5]
-    assert end.startswith(f"{case.name} factor 3: stage drive_v A to Z: load 2.227 lies outside its table")
+    assert end.startswith(f"{case.name} factor 3: stage drive_v A to Z: load 2.224 lies outside its table")
 
 
 @pytest.mark.parametrize("factor", [1.0, 2.0])
@@ -427,7 +427,7 @@ def test_a_case_that_swbus_sta_refuses_fails_the_study_with_its_message(tools, b
     assert "exceeds the header's default_max_transition 1.5 ns" in refused.err, refused
     assert cli.main(["study", str(path), "--offsets", "3"]) == 1
     error = capsys.readouterr().err
-    assert error.startswith("swbus study: einvn_4-n4-met3-160um-eta0.5 fall: the quiet far-end slew 1.6"), error
+    assert error.startswith("swbus study: einvn_4-n4-met3-160um-eta0.5 fall: the quiet far-end slew 1.590 ns"), error
     assert "exceeds the header's default_max_transition 1.5 ns" in error, error
     assert "Traceback" not in error
     assert not (build / "runs").exists() and not (build / "study").exists()
