@@ -191,7 +191,10 @@ Each measurement has one template in ``decks/``: ``arc.sp`` for a delay and slew
 for setup, hold and pulse width, and ``capacitance.sp`` for pin capacitance. A template holds the circuit once and a point block that
 is repeated for every table point with ``alter`` and a new ``tran``, so the models load once a
 run. Each run has its own folder under ``build/runs/`` with its deck, ``.spiceinit`` (one thread,
-and the OSDI models for sg13g2) and log. Runs go to a pool of workers, one run folder a worker.
+and the OSDI models for sg13g2) and log. ngspice runs in its default compatibility mode. The
+sky130A PDK's own init selects HSPICE mode, in which the converted sky130hdll CDL's devices, which
+carry the stress distances, evaluate differently, so the plain sky130hdll tables hold in the
+default mode. Runs go to a pool of workers, one run folder a worker.
 
 The options are ``method=gear reltol=1e-4 trtol=1``. The input edge starts at 100 ps. The stop
 time and the largest step of each point are sized from probe runs at the corners of its table (the

@@ -33,7 +33,7 @@ Every stage runs for one target: a kit, a corner and a netlist view. `--corner` 
 
 ## Sign-off
 
-`signoff run signoff/KIT.toml` (sky130hd, sg13g2, sky130hdll) reads the Liberty under `build/lib`, compare it with the kits' own tables and rerun its delays and slews in ngspice. The sign-off does not simulate `three_state_disable` arcs, so each configuration also runs the project's disable bench (`swbus.disable_bench`, one `[[bench]]` over every written three-state cell), and the locked `disable` row holds its worst error to the arc bound. The paths bench (`swbus.paths_bench`) times the bus cases that it compares with OpenSTA and holds each case and kind to 10% of its committed playback record under `playback/` in a `[[spec]]` row. `swbus playback KIT --check` plays the sample driver's compared cases back afresh and holds them to their records. The sign-off simulates each latch constraint once at a grid point, so the constraints bench (`swbus.constraint_bench`) reruns setup, hold and pulse width of the launch latch (and recovery, removal and the reset's pulse width of sky130hdll's dlrtp_1) at points off the grid, and a `[[spec]]` row holds its worst error to the arc bound. The planted faults that exchange enable and disable on one arc, and that read the SPEF at coupling factor 1 in the opposite-switching OpenSTA session, are `[[fault]]` entries of each plain configuration. Each configuration includes its locked limits file.
+`signoff run signoff/KIT.toml` (sky130hd, sg13g2, sky130hdll) reads the Liberty under `build/lib`, compare it with the kits' own tables and rerun its delays and slews in ngspice. The sign-off does not simulate `three_state_disable` arcs, so each configuration also runs the project's disable bench (`swbus.disable_bench`, one `[[bench]]` over every written three-state cell), and the locked `disable` row holds its worst error to the arc bound. The paths bench (`swbus.paths_bench`) times the bus cases that it compares with OpenSTA and holds each case and kind to 10% of its committed playback record (the victim with its coupling grounded at the kind's factor) under `playback/` in a `[[spec]]` row. `swbus playback KIT --check` plays the sample driver's compared cases back afresh and holds them to their records. The sign-off simulates each latch constraint once at a grid point, so the constraints bench (`swbus.constraint_bench`) reruns setup, hold and pulse width of the launch latch (and recovery, removal and the reset's pulse width of sky130hdll's dlrtp_1) at points off the grid, and a `[[spec]]` row holds its worst error to the arc bound. The planted faults that exchange enable and disable on one arc, and that read the SPEF at coupling factor 1 in the opposite-switching OpenSTA session, are `[[fault]]` entries of each plain configuration. Each configuration includes its locked limits file.
 
 `signoff run signoff/KIT-extracted.toml` signs off the extracted view of a kit in the same way, on the extracted netlists, and holds its kit median against the kit's own tables to 10% (the plain view's to 25%). Whether a kit misses is decided on the reference check over every characterised cell, including those left out of the library for their own misses, and `swbus report` gives that median beside the written library's. A kit whose extracted median misses is left out: its extracted library stays under `build/lib` and is not copied to `lib/`, its configuration is run with `--only reference` to measure the median, and `signoff/pending` holds `swbus:extracted:KIT` with the median and its cause.
 
