@@ -944,6 +944,14 @@ before it simulates.
 ``swbus report`` writes ``reports/study.md``, a table a kit, and one plot a case and edge under
 ``build/report/KIT/``.
 
+The OpenSTA columns of ``reports/study.md`` (its delays at factors 0, 1 and 2, the factor-2 error
+and the effective factor in OpenSTA) were timed on the libraries before the Z pin capacitance of
+design review DR-55 and have not been timed again: the study sizes every run from OpenSTA's
+delays, so each would run afresh (17.2 CPU hours on sky130hd and sg13g2 in the first release).
+The study's transistor-level runs simulate no library value. The same change moved OpenSTA's
+paths at factors 1 and 2 by -0.3% to -2.6% on sky130hd, -0.2% to -3.1% on sg13g2 and -0.4% to
+-4.0% on sky130hdll (``reports/paths.md`` before and after the repair).
+
 CI
 --
 
