@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import SwbusError
 from .arcs import DATA_MOVE, EDGE_START, LAUNCH_START, PREPARE_EDGE, STORE_FROM, STORE_TO, latch_clear, latch_pins, literal
-from .spice import Run, pwl, render, spice_number
+from .spice import Run, crossing, pwl, render, spice_number
 
 LAUNCH_RELEASE = (300e-12, 250e-12)
 STORED_SHARE = 0.1
@@ -220,10 +220,10 @@ class Bench:
                     measure, swing = "", None
                     if three_state:
                         share = self.header.threshold("output_threshold_pct", edge)
-                        level = share * self.vdd
-                        swing = abs(level - shape[0][1])
+                        swing = abs(share * self.vdd - shape[0][1])
+                        at = crossing([(t, v / self.vdd) for t, v in shape], share)
                         measure = (f"meas tran threshold_charge integ i(v{pin.lower()}) from={spice_number(EDGE_START)} "
-                                   f"to={spice_number(crossing(shape, level))}")
+                                   f"to={spice_number(at)}")
                     rows.append({"side_states": "\n".join(side_lines), "edge_pwl": pwl(shape),
                                  "from": spice_number(EDGE_START), "stop": spice_number(end + CAP_SETTLE),
                                  "max_step": spice_number((end - EDGE_START) / 40), "threshold_measure": measure})
@@ -243,14 +243,6 @@ class Bench:
         return self.arc_run(arc, points, folder)
 
 
-def crossing(shape, level):
-    """The first time at which a piecewise-linear edge of (time, volts) pairs reaches `level`."""
-    for (t0, v0), (t1, v1) in zip(shape, shape[1:]):
-        if v0 != v1 and min(v0, v1) <= level <= max(v0, v1):
-            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    raise SwbusError(f"the edge never reaches {level:g} V")
-
-
 def pin_capacitances(plans, results, vdd):
     """Each pin's rise and fall capacitance from its capacitance runs.
 
@@ -268,10 +260,11 @@ def pin_capacitances(plans, results, vdd):
         for (edge, swing), value in zip(plan, result.values):
             if value is None or value.get("charge") is None:
                 raise SwbusError(f"pin {pin} {edge}: no charge was measured")
-            found[edge] = max(found[edge], abs(value["charge"]) / vdd)
-            if swing is not None:
-                if value.get("threshold_charge") is None or not swing > 0:
-                    raise SwbusError(f"pin {pin} {edge}: no charge to the delay threshold was measured")
+            if swing is None:
+                found[edge] = max(found[edge], abs(value["charge"]) / vdd)
+            elif value.get("threshold_charge") is None or not swing > 0:
+                raise SwbusError(f"pin {pin} {edge}: no charge to the delay threshold was measured")
+            else:
                 shares[edge].append(abs(value["threshold_charge"]) / swing)
         for edge, taken in shares.items():
             if taken:

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import SwbusError
 from .grid import INNER, MAX_POINTS, round6, split_axis
-from .spice import Run, pwl, render, spice_number
+from .spice import Run, crossing, pwl, render, spice_number
 from .table import bilinear, linear
 
 PRECISION = 1e-12
@@ -124,16 +124,6 @@ def limit_groups(constraints):
     groups = [([c for c in constraints if c.kind not in RECOVERY_KINDS], MAX_TRANSIENTS),
               ([c for c in constraints if c.kind in RECOVERY_KINDS], MAX_RECOVERY_TRANSIENTS)]
     return [(group, limit) for group, limit in groups if group]
-
-
-def crossing(points, share):
-    """First time a piecewise-linear edge of (time, share of swing) pairs passes `share`."""
-    times = [t for t, _ in points]
-    levels = [v for _, v in points]
-    if levels[-1] < levels[0]:
-        levels = [1.0 - v for v in levels]
-        share = 1.0 - share
-    return float(np.interp(share, levels, times))
 
 
 def pulse(rise, fall):

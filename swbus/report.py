@@ -460,9 +460,9 @@ def playback_lines(target, folders):
     lines = ["Playback in ngspice (`swbus playback`, results under `build/playback/`), against OpenSTA at "
              "the factor of its kind. Each playback is the victim line alone, with its neighbours removed and its "
              "coupling grounded at that factor (once for quiet, twice for opposite), which is the circuit that "
-             "OpenSTA times. The real bus with held or switching neighbours is in `reports/study.md`. Each stage is given as OpenSTA / ngspice in ns, between the crossings of "
-             "the stage ends at their thresholds (the ngspice crossing is the last one). A case without a playback "
-             "of a kind and edge is marked so.", "",
+             "OpenSTA times. The real bus with held or switching neighbours is in `reports/study.md`. Each stage "
+             "is given as OpenSTA / ngspice in ns, between the crossings of the stage ends at their thresholds (the "
+             "ngspice crossing is the last one). A case without a playback of a kind and edge is marked so.", "",
              "| case | kind | edge | OpenSTA (ns) | ngspice (ns) | error | "
              + " | ".join(STAGES) + " | crossings | step (ps) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for path in folders:

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import SwbusError
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -48,6 +50,19 @@ def spice_number(value):
 
 def pwl(points):
     return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
+
+
+def crossing(points, share):
+    """First time a piecewise-linear edge of (time, share of swing) pairs passes `share`; an edge
+    that never reaches it fails."""
+    times = [t for t, _ in points]
+    levels = [v for _, v in points]
+    if not min(levels) <= share <= max(levels):
+        raise SwbusError(f"the edge never reaches {share:g} of the swing")
+    if levels[-1] < levels[0]:
+        levels = [1.0 - v for v in levels]
+        share = 1.0 - share
+    return float(np.interp(share, levels, times))
 
 
 @dataclass

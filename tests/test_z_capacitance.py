@@ -7,9 +7,9 @@ import pytest
 
 from swbus import SwbusError
 from swbus.arcs import EDGE_START
-from swbus.bench import CAP_SETTLE, Bench, crossing, pin_capacitances
+from swbus.bench import CAP_SETTLE, Bench, pin_capacitances
 from swbus.kit import load_kit
-from swbus.spice import Result, execute, pwl, spice_number
+from swbus.spice import Result, crossing, execute, pwl, spice_number
 
 from conftest import reference
 
@@ -88,8 +88,13 @@ def test_a_zero_swing_fails():
 
 
 def test_an_edge_that_never_reaches_the_level_fails():
-    with pytest.raises(SwbusError, match="never reaches 2 V"):
-        crossing([(0.0, 0.0), (1e-10, 1.2)], 2.0)
+    with pytest.raises(SwbusError, match="never reaches 1.2 of the swing"):
+        crossing([(0.0, 0.0), (1e-10, 1.0)], 1.2)
+    with pytest.raises(SwbusError, match="never reaches -0.1 of the swing"):
+        crossing([(0.0, 1.0), (1e-10, 0.0)], -0.1)
+    # just inside, on both edges
+    assert crossing([(0.0, 0.0), (1e-10, 1.0)], 1.0) == pytest.approx(1e-10)
+    assert crossing([(0.0, 1.0), (1e-10, 0.0)], 0.25) == pytest.approx(0.75e-10)
 
 
 # the deck
@@ -106,8 +111,10 @@ def test_the_threshold_comes_from_the_header_of_each_edge():
     assert len(ends) == 4
     for (edge, _), end in zip(plan, ends):
         shape, _ = bench.edge(SLEW, edge == "rise")
+        # a straight ramp from its first point reaches 40% or 70% of the supply
+        (t0, v0), (t1, v1) = shape[1], shape[-1]
         level = (0.4 if edge == "rise" else 0.7) * bench.vdd
-        assert end == pytest.approx(crossing(shape, level))
+        assert end == pytest.approx(t0 + (level - v0) * (t1 - t0) / (v1 - v0), rel=1e-9)
     # inputs measure the whole swing alone
     runs, plans = bench.capacitance_runs(SLEW, "/nonexistent")
     for input_run, (pin, _) in zip(runs, plans):
