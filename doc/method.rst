@@ -524,11 +524,12 @@ happens to hold its idle drivers, and it keeps both levels furthest from the bou
 adds the enabled driver's own Z capacitance to its net (see the load index), which the tables
 already hold in their deck, so a value taken at the level that loads most would count that error
 in full. The Z capacitance is not compared by the sign-off, whose arcs check compares the input
-pins alone, so the definition is the project's and is proved by ``tests/test_z_capacitance.py``,
-which integrates the source current of both levels and both edges of sg13g2_ebufn_2 from a
-waveform written by ngspice. A quasi-static figure cannot stand in: the small-signal capacitance
-of sg13g2_ebufn_2 integrated to the threshold gives 4.20 fF with A high where the ramp gives 2.62
-fF, because the node behind the output transistor floats during the edge.
+pins alone, so the definition is the project's. ``tests/test_z_capacitance.py`` compares the
+written value of sg13g2_ebufn_2 with the source current of both levels and both edges integrated
+from a waveform that ngspice writes out. A quasi-static figure cannot stand in: in a probe that is
+not committed, the small-signal capacitance of sg13g2_ebufn_2 integrated to the threshold gave
+4.20 fF with A high where the ramp gives 2.62 fF, because the node behind the output transistor
+floats during the edge.
 
 One number cannot carry both the charge to the threshold and the charge between the slew
 thresholds, which is larger for such a load, so OpenSTA's slew at the far end of a bus is faster
