@@ -563,6 +563,11 @@ def study_report(kits=KITS):
         "up to the last factor whose loads and slews lie inside the tables, \"table end\") and "
         "from transistor-level runs grounded at factors 1 (the quiet run), 2, 3 and 4.",
         "",
+        "The OpenSTA columns, the factor-2 errors and the effective factors in OpenSTA were timed on the "
+        "libraries before the Z pin capacitance of design review DR-55. The written libraries time the paths at "
+        "factors 1 and 2 0.2% to 4.0% shorter, so each factor-2 error is lower by up to that much "
+        "(Characterisation method, Correlation study).",
+        "",
     ]
     for name in kits:
         files = sorted(reference(name).case_folder(place("build") / "study").glob("*.json"))
