@@ -256,6 +256,8 @@ def pin_capacitances(plans, results, vdd):
     for (pin, plan), result in zip(plans, results):
         if result is None or len(result.values) != len(plan):
             raise SwbusError(f"pin {pin}: the capacitance run has no value for every edge")
+        if {edge for edge, _ in plan} != {"rise", "fall"}:
+            raise SwbusError(f"pin {pin}: the capacitance run does not ramp the pin both ways")
         found, shares = {"rise": 0.0, "fall": 0.0}, {"rise": [], "fall": []}
         for (edge, swing), value in zip(plan, result.values):
             if value is None or value.get("charge") is None:

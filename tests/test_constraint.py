@@ -3,10 +3,10 @@ import math
 import pytest
 
 from swbus import SwbusError
-from swbus.constraint import (DEGRADE, GUARD, PRECISION, SETTLE_SHARE, Constraint, Search, crossing,
+from swbus.constraint import (DEGRADE, GUARD, PRECISION, SETTLE_SHARE, Constraint, Search,
                               from_edges, passes, pulse, run_searches)
 from swbus.constraint_bench import bench_points
-from swbus.spice import RunFailed, parse_log
+from swbus.spice import RunFailed, crossing, parse_log
 
 SETUP_RISE = Constraint("setup_falling", "D", "GATE", "Q", "rise")
 HOLD_FALL = Constraint("hold_falling", "D", "GATE", "Q", "fall")

@@ -68,9 +68,9 @@ def test_an_input_still_takes_the_larger_whole_swing_charge_in_both_orders():
     ({"charge": None, "threshold_charge": 1e-15}, "no charge was measured"),
 ])
 def test_a_missing_measure_fails(value, message):
-    plan = ("Z", [("rise", 0.6)])
+    plan = ("Z", [("rise", 0.6), ("fall", 0.6)])
     with pytest.raises(SwbusError, match=message):
-        pin_capacitances([plan], [made_up([value])], 1.2)
+        pin_capacitances([plan], [made_up([value, {"charge": -6e-15, "threshold_charge": -1e-15}])], 1.2)
 
 
 def test_a_short_or_missing_run_fails():
@@ -81,10 +81,19 @@ def test_a_short_or_missing_run_fails():
         pin_capacitances([plan], [None], 1.2)
 
 
+def test_a_run_that_ramps_one_way_only_fails():
+    # a value of 0 for the edge that was never ramped would be written otherwise
+    for plan, values in ((("Z", [("rise", 0.6), ("rise", 0.6)]), [{"charge": 1e-15, "threshold_charge": 1e-16}] * 2),
+                         (("A", [("fall", None)]), [{"charge": -1e-15}])):
+        with pytest.raises(SwbusError, match="does not ramp the pin both ways"):
+            pin_capacitances([plan], [made_up(values)], 1.2)
+
+
 def test_a_zero_swing_fails():
-    plan = ("Z", [("rise", 0.0)])
+    plan = ("Z", [("rise", 0.0), ("fall", 0.6)])
+    values = [{"charge": 1e-15, "threshold_charge": 1e-16}, {"charge": -1e-15, "threshold_charge": -1e-16}]
     with pytest.raises(SwbusError, match="no charge to the delay threshold"):
-        pin_capacitances([plan], [made_up([{"charge": 1e-15, "threshold_charge": 1e-16}])], 1.2)
+        pin_capacitances([plan], [made_up(values)], 1.2)
 
 
 def test_an_edge_that_never_reaches_the_level_fails():
